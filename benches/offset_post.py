@@ -1,0 +1,23 @@
+"""vos_mv of benches/offset.sp (meas.offset_mv): |vout - agnd| averaged
+over the whole output periods of the last 10 us. Reads
+$SIGNOFF_DIR/offset.dat: v(vout), v(xfix.agnd), v(xfix.p_mux)."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import meas  # noqa: E402  (the project's root is not on the path of a script in benches/)
+
+FROM = 15e-6
+
+
+def main():
+    d = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    t, (vout, agnd, pmux) = meas.read_wrdata(os.path.join(d, "offset.dat"), 3)
+    t0 = meas.period_start(t, pmux, vdd / 2, FROM)
+    meas.print_figures({"vos_mv": meas.offset_mv(t, vout, agnd, t0)})
+
+
+if __name__ == "__main__":
+    main()

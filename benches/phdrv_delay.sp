@@ -1,0 +1,90 @@
+bagdec phdrv: turn-on and turn-off delays of the phase driver
+* The phase is an ideal source with 1 ns linear edges (0 / vdd), the shape of
+* the phase generator's dac_bridge outputs (netlist/phasegen.spice); the
+* bridge itself is in benches/phdrv_speed.sp. Two drivers (drv = 1) run from
+* it:
+*   heavy: two tg of the largest size in netlist/bagdec.spice (Y0's switches:
+*          wn 12.3 um, wp 24.6 um)
+*   light: one tg of the smallest legal size (wn 0.84 um, wp 1.68 um)
+* each with 20 fF of wire on en and on en_b. A gate is taken as off when en
+* has fallen below vdd/2 and en_b has risen above it, and as on at the first
+* of en rising above / en_b falling below vdd/2 (both conservative for a
+* signal near agnd). Delays are from in crossing vdd/2.
+* Corners: vdd, .temp and the .lib section below.
+* Prints:
+*   toff_heavy_ns, toff_light_ns   in falling to the gate off
+*   ton_heavy_ns, ton_light_ns     in rising to the gate on
+*   bbm_ns      earliest turn-on less latest turn-off (break-before-make gap)
+*   skew_off_ns, skew_on_ns        en less en_b crossing times, heavy load
+*   e_cycle_pj  supply energy of the heavy driver for one on-off cycle
+*   idle_hi_na, idle_lo_na   the heavy driver's supply current, in settled
+*               high (40-60 ns) and low (110-130 ns)
+
+.param vdd=1.8
+.temp 27
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/netlist/tg.spice
+.include $ROOT/netlist/phdrv.spice
+
+vdd vdd 0 {vdd}
+vdh vdh 0 {vdd}
+vdl vdl 0 {vdd}
+vag ag 0 {vdd/2}
+
+* the phase: high from 6.55 ns to 66.65 ns (mid-swing), 1 ns edges; a plain
+* source, not a clock through bridges (docs/notes.md, switch section, failures)
+vph in 0 pulse(0 {vdd} 6.05n 1n 1n 59.1n 130n)
+
+xh in enh enbh vdh 0 phdrv drv=1
+xt1 s1 ag enh enbh vdd 0 tg wn=12.3 wp=24.6
+xt2 s2 ag enh enbh vdd 0 tg wn=12.3 wp=24.6
+rs1 s1 ag 1k
+rs2 s2 ag 1k
+cwh1 enh 0 20f
+cwh2 enbh 0 20f
+
+xl in enl enbl vdl 0 phdrv drv=1
+xt3 s3 ag enl enbl vdd 0 tg wn=0.84 wp=1.68
+rs3 s3 ag 1k
+cwl1 enl 0 20f
+cwl2 enbl 0 20f
+
+.control
+set num_threads=1
+* the maximum step resolves the output edges
+tran 10p 140n 0 20p
+meas tran tin_r when v(in)='vdd/2' rise=1
+meas tran tin_f when v(in)='vdd/2' fall=1
+meas tran on_hn when v(enh)='vdd/2' rise=1
+meas tran on_hp when v(enbh)='vdd/2' fall=1
+meas tran on_ln when v(enl)='vdd/2' rise=1
+meas tran on_lp when v(enbl)='vdd/2' fall=1
+meas tran off_hn when v(enh)='vdd/2' fall=last
+meas tran off_hp when v(enbh)='vdd/2' rise=last
+meas tran off_ln when v(enl)='vdd/2' fall=last
+meas tran off_lp when v(enbl)='vdd/2' rise=last
+meas tran q_heavy integ i(vdh) from=2n to=132n
+meas tran i_hi avg i(vdh) from=40n to=60n
+meas tran i_lo avg i(vdh) from=110n to=130n
+let ton_heavy_ns = (min(on_hn, on_hp) - tin_r)*1e9
+let ton_light_ns = (min(on_ln, on_lp) - tin_r)*1e9
+let toff_heavy_ns = (max(off_hn, off_hp) - tin_f)*1e9
+let toff_light_ns = (max(off_ln, off_lp) - tin_f)*1e9
+let bbm_ns = min(ton_heavy_ns, ton_light_ns) - max(toff_heavy_ns, toff_light_ns)
+let skew_off_ns = (off_hn - off_hp)*1e9
+let skew_on_ns = (on_hn - on_hp)*1e9
+let e_cycle_pj = -q_heavy*v(vdh)[0]*1e12
+let idle_hi_na = -i_hi*1e9
+let idle_lo_na = -i_lo*1e9
+echo "toff_heavy_ns = $&toff_heavy_ns"
+echo "toff_light_ns = $&toff_light_ns"
+echo "ton_heavy_ns = $&ton_heavy_ns"
+echo "ton_light_ns = $&ton_light_ns"
+echo "bbm_ns = $&bbm_ns"
+echo "skew_off_ns = $&skew_off_ns"
+echo "skew_on_ns = $&skew_on_ns"
+echo "e_cycle_pj = $&e_cycle_pj"
+echo "idle_hi_na = $&idle_hi_na"
+echo "idle_lo_na = $&idle_lo_na"
+.endc
+.end

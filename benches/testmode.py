@@ -1,0 +1,92 @@
+"""Test-mode bench: one branch's signed DC gain against its capacitor ratio.
+
+Run by the sign-off once for each corner and each point of `branch`
+(SIGNOFF_BRANCH, 0-7: X0..X3, Y0..Y3). With tm = 1 and bsel = branch only
+that branch switches. The source steps from agnd - 0.1 V to agnd + 0.1 V
+at 25 us; vout is averaged over the last four whole output periods before
+the step and before the end (50 us), the loop having decayed by 1e-4 in
+21 us. The expected gain is computed from the capacitances of cap_array as
+$SIGNOFF_NETLIST gives them (meas.branch_gains; signed, design review R3).
+
+Prints branch_err_pct, the gain measured and expected, and ripple_pct:
+the spread (largest less smallest) of vout's means over each slot of the
+last four periods, as a share of the output step. vout is held outside
+slots 12-15, so a tester reading it as a DC level sees the level that the
+ratio sets, although V1 itself moves within a period when Y0 alone
+switches (A delivers in O, Y0 in E); slot means leave out the switches'
+nanosecond glitches, which a DC reading does not see either.
+"""
+
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import meas  # noqa: E402  (the project's root is not on the path of a script in benches/)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+T_STEP = 25e-6
+T_END = 50e-6
+DV = 0.2
+N_AVG = 4
+
+
+def deck(branch, header, netlist):
+    bits = [(branch >> k) & 1 for k in range(3)]
+    lv = lambda b: "{vdd}" if b else "0"
+    return f"""bagdec test mode, branch {branch}
+.include {header}
+.include {netlist}
+.include {ROOT}/netlist/phasegen.spice
+.include {ROOT}/netlist/bagdec.spice
+.include {ROOT}/benches/fixture.spice
+.model phasegen_cosim d_cosim simulation="{ROOT}/build/cosim/phasegen_cosim.so"
+vdd vdd 0 {{vdd}}
+vddb vddb 0 {{vdd}}
+vtm tm 0 {{vdd}}
+vb0 bsel0 0 {lv(bits[0])}
+vb1 bsel1 0 {lv(bits[1])}
+vb2 bsel2 0 {lv(bits[2])}
+vsig vsig 0 pwl(0 {{vdd/2-{DV / 2}}} {T_STEP} {{vdd/2-{DV / 2}}} {T_STEP + 1e-9} {{vdd/2+{DV / 2}}})
+xfix vsig tm bsel0 bsel1 bsel2 vout vdd vddb 0 fixture
+.ic v(xfix.xdut.v1)={{vdd/2}} v(xfix.xdut.v2)={{vdd/2}} v(xfix.xdut.vg1)={{vdd/2}} v(xfix.xdut.vg2)={{vdd/2}}
+.control
+set num_threads=1
+save v(vout) v(xfix.p_mux)
+tran 2n {T_END} 0 20n
+wrdata testmode.dat v(vout) v(xfix.p_mux)
+.endc
+.end
+"""
+
+
+def main():
+    branch = int(os.environ["SIGNOFF_BRANCH"])
+    if branch not in meas.BRANCHES:
+        sys.exit(f"testmode: branch {branch} is not 0-7")
+    d = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    with open(os.path.join(d, "testmode.sp"), "w") as fh:
+        fh.write(deck(branch, os.environ["SIGNOFF_HEADER"], netlist))
+    with open(os.path.join(d, "testmode.log"), "w") as log:
+        r = subprocess.run(["ngspice", "-b", "testmode.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
+    text = open(os.path.join(d, "testmode.log")).read()
+    if r.returncode != 0 or "\nError" in text or "error:" in text.lower():
+        sys.exit(f"testmode: ngspice failed (exit {r.returncode}); see {d}/testmode.log")
+    t, (vout, pmux) = meas.read_wrdata(os.path.join(d, "testmode.dat"), 2)
+    P = meas.P_OUT
+    tb = meas.period_start(t, pmux, vdd / 2, T_STEP - (N_AVG + 1) * P)
+    ta = meas.period_start(t, pmux, vdd / 2, T_END - (N_AVG + 1) * P)
+    with open(netlist) as fh:
+        fig = meas.branch_gains(branch, fh.read(), t, vout, DV, (tb, N_AVG), (ta, N_AVG))
+    slot = P / 16
+    means = [meas.window_mean(t, vout, ta + k * slot, ta + (k + 1) * slot) for k in range(16 * N_AVG)]
+    step = abs(fig["branch_gain_measured"] * DV)
+    fig["ripple_pct"] = 100 * (max(means) - min(means)) / step
+    meas.print_figures(fig, ["branch_err_pct", "branch_gain_measured", "branch_gain_expected",
+                             "ripple_pct"])
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,30 @@
+"""Measurement code of bagdec: figures of the benches from ngspice output.
+
+    read_wrdata         ngspice wrdata files (wrdata.py)
+    tone_fit, held_samples, window_mean, whole_periods,
+    crossings, period_start                                 (record.py)
+    response_figures, peak_from_gains, notch_rejection, sin_phasor
+                                                            (response.py)
+    offset_mv, dc_step_gain, power_mw                       (dc.py)
+    branch_gains, cap_array_caps, expected_branch_gains     (testmode.py)
+    print_figures       "name = value" lines, as the benches print them
+
+Every function raises MeasError (a ValueError) on input it can't use.
+"""
+
+from .dc import dc_step_gain, offset_mv, power_mw
+from .errors import MeasError
+from .record import crossings, held_samples, period_start, tone_fit, whole_periods, window_mean
+from .response import (ERR_TONES_HZ, FRAC_READ, P_OUT, PEAK_TONES_HZ, TONES_HZ, default_lag,
+                       notch_rejection, peak_from_gains, response_figures,
+                       response_gains, sin_phasor)
+from .testmode import (BRANCHES, CAPS, PORTS, branch_gains, cap_array_caps,
+                       expected_branch_gains, parse_subckts)
+from .wrdata import read_wrdata
+
+
+def print_figures(figures, names=None):
+    """Print "name = value" lines (all of figures, or those named)."""
+    for k in (names if names is not None else figures):
+        v = figures[k]
+        print(f"{k} = {v:.6g}")

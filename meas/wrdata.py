@@ -1,0 +1,54 @@
+"""Reader of ngspice `wrdata` files.
+
+`wrdata FILE v(a) v(b) ...` writes one row per time point and, for each
+vector, two columns: the scale (time) and the value. The reader is strict:
+a missing or empty file, a row with another number of columns, text that is
+not a number, a scale that differs between the pairs or runs backwards, or
+fewer rows than asked all raise MeasError. A header row (ngspice's
+`set wr_vecnames`) is refused as non-numeric text.
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasError
+
+
+def read_wrdata(path, nvec, min_rows=10):
+    """Read a wrdata file of `nvec` vectors.
+
+    Returns (t, v): t the scale (1-D, n rows), v the values, shape (nvec, n).
+    """
+    path = Path(path)
+    if nvec < 1:
+        raise MeasError(f"nvec must be at least 1, not {nvec}")
+    if not path.is_file():
+        raise MeasError(f"{path}: no such file")
+    ncol = 2 * nvec
+    rows = []
+    with path.open() as fh:
+        for lineno, line in enumerate(fh, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != ncol:
+                raise MeasError(f"{path}:{lineno}: {len(words)} columns, expected {ncol} "
+                                f"(time and value for each of {nvec} vectors)")
+            try:
+                rows.append([float(w) for w in words])
+            except ValueError:
+                raise MeasError(f"{path}:{lineno}: not a number in {line.strip()[:60]!r}") from None
+    if len(rows) < min_rows:
+        raise MeasError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise MeasError(f"{path}: a value is not finite (nan or inf)")
+    t = a[:, 0]
+    for k in range(1, nvec):
+        if not np.array_equal(a[:, 2 * k], t):
+            raise MeasError(f"{path}: the scale of vector {k + 1} differs from the first's")
+    if np.any(np.diff(t) < 0):
+        i = int(np.argmax(np.diff(t) < 0))
+        raise MeasError(f"{path}: the scale runs backwards after row {i + 1}")
+    return t, a[:, 1::2].T

@@ -1,0 +1,72 @@
+"""The target transfer function of bagdec and its optimum polyphase form.
+
+H(z) of the specification, at the input rate fs = 1.92 MHz:
+
+    H(z) = (1 - z^-1)(1 - 0.344887 z^-1 + z^-2) / (1 - 1.213774 z^-1 + 0.624551 z^-2)
+
+Optimum polyphase decimation by M = 2 (IIR Switched-Capacitor Decimator
+Building Blocks with Optimum Implementation, section III-A, equation (8)):
+numerator and denominator are multiplied by D(-z), so that the denominator
+holds only even powers of z^-1 and its loop can run at the output rate.
+"""
+
+import numpy as np
+
+FS_IN = 1.92e6          # input sampling rate, Hz
+M = 2                   # decimation factor
+FS_OUT = FS_IN / M      # output rate, Hz
+
+# Coefficients in ascending powers of z^-1 (specification, "The product").
+NUM = np.polymul([1.0, -1.0], [1.0, -0.344887, 1.0])
+DEN = np.array([1.0, -1.213774, 0.624551])
+
+NOTCH_HZ = 427.0e3      # the specification's notch frequency
+
+
+def response(f, num=NUM, den=DEN, fs=FS_IN):
+    """Complex H at frequencies f (Hz), coefficients ascending in z^-1."""
+    zi = np.exp(-2j * np.pi * np.asarray(f, dtype=float) / fs)
+    return np.polyval(np.asarray(num)[::-1], zi) / np.polyval(np.asarray(den)[::-1], zi)
+
+
+def polyphase(num=NUM, den=DEN):
+    """Modified numerator and denominator of equation (8) for M = 2.
+
+    Returns (abar, bbar): abar ascending in z^-1 (six terms here), and the
+    denominator 1 + bbar[0] z^-2 + bbar[1] z^-4.
+    """
+    dm = np.asarray(den) * np.array([(-1.0) ** k for k in range(len(den))])
+    nbar = np.polymul(num, dm)
+    dbar = np.polymul(den, dm)
+    if np.max(np.abs(dbar[1::2])) > 1e-12:
+        raise ValueError("denominator of the polyphase form has odd powers")
+    return nbar, np.array([dbar[2], dbar[4]])
+
+
+def peak(num=NUM, den=DEN, fs=FS_IN, lo=150e3, hi=280e3):
+    """Frequency (Hz) and gain (dB) of the gain peak, found on a fine grid
+    and refined by golden-section search."""
+    f = np.linspace(lo, hi, 2601)
+    g = np.abs(response(f, num, den, fs))
+    i = int(np.argmax(g))
+    a, b = f[max(i - 1, 0)], f[min(i + 1, len(f) - 1)]
+    gr = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        c, d = b - gr * (b - a), a + gr * (b - a)
+        if abs(response(c, num, den, fs)) > abs(response(d, num, den, fs)):
+            b = d
+        else:
+            a = c
+    fp = 0.5 * (a + b)
+    return fp, 20 * np.log10(abs(response(fp, num, den, fs)))
+
+
+def pole_facts(den=DEN, fs=FS_IN):
+    """Pole radius, frequency (Hz) and Q (impulse-invariant mapping)."""
+    p = np.roots(den)  # 1 + d1 z^-1 + d2 z^-2 has the roots of z^2 + d1 z + d2
+    p = p[np.argmax(p.imag)]
+    r, th = abs(p), np.angle(p)
+    sigma = -np.log(r) * fs
+    wd = th * fs
+    w0 = np.hypot(sigma, wd)
+    return r, w0 / (2 * np.pi), w0 / (2 * sigma)

@@ -1,0 +1,66 @@
+#!/usr/bin/env bash
+# Build the phase generator's d_cosim library from source:
+#   build/cosim/phasegen_cosim.so   (rtl/phasegen_cosim.sv and what it uses)
+# with ngspice's own vlnggen script (Verilator to a shared library), found
+# beside the ngspice on PATH. Benches load the library through
+#   .model phasegen_cosim d_cosim simulation="$ROOT/build/cosim/phasegen_cosim.so"
+#
+# Two things of the installed vlnggen are handled here:
+# - its C++ shim (src/verilator_shim.cpp) tests an output bit as
+#   (topp->name & (1 << i)), an int shift, which is wrong for the bits 32 and
+#   up of a vector wider than 32 (Verilator's 64-bit QData); dout here has
+#   NPH + 1 = 48 bits. A copy with a 64-bit shift is put in build/cosim/src,
+#   which vlnggen finds first ("." leads ngspice's sourcepath).
+# - it names the library after the first argument that ends in ".v"; the
+#   sources end in ".sv", so it writes ".so", renamed here.
+# No -march=native anywhere: vlnggen's flags are -fpic and Verilator's -Os.
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+out=$root/build/cosim
+lib=phasegen_cosim.so
+
+ngspice_bin=$(command -v ngspice) || { echo "$0: ngspice not on PATH" >&2; exit 1; }
+command -v verilator > /dev/null || { echo "$0: verilator not on PATH" >&2; exit 1; }
+# share/ngspice/scripts beside the ngspice on PATH, or beside the file it links to
+scripts=""
+for b in "$ngspice_bin" "$(readlink -f "$ngspice_bin")"; do
+  d=$(dirname "$(dirname "$b")")/share/ngspice/scripts
+  if [ -f "$d/vlnggen" ]; then scripts=$d; break; fi
+done
+[ -n "$scripts" ] || { echo "$0: no share/ngspice/scripts/vlnggen beside $ngspice_bin" >&2; exit 1; }
+for f in vlnggen src/verilator_shim.cpp src/verilator_main.cpp src/ngspice/cosim.h; do
+  [ -f "$scripts/$f" ] || { echo "$0: $scripts/$f not found" >&2; exit 1; }
+done
+
+# built in a folder of its own, then put in place whole
+work=$root/build/cosim.new.$$
+rm -rf "$work"
+mkdir -p "$work/src"
+trap 'rm -rf "$work"' EXIT
+cp "$scripts/src/verilator_main.cpp" "$work/src/"
+cp -r "$scripts/src/ngspice" "$work/src/"
+sed 's/(1 << /((uint64_t)1 << /g' "$scripts/src/verilator_shim.cpp" > "$work/src/verilator_shim.cpp"
+n=$(grep -c '(uint64_t)1 << ' "$work/src/verilator_shim.cpp" || true)
+if [ "$n" -lt 4 ] || grep -q '[^)]1 << ' "$work/src/verilator_shim.cpp"; then
+  echo "$0: the shim's bit shifts were not all widened ($n); has vlnggen changed?" >&2
+  exit 1
+fi
+
+cd "$work"
+ngspice "$scripts/vlnggen" -- -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+  --top-module phasegen_cosim \
+  "$root/rtl/phasegen_pkg.sv" "$root/rtl/phasegen.sv" "$root/rtl/phasegen_cosim.sv" \
+  > vlnggen.log 2>&1 || true
+if [ -f .so ]; then mv .so "$lib"; fi
+if [ ! -f "$lib" ] || grep -qE '^%(Error|Warning)' vlnggen.log; then
+  grep -E '^%(Error|Warning)' vlnggen.log >&2 || tail -20 vlnggen.log >&2
+  cp vlnggen.log "$root/build/cosim-failed.log"
+  echo "$0: build failed, see $root/build/cosim-failed.log" >&2
+  exit 1
+fi
+cd "$root"
+rm -rf "$out"
+mv "$work" "$out"
+trap - EXIT
+echo "built $out/$lib"

@@ -1,0 +1,38 @@
+#!/usr/bin/env bash
+# Run an ngspice deck outside the sign-off, in a folder of its own.
+#
+#   scripts/run_deck.sh DECK RUNDIR
+#
+# Copies DECK into RUNDIR with every $ROOT replaced by the project's absolute
+# path (as the sign-off does for its runs), runs `ngspice -b` there, and
+# leaves the copy, RUNDIR/<deck>.log and whatever the deck writes in RUNDIR.
+# Prints the log's "name = value" lines and the wall-clock seconds of the
+# run; exits non-zero if ngspice fails or the log reports an error.
+set -euo pipefail
+
+if [ $# -ne 2 ]; then
+  echo "usage: $0 DECK RUNDIR" >&2
+  exit 2
+fi
+deck=$1
+rundir=$2
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+[ -f "$deck" ] || { echo "$0: no deck $deck" >&2; exit 2; }
+
+mkdir -p "$rundir"
+name=$(basename "$deck")
+# '|' as the sed separator: the path holds '/', and a '|' in it is refused
+case $root in *'|'*|*'&'*) echo "$0: project path holds | or &: $root" >&2; exit 2 ;; esac
+sed "s|\\\$ROOT|$root|g" "$deck" > "$rundir/$name"
+
+cd "$rundir"
+start=$(date +%s.%N)
+rc=0
+ngspice -b "$name" > "$name.log" 2>&1 || rc=$?
+end=$(date +%s.%N)
+grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' "$name.log" || true
+awk -v a="$start" -v b="$end" 'BEGIN { printf "wall_s = %.2f\n", b - a }'
+if [ $rc -ne 0 ] || grep -qiE '^(error|.*fatal)' "$name.log"; then
+  echo "$0: ngspice failed (rc $rc), see $rundir/$name.log" >&2
+  exit 1
+fi

@@ -1,0 +1,212 @@
+"""Tests of the design calculation (model/hz.py, model/design.py) and of the
+ideal charge-conservation calculation of the RTL's phase table
+(model/charge.py), against H(z) at known frequencies.
+
+Figures typed in here come from IIR Switched-Capacitor Decimator Building
+Blocks with Optimum Implementation, section IV-A (the modified numerator and
+denominator of (12)), and from the architecture's capacitor table.
+"""
+
+import copy
+import json
+import os
+import subprocess
+
+import numpy as np
+import pytest
+
+from model import charge, design, hz
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+@pytest.fixture(scope="module")
+def counts():
+    with open(os.path.join(ROOT, "model", "counts.json")) as fh:
+        return json.load(fh)["counts"]
+
+
+@pytest.fixture(scope="module")
+def table():
+    subprocess.run(["make", "-s", "phases"], cwd=ROOT, check=True)
+    return charge.read_table()
+
+
+def test_h_facts():
+    fp, gp = hz.peak()
+    assert abs(fp - 208.6e3) < 0.2e3
+    assert abs(gp - 10.493) < 0.005
+    assert 20 * np.log10(abs(hz.response(hz.NOTCH_HZ))) < -60
+    # gain at 420 / 425 / 430 kHz (architecture, facts of H(z))
+    g = 20 * np.log10(np.abs(hz.response([420e3, 425e3, 430e3])))
+    assert np.allclose(g, [-24.5, -35.4, -32.3], atol=0.05)
+    r, f0, q = hz.pole_facts()
+    assert abs(r - 0.7903) < 1e-4 and abs(f0 - 224.3e3) < 0.1e3 and abs(q - 1.559) < 1e-3
+
+
+def test_polyphase_matches_reference():
+    a, b = hz.polyphase()
+    assert np.allclose(b, [-0.224145, 0.390064], atol=1e-6)
+    assert np.allclose(a, [1, -0.131113, 0.337049, -0.207562, -0.373823, -0.624551], atol=1e-6)
+    # the polyphase form is the same function
+    f = np.array([50e3, 209e3, 427e3, 700e3])
+    Zi = np.exp(-2j * np.pi * f / hz.FS_IN)
+    hb = np.polyval(a[::-1], Zi) / (1 + b[0] * Zi ** 2 + b[1] * Zi ** 4)
+    assert np.allclose(hb, hz.response(f), rtol=1e-9)
+
+
+def test_ratios_match_architecture_table():
+    r = design.scaled_ratios()
+    plan = dict(X0=2.0269, X1=1, X2=1.2508, X3=2.4725, D=2.5992, C=3.0480, E=1.5945,
+                Y0=5.6918, Y1=1.6497, Y2=1, Y3=3.0422, A=5.6791, B=5.7121)
+    for k, v in plan.items():
+        assert abs(r[k] - v) < 2e-4, k
+
+
+def test_ratios_give_h():
+    c = design.loop_ratios()
+    f = np.array([100e3, 209e3, 300e3, 427e3])
+    t1, _ = design.transfer(f, c)
+    assert np.allclose(t1, hz.response(f), rtol=1e-9, atol=1e-12)
+    # scaled ratios still give V1 = H(z) and equal peak swing at V1 and V2
+    s = design.scaled_ratios()
+    t1s, t2s = design.transfer(np.linspace(1e3, 479e3, 4000), s)
+    assert np.allclose(np.abs(t1s), np.abs(hz.response(np.linspace(1e3, 479e3, 4000))), rtol=1e-6)
+    assert abs(np.abs(t1s).max() / np.abs(t2s).max() - 1) < 1e-3
+
+
+def test_counts_meet_targets(counts):
+    fp, gp, rej = design.figures(counts)
+    f0, g0 = hz.peak()
+    assert abs(fp / f0 - 1) < 0.002
+    assert abs(gp - g0) < 0.05
+    assert rej >= 55
+    assert design.total_units(counts) <= 800
+    assert design.balance_dummy(counts) >= 0
+
+
+def test_counts_file_is_current(counts):
+    assert design.search_counts(9, 7) == counts
+
+
+def test_a_wrong_count_moves_the_figures(counts):
+    bad = dict(counts)
+    bad["C"] += 3                      # about 11% on C moves the poles
+    fp, _, _ = design.figures(bad)
+    assert abs(fp / hz.peak()[0] - 1) > 0.002
+
+
+def test_phase_table_reads(table):
+    rows, osel = table
+    assert set(rows) == {"normal"} | {f"test{b}" for b in range(8)}
+    assert all(len(r) == 32 for r in rows.values())
+    assert osel["test0"][0] == 1 and osel["test4"][0] == 0 and osel["normal"][0] == 0
+
+
+def test_garbled_table_fails(tmp_path):
+    p = tmp_path / "t.txt"
+    p.write_text("normal 0 0101 0\n")
+    with pytest.raises(ValueError):
+        charge.read_table(str(p))
+
+
+def test_charge_model_gives_h(counts, table):
+    rows, _ = table
+    net = charge.Network(counts)
+    for f in (100e3, 209e3, 300e3):
+        g1, _ = charge.tone_gain(net, rows["normal"], f)
+        # the counts' own response, with one input period of flat delay (the
+        # read at the end of E follows the newest input instant by 1/1.92 MHz)
+        expect = design.transfer(f, counts)[0] * np.exp(-2j * np.pi * f / hz.FS_IN)
+        assert abs(g1 / expect - 1) < 1e-6, f
+        # and within 0.1 dB of H(z) itself
+        assert abs(20 * np.log10(abs(g1) / abs(hz.response(f)))) < 0.1
+
+
+def test_charge_model_branch_signs(counts, table):
+    rows, osel = table
+    net = charge.Network(counts)
+    expect = charge.expected_test_gains(counts)
+    assert [np.sign(e) for e in expect] == [-1, 1, 1, 1, 1, -1, -1, -1]
+    for b in range(8):
+        g1, g2 = charge.dc_gains(net, rows[f"test{b}"])
+        got = g2 if b < 4 else g1          # X branches read at V2, Y at V1
+        assert osel[f"test{b}"][0] == (1 if b < 4 else 0)
+        assert abs(got / expect[b] - 1) < 1e-6, b
+
+
+def test_charge_model_catches_a_pctsc_wired_as_tsi(counts, table):
+    rows, _ = table
+    net = charge.Network(counts)
+    # X0's capacitor switched as a TSI on the PCTSC's phases: top on agnd and
+    # bottom on vin while gv is high, then bottom on agnd and top on vg1
+    net.switches = [s for s in net.switches if not s[0].startswith("x0_")] + [
+        ("x0_gv", "x0_t", "agnd"), ("x0_gv", "x0_b", "vin"),
+        ("x0_gd", "x0_b", "agnd"), ("x0_gd", "x0_t", "vg1")]
+    g1, g2 = charge.dc_gains(net, rows["test0"])
+    expect = charge.expected_test_gains(counts)[0]
+    assert np.sign(g2) == -np.sign(expect)          # the sign has flipped
+    assert abs(g2 / expect - 1) > 1.9               # about 200% off
+
+
+def test_charge_model_catches_a_swapped_slot(counts, table):
+    rows, _ = table
+    bad = copy.deepcopy(rows["normal"])
+    # the X3 pair delivers one period early (a and b exchange delivery periods)
+    for r in bad:
+        r["x3a_d"], r["x3b_d"] = r["x3b_d"], r["x3a_d"]
+    net = charge.Network(counts)
+    g, _ = charge.tone_gain(net, bad, 209e3)
+    assert abs(20 * np.log10(abs(g) / abs(hz.response(209e3)))) > 0.5
+
+
+def test_short_is_found(counts, table):
+    rows, _ = table
+    bad = copy.deepcopy(rows["normal"])
+    bad[3]["x1_te"] = 1                 # x1 top on agnd while x1_d holds it on vg1
+    net = charge.Network(counts)
+    with pytest.raises(ValueError, match="short"):
+        net.run(bad, lambda t: 0.0, 1)
+
+
+def test_test_mode_y0_moves_v1_within_a_period(counts, table):
+    """The second review's first case: with only Y0 switching, V1 is not a
+    steady level (A delivers in O, Y0 in E, and E couples V2 into vg1); it
+    settles to +Y0/A by slot 12, where the output starts to track."""
+    rows, _ = table
+    net = charge.Network(counts)
+    tr = []
+    net.run(rows["test4"], lambda t: 0.1, 40, trace=tr)
+    v1 = np.array([x[1] for x in tr[-16:]]) / 0.1    # slot ends 0..15 of the last period
+    g = counts["Y0"] / counts["A"]
+    assert abs(v1[5] - g) > 0.3 * g                 # in O it sits far from the final value
+    assert np.allclose(v1[11:], g, rtol=1e-6)       # slots 12-15: settled
+
+
+def test_no_vin_or_agnd_switch_closes_in_the_slot_before_an_instant(counts, table):
+    """Design review R7: nothing reconnects to vin or toggles onto agnd in
+    the half clock period before an input instant (slots 8 and 0)."""
+    rows, _ = table
+    r = rows["normal"]
+    net = charge.Network(counts)
+    to_fixed = {b for b, _, n in net.switches if n in ("vin", "agnd")}
+    for s in range(32):
+        if (s + 1) % 8 != 0:             # slots 7, 15, 23, 31 lie before an instant
+            continue
+        rising = {b for b in to_fixed if r[s][b] and not r[s - 1][b]}
+        assert not rising, (s, rising)
+
+
+def test_vin_sees_equal_capacitance_at_both_instants(counts, table):
+    """Design review R7: the capacitance tracking vin just before an
+    instant is the same at the end of O and at the end of E."""
+    rows, _ = table
+    r = rows["normal"]
+    net = charge.Network(counts)
+    seen = []
+    for s in (7, 15, 23, 31):           # the last slot before each instant
+        att = net.attach(r[s])
+        c = sum(u for name, (t, b, u) in net.caps.items()
+                if att.get(t) == "vin" or att.get(b) == "vin")
+        seen.append(c)
+    assert len(set(seen)) == 1, seen

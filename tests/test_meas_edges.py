@@ -1,0 +1,38 @@
+"""crossings() and period_start(): a known square wave, both edge senses,
+and a record without the edge asked for."""
+
+import numpy as np
+import pytest
+
+from meas import MeasError, crossings, period_start
+
+
+def square(t, period, high_from, high_to):
+    ph = np.mod(t, period) / period
+    return np.where((ph >= high_from) & (ph < high_to), 1.8, 0.0)
+
+
+def test_crossings_known_answer():
+    t = np.linspace(0, 10e-6, 100001)
+    x = square(t, 1e-6, 0.75, 1.0)            # high in the last quarter, as mux
+    fall = crossings(t, x, 0.9, rising=False)
+    rise = crossings(t, x, 0.9, rising=True)
+    assert np.allclose(fall, np.arange(1, 11) * 1e-6, atol=2e-10)
+    assert np.allclose(rise, np.arange(0, 10) * 1e-6 + 0.75e-6, atol=2e-10)
+
+
+def test_period_start_takes_the_fall_not_the_rise():
+    t = np.linspace(0, 10e-6, 100001)
+    x = square(t, 1e-6, 0.75, 1.0)
+    assert abs(period_start(t, x, 0.9, 3.2e-6) - 4e-6) < 2e-10
+    # swapped edge: the rise would be at 3.75 us
+    assert abs(period_start(t, x, 0.9, 3.2e-6) - 3.75e-6) > 1e-7
+
+
+def test_no_edge_raises():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasError):
+        crossings(t, np.zeros_like(t), 0.9)
+    x = square(np.linspace(0, 3e-6, 3001), 1e-6, 0.75, 1.0)
+    with pytest.raises(MeasError):
+        period_start(np.linspace(0, 3e-6, 3001), x, 0.9, 5e-6)

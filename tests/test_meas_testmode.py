@@ -1,0 +1,148 @@
+"""meas.cap_array_caps, expected_branch_gains, branch_gains."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import (BRANCHES, P_OUT, MeasError, branch_gains, cap_array_caps,
+                  expected_branch_gains)
+from meas.testmode import spice_number
+
+CASES = Path(__file__).resolve().parent / "cases"
+UNIT_FF = (5.4 + 0.15) ** 2 * 2.0          # 61.605 fF
+
+
+def test_unit_value():
+    c = cap_array_caps(CASES / "cap_array_hier.spice")
+    assert c["x1"] == pytest.approx(2 * UNIT_FF)
+    # C: 4 units and one of 2.7 um x 5.4 um given in metres
+    assert c["c"] == pytest.approx(4 * UNIT_FF + (2.7 + 0.15) * (5.4 + 0.15) * 2.0)
+    assert c["e"] == pytest.approx(4 * UNIT_FF)          # 2 units and one with m=2
+    assert c["x0"] == pytest.approx(3 * UNIT_FF)         # parasitic C not counted
+    assert c["internal"] == pytest.approx(UNIT_FF)       # top plate on no port
+
+
+def test_flat_counts_and_signed_gains():
+    c = cap_array_caps(CASES / "cap_array_flat.spice")
+    assert c["x0"] == pytest.approx(19 * UNIT_FF)
+    assert c["vss"] == pytest.approx(24 * UNIT_FF)        # the dummy ring
+    g = expected_branch_gains(c)
+    want = {0: -19 / 27, 1: 9 / 27, 2: 10 / 27, 3: 21 / 27,
+            4: 41 / 39, 5: -12 / 39, 6: -7 / 39, 7: -21 / 39}
+    for b in range(8):
+        assert g[b] == pytest.approx(want[b], rel=1e-12)
+
+
+def test_pairs_count_their_mean():
+    c = cap_array_caps(CASES / "cap_array_hier.spice")
+    g = expected_branch_gains(c)
+    cc = 4 * UNIT_FF + (2.7 + 0.15) * (5.4 + 0.15) * 2.0
+    # X0 is a PCTSC: its top plate's parasitics count, K^2 / (K + Ct):
+    # Cpar1 2.5 fF and, inside the pair Xp1, C1 0.2 fF
+    k = 3 * UNIT_FF
+    assert c["parasitic"]["x0"] == pytest.approx(2.7)
+    assert g[0] == pytest.approx(-k * k / (k + 2.7) / cc)
+    assert g[2] == pytest.approx(+2.5 * UNIT_FF / cc)    # x2a 2 units, x2b 3
+    ky, py = c["y0"], c["parasitic"]["y0"]               # Y0 5 units, A 5 units
+    assert ky == pytest.approx(c["a"]) and py > 0
+    assert g[4] == pytest.approx(ky / (ky + py))
+    assert g[7] == pytest.approx(-3 / 5)
+
+
+def test_pctsc_counts_its_top_plate_parasitic_and_tsi_does_not():
+    caps = {k: 10.0 for k in ("x0", "x1", "x2a", "x2b", "x3a", "x3b", "y0", "y1",
+                              "y2a", "y2b", "y3a", "y3b", "a", "c")}
+    caps["parasitic"] = {"x0": 1.0, "x1": 1.0, "y0": 0.5}
+    g = expected_branch_gains(caps)
+    assert g[0] == pytest.approx(-100 / 11 / 10)          # X0: K^2/(K + Ct) / C
+    assert g[1] == pytest.approx(1.0)                     # X1, a TSI: K / C
+    assert g[4] == pytest.approx(100 / 10.5 / 10)
+
+
+def test_signs_follow_the_table():
+    caps = {k: 1.0 for k in ("x0", "x1", "x2a", "x2b", "x3a", "x3b", "y0", "y1",
+                             "y2a", "y2b", "y3a", "y3b", "a", "c")}
+    g = expected_branch_gains(caps)
+    assert [np.sign(g[b]) for b in range(8)] == [-1, 1, 1, 1, 1, -1, -1, -1]
+
+
+@pytest.mark.parametrize("name, what", [
+    ("cap_array_noends_bad.spice", "no .ends"),
+    ("cap_array_port_bad.spice", "lacks ports"),
+    ("cap_array_w_bad.spice", "not a number"),
+    ("cap_array_missing_bad.spice", "no .subckt cap_array"),
+    ("no_such.spice", "no such netlist"),
+])
+def test_garbled_netlists_raise(name, what):
+    with pytest.raises(MeasError, match=what):
+        cap_array_caps(CASES / name)
+
+
+def test_netlist_text_and_missing_capacitor():
+    text = (CASES / "cap_array_hier.spice").read_text()
+    assert cap_array_caps(text)["x1"] == pytest.approx(2 * UNIT_FF)
+    no_c = text.replace("Xodd c_t", "Xodd nowhere").replace("Xp", "Xq")
+    no_c = "\n".join(l for l in no_c.splitlines() if not l.startswith("Xq") or " c_t " not in l)
+    with pytest.raises(MeasError, match="C has no units"):
+        expected_branch_gains(cap_array_caps(no_c))
+
+
+def test_spice_numbers():
+    assert spice_number("5.4") == 5.4
+    assert spice_number("5.4u") == pytest.approx(5.4e-6)
+    assert spice_number("{5.4}") == 5.4
+    assert spice_number("2meg") == 2e6
+    assert spice_number("1e-6") == 1e-6
+    for bad in ("five", "5.4.1", "", "{w}"):
+        with pytest.raises(MeasError):
+            spice_number(bad)
+
+
+# ---- measured against expected ----
+
+def step_record(gain, dvin=0.1, t_step=30 * P_OUT, n=80, seed=11):
+    rng = np.random.default_rng(seed)
+    dt = rng.uniform(0.5e-9, 25e-9, int(n * P_OUT / 0.5e-9) + 10)
+    t = np.concatenate(([0.0], np.cumsum(dt)))
+    edges = np.arange(0.0, n * P_OUT, P_OUT / 4)
+    t = np.unique(np.concatenate((t, edges, edges + 2e-9)))
+    t = t[t <= n * P_OUT]
+    x = np.clip(t - t_step, 0, None)
+    # clocked ripple, zero mean over each period, 2 ns edges on grid points
+    ripple = np.interp(np.mod(t, P_OUT), [0, 2e-9, 0.25 * P_OUT, 0.25 * P_OUT + 2e-9, P_OUT],
+                       [-0.01 / 3, 0.01, 0.01, -0.01 / 3, -0.01 / 3])
+    return t, 0.9 + 0.002 + gain * dvin * (1 - np.exp(-x / 1e-6)) + ripple
+
+
+WIN = dict(dvin=0.1, before=(10 * P_OUT, 20), after=(55 * P_OUT, 24))
+
+
+@pytest.mark.parametrize("branch", range(8))
+def test_branch_gain_each_branch(branch):
+    exp = expected_branch_gains(cap_array_caps(CASES / "cap_array_flat.spice"))[branch]
+    t, v = step_record(exp * 1.003)
+    r = branch_gains(branch, CASES / "cap_array_flat.spice", t, v, **WIN)
+    assert r["branch_gain_expected"] == pytest.approx(exp)
+    assert r["branch_gain_measured"] == pytest.approx(exp * 1.003, rel=1e-5)
+    assert r["branch_err_pct"] == pytest.approx(0.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("branch", [0, 4])
+def test_pctsc_wired_as_tsi_reads_200pct(branch):
+    exp = expected_branch_gains(cap_array_caps(CASES / "cap_array_flat.spice"))[branch]
+    t, v = step_record(-exp)                   # the sign flipped
+    r = branch_gains(branch, CASES / "cap_array_flat.spice", t, v, **WIN)
+    assert r["branch_err_pct"] == pytest.approx(200.0, abs=0.01)
+
+
+def test_factor_two_and_bad_inputs():
+    exp = expected_branch_gains(cap_array_caps(CASES / "cap_array_flat.spice"))[1]
+    t, v = step_record(2 * exp)
+    r = branch_gains(1, CASES / "cap_array_flat.spice", t, v, **WIN)
+    assert r["branch_err_pct"] == pytest.approx(100.0, abs=0.01)
+    with pytest.raises(MeasError, match="branch"):
+        branch_gains(8, CASES / "cap_array_flat.spice", t, v, **WIN)
+    with pytest.raises(MeasError, match="lacks ports"):
+        branch_gains(1, CASES / "cap_array_port_bad.spice", t, v, **WIN)
+    assert set(BRANCHES) == set(range(8))

@@ -1,0 +1,758 @@
+# bagdec design notes
+
+Design failures with their cause and fix, the figures of each block with
+the run that made them, and what was not run. Every figure is from ngspice
+45 on the schematic netlists (the capacitor array a schematic with
+estimated wire loads) unless a line says otherwise; none is from an
+extracted layout. Sections: the whole circuit (integration), the OTA and
+bias, the switch, phase driver and capacitor array, the phase generator in
+d_cosim and the measurement code.
+
+## Whole circuit
+
+### Sign-off run
+
+Runs of the whole circuit (every analog block as transistors, the phase
+generator's RTL in d_cosim, the capacitor array as a schematic with
+estimated wire loads), by the sign-off's own simulation of one bench at a
+time, `signoff sim signoff/bagdec.toml BENCH --corner C` (nominal devices
+with `--samples 0`, else with the row's mismatch draws), on the design as
+committed:
+
+| bench, corner | figures |
+|---|---|
+| response, tt | peak 208.68 kHz, 10.462 dB; resp_err 0.147 dB; power 0.584 mW |
+| response, ss_cold | peak 208.03 kHz, 10.424 dB; resp_err 0.220 dB; power 0.512 mW |
+| response, ss_hot | peak 208.62 kHz, 10.460 dB; resp_err 0.166 dB; power 0.527 mW |
+| notch, ss_cold, nominal and 8 draws | 50.8 dB; draws 42.3 to 57.2 dB |
+| testmode, tt, branches 0-7 | branch_err 0.19% to 0.35% (worst X1); ripple 0.22% to 2.2% of the step (worst Y2) |
+| stability, tt / ss_cold | pm1 65.0 / 67.5 deg, pm2 73.2 / 74.9 deg |
+
+The first whole `signoff run signoff/bagdec.toml` (8 cores), on the design
+before its last two changes (the output's track window from slot 9 in
+operation, and wider A and C switches), ended SIGNOFF FAIL on four items,
+each mended since: peak_freq at ss_cold, 202.6 kHz (failure 10 below); the
+stability rows at three corners, whose deck set its own temperature
+(failure 11); and a goal on a figure that goals can't name (failure 12).
+Its other figures: response at ff_hot 208.56 kHz, 10.479 dB, resp_err
+0.145 dB, power 0.779 mW; notch nominal 58.5 (tt), 55.6 (ss_cold), 57.8
+(ss_hot), 57.9 dB (ff_hot), the 32 draws 42.9 to 66.7 dB (worst at
+ss_cold); offset over 16 draws at tt 0.03 to 4.8 mV; the planted fault
+pctsc_as_tsi was caught by spec:branch_gain.
+
+### Design failures met, cause and fix
+
+1. **Kit models without ngspice's HSPICE compatibility.** A plain
+   `ngspice -b` of the whole deck stopped with "Fatal: Pclm = -0.0026 is
+   not positive" on an nfet_01v8_lvt of the TGs. Cause: without
+   `set ngbehavior=hsa` the kit's scale and binning are not applied. Fix:
+   every run outside the sign-off has a .spiceinit with `set
+   ngbehavior=hsa`, `set ng_nomodcheck`, `set num_threads=1` in its run
+   folder (the sign-off's runs have one).
+2. **KLU slower than SPARSE here.** With `.options klu` a 3 us run of the
+   whole circuit had not finished after 10 minutes; SPARSE 1.3 did it in
+   about a minute. The decks keep ngspice's default (SPARSE).
+3. **The largest time step was the print step.** `tran 2n T` caps ngspice's
+   step at 2 ns; the decks give `tran 2n T 0 20n` (the clock edges still set
+   the small steps): 3730 against 5900 time points in 6 us, run time down
+   by a third (tt, an early whole-circuit run in /tmp).
+4. **The first phase driver made the whole circuit six times slower.** With
+   the first phdrv (18 MOS, a four-inverter delay line) the whole circuit
+   took about 9.5 s a simulated microsecond, with a two-inverter stand-in
+   about 1.1 s. Cause: 49 drivers x 18 devices were 88% of the circuit's
+   MOS and each kit MOS adds matrix rows. Fix: phdrv redesigned with 7 MOS
+   (switch section below): its array costs 0.27 of the old one.
+5. **Switch sizing against the PCTSC's parasitic.** The first equal-RC rule
+   (wn 0.8 um a unit, 2 ns at ss_cold) gave the PCTSC's top-plate switch
+   15 fF (X0) and 33 fF (Y0) of junction; with the top plate's wiring that
+   is 3.4% and 2.8% of X0 and Y0, which the PCTSC's transfer
+   K^2/(K + Ct) loses, and the design calculation puts the notch at 51 dB
+   instead of 65 dB with it. Fix: TSI switches at 0.2 um a unit (8 ns at
+   ss_cold, the same lag for every branch), and in the PCTSC a small
+   top-plate switch with larger bottom-plate switches, so that the branch's
+   RC is the TSIs' (docs/design.md). Ct is now 27 fF (2.3%) on X0 and
+   44 fF (1.7%) on Y0, mostly the estimated wiring.
+6. **The integrators started anywhere.** The virtual grounds see only
+   capacitors, so the operating point ("dynamic gmin stepping failed", then
+   true gmin stepping) left V1 and V2 up to 1.7 V from agnd, and the test
+   mode's level before its step had not settled at 23 us (0.7 mV still
+   moving). Fix: `.ic` of v1, v2, vg1, vg2 at agnd in every deck; the level
+   then settles within about 10 us (tt).
+7. **The output switch's charge made a 1% gain error.** In test mode every
+   branch read 0.8% to 1.0% high at tt, X and Y sets alike. V2 itself had the
+   right slope (0.33315 against X1/C = 0.33333, a run at four DC levels);
+   vout did not: the track switch of the output sample-and-hold, opening at
+   the end of E with wp = 2 wn and the PMOS at L 0.35, left a charge that
+   grows with the signal. Fix: NMOS and PMOS channels of equal area
+   (4 x 0.15 and 1.7 x 0.35 um2) and a 2 pF hold capacitor: the errors fell
+   to 0.17% to 0.28% (testmode at tt).
+8. **The post scripts could not import the measurement code.** A script run
+   as `python3 benches/x.py` from the project's root has benches/ on its
+   path, not the root. Fix: each post script puts the root on its path.
+9. **The plan's output read V1 straight.** In test mode with only Y0
+   switching, V1 is a 960 kHz square wave (doc/design_review.rst, case 1).
+   Fix: the output is a sample-and-hold that tracks in the settled second
+   half of E; the test-mode bench averages vout over whole periods and
+   prints ripple_pct, which a row of the project's own configuration holds
+   to 5%.
+10. **The peak fell to 202.6 kHz at ss_cold.** The seven tones' gains
+    scattered by up to 0.26 dB from tone to tone, and the held output
+    carried a 1.4 mV rms residual beside the tones (tt: 0.05 mV). V1 and V2
+    were still settling when the output's track switch opened at slot 12:
+    the hold (2 pF and the next stage's 1 pF) kicked V1 by 9 mV with 260 ns
+    left, and the loop's A and C switches, sized like the branches', added
+    about 5 ns of RC to both amplifiers' transfers. Fix: in operation the
+    output tracks from slot 9, settling with the loop (test mode still
+    tracks from slot 12), and A and C take 0.8 um a unit: 208.03 kHz at
+    ss_cold.
+11. **The stability deck set its own temperature.** `.temp 27` in the deck
+    made the sign-off refuse its runs at the other corners. Fix: the
+    temperature is left to the run.
+12. **A goal can't name a bench's figure.** A [[goal]] on
+    testmode.ripple_pct found no such figure: goals see the rows' figures.
+    Fix: the test-mode DC level is a row of the project's own configuration
+    (testmode_dc_level, at most 5% of the step, every branch).
+
+### Measured speed (design review R10)
+
+From the first whole `signoff run` (8 cores, 21.5 min of wall time,
+158.8 CPU-minutes): 3284 simulated microseconds of the whole circuit (the
+response at 4 corners, 71 us each; the notch at 4 corners with 8 draws
+each, 50 us; the offset's 16 draws, 25 us; the test mode's 8 branches and
+the planted fault's 8 again, 50 us), about 2.9 CPU-seconds a simulated
+microsecond with eight runs at once (the bench runs and the fault
+included). Alone on the machine one run goes at about 2.5 s/us with the
+7-MOS phase driver (benches/phdrv_speed.sp, switch section). The budget is
+180 CPU-minutes: about 80 minutes on 2 cores, 22 on 8.
+
+## OTA, bias and stability bench: design notes
+
+Cells `ota` and `bias` (xschem/ota.sch, xschem/bias.sch, netlisted by
+`scripts/netlist_cell.sh CELL` into netlist/CELL.spice), benches
+benches/stability.sp and benches/ota_char.sp. Every figure below is from the
+schematic netlist (junction areas from the kit's symbols, the estimated wire
+loads inside ota.sch), ngspice 45, `.lib .../combined/sky130.lib.spice`.
+Corner runs are copies of the bench with the `.lib` section, `.temp` and
+`.param vdd` replaced: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V), ss_hot
+(ss, 125 C, 1.62 V), ff_hot (ff, 125 C, 1.98 V), and the crossings tt at
+1.62 V and ff at 125 C, 1.62 V.
+
+### ota
+
+Ports `inp inn out vbn vbp vcn vcp vdd vss`; no parameters. NMOS-input folded
+cascode, single-ended: lvt input pair M1/M2 (inp non-inverting), tail M0 on
+vbn, PMOS folding sources M3/M4 on vbp, PMOS cascodes M5/M6 on vcp, NMOS
+cascodes M7/M8 on vcn, NMOS low-voltage cascode mirror M9/M10 (gates on n1),
+and CC, a 0.66 pF MIM from out to vss. Tail 100 uA, folding 70 uA a side,
+17.5 uA in each cascode branch.
+
+| device | W/L (um), nf | why |
+|---|---|---|
+| M1, M2 nfet_01v8_lvt | 160/1, 8 | W*L 160 um2: 5.46 mV um / sqrt(WL) = 0.43 mV a device; gm/Id 21.5 (weak inversion), gm 1.1 mS; tail node 0.23 V at ss_cold |
+| M0 nfet_01v8 | 100/1, 10 | 10 x the bias replica MN6; Vds 0.23 V at ss_cold |
+| M3, M4 pfet_01v8 | 280/1, 10 | 7 x the bias replica MP1/MP6; kept to 280 um: their drain is the folding node, whose pole sets the phase margin of the lightly loaded loop |
+| M5, M6 pfet_01v8 | 140/1, 7 | weak inversion (W/L 140), so they saturate at ~4 kT/q and out reaches vdd - 0.36 V; L = 1 for gm/gds ~ 400 |
+| M7, M8 nfet_01v8 | 60/1, 3 | weak inversion, sources at 0.17-0.23 V (set by vcn) |
+| M9, M10 nfet_01v8 | 40/0.7, 2 | W*L 28 um2 (input-referred 0.29 mV sigma); short L for a small mirror-pole capacitance |
+| CC cap_mim_m3_1 | 18 x 18 | OTA1 in O has only D on its output: CC brings its crossover to 23 MHz and its margin from 52 to 65 deg |
+
+The gain is set by the folding node: M3/M4 work at Vds 0.13-0.19 V, where
+their gm/gds is only ~36, and that Vds is all the swing budget allows (out at
+vdd - 0.36 V leaves 0.36 V for M4 plus M6). Offset, computed from the kit's
+Vth mismatch and the tt operating point: pair 0.61 mV, folding sources 0.46 mV
+(gm3/gm1 = 0.93), mirror 0.29 mV, total 0.82 mV; the Monte Carlo below gives
+0.81 mV.
+
+Not unity-gain stable without load: with 0.66 pF (CC alone) a follower oscillates.
+It is compensated by its load; every configuration of the decimator has at
+least the series D or B (about 1 pF) with a feedback factor <= 0.5. A
+follower needs ~5 pF (open-loop margin 60 deg with 5 pF, ota_char).
+
+### bias
+
+Ports `ibias vbn vbp vcn vcp vdd vss`; no parameters. ibias sinks the bench's
+10 uA into a self-cascode NMOS diode (MRT over MRB, gates on the pin). Every
+other branch follows from it with no loop, so there is one operating point
+and no start-up circuit: composite copies of the reference sink 10 uA from
+the vbp branch and 5 uA from the vcp branch; vbp is a low-voltage cascode
+PMOS diode (MP1, MP1C) that replicates a folding source and its cascode;
+vcp is a PMOS self-cascode (MPT W/L 3 in triode under MPB, a cascode
+replica), whose MPT Vds is the folding sources' Vds (0.13 V at ss_cold,
+0.16 V tt, 0.18 V ss_hot); MP7/MP7C feed 5 uA into an NMOS self-cascode
+(MNT, MNB) for vcn, whose MNB Vds is the mirror's Vds; MP6/MP6C feed 10 uA
+into a low-voltage cascode NMOS diode that replicates the tail (vbn).
+Replicas have the OTA's L and a width scaled to the current. Current 40 uA
+with the reference (39.1-40.4 uA over the corners).
+
+Power-up (a scratch deck: vdd and agnd ramped from 0 in 1 us, 10 uA on from
+the start, one OTA as a follower with 5 pF; tt, ss_cold, ff_hot): every bias
+voltage and the output reach the operating point's values within 10 us.
+
+### Figures
+
+ota_char.sp (schematic; 5 pF kit MIM load in open loop; swing = furthest
+out - agnd, 10 mV steps up to 0.60 V, with DC gain >= 62 dB; tau = time to the
+last crossing of 0.05 % of a 0.45 V output step, over ln 2000, slewing
+included, worst of four configurations and both directions) and
+stability.sp (pm):
+
+| figure | tt | ss_cold | ss_hot | ff_hot | tt 1.62 V | ff 125 C 1.62 V |
+|---|---|---|---|---|---|---|
+| DC gain, out at agnd (dB) | 79.7 | 78.6 | 77.7 | 79.3 | 78.7 | 77.3 |
+| gain at agnd -0.45 / +0.45 V (dB) | 79.6 / 75.0 | 77.9 / 72.4 | 70.5 / 64.5 | 79.5 / 75.0 | 76.6 / 70.5 | 71.4 / 64.6 |
+| swing with gain >= 62 dB, down / up (V) | >= 0.60 / >= 0.60 | 0.57 / 0.55 | 0.49 / 0.46 | >= 0.60 / >= 0.60 | 0.54 / 0.51 | 0.50 / 0.46 |
+| unity-gain frequency, 5 pF (MHz) | 27.0 | 29.5 | 22.1 | 23.1 | 26.5 | 22.3 |
+| pm1_deg (O / E) | 65.0 (65.0 / 83.3) | 65.3 (65.3 / 83.4) | 67.0 (67.0 / 83.9) | 66.2 (66.2 / 83.7) | 65.8 | 67.3 |
+| pm2_deg (O / E) | 73.2 (78.8 / 73.2) | 73.4 (78.9 / 73.4) | 74.5 (79.7 / 74.5) | 74.1 (79.5 / 74.1) | 73.7 | 74.8 |
+| settling tau, worst (ns) | 25.8 | 24.3 | 30.2 | 29.2 | 26.2 | 30.4 |
+| OTA supply current (uA) | 138.6 | 136.1 | 138.9 | 140.6 | 137.4 | 138.8 |
+| bias block current (uA) | 39.9 | 39.1 | 39.8 | 40.4 | 39.6 | 40.0 |
+| tail Vds, inputs at agnd (V) | 0.363 | 0.229 | 0.316 | 0.511 | 0.285 | 0.354 |
+| least Vds - Vdsat, OTA (V, M4) | 0.060 | 0.046 | 0.068 | 0.072 | 0.058 | 0.068 |
+| least Vds - Vdsat, bias (V, MP7) | 0.053 | 0.041 | 0.062 | 0.064 | 0.052 | 0.062 |
+| systematic offset (mV) | -0.03 | -0.02 | -0.03 | -0.05 | -0.02 | -0.04 |
+
+Run time on one thread: stability.sp 5 s, ota_char.sp 1 min 45 s a corner.
+
+The worst tau is OTA1 in E (5.6 pF: A, the output hold, D) at every corner;
+OTA1 in O settles in 20-22 ns, limited by the recovery of the folding nodes
+after slewing (the pair steers 100 uA against 70 uA folding sources).
+
+Offset sigma (mismatch, input-referred): ota_char.sp's 32 followers with
+the tt_mm library, seeds 1 to 4: 0.75, 0.78, 0.88, 0.86 mV, 0.81 mV over the
+128 draws (means -0.13 to -0.22 mV); ss_mm at -40 C and at 125 C, 1.62 V,
+seed 1: 0.77 and 0.76 mV. Limit 1.3 mV.
+
+### Loop gain and the transient (design review R6)
+
+Method check (scratch deck): an amplifier of controlled sources with a
+second pole and a 20 fF gate-drain feedforward, in OTA1's O configuration.
+Double injection as in stability.sp gives 78.1 deg at 31.9 MHz; the exact
+return ratio of the transconductance (its control replaced by a source, loop
+closed) gives 78.6 deg at 32.3 MHz.
+
+Without the inductors (DC path) stability.sp at tt: the operating point fails
+to converge by gmin and source stepping, a transient one leaves the outputs
+0.11-0.21 V from agnd, the deck prints four error lines and no pm figure.
+
+Phase margin against the overshoot of a 10 mV output step (ota_char.sp's
+steps; stability.sp with T written out). Predicted overshoot: from a
+second-order loop of that margin, and from the step response of the measured
+T/(1+T).
+
+| corner, configuration | PM (deg) | 2nd-order (%) | from T/(1+T) (%) | transient (%) |
+|---|---|---|---|---|
+| ss_cold, OTA1 O | 65.3 | 4.5 | 1.8 | 2.3 |
+| ss_cold, OTA2 E | 73.4 | 0.2 | 0.0 | 0.01 |
+| ff_hot, OTA1 O | 66.2 | 3.8 | 1.2 | 1.6 |
+| ff_hot, OTA2 E | 74.1 | 0.1 | 0.0 | 0.01 |
+| ss_cold, OTA1 O, CC removed | 52.3 | 15.9 | 15.9 | 21.2 |
+| ff_hot, OTA1 O, CC removed | 53.1 | 15.0 | 15.1 | 20.1 |
+
+The E configurations of OTA1 and O of OTA2 (PM 79-84 deg) show no overshoot
+in either. The transient reads a little higher than T/(1+T): the step enters
+through a capacitor, which also feeds the output directly.
+
+### Design failures met
+
+1. Bias, first draft: the reference's vbn net was driven by nothing; the
+   operating point put the pin at 672 V with every branch off. Fixed by the
+   structure above, where each node follows from the reference.
+2. Bias, stacked-diode reference (sink cascodes gated at 2 Vgs): at ss_cold,
+   1.62 V the PMOS diodes leave vbp at 0.47 V and vcp at 0.15 V, below what
+   a 2 Vgs cascode sink needs (the vcp sink's cascode was in triode even at tt).
+   Fixed with self-cascode sinks that work from ~0.2 V.
+3. pfet_01v8_lvt cascodes (chosen for vcp headroom): gm/gds 10-18 at L 0.5 um
+   and ~80 at 1.5 um, DC gain 56-75 dB. Fixed with pfet_01v8, L 1 um
+   (gm/gds ~ 400): 80 dB.
+4. vcp self-cascode of mixed devices (pfet_01v8 over an lvt replica): the
+   folding Vds became the threshold difference, 0.4-0.7 V, whatever the size.
+   Fixed: both of the cascode's type.
+5. Phase margin 43 deg for OTA1 in O (crossover 37 MHz, output loaded by D
+   only) with large folding sources (560/1) and cascodes (150/1). Fixed with
+   280/1 folding sources, 140/1 cascodes and CC 0.66 pF: 65 deg.
+6. Gain at agnd + 0.45 V at ss_hot of 52-58 dB: the folding Vds (PTAT) was
+   0.22 V at 125 C, leaving the cascode 0.14 V. Fixed with MPT W/L 2 -> 3
+   (0.18 V at ss_hot) and L 1 um cascodes: 64.5 dB.
+7. A follower with no load oscillated (power-up deck; the 32 offset
+   followers in the transient of ota_char.sp made it slow). The OTA relies on
+   its load: 5 pF on every bench follower.
+8. stability.sp, first version: `@vi$k[acmag]` is read by ngspice as vector
+   indexing of $k, so the injections never switched (divide by zero); written
+   `@vi{$k}[acmag]`. A failed `meas` keeps its old value: the bench now starts
+   from impossible values and prints an error and no figure when a crossover
+   is missing (checked with the sweep cut at 8 MHz).
+
+### Not done
+
+- No layout; the wire loads in ota.sch are estimates (20 fF on out, 10 fF
+  on each folding node, n1 and the tail, 5 fF on m1, m2).
+- Noise not simulated. Offset with mismatch run at tt (128 draws) and ss (32
+  draws each at -40 C and 125 C), not at ff.
+- The unit counts are typed into both benches (model/counts.json of
+  X1 = 9, Y2 = 7); a new counts file needs them retyped.
+- The settling figure uses ideal steps on one input capacitor with all of
+  each phase's load present at once; the real switch resistances and the
+  cascade of E are not in it.
+
+## Switch, phase driver and capacitor array: design notes
+
+Cells: `tg` (xschem/tg.sch), `phdrv` (xschem/phdrv.sch), `cap_array`
+(xschem/cap_array.sch, generated by scripts/gen_cap_array.py from
+model/counts.json). Netlists netlist/tg.spice, phdrv.spice, cap_array.spice
+are netlisted from these schematics (one `.subckt` each) by the steps of
+scripts/netlist_cell.sh (which judges xschem's output, not its exit
+status: xschem exits with code 10 on the script's one-instance wrapper).
+Every figure below
+comes from a schematic netlist in plain ngspice 45 runs (no signoff), one
+deck per corner, with the corner set by editing the deck's `.lib` section,
+`vdd` and `.temp`: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C),
+ss_hot (ss, 1.62 V, 125 C), ff_hot (ff, 1.98 V, 125 C), plus the crossings
+named where used. The runs went through scripts/run_deck.sh, which starts
+ngspice without the kit's spinit (`set ngbehavior=hsa`): with it, the X1-size
+on-resistance at tt reads 1.7% higher (562 against 553 Ohm); the rest agrees
+to 0.1%.
+
+### R8 sweep: standard against low-threshold devices
+
+Bench benches/tg_ron.sp. DC on-resistance of a bare pair, wn = 5 um,
+wp = 10 um (one finger), over agnd +-0.3 V (agnd = vdd/2; 0.51 to 1.11 V at
+1.62 V), 5 mV across the gate. R_on * wn in kOhm*um; nfet L = 0.15 um,
+pfet_01v8 L = 0.15 um, pfet_01v8_lvt L = 0.35 um (the kit's minimum for it).
+
+| corner | devices | agnd-0.3 | agnd-0.15 | agnd | agnd+0.05 | agnd+0.15 | agnd+0.3 | worst |
+|---|---|---|---|---|---|---|---|---|
+| tt | standard | 1.7 | 2.7 | 7.4 | 10.6 | 9.4 | 4.7 | 11.6 |
+| tt | lvt | 1.35 | 1.65 | 2.30 | 2.69 | 3.70 | 3.75 | 4.00 |
+| ss_cold | standard | 2.2 | 6.4 | 160 | 699 | 360 | 20.7 | 1039 |
+| ss_cold | lvt | 1.52 | 2.68 | 9.93 | 12.8 | 8.71 | 4.99 | 12.8 |
+| ss_hot | standard | 2.7 | 5.1 | 13.8 | 14.5 | 9.6 | 5.2 | 14.7 |
+| ss_hot | lvt | 2.26 | 3.05 | 4.81 | 5.61 | 6.36 | 5.31 | 6.36 |
+| ff_hot | standard | 1.9 | 2.1 | 2.4 | 2.6 | 2.9 | 2.7 | 2.9 |
+| ff_hot | lvt | 1.23 | 1.36 | 1.59 | 1.70 | 2.02 | 2.71 | 2.71 |
+
+At ss_cold the standard pair is starved right at agnd (1 MOhm*um, a 5 um
+gate would be 200 kOhm): design review R8 holds. The tg cell uses
+nfet_01v8_lvt and pfet_01v8_lvt. The n and p conductances of the lvt pair
+cross near agnd + 0.05 V at ss_cold; the ratio wp/wn was chosen from the
+worst R_on * wn at ss_cold for wp/wn = 1, 1.5, 2, 2.5, 3, 4: 22.3, 16.2,
+13.0, 11.0, 9.6, 7.9 kOhm*um (bare devices, one finger). The gate area a
+unit of capacitance costs is about the same for all of them (0.68 to
+0.72 um2); the junction width is lowest at 2 to 3. wp = 2 wn.
+
+Off leakage (same bench, the tg of a 1 pF node, 16 units: wn 12.8 um,
+wp 25.6 um; the held node at one end of the range, the other side at the
+other end; worst of the two): 0.60 pA at tt and ss_cold, 41 pA at ss_hot
+and ff_hot, 73 pA at ff, 1.62 V, 125 C (crossing). It is junction leakage
+(the same at ss_hot and ff_hot, and nearly the same in both directions).
+Hold droop with two such switches on the 1 pF node over one output period
+(1.04 us): 85 uV at ff_hot, 152 uV at ff, 1.62 V, 125 C; the limit, 0.05% of
+the 0.5 V full scale, is 250 uV. Met.
+
+### Sizing rule (equal RC, design review R7)
+
+The rule below (2 ns at ss_cold) was the first one. The whole circuit uses
+a slower one, 8 ns at ss_cold (wn = 0.2 um a unit, a small top-plate
+switch in each PCTSC), because the fast rule's junctions on the PCTSC's
+floating top plate cost 3% of its transfer (whole-circuit section, failure
+5; the widths are in netlist/bagdec.spice and docs/design.md). The
+on-resistance per um of width and the capacitance per um below hold for
+both.
+
+For a capacitor of N units: **wn = 0.8 um * N, wp = 2 wn**, L = 0.15 um
+(n) and 0.35 um (p), two fingers each. Measured on the cell at ss_cold: the
+worst R_on over agnd +-0.3 V is 1749 Ohm at the X1 size (12.6 kOhm*um) and
+372 Ohm at the Y0 size (12.2 kOhm*um), so through the two switches in series
+of a branch 2 R_on N 61.6 fF = 1.94 ns (X1) and 1.88 ns (Y0) at ss_cold;
+0.61 ns at tt, 0.97 ns at ss_hot, 0.42 ns at ff_hot, 0.64 ns at ff, 1.62 V,
+125 C. For another time constant tau, scale wn by 1.94 ns / tau. Minimum
+wn and wp: 0.84 um (two fingers of the kit's 0.42 um); below it ngspice finds
+no model bin ("could not find a valid modelname").
+
+| K | units | C (pF) | wn (um) | wp (um) | worst R_on, ss_cold (Ohm) |
+|---|---|---|---|---|---|
+| x0 | 19 | 1.170 | 15.2 | 30.4 | 830 |
+| x1 | 9 | 0.554 | 7.2 | 14.4 | 1749 (measured) |
+| x2a, x2b | 10 | 0.616 | 8.0 | 16.0 | 1575 |
+| x3a, x3b | 21 | 1.294 | 16.8 | 33.6 | 750 |
+| y0 | 41 | 2.526 | 32.8 | 65.6 | 372 (measured) |
+| y1 | 12 | 0.739 | 9.6 | 19.2 | 1313 |
+| y2a, y2b | 7 | 0.431 | 5.6 | 11.2 | 2250 |
+| y3a, y3b | 21 | 1.294 | 16.8 | 33.6 | 750 |
+| a | 39 | 2.402 | 31.2 | 62.4 | 404 |
+| c | 27 | 1.663 | 21.6 | 43.2 | 583 |
+| dm | 14 | 0.862 | 11.2 | 22.4 | 1125 |
+| output hold, 1 pF | 16.2 | 1.0 | 13.0 | 26.0 | 970 |
+
+(R_on other than the two measured ones: 12.6 kOhm*um / wn.) B, D, E are
+unswitched. The balance dummy has one switch in its path; it keeps the
+rule so that vin sees the same time constant from it.
+
+Capacitance an off switch adds to its nodes, per um of wn (wp = 2 wn, two
+fingers, junctions and gate overlap; same bench, 1 MHz AC at agnd):
+
+| corner | node a (shared middle drain) | node b |
+|---|---|---|
+| tt | 0.99 fF/um | 1.47 fF/um |
+| ss_cold | 1.05 | 1.57 |
+| ss_hot | 1.09 | 1.63 |
+| ff_hot | 0.92 | 1.36 |
+
+The plate that floats goes on node a (netlist/branches.spice already puts
+the top plate there). PCTSC top plate at tt: X0's f switch 15.2 um * 0.99 =
+15.0 fF plus the array's top-plate wire estimate 24.7 fF, Ct = 39.7 fF, 3.4%
+of X0; Y0: 32.5 + 38.6 = 71.1 fF, 2.8% of Y0. The PCTSC's charge is
+K vin K/(K + Ct), so X0 and Y0 read about 3% low unless the counts allow
+for it.
+
+Charge injection and clock feedthrough were not simulated here. Since
+both scale with the switch and the switch with the capacitor, every input
+branch sees the same injection a unit of capacitance, which acts to first
+order like a DC input, and H(z) has a zero at DC; the loop's A and C switches
+are not covered by that, and the offset bench is where it shows.
+
+### phdrv delays
+
+Circuit (xschem/phdrv.sch): three inverters in a chain, in -> s -> en ->
+en_b, seven devices. The first inverter is skewed: a 2 um pull-up (MP1) and
+a weak 0.42/4 um pull-down (MN1) on a fixed capacitor, the 1 x 3 um gate of
+MC (about 25 fF while s is high). When in falls, s rises at once, en falls
+and en_b rises: the gate turns off through three fast stages. When in
+rises, s ramps down slowly and the pair turns on only when s crosses the en
+inverter's threshold. s is the one slow node. drv scales the en inverter
+(3 / 4 drv) and the en_b inverter (10 / 3 drv); drv >= 0.14 keeps every
+width legal. The en inverter's gate adds to MC, so the turn-on delay grows
+with drv: 3.25 to 3.43 ns at drv = 0.5, 4.22 to 4.28 ns at drv = 2 (tt).
+
+Bench benches/phdrv_delay.sp. The phase from an ideal source with 1 ns
+edges (the shape of the phase generator's dac_bridge outputs); loads:
+heavy = two tg of wn 12.3 um, wp 24.6 um (the largest in
+netlist/bagdec.spice), light = one tg of the minimum size, each with 20 fF
+of wire on en and en_b; drv = 1. Off = en below vdd/2 and en_b above it;
+on = the first of en above / en_b below vdd/2. Times in ns from in crossing
+vdd/2; skew is en less en_b (negative: en first).
+
+| corner | off, heavy | off, light | on, heavy | on, light | gap (earliest on - latest off) | skew en-en_b, off / on | energy a cycle, heavy |
+|---|---|---|---|---|---|---|---|
+| tt | 0.46 | 0.40 | 3.62 | 3.52 | 3.06 | -0.08 / -0.16 | 0.63 pJ |
+| ss_cold | 0.67 | 0.61 | 4.52 | 4.37 | 3.70 | -0.10 / -0.26 | 0.41 pJ |
+| ss_hot | 0.55 | 0.48 | 5.83 | 5.68 | 5.13 | -0.10 / -0.29 | 0.55 pJ |
+| ff_hot | 0.29 | 0.21 | 3.68 | 3.62 | 3.33 | -0.08 / -0.15 | 1.81 pJ |
+| ff, 1.98 V, -40 C (crossing) | 0.36 | 0.30 | 2.31 | 2.24 | 1.89 | -0.07 / -0.09 | 0.80 pJ |
+| ff, 1.62 V, 125 C (crossing) | 0.41 | 0.33 | 4.40 | 4.31 | 3.90 | -0.10 / -0.22 | 0.88 pJ |
+| ss, 1.98 V, -40 C (crossing) | 0.48 | 0.43 | 3.09 | 2.99 | 2.51 | -0.07 / -0.14 | 0.67 pJ |
+
+Turn-off 0.46 ns at tt, at most 0.67 ns (ss_cold); turn-on 3.5 to 3.6 ns at
+tt, 4.5 ns at ss_cold (limit 10); gap >= 1.89 ns everywhere (limit 1 ns),
+least at ff, 1.98 V, -40 C, where the long pull-down is strongest. en leads
+en_b by 0.07 to 0.10 ns at turn-off and 0.09 to 0.29 ns at turn-on (the
+nfet of the gate opens first and closes first). Idle supply current, heavy
+driver: 1.5 nA (in high) and 0.55 nA (in low) at tt, 2.2 uA and 0.54 uA at
+ff_hot, where it is the off devices' leakage (mostly the 10 um en_b pull-up
+and the 4 um en pull-down with in high); the 49 drivers draw at most about
+0.11 mA at ff_hot when idle. The same bench with the former driver (18
+devices, four-inverter delay line) at tt: off 0.50 / 0.48, on 3.48 / 3.45,
+gap 2.96 ns, skew -0.13 / -0.09, 0.65 pJ.
+
+Simulation cost, bench benches/phdrv_speed.sp: the 49 drivers of the whole
+circuit (drv = 1), each loaded by its one or two tg of netlist/bagdec.spice
+and 20 fF a wire, the phases from the phase generator through d_cosim,
+`tran 2n 10u 0 20n` at tt. s_per_us is wall-clock seconds of the transient
+alone per simulated microsecond, timed inside the deck (`date` before and
+after the `tran` line); CPU seconds (rusage) agree within a few percent.
+The machine was shared, so the two drivers ran side by side, the new one
+repeatedly while the former ran once:
+
+| driver | MOS each | matrix rows | time points (rejected) | iterations | s_per_us |
+|---|---|---|---|---|---|
+| former (18 MOS, four-inverter delay line) | 18 | 5587 | 5996 (1520) | 26008 | 8.73, 9.94 |
+| present (7 MOS) | 7 | 2598 | 5570 (1248) | 21989 | 2.33 to 2.69 (8 runs, mean 2.52) |
+
+The new array costs 0.27 of the former (0.23 to 0.31 over the runs). The
+cost is set by the device count, not by the slow nodes: the former spent
+only 8% more time points than the present, but each kit MOS adds 4 to 6
+matrix rows (internal drain, source and body nodes, rbodymod = 1) and one
+model evaluation an iteration. In other runs on the same bench, a plain
+two-inverter buffer (6 MOS, no delay) took about 1.6 s/us and the bench with
+no drivers at all (resistive stand-ins) 0.16 s/us. Supply energy of the
+array at tt (e_us_pj): 16.5 pJ a microsecond, the former 16.9; part of it
+is the en inverter's through-current while s ramps.
+
+### Capacitor array
+
+`python3 scripts/gen_cap_array.py` writes xschem/cap_array.sch/.sym;
+`--grid` prints the placement grid and each capacitor's centroid offset.
+441 units on a 21 x 21 grid, pitch 8 um (168 um square): a 19 x 19 core with
+the 356 active units and 5 dummies (the centre and two mirrored pairs), and a
+ring of 80 dummies; dummies have both plates on vss. Each capacitor is placed
+in point-symmetric pairs; an odd count takes a triangle of three units whose
+centroid is the centre, mirrored onto the other capacitor of its odd pair, so
+every centroid is at the centre exactly (the generator prints 0.000 for all).
+Instance names say capacitor, row and column (XCx0_r03c07). Checked by AC
+at tt on the netlist: x0, x1, y0 read 1195.2, 572.9, 2564.4 fF, which is
+N * 61.6 fF plus the top plate's wire load.
+
+Wire-load estimates to vss, plain capacitors inside the cell (kit layer
+capacitances from the Magic tech file sky130A.tech, nominal; arithmetic in
+the generator and on the schematic): bottom plate 1.330 fF a unit (metal 3
+5.68 x 5.68 um to substrate) + 0.710 fF a unit (metal 3 strap, one pitch)
++ 14.4 fF a net (metal 3 trunk, 168 um); top plate 0.629 fF a unit (metal 4
+strap) + 12.8 fF a net (metal 4 trunk). Coupling between nets is left to the
+extraction.
+
+| K | units | top (fF) | bottom (fF) |
+|---|---|---|---|
+| x0 | 19 | 24.7 | 53.2 |
+| x1 | 9 | 18.4 | 32.8 |
+| x2a, x2b | 10 | 19.1 | 34.8 |
+| x3a, x3b | 21 | 26.0 | 57.3 |
+| y0 | 41 | 38.6 | 98.1 |
+| y1 | 12 | 20.3 | 38.9 |
+| y2a, y2b | 7 | 17.2 | 28.7 |
+| y3a, y3b | 21 | 26.0 | 57.3 |
+| a | 39 | 37.3 | 94.0 |
+| b | 41 | 38.6 | 98.1 |
+| c | 27 | 29.8 | 69.5 |
+| d | 22 | 26.6 | 59.3 |
+| e, dm | 14 | 21.6 | 43.0 |
+
+### Failures met, cause, fix
+
+- Standard TG starved at ss_cold (1039 kOhm*um worst, 160 at agnd): the
+  nfet_01v8 threshold near agnd and a PMOS that is off. Fix: lvt pair.
+- phdrv, first delay line (1.5 um long devices): gap of only 1.32 ns at ff,
+  1.98 V, -40 C, where the long devices are fastest. Fix: 1.8 um, gap
+  1.75 ns there, turn-on 3.5 ns at tt.
+- Two-finger tg at wn = 0.8 um (a 1-unit test load): "could not find a valid
+  modelname", a finger of 0.4 um is under the kit's 0.42 um bin. Fix: minimum
+  wn, wp 0.84 um, stated in the cell.
+- A subcircuit parameter named `ln` (inverter length, in a tuning deck):
+  "Expression err: ln", the name of ngspice's logarithm. Fix: other names.
+- phdrv bench at ss_hot: "Timestep too small" at the dac_bridge's falling
+  edge (65.1 ns, trouble with vdd#branch) with trap integration. Fix:
+  maximum step 20 ps in the `tran` line (gear also passes).
+- ngspice control: values `let` after one `op` are gone after the next
+  analysis (new plot): the leakage figures failed. Fix: carry them with `set`.
+- Two corners run at once from one copied deck file gave one corner's
+  figures under the other's name. Fix: a folder a corner; every phdrv figure
+  above is from the rerun.
+- phdrv, first cut of the lean driver (NAND form, 10 MOS: a slow inverter,
+  an inverter, a NAND of in and the delayed copy giving en_b, an inverter
+  giving en): all timing met (off 0.33 ns, on 3.4 ns at tt), but
+  benches/phdrv_speed.sp gave 0.40 to 0.46 of the former array's cost, not
+  under a third: its time points were the same as the former's (5775
+  against 5996), so the cost was the device count (3431 matrix rows against
+  5587). Fix: the three-inverter chain with a MOS capacitor, 7 MOS, 0.27.
+- benches/phdrv_delay.sp with the phase from a clock through an adc_bridge
+  and a dac_bridge: "Timestep too small" (step 1e-23 s, trouble with
+  vdl#branch) at the clock's corner at 65.1 ns, at 135 ns or at the stop
+  time, for the 10-MOS cut at tt and three other corners. It came and went
+  with the maximum step (failed at 10 ps and with none, passed at 50 and
+  100 ps) and with reltol, while nothing in the circuit moved: a breakpoint
+  fault of the bridges, not of the driver. Fix: the phase as a plain pulse
+  source of the bridge's shape; the bridges are exercised by
+  benches/phdrv_speed.sp, which passes at tt, ss_cold and ff_hot.
+- A 6-MOS chain (no capacitor, MN1 0.42/20 um on the en inverter's gate
+  alone): "Timestep too small ... cause unrecorded" at 13.5 ns at ss_cold,
+  as s crossed 0.64 V, with trap, gear and reltol 1e-4 alike; 0.42/12 um
+  passed. Not kept: its delay also scales with drv, and the long gate loads
+  in with about 40 fF. Fix: MN1 0.42/4 um with MC as the delay capacitor.
+- A speed run with .spiceinit one folder above where ngspice ran: "No
+  compatibility mode selected", so `ngbehavior=hsa` was off. Fix: the
+  .spiceinit in the run folder itself (scripts/run_deck.sh's RUNDIR).
+- scripts/run_deck.sh given a DECK inside its RUNDIR: the copy is written
+  over the deck it reads, which is left empty ("no simulations run"). Fix:
+  keep the deck outside RUNDIR.
+
+### Not done
+
+Charge injection, clock feedthrough and the settling of a branch through
+its switches (these belong to the branch and offset benches); mismatch runs
+of the switch (not needed by its own rows); the array's layout (drawn later
+in Magic from the placement grid).
+
+## Notes: the phase generator in ngspice, and the measurement code
+
+### Phase generator in d_cosim
+
+**Build.** `scripts/build_cosim.sh` turns `rtl/phasegen_cosim.sv` (with
+`rtl/phasegen_pkg.sv` and `rtl/phasegen.sv`) into
+`build/cosim/phasegen_cosim.so`. It does this with ngspice's own `vlnggen`
+script, which it finds beside the `ngspice` on PATH
+(`<prefix>/share/ngspice/scripts`). The build runs in
+`build/cosim.new.<pid>` and then replaces `build/cosim/` as a whole. The
+compiler flags are Verilator's `-Os` and vlnggen's `-fpic`, with no
+`-march=native`. Verilator is run with `-Wall`, so any lint warning fails
+the build. A build takes about 8 s.
+
+The wrapper has one input vector (`din[0]` clk, `din[1]` rst_n, `din[2]` tm,
+`din[5:3]` bsel) and one output vector (`dout[46:0]` ph, `dout[47]` osel).
+d_cosim lists the bits of a vector MSB first.
+
+**Finding the library at run time.** A bench deck names the library itself:
+
+    .model phasegen_cosim d_cosim simulation="$ROOT/build/cosim/phasegen_cosim.so"
+
+The sign-off replaces `$ROOT` with the project's path. For a run outside
+the sign-off, `scripts/run_deck.sh DECK DIR` copies the deck into DIR with
+`$ROOT` replaced and runs `ngspice -b` there. `netlist/phasegen.spice`
+takes the model name as given and never names a path.
+
+**Netlist.** `scripts/gen_phasegen_spice.py` reads the fields of `ph_t` and
+writes `.subckt phasegen clk rst_n tm bsel0 bsel1 bsel2 p_<47 fields> osel
+vdd vss`. Each input goes through an adc_bridge with its threshold at
+`{vdd/2}`, measured from vss. Each output goes through a dac_bridge to
+`%vd(p_x vss)`, with levels 0 and `{vdd}` and 1 ns edges. The bridge levels
+are model parameters, so they follow the deck's parameter `vdd`, not the
+voltage of the vdd net: a supply that ramps or droops is not seen. A run
+with `.param vdd=1.62` gave p_mux levels of exactly 0 and 1.620 V.
+`--check` exits 1 when the committed netlist is out of date.
+
+**Smoke bench** (`benches/cosim_smoke.sp`, run by
+`scripts/run_deck.sh benches/cosim_smoke.sp /tmp/logic/smoke2`). The clock
+is 7.68 MHz with 1 ns edges through 50 Ohm. Reset is released in the low
+half of clock period 4, and slot 0 starts at t0 = 4 tclk. Figures:
+
+| figure | value | expected (tb/phase_dump.sv) |
+|---|---|---|
+| x0_gf_start, _width | 9, 1 | slot 9 |
+| x2a_d_start, _width | 17, 7 | p1 slots 1-7 |
+| x3a_tl_start, _width | 9, 8 | p0 9-15 and p1 0 |
+| mux_start, _width | 12, 4 | 12-15 |
+| osel_normal | 0 | 0 |
+| test mode bsel = 2: x2a_d_test_start, _width, osel_test | 17, 7, 1 | 17, 7, 1 |
+| x1_d_test_max (test mode, bsel = 2) | 0 V | stays open |
+| edge_delay_ns (clock edge to phase, both mid-swing) | 2.5 | adc_bridge 1 ns + d_cosim 1 ns + half of the 1 ns edge |
+
+**Speed.** All timings are wall-clock on this machine with one thread.
+
+| run | simulated | wall time |
+|---|---|---|
+| smoke bench (tstep 0.2 ns) | 11 us | 1.76 s (0.16 s/us) |
+| same deck, tstep 0.2 ns | 111 us | 17.1 s (0.153 s/us marginal) |
+| same deck, tstep 1 ns | 111 us | 3.7 s |
+| same deck, tstep 5 ns | 111 us | 1.3 s (about 0.01 s/us) |
+
+The cost follows the step, which also caps ngspice's largest step. The
+logic itself costs about 0.01 s/us or less. In a whole-circuit bench the
+transistors set the pace.
+
+**Against Icarus.** Run once, with a one-off script under /tmp/logic/cmp
+that is not in the repository. One deck was run for each mode (normal and
+test 0-7), with tm and bsel held from t = 0. All 48 outputs were sampled
+in the middle of each of 64 slots after two settling cycles and compared
+with `table.txt` from `iverilog -g2012 rtl/phasegen_pkg.sv
+rtl/phasegen.sv tb/phase_dump.sv`. That table is identical to
+build/phases/table.txt. Result: 9 x 64 slots, 0 mismatches.
+
+### Measurement code (`meas/`)
+
+- `read_wrdata(path, nvec, min_rows=10)` returns (t, v[nvec, n]). It raises
+  MeasError on: a missing or empty file, a wrong column count, text that is
+  not a number (including a header from `wr_vecnames`), nan, a scale that
+  differs between vectors or runs backwards, and too few rows.
+- `tone_fit(t, v, freqs)` is a least-squares fit of DC plus
+  Re(a e^{j2 pi f t}) on any sample times. It refuses a fit whose
+  condition number is over 1e3. The seven response tones, read once a
+  period, give 61 on 40 periods, 244 on 30 and 4079 on 20, so a response
+  fit needs at least 30 output periods after settling.
+- `held_samples(t, v, t_first, period, frac)` reads vout at
+  t_first + (n + frac) period. The default read point is
+  `FRAC_READ = 4.5/16`: the middle of slot 4, which is in mid-O and clear
+  of the clock edges at slot boundaries.
+- Means over time (`window_mean`, and through it offset, DC steps and
+  power) are trapezoid integrals divided by the window's length, over
+  whole output periods. ngspice's steps are uneven, so a plain mean of the
+  samples would be wrong.
+- `response_figures(t, v, ain, t_first)`:
+  - It fits each tone's complex gain G on the read times less a lag of
+    (0.5 + frac) periods. The lag is the time from y[n]'s latest input
+    instant (the end of O(n)) to its read in period n+1.
+  - The charge model (`model.charge.tone_gain`, read at the end of E)
+    gives G/H = e^{-j w P/2} to within 1 degree at 100, 209 and 300 kHz.
+    This confirms the convention and the sign (+H).
+  - `resp_err_db` is the worst |20 log10 |G/H|| at 100, 209 and 300 kHz.
+  - `resp_phase_err_deg` is the worst |arg G/H| at the same tones. Over
+    30 degrees raises MeasError, because a wrong sign or a read one period
+    off leaves |G| right.
+  - The peak (R5) comes from a complex cubic in f fitted to G/H at
+    189-229 kHz. The peak of H times that cubic is searched on a 1 Hz grid
+    in 185-235 kHz and refined by golden section. With a quadratic, the
+    2%-moved poles were found 0.09% off; with the cubic, within 0.011% on
+    every shift tried (poles moved +-2% in frequency, radius +-2%, and
+    two mixed shifts up to 3%).
+  - `sin_phasor(amp, phase_deg)` converts ngspice's SIN source to the
+    cos-convention amplitude.
+- `notch_rejection(t, v, seg_peak, seg_notch, a_peak, a_notch)` fits each
+  tone on its own segment (DC plus one tone) and returns 20 log10 of the
+  peak-tone gain over the notch-tone gain.
+- `offset_mv`, `dc_step_gain`, `power_mw` (power is -v i(vsrc); a negative
+  mean raises).
+- `cap_array_caps(netlist)` groups the mim units of cap_array by the port
+  that their c0 reaches, through any depth of subcircuits. Ports are
+  matched by name. W and L are in um, or in metres if under 1e-3; m= is
+  counted. `expected_branch_gains(caps)` applies the signed table, with
+  pairs taken as the mean of their halves. `branch_gains(...)` returns
+  measured, expected and branch_err_pct.
+
+**Tests.** Ran `python3 -m pytest tests/test_meas_*.py`: 74 passed in
+0.8 s. The synthetic outputs hold H(z)'s decimated output from slot 12,
+with a 5 mV spike at every slot edge, on uneven steps of 0.5-25 ns.
+Results:
+
+- The ideal H gives 208.600 kHz and 10.4929 dB.
+- Poles moved +-2% in frequency are found within 0.1% of the moved
+  response's own peak. That peak moves 1.71%, not 2%, because the zeros
+  stay. The whole response stretched 2% is reported 2% off, to 0.1%.
+- A gain of 2 or 1/2 gives resp_err_db 6.02.
+- A sign swap raises. A read one period late raises.
+- A reversed tone order raises. Amplitudes alone swapped give 1.94 dB.
+- The worst-of-three is tested with unequal errors in both orders.
+- Notch: the ideal H gives 80.02 dB. With the segments swapped, the
+  rejection comes out negative.
+- Test mode: a 0.3% error on every branch reads 0.30%. A PCTSC that acts
+  as a TSI reads 200%. A factor 2 reads 100%.
+- Every garbled netlist raises: cut before .ends, a port renamed, W not a
+  number, no cap_array.
+
+Test inputs: `tests/cases/gen_meas_cases.py` writes `cap_array_*.spice`
+and `wr_*.txt`.
+
+### Failures met
+
+1. **vlnggen's shim reads outputs above bit 31 wrongly.** Verilator holds
+   the 48-bit dout in a 64-bit word, and `verilator_shim.cpp` tests each
+   bit with `(1 << i)`, an int shift. Bits 32-47 were read as bits 0-15.
+   With the stock shim, 128 of 128 compared slots (normal and test2)
+   differed from Icarus: x2a_d started in slot 9 instead of 17, osel never
+   rose, and x1_d switched in test mode. Fix: build_cosim.sh puts a copy
+   of the shim with `((uint64_t)1 << ...)` in `build/cosim/src`, which
+   vlnggen finds first because "." leads ngspice's sourcepath. The script
+   fails if the pattern it widens has gone. Afterwards: 0 mismatches.
+2. **vlnggen names the library after the first argument ending in ".v".**
+   With .sv sources it wrote a file called `.so`. Fix: build_cosim.sh
+   renames it to phasegen_cosim.so.
+3. **A `foreach` loop with `$ph_start` in the smoke deck.** ngspice read
+   the variable `ph_start`, which does not exist. Fix: the loop is written
+   out in full.
+4. **osel figure.** The formula floor(v / (vdd/2)) gave 2 at vdd = 1.62,
+   where the level is 1.62 V. Fix: floor(v / vdd + 0.5).
+5. **edge_delay_ns came out as 523 ns.** It was measured to the first
+   falling clock edge after slot 0, not the one that starts slot 9. Fix:
+   search from slot 8.5.
+6. **Icarus comparison.** Redirecting vvp's stdout into `table.txt` while
+   tb/phase_dump.sv writes `table.txt` itself gave a mangled file. Fix:
+   use the bench's own file.
+7. **tone_fit's refusal bound.** At 1e6 it let 100 kHz against 100.01 kHz
+   through (condition 2.7e4). Fix: 1e3.
+8. **Test synthesis (tests only).** Step-shaped ripples on uneven steps
+   biased the trapezoid mean (4.976 mV for 5 mV). ngspice puts points at
+   edges, so the synthetic ripples now have 2 ns edges with their corners
+   on grid points. Windows that ran past the record's end were shortened.
+
+### Not done
+
+- No whole-circuit bench uses `meas/` yet. The bench decks and their post
+  scripts (response, notch, offset, testmode) belong to the circuit
+  benches.
+- `tones` and `ain` must be passed in the order the deck applies them.
