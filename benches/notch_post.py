@@ -18,9 +18,7 @@ SETTLE_NOTCH = 15e-6
 
 
 def main():
-    d = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    t, (vsig, vout, pmux) = meas.read_wrdata(os.path.join(d, "notch.dat"), 3)
+    t, (vsig, vout, pmux), vdd = meas.read_run("notch.dat", 3)
     tp = meas.period_start(t, pmux, vdd / 2, SETTLE_PEAK)
     tn = meas.period_start(t, pmux, vdd / 2, T_SWITCH + SETTLE_NOTCH)
     # the held output of period n belongs to the input up to the end of E(n-1):

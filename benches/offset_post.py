@@ -12,9 +12,7 @@ FROM = 15e-6
 
 
 def main():
-    d = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    t, (vout, agnd, pmux) = meas.read_wrdata(os.path.join(d, "offset.dat"), 3)
+    t, (vout, agnd, pmux), vdd = meas.read_run("offset.dat", 3)
     t0 = meas.period_start(t, pmux, vdd / 2, FROM)
     meas.print_figures({"vos_mv": meas.offset_mv(t, vout, agnd, t0)})
 

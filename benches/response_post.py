@@ -20,9 +20,7 @@ SETTLE = 20e-6
 
 
 def main():
-    d = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    t, (vsig, vout, pmux, idd) = meas.read_wrdata(os.path.join(d, "resp.dat"), 4)
+    t, (vsig, vout, pmux, idd), vdd = meas.read_run("resp.dat", 4)
     t0 = meas.period_start(t, pmux, vdd / 2, SETTLE)
     keep = t >= t0
     _, ain = meas.tone_fit(t[keep], vsig[keep], meas.TONES_HZ)

@@ -74,7 +74,7 @@ def main():
     text = open(os.path.join(d, "testmode.log")).read()
     if r.returncode != 0 or "\nError" in text or "error:" in text.lower():
         sys.exit(f"testmode: ngspice failed (exit {r.returncode}); see {d}/testmode.log")
-    t, (vout, pmux) = meas.read_wrdata(os.path.join(d, "testmode.dat"), 2)
+    t, (vout, pmux), _ = meas.read_run("testmode.dat", 2)
     P = meas.P_OUT
     tb = meas.period_start(t, pmux, vdd / 2, T_STEP - (N_AVG + 1) * P)
     ta = meas.period_start(t, pmux, vdd / 2, T_END - (N_AVG + 1) * P)

@@ -27,4 +27,5 @@ holds on a 2 pF kit capacitor otherwise. The test-mode bench reads vout
 averaged over whole output periods (``benches/testmode.py``), so a square
 wave would fail row branch_gain, and it prints ``ripple_pct``, the spread
 of vout's slot means as a share of the output step, which the project's
-own goal in ``signoff/bagdec.toml`` holds to 5% at most.
+own row ``testmode_dc_level`` in ``signoff/bagdec.toml`` holds to 5% at
+most at every branch.

@@ -1,6 +1,6 @@
 """Measurement code of bagdec: figures of the benches from ngspice output.
 
-    read_wrdata         ngspice wrdata files (wrdata.py)
+    read_wrdata, read_run   ngspice wrdata files; a bench's own in its run folder (wrdata.py)
     tone_fit, held_samples, window_mean, whole_periods,
     crossings, period_start                                 (record.py)
     response_figures, peak_from_gains, notch_rejection, sin_phasor
@@ -20,7 +20,7 @@ from .response import (ERR_TONES_HZ, FRAC_READ, P_OUT, PEAK_TONES_HZ, TONES_HZ, 
                        response_gains, sin_phasor)
 from .testmode import (BRANCHES, CAPS, PORTS, branch_gains, cap_array_caps,
                        expected_branch_gains, parse_subckts)
-from .wrdata import read_wrdata
+from .wrdata import read_run, read_wrdata
 
 
 def print_figures(figures, names=None):

@@ -101,18 +101,7 @@ def peak_from_gains(freqs, gains, peak_tones=PEAK_TONES_HZ, band=PEAK_BAND_HZ,
         return np.abs(hz.response(f, num, den) * (np.polyval(cr, uu) + 1j * np.polyval(ci, uu)))
 
     resid = float(np.max(np.abs(np.polyval(cr, u) + 1j * np.polyval(ci, u) - ratio)))
-    grid = np.arange(band[0], band[1] + 0.5, 1.0)
-    g = mag(grid)
-    i = int(np.argmax(g))
-    a, b = grid[max(i - 1, 0)], grid[min(i + 1, len(grid) - 1)]
-    gr = (np.sqrt(5) - 1) / 2
-    for _ in range(40):
-        c, d = b - gr * (b - a), a + gr * (b - a)
-        if mag(c) > mag(d):
-            b = d
-        else:
-            a = c
-    fp = 0.5 * (a + b)
+    fp = hz.grid_peak(mag, np.arange(band[0], band[1] + 0.5, 1.0), iters=40)
     return float(fp), float(20 * np.log10(mag(fp))), resid
 
 

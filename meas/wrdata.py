@@ -52,3 +52,16 @@ def read_wrdata(path, nvec, min_rows=10):
         i = int(np.argmax(np.diff(t) < 0))
         raise MeasError(f"{path}: the scale runs backwards after row {i + 1}")
     return t, a[:, 1::2].T
+
+
+def read_run(name, nvec, min_rows=10):
+    """A bench's own output in the sign-off's run folder: (t, v, vdd) from
+    $SIGNOFF_DIR/name and $SIGNOFF_VDD (the corner's supply). Raises
+    MeasError when either variable is missing."""
+    import os
+    try:
+        d, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as e:
+        raise MeasError(f"SIGNOFF_DIR and SIGNOFF_VDD must be set: {e}") from None
+    t, v = read_wrdata(Path(d) / name, nvec, min_rows)
+    return t, v, vdd

@@ -83,20 +83,8 @@ def scaled_ratios():
 def figures(caps):
     """Peak frequency (Hz), peak gain (dB), and rejection at the notch
     (dB below the peak) of T1 for a set of capacitances."""
-    f = np.linspace(150e3, 280e3, 1301)
-    g = np.abs(transfer(f, caps)[0])
-    i = int(np.argmax(g))
-    # golden-section refinement of the peak
-    a, b = f[max(i - 1, 0)], f[min(i + 1, len(f) - 1)]
-    gr = (np.sqrt(5) - 1) / 2
-    mag = lambda x: abs(transfer(x, caps)[0])
-    for _ in range(50):
-        c_, d_ = b - gr * (b - a), a + gr * (b - a)
-        if mag(c_) > mag(d_):
-            b = d_
-        else:
-            a = c_
-    fp = 0.5 * (a + b)
+    mag = lambda x: np.abs(transfer(x, caps)[0])
+    fp = hz.grid_peak(mag, np.linspace(150e3, 280e3, 1301), iters=50)
     gp = 20 * np.log10(mag(fp))
     gn = 20 * np.log10(mag(hz.NOTCH_HZ))
     return fp, gp, gp - gn

@@ -43,22 +43,28 @@ def polyphase(num=NUM, den=DEN):
     return nbar, np.array([dbar[2], dbar[4]])
 
 
-def peak(num=NUM, den=DEN, fs=FS_IN, lo=150e3, hi=280e3):
-    """Frequency (Hz) and gain (dB) of the gain peak, found on a fine grid
-    and refined by golden-section search."""
-    f = np.linspace(lo, hi, 2601)
-    g = np.abs(response(f, num, den, fs))
-    i = int(np.argmax(g))
-    a, b = f[max(i - 1, 0)], f[min(i + 1, len(f) - 1)]
+def grid_peak(mag, grid, iters=60):
+    """Frequency of the largest mag(f): the best point of a grid, refined by
+    golden-section search between its neighbours. mag takes an array of
+    frequencies and a scalar one."""
+    grid = np.asarray(grid, dtype=float)
+    i = int(np.argmax(mag(grid)))
+    a, b = grid[max(i - 1, 0)], grid[min(i + 1, len(grid) - 1)]
     gr = (np.sqrt(5) - 1) / 2
-    for _ in range(60):
+    for _ in range(iters):
         c, d = b - gr * (b - a), a + gr * (b - a)
-        if abs(response(c, num, den, fs)) > abs(response(d, num, den, fs)):
+        if mag(c) > mag(d):
             b = d
         else:
             a = c
-    fp = 0.5 * (a + b)
-    return fp, 20 * np.log10(abs(response(fp, num, den, fs)))
+    return 0.5 * (a + b)
+
+
+def peak(num=NUM, den=DEN, fs=FS_IN, lo=150e3, hi=280e3):
+    """Frequency (Hz) and gain (dB) of the gain peak."""
+    mag = lambda f: np.abs(response(f, num, den, fs))
+    fp = grid_peak(mag, np.linspace(lo, hi, 2601))
+    return fp, 20 * np.log10(mag(fp))
 
 
 def pole_facts(den=DEN, fs=FS_IN):

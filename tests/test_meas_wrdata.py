@@ -60,3 +60,19 @@ def test_nan(tmp_path):
     with pytest.raises(MeasError, match="finite"):
         read_wrdata(p, 1, min_rows=2)
     assert np.isfinite(read_wrdata(CASES / "wr_good.txt", 2)[1]).all()
+
+
+def test_read_run_needs_the_run_folder(monkeypatch):
+    from meas import read_run
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(MeasError):
+        read_run("x.dat", 1)
+
+
+def test_read_run_reads_the_bench_file(monkeypatch):
+    from meas import read_run
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    t, v, vdd = read_run("wr_good.txt", 2)
+    assert vdd == 1.62 and v.shape[0] == 2 and len(t) == v.shape[1]

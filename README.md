@@ -47,11 +47,32 @@ rtl/phasegen_pkg.sv and nowhere else.
 Every figure below is from the transistor netlists of the schematics (every
 analog block as transistors, the phase generator's RTL in d_cosim), with
 the capacitor array as a **schematic array** with estimated wire loads: it
-is not drawn or extracted yet (signoff/pending, cap_array_extracted). They
-come from the CI run of `signoff run signoff/bagdec.toml` recorded in
-docs/notes.md ("Sign-off run"); none is from a model.
+is not drawn or extracted yet (signoff/pending, cap_array_extracted). None
+is from a model.
 
-RESULTS_TABLE
+| row (specification) | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| peak_freq, gain-peak frequency (kHz) | 204.82 to 213.18 | 208.68 | 208.03 | 208.62 | 208.91 |
+| peak_gain, peak gain (dB) | 10.0 to 11.0 | 10.462 | 10.424 | 10.460 | 10.472 |
+| function_tt, function: response against H(z), worst of 100, 209, 300 kHz (dB) | at most 1.0 | 0.147 | 0.220 | 0.166 | 0.129 |
+| notch_rej, gain at 427.0 kHz below the peak (dB) | at least 35 | 59.1 | 50.8 | 53.5 | 57.5 |
+| notch_rej_mc, the same, worst of 8 mismatch draws (dB) | at least 35 | 57.5 | 42.3 | 50.9 | 56.5 |
+| offset_mc, untrimmed output offset, worst of 16 draws (mV) | at most 15 | 5.68 | | | |
+| branch_gain, test-mode branch gain against the capacitances, worst of 8 branches (%) | at most 0.5 | 0.35 | | | |
+| power, supply power while filtering (mW) | at most 1.0 | 0.584 | (0.512) | (0.527) | (0.781) |
+| stability_ota1, stability_ota2, phase margins (deg) | at least 60 | 65.0, 73.2 | 67.5, 74.9 | | |
+| testmode_dc_level (the project's own row): test-mode output ripple, worst branch (% of the step) | at most 5 | 2.2 | | | |
+| model_peak, model against transistors; noise, hd3 (stretch) | | not built yet | | | |
+| logic_bench, logic_reset, flow_drc, slack rows | | not built yet | | | |
+
+Runs: `signoff sim signoff/bagdec.toml BENCH --corner C` (benches response,
+notch, offset, testmode, stability), one bench at one corner, with the
+rows' mismatch draws where a row has them; power at the other corners in
+brackets is printed, not a row there. The stability figures at ss_hot and
+ff_hot, and every figure of the CI's whole run, are in its report
+(build/signoff/bagdec/spec/table.md after `make test`). The power excludes
+the phase generator, which draws nothing in ngspice; the datasheet will add
+the flow's estimate.
 
 ## Tools
 

@@ -24,7 +24,12 @@ committed:
 | response, tt | peak 208.68 kHz, 10.462 dB; resp_err 0.147 dB; power 0.584 mW |
 | response, ss_cold | peak 208.03 kHz, 10.424 dB; resp_err 0.220 dB; power 0.512 mW |
 | response, ss_hot | peak 208.62 kHz, 10.460 dB; resp_err 0.166 dB; power 0.527 mW |
-| notch, ss_cold, nominal and 8 draws | 50.8 dB; draws 42.3 to 57.2 dB |
+| response, ff_hot | peak 208.91 kHz, 10.472 dB; resp_err 0.129 dB; power 0.781 mW |
+| notch, nominal and 8 draws: tt | 59.1 dB; draws 57.5 to 60.1 dB |
+| notch, ss_cold | 50.8 dB; draws 42.3 to 57.2 dB |
+| notch, ss_hot | 53.5 dB; draws 50.9 to 54.6 dB |
+| notch, ff_hot | 57.5 dB; draws 56.5 to 58.6 dB |
+| offset, tt, 16 draws | 0.34 to 5.68 mV (sigma 1.46 mV) |
 | testmode, tt, branches 0-7 | branch_err 0.19% to 0.35% (worst X1); ripple 0.22% to 2.2% of the step (worst Y2) |
 | stability, tt / ss_cold | pm1 65.0 / 67.5 deg, pm2 73.2 / 74.9 deg |
 
