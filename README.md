@@ -60,17 +60,18 @@ is from a model.
 | offset_mc, untrimmed output offset, worst of 16 draws (mV) | at most 15 | 5.68 | | | |
 | branch_gain, test-mode branch gain against the capacitances, worst of 8 branches (%) | at most 0.5 | 0.35 | | | |
 | power, supply power while filtering (mW) | at most 1.0 | 0.584 | (0.512) | (0.527) | (0.781) |
-| stability_ota1, stability_ota2, phase margins (deg) | at least 60 | 65.0, 73.2 | 67.5, 74.9 | | |
+| stability_ota1, stability_ota2, phase margins (deg) | at least 60 | 65.0, 73.2 | 67.5, 74.9 | 69.0, 75.9 | 63.8, 72.4 |
 | testmode_dc_level (the project's own row): test-mode output ripple, worst branch (% of the step) | at most 5 | 2.2 | | | |
 | model_peak, model against transistors; noise, hd3 (stretch) | | not built yet | | | |
 | logic_bench, logic_reset, flow_drc, slack rows | | not built yet | | | |
 
 Runs: `signoff sim signoff/bagdec.toml BENCH --corner C` (benches response,
 notch, offset, testmode, stability), one bench at one corner, with the
-rows' mismatch draws where a row has them; power at the other corners in
-brackets is printed, not a row there. The stability figures at ss_hot and
-ff_hot, and every figure of the CI's whole run, are in its report
-(build/signoff/bagdec/spec/table.md after `make test`). The power excludes
+rows' mismatch draws where a row has them; the whole `signoff run` of CI
+from a clean clone gave the same figures (it ended SIGNOFF OPEN, every miss
+on signoff/pending, the planted fault caught). Power at the other corners,
+in brackets, is printed, not a row there. Every figure of a CI run is in its
+report (build/signoff/bagdec/spec/table.md after `make test`). The power excludes
 the phase generator, which draws nothing in ngspice; the datasheet will add
 the flow's estimate.
 

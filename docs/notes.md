@@ -31,7 +31,13 @@ committed:
 | notch, ff_hot | 57.5 dB; draws 56.5 to 58.6 dB |
 | offset, tt, 16 draws | 0.34 to 5.68 mV (sigma 1.46 mV) |
 | testmode, tt, branches 0-7 | branch_err 0.19% to 0.35% (worst X1); ripple 0.22% to 2.2% of the step (worst Y2) |
-| stability, tt / ss_cold | pm1 65.0 / 67.5 deg, pm2 73.2 / 74.9 deg |
+| stability, tt / ss_cold / ss_hot / ff_hot | pm1 65.0 / 67.5 / 69.0 / 63.8 deg, pm2 73.2 / 74.9 / 75.9 / 72.4 deg |
+
+The whole `signoff run signoff/bagdec.toml` of `.ci/run`, from a clean clone
+of the committed design with an empty HOME (8 cores), gave the same figures
+to the last digit printed and ended SIGNOFF OPEN: every row met but those on
+signoff/pending (the model, logic and flow rows, whose benches are not built
+yet), the planted fault pctsc_as_tsi caught by spec:branch_gain.
 
 The first whole `signoff run signoff/bagdec.toml` (8 cores), on the design
 before its last two changes (the output's track window from slot 9 in
@@ -128,7 +134,9 @@ the planted fault's 8 again, 50 us), about 2.9 CPU-seconds a simulated
 microsecond with eight runs at once (the bench runs and the fault
 included). Alone on the machine one run goes at about 2.5 s/us with the
 7-MOS phase driver (benches/phdrv_speed.sp, switch section). The budget is
-180 CPU-minutes: about 80 minutes on 2 cores, 22 on 8.
+180 CPU-minutes: about 80 minutes on 2 cores, 22 on 8. The clean-clone
+run of `.ci/run` on the committed design: 23.1 min of wall time, 168.9
+CPU-minutes, within the budget with little to spare.
 
 ## OTA, bias and stability bench: design notes
 
