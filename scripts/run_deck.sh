@@ -23,7 +23,11 @@ mkdir -p "$rundir"
 name=$(basename "$deck")
 # '|' as the sed separator: the path holds '/', and a '|' in it is refused
 case $root in *'|'*|*'&'*) echo "$0: project path holds | or &: $root" >&2; exit 2 ;; esac
-sed "s|\\\$ROOT|$root|g" "$deck" > "$rundir/$name"
+tmp=$(mktemp)
+sed "s|\\\$ROOT|$root|g" "$deck" > "$tmp"   # through a temporary file: DECK may lie in RUNDIR
+mv "$tmp" "$rundir/$name"
+# the kit's models need ngspice's HSPICE compatibility, as the sign-off's runs have it
+[ -f "$rundir/.spiceinit" ] || printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$rundir/.spiceinit"
 
 cd "$rundir"
 start=$(date +%s.%N)

@@ -81,7 +81,7 @@ the flow's estimate.
   verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
   everything that failed is on the list signoff/pending.
 - ngspice 45 with d_cosim, Verilator (ngspice's `vlnggen`), Icarus Verilog,
-  xschem, GNU make, g++; Python 3 with numpy, scipy, pytest, matplotlib
+  xschem, GNU make, g++; Python 3 with numpy and pytest
   (requirements.txt).
 - The SKY130 kit at `$PDK_ROOT` (sky130A).
 

@@ -321,10 +321,10 @@ comes from a schematic netlist in plain ngspice 45 runs (no signoff), one
 deck per corner, with the corner set by editing the deck's `.lib` section,
 `vdd` and `.temp`: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C),
 ss_hot (ss, 1.62 V, 125 C), ff_hot (ff, 1.98 V, 125 C), plus the crossings
-named where used. The runs went through scripts/run_deck.sh, which starts
+named where used. The runs went through scripts/run_deck.sh, which then started
 ngspice without the kit's spinit (`set ngbehavior=hsa`): with it, the X1-size
 on-resistance at tt reads 1.7% higher (562 against 553 Ohm); the rest agrees
-to 0.1%.
+to 0.1%. run_deck.sh now writes that .spiceinit into its run folder.
 
 ### R8 sweep: standard against low-threshold devices
 
