@@ -65,7 +65,6 @@ def main():
     if branch not in meas.BRANCHES:
         sys.exit(f"testmode: branch {branch} is not 0-7")
     d = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
     netlist = os.environ["SIGNOFF_NETLIST"]
     with open(os.path.join(d, "testmode.sp"), "w") as fh:
         fh.write(deck(branch, os.environ["SIGNOFF_HEADER"], netlist))
@@ -74,7 +73,7 @@ def main():
     text = open(os.path.join(d, "testmode.log")).read()
     if r.returncode != 0 or "\nError" in text or "error:" in text.lower():
         sys.exit(f"testmode: ngspice failed (exit {r.returncode}); see {d}/testmode.log")
-    t, (vout, pmux), _ = meas.read_run("testmode.dat", 2)
+    t, (vout, pmux), vdd = meas.read_run("testmode.dat", 2)
     P = meas.P_OUT
     tb = meas.period_start(t, pmux, vdd / 2, T_STEP - (N_AVG + 1) * P)
     ta = meas.period_start(t, pmux, vdd / 2, T_END - (N_AVG + 1) * P)

@@ -8,6 +8,7 @@ fewer rows than asked all raise MeasError. A header row (ngspice's
 `set wr_vecnames`) is refused as non-numeric text.
 """
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -58,7 +59,6 @@ def read_run(name, nvec, min_rows=10):
     """A bench's own output in the sign-off's run folder: (t, v, vdd) from
     $SIGNOFF_DIR/name and $SIGNOFF_VDD (the corner's supply). Raises
     MeasError when either variable is missing."""
-    import os
     try:
         d, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as e:
