@@ -32,7 +32,7 @@ vdl vdl 0 {vdd}
 vag ag 0 {vdd/2}
 
 * the phase: high from 6.55 ns to 66.65 ns (mid-swing), 1 ns edges; a plain
-* source, not a clock through bridges (docs/notes.md, switch section, failures)
+* source, not a clock through bridges (doc/notes.md, switch section, failures)
 vph in 0 pulse(0 {vdd} 6.05n 1n 1n 59.1n 130n)
 
 xh in enh enbh vdh 0 phdrv drv=1

@@ -10,7 +10,7 @@ capacitors inside cap_array (the estimated wire loads, or the parasitics of
 an extraction) are summed apart, for each top-plate port they touch.
 
 A PCTSC (X0, Y0) delivers K vin K/(K + Ct), Ct being the capacitance on its
-top plate besides K (docs/design.md, "Branches"): its expected gain uses
+top plate besides K (doc/design.md, "Branches"): its expected gain uses
 that K_eff, with Ct the parasitic capacitance found on K_t. TSI branches and
 the loop capacitors are insensitive to their plates' parasitics.
 

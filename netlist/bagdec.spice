@@ -2,7 +2,7 @@
 * 1.92 MHz in, 960 kHz out; optimum polyphase structure (IIR
 * Switched-Capacitor Decimator Building Blocks with Optimum Implementation,
 * sections III and IV-A) with TSI and PCTSC input branches at the input
-* rate and a T1 biquad loop at the output rate. docs/design.md gives every
+* rate and a T1 biquad loop at the output rate. doc/design.md gives every
 * net, plate and phase; rtl/phasegen_pkg.sv is the phase table.
 *
 * Ports: vin vout agnd ibias, the 47 logic phases p_* from the phase
@@ -12,7 +12,7 @@
 *
 * Switch widths follow the branch capacitance for equal RC (design review
 * R7), from the on-resistance of the low-threshold TG at ss_cold, about
-* 12.8 kOhm um (docs/notes.md, R8 sweep): a TSI has wn = 0.2 um a unit of
+* 12.8 kOhm um (doc/notes.md, R8 sweep): a TSI has wn = 0.2 um a unit of
 * 61.6 fF, wp = 2 wn, so its two switches in series give R C of about 8 ns
 * there. A PCTSC's top-plate switch is small (its junction enters the
 * transfer), about 6 ns with its capacitor, and its bottom-plate switches
@@ -82,7 +82,7 @@ xd_dm_g   p_dm_g   s_dm_g   s_dm_g_b   vdd vss phdrv
 xd_mux    p_mux    s_mux    s_mux_b    vdd vss phdrv
 xd_osel   osel     s_osel   s_osel_b   vdd vss phdrv
 
-* ---- capacitor array: one port a plate (docs/design.md) ----
+* ---- capacitor array: one port a plate (doc/design.md) ----
 * D: vg1-v1, E: vg1-v2, B: vg2-v2 wired; dummy top on agnd
 xcap x0_t x0_b x1_t x1_b x2a_t x2a_b x2b_t x2b_b x3a_t x3a_b x3b_t x3b_b
 + y0_t y0_b y1_t y1_b y2a_t y2a_b y2b_t y2b_b y3a_t y3a_b y3b_t y3b_b

@@ -1,7 +1,7 @@
 * bagdec input branches: the switches of one TSI and of one PCTSC branch.
 * The capacitors are in cap_array; a branch reaches its capacitor's two
 * plates (top = capm, bottom = metal 3). Phases and their order are in
-* rtl/phasegen_pkg.sv; docs/design.md, "Branches", gives the charge of each.
+* rtl/phasegen_pkg.sv; doc/design.md, "Branches", gives the charge of each.
 * Switch widths are parameters, scaled with the branch's capacitance for
 * equal RC (design review R7); the values are set where the branch is used.
 

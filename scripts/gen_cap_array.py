@@ -4,7 +4,7 @@
 Every unit is its own sky130_fd_pr__cap_mim_m3_1 instance, W = L = 5.4 um
 (c0 the top plate, capm; c1 the bottom plate, metal 3), so that mismatch is
 drawn per unit. The unit counts come from model/counts.json; the ports are
-those of docs/design.md, "Capacitor array": K_t and K_b for each capacitor K
+those of doc/design.md, "Capacitor array": K_t and K_b for each capacitor K
 of KEYS (in that order, t before b), then vss.
 
 The units sit on a placement grid meant for the common-centroid layout in

@@ -39,7 +39,7 @@ tester reads each capacitor ratio from a DC output step.
  capacitors: [cap_array], 356 units of 61.6 fF MIM plus 85 dummies, one port a plate
 ```
 
-docs/design.md gives every net, plate, switch and phase; the phase table is
+doc/design.md gives every net, plate, switch and phase; the phase table is
 rtl/phasegen_pkg.sv and nowhere else.
 
 ## Results

@@ -14,9 +14,9 @@ open and what will cover it. "CI" means `make test` (pytest, then
 | R3 | the test-mode comparison by magnitude would hide a PCTSC wired as a TSI | meas/testmode.py compares signed gains; tests/test_meas_testmode.py has known answers of both signs and a sign-flipped PCTSC reading about 200%; the planted fault pctsc_as_tsi (tests/faults/) must fail spec:branch_gain in CI | covered |
 | R4 | offset gain of the chosen branches | row offset_mc (16 draws at tt) in CI | partly: the model's DC charge balance that gives the offset gain is not built yet |
 | R5 | the flat peak: three tones can't find it | meas/response.py fits G/H over five tones 189-229 kHz; tests/test_meas_response.py: the ideal H(z) gives 208.600 kHz, poles moved 2% give the moved peak within 0.1%, a factor 2 and a swapped sign are caught | covered |
-| R6 | .ac and .noise with floating virtual grounds | benches/stability.sp: a DC-only path (inductor) in each configuration and an operating-point check that withholds the figures beyond 50 mV; the phase margin against a transient step's overshoot at ss_cold and ff_hot is in docs/notes.md (OTA section) | covered for stability; the noise bench is not built yet |
+| R6 | .ac and .noise with floating virtual grounds | benches/stability.sp: a DC-only path (inductor) in each configuration and an operating-point check that withholds the figures beyond 50 mV; the phase margin against a transient step's overshoot at ss_cold and ff_hot is in doc/notes.md (OTA section) | covered for stability; the noise bench is not built yet |
 | R7 | unequal sampling lags | switches scaled with capacitance for equal RC (netlist/bagdec.spice); the balance dummy; tests/test_design.py checks equal capacitance on vin at both kinds of instant and that nothing reconnects to vin or agnd in the slot before an instant; notch rows at ss_cold in CI | open: the lag spread at ss_cold (<= 0.5 ns) is not measured yet, nor the model's sweep of Y0's lag |
-| R8 | standard TGs starved near agnd at ss_cold | benches/tg_ron.sp, the sweep table in docs/notes.md (switch section): low-threshold devices chosen | covered |
+| R8 | standard TGs starved near agnd at ss_cold | benches/tg_ron.sp, the sweep table in doc/notes.md (switch section): low-threshold devices chosen | covered |
 | R9 | kT/C sum sets the unit | unit 61.6 fF chosen from the plan's kT/C budget | open: the noise bench (.noise plus kT/C) and the model's kT/C routine are not built yet |
-| R10 | CI time | seconds per simulated microsecond and CPU-minutes of the whole run are recorded in docs/notes.md | covered (figures in the notes) |
+| R10 | CI time | seconds per simulated microsecond and CPU-minutes of the whole run are recorded in doc/notes.md | covered (figures in the notes) |
 | R11 | kind models passes rows on a schematic array | signoff/pending keeps cap_array_extracted; README marks those figures "schematic array" | covered until the array is drawn |
