@@ -9,17 +9,9 @@ bagdec response: seven tones through the whole decimator, transistors
 * period, the source, the output track phase and the supply current; it
 * prints peak_freq_khz, peak_gain_db, resp_err_db and power_mw.
 .param vdd=1.8
-.include $ROOT/netlist/phasegen.spice
-.include $ROOT/netlist/bagdec.spice
-.include $ROOT/benches/fixture.spice
-.model phasegen_cosim d_cosim simulation="$ROOT/build/cosim/phasegen_cosim.so"
+.param tm=0 bsel=0
+.include $ROOT/benches/stimulus.spice
 
-vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}
-vtm tm 0 0
-vb0 bsel0 0 0
-vb1 bsel1 0 0
-vb2 bsel2 0 0
 * the tones in series, agnd's level on the first
 vt1 t1 0 sin({vdd/2} 16m 100k 0 0 21)
 vt2 t2 t1 sin(0 16m 189k 0 0 327)
@@ -28,11 +20,6 @@ vt4 t4 t3 sin(0 16m 209k 0 0 70)
 vt5 t5 t4 sin(0 16m 219k 0 0 125)
 vt6 t6 t5 sin(0 16m 229k 0 0 208)
 vt7 vsig t6 sin(0 16m 300k 0 0 235)
-xfix vsig tm bsel0 bsel1 bsel2 vout vdd vddb 0 fixture
-
-* start the integrators at agnd: their inputs see only capacitors, so the
-* operating point alone leaves them anywhere between the rails
-.ic v(xfix.xdut.v1)={vdd/2} v(xfix.xdut.v2)={vdd/2} v(xfix.xdut.vg1)={vdd/2} v(xfix.xdut.vg2)={vdd/2}
 
 .control
 set num_threads=1
