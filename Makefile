@@ -1,5 +1,5 @@
 # bagdec: build, simulate and test.
-#   make          netlists, phase table, d_cosim library (everything from source)
+#   make          netlists, phase table, d_cosim library, layouts (everything from source)
 #   make sim      the decimator at typical: response, notch, offset; prints its table
 #   make test     every test: pytest, then signoff run on each configuration in signoff/
 SHELL := bash
@@ -7,8 +7,10 @@ PY    ?= python3
 CELLS := ota bias tg phdrv cap_array
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists phases cosim sim test pytest signoff clean
-all: netlists phases cosim
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all netlists phases cosim layout array-parasitics sim test pytest signoff clean
+all: netlists phases cosim layout
 
 # ---- generated sources (committed, each with its generator) ----
 model/counts.json: model/design.py model/hz.py
@@ -31,6 +33,19 @@ build/phases/table.txt: rtl/phasegen_pkg.sv rtl/phasegen.sv tb/phase_dump.sv
 cosim: build/cosim/phasegen_cosim.so
 build/cosim/phasegen_cosim.so: rtl/phasegen_pkg.sv rtl/phasegen.sv rtl/phasegen_cosim.sv scripts/build_cosim.sh
 	scripts/build_cosim.sh
+
+layout: build/layout/cap_array.gds
+build/layout/cap_array.gds: layout/cap_array.tcl scripts/gen_cap_array.py model/counts.json
+	mkdir -p build/layout
+	rm -f build/layout/cap_array.gds build/layout/cap_array.mag build/layout/ports.txt
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cap_array.tcl </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	test -s $@ && test -s build/layout/cap_array.mag
+
+# the array's extracted capacitances for the count search (committed; needs signoff)
+array-parasitics: layout
+	signoff extract signoff/cap_array.toml
+	$(PY) scripts/array_parasitics.py --write model/array_extracted.json
 
 # ---- simulation and tests ----
 sim: all

@@ -1,0 +1,385 @@
+# cap_array layout: run in Magic (sky130A) from the output folder, see the Makefile.
+#
+# Each column of units faces a top-plate channel on one side and a
+# bottom-plate channel on the other; the sides alternate, so a channel holds
+# top-plate routes (metal 4) or bottom-plate routes (metal 3), never both.
+# The top plates of a vertical run of one capacitor are joined by a metal 4
+# spine over the run itself, which leaves one exit and one track a run. A
+# run's track sits farther out the farther north the run is, so no exit
+# crosses another track. Top tracks meet their buses south of the array
+# (the side facing the switches), bottom tracks north of it, over a vss
+# plane that keeps the bottom buses apart from the tracks that cross them.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set keys {x0 x1 x2a x2b x3a x3b y0 y1 y2a y2b y3a y3b a b c d e dm}
+set pctsc {x0 y0}
+
+# unit and channel geometry (um)
+set pitch_y 8.6
+set plate 2.84
+set capm 2.7
+set contact 1.0
+set spine 0.25
+set spine_out 0.3
+set rail0 1.2
+set rail1 1.6
+set top0 2.0
+set top_space 0.3
+set top_w 0.36
+set pctsc_clear 1.5
+set ledge 1.2
+set bot0 1.6
+set bot_pitch 0.8
+set bot_w 0.4
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    paint $layer
+}
+proc square {layer x y size} {
+    set s [expr {$size / 2.0}]
+    rect $layer [expr {$x - $s}] [expr {$y - $s}] [expr {$x + $s}] [expr {$y + $s}]
+}
+set vias {}
+proc via {type x y} {
+    global vias
+    lappend vias [list $type $x $y]
+}
+
+# placement grid from the generator: rows top first
+set grid {}
+foreach line [split [exec python3 [file join $root scripts gen_cap_array.py] --grid] "\n"] {
+    if {$line ne "" && [string index $line 0] ne "#"} {lappend grid $line}
+}
+set side [llength $grid]
+proc net {key} { expr {$key eq "dum" ? "vss" : $key} }
+
+# runs of each column, top first: {net first_row last_row}
+for {set c 0} {$c < $side} {incr c} {
+    set runs {}
+    for {set r 0} {$r < $side} {incr r} {
+        set n [net [lindex [lindex $grid $r] $c]]
+        if {[llength $runs] && [lindex $runs end 0] eq $n} {
+            lset runs end 2 $r
+        } else {
+            lappend runs [list $n $r $r]
+        }
+    }
+    set column_runs($c) $runs
+    set dir($c) [expr {$c % 2 == 0 ? 1 : -1}]
+
+    # top slots: nearest for the southern run, the north ring in the middle;
+    # a PCTSC track keeps its neighbours farther off (its Ct is in its transfer)
+    set count [llength $runs]
+    set top_slots {}
+    set offsets {}
+    set edge $top0
+    for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
+        set n [lindex $runs $i 0]
+        if {$count > 1 && $i == 0} {
+            set top_slots [linsert $top_slots 0 mid]
+            continue
+        }
+        set clear [expr {$n in $pctsc ? $pctsc_clear : 0}]
+        if {[llength $offsets]} {set edge [expr {$edge + $top_space + $clear}]}
+        set top_slots [linsert $top_slots 0 [expr {[llength $offsets] + 1}]]
+        lappend offsets [expr {$edge + $top_w / 2}]
+        set edge [expr {$edge + $top_w + $clear}]
+    }
+    set top_slot($c) $top_slots
+    set top_offset($c) $offsets
+    set top_group($c) $edge
+
+    # bottom slots, north run nearest; a PCTSC track gets a vss shield on each side
+    set slots {}
+    set next 1
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $runs $i] n r0 r1
+        if {$count > 1 && $i == $count - 1} {
+            lappend slots [list mid $n $r1 ""]
+        } elseif {$n in $pctsc} {
+            lappend slots [list $next vss $r0 "near $n"]
+            lappend slots [list [expr {$next + 1}] $n $r1 ""]
+            lappend slots [list [expr {$next + 2}] vss $r1 "far $n"]
+            incr next 3
+        } else {
+            lappend slots [list $next $n $r1 ""]
+            incr next
+        }
+    }
+    set bottom_slot($c) $slots
+    set bottom_group($c) [expr {$bot0 + (max(1, $next - 1) - 1) * $bot_pitch + $bot_w}]
+}
+
+# columns and channels, west to east
+set x [expr {$bottom_group(0) + 1.0 + $plate}]
+for {set c 0} {$c < $side} {incr c} {
+    set xc($c) $x
+    if {$c == $side - 1} break
+    set east [expr {$c + 1}]
+    if {$dir($c) > 0} {
+        set mid_top($c) [expr {$x + $plate + $top_group($c) + $top_space + $top_w / 2}]
+        set mid_top($east) $mid_top($c)
+        set x [expr {$x + 2 * $plate + $top_group($c) + 2 * $top_space + $top_w + $top_group($east)}]
+    } else {
+        set mid_bottom($c) [expr {$x + $plate + $bottom_group($c) + 0.4 + $bot_w / 2}]
+        set mid_bottom($east) $mid_bottom($c)
+        set x [expr {$x + 2 * $plate + $bottom_group($c) + 1.2 + $bottom_group($east)}]
+    }
+}
+set width [expr {$x + $plate + $top_group([expr {$side - 1}]) + 1.0}]
+proc yc {r} { global side pitch_y; expr {($side - 1 - $r) * $pitch_y} }
+# a distance d out from the column's top-side or bottom-side plate edge
+proc tx {c d} { global xc dir plate; expr {$xc($c) + $dir($c) * ($plate + $d)} }
+proc bx {c d} { global xc dir plate; expr {$xc($c) - $dir($c) * ($plate + $d)} }
+proc top_track {c slot} {
+    global mid_top top_offset
+    if {$slot eq "mid"} {return $mid_top($c)}
+    tx $c [lindex $top_offset($c) [expr {$slot - 1}]]
+}
+proc bottom_track {c slot} {
+    global mid_bottom bot0 bot_pitch bot_w
+    if {$slot eq "mid"} {return $mid_bottom($c)}
+    bx $c [expr {$bot0 + ($slot - 1) * $bot_pitch + $bot_w / 2}]
+}
+
+set south [expr {[yc [expr {$side - 1}]] - $plate}]
+set north [expr {[yc 0] + $plate}]
+set header0 [expr {$south - 2.1}]
+set header1 [expr {$south - 1.5}]
+set plane0 [expr {$north + 1.5}]
+
+drc off
+file delete -force cap_array.mag cap_array.gds
+load cap_array
+snap internal
+
+# units
+for {set c 0} {$c < $side} {incr c} {
+    for {set r 0} {$r < $side} {incr r} {
+        set y [yc $r]
+        square m3 $xc($c) $y [expr {2 * $plate}]
+        rect m3 [bx $c 0] [expr {$y - $plate}] [bx $c $ledge] [expr {$y + $plate}]
+        square mimcap $xc($c) $y [expr {2 * $capm}]
+        square mimcc $xc($c) $y [expr {2 * $contact}]
+        square m4 $xc($c) $y [expr {2 * $contact + 0.01}]
+        rect m4 $xc($c) [expr {$y - $spine}] [tx $c 0] [expr {$y + $spine}]
+    }
+}
+
+# rails, runs, exits, shields, stubs
+set top_tracks {}
+set bottom_tracks {}
+for {set c 0} {$c < $side} {incr c} {
+    rect m3 [tx $c $rail0] $header0 [tx $c $rail1] [expr {$plane0 + 0.6}]
+    via via2 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$plane0 + 0.3}]
+    set runs $column_runs($c)
+
+    # the rail's metal 4 cover, open where an exit crosses; via 3 between units
+    set exits {}
+    foreach run $runs {lappend exits [lindex $run 2]}
+    set y_top [expr {$plane0 + 0.6}]
+    for {set r 0} {$r < $side} {incr r} {
+        set y [yc $r]
+        if {$r in $exits} {
+            rect m4 [tx $c $rail0] [expr {$y + $spine + 0.3}] [tx $c $rail1] $y_top
+            set y_top [expr {$y - $spine - 0.3}]
+        }
+        if {$r < $side - 1} {via via3 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$y - $pitch_y / 2}]}
+    }
+    rect m4 [tx $c $rail0] $header0 [tx $c $rail1] $y_top
+    via via3 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$header0 + 0.3}]
+    via via3 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$plane0 - 0.3}]
+    foreach run $runs slot $top_slot($c) {
+        lassign $run n r0 r1
+        rect m4 [expr {$xc($c) - $spine}] [expr {[yc $r1] - $plate - $spine_out}] \
+            [expr {$xc($c) + $spine}] [expr {[yc $r0] + $plate + $spine_out}]
+        set xt [top_track $c $slot]
+        set y [yc $r1]
+        rect m4 [tx $c 0] [expr {$y - $spine}] [expr {$xt + $dir($c) * $top_w / 2}] [expr {$y + $spine}]
+        lappend top_tracks [list $n $xt [expr {$y + $spine}]]
+    }
+    foreach a [lrange $runs 0 end-1] b [lrange $runs 1 end] {
+        set y [expr {[yc [lindex $a 2]] - $pitch_y / 2}]
+        rect m4 [expr {$xc($c) - $plate}] [expr {$y - 0.25}] [expr {$xc($c) + $plate}] [expr {$y + 0.25}]
+        rect m3 [bx $c 0] [expr {$y - 0.25}] [tx $c $rail1] [expr {$y + 0.25}]
+        via via3 $xc($c) $y
+    }
+    foreach slot $bottom_slot($c) {
+        lassign $slot k n r guard
+        set xb [bottom_track $c $k]
+        if {[lindex $guard 0] eq "near"} {
+            set y0 [expr {[yc $r] + 0.65}]
+        } else {
+            set y0 [expr {[yc $r] - $spine}]
+        }
+        lappend bottom_tracks [list $n $xb $y0 [lindex $guard 1]]
+        if {$guard ne ""} continue
+        foreach run $runs {
+            lassign $run rn r0 r1
+            if {$rn ne $n || $r1 != $r} continue
+            for {set u $r0} {$u <= $r1} {incr u} {
+                set y [yc $u]
+                rect m3 [bx $c $ledge] [expr {$y - $spine}] [expr {$xb - $dir($c) * $bot_w / 2}] [expr {$y + $spine}]
+            }
+        }
+    }
+}
+
+# port positions: a net with one track leaves straight; the others take the
+# free unit column nearest their tracks
+proc ports {tracks} {
+    global keys xc side
+    set used {}
+    set out {}
+    foreach k $keys {
+        set xs {}
+        foreach t $tracks {if {[lindex $t 0] eq $k} {lappend xs [lindex $t 1]}}
+        if {[llength $xs] == 1} {
+            lappend out $k [lindex $xs 0] 0
+            continue
+        }
+        set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+        set best ""
+        for {set c 0} {$c < $side} {incr c} {
+            if {$c in $used} continue
+            if {$best eq "" || abs($xc($c) - $mean) < abs($xc($best) - $mean)} {set best $c}
+        }
+        lappend used $best
+        lappend out $k $xc($best) 1
+    }
+    return $out
+}
+proc bus_order {portlist} {
+    global pctsc
+    set order {}
+    foreach {k x bus} $portlist {if {$bus && $k ni $pctsc} {lappend order $k}}
+    foreach {k x bus} $portlist {if {$bus && $k in $pctsc} {lappend order $k}}
+    return $order
+}
+set report {}
+
+# south: top-plate buses (metal 3) under the tracks, ports on metal 4
+rect m3 0 $header0 $width $header1
+set top_ports [ports $top_tracks]
+set order [bus_order $top_ports]
+set y [expr {$header0 - 0.75}]
+foreach k $order {
+    set gap [expr {$k in $pctsc ? 0.4 + 2 * $pctsc_clear : 0.4}]
+    set y [expr {$y - $gap - 0.25}]
+    set top_bus($k) $y
+    set y [expr {$y - 0.25 - ($k in $pctsc ? 2 * $pctsc_clear : 0)}]
+}
+set bottom_edge [expr {$y - 1.4}]
+foreach t $top_tracks {
+    lassign $t n xt y0
+    if {$n eq "vss"} {
+        rect m4 [expr {$xt - $top_w / 2}] [expr {$header0 + 0.1}] [expr {$xt + $top_w / 2}] $y0
+        via via3 $xt [expr {$header0 + 0.3}]
+    } elseif {[info exists top_bus($n)]} {
+        rect m4 [expr {$xt - $top_w / 2}] [expr {$top_bus($n) - 0.25}] [expr {$xt + $top_w / 2}] $y0
+        via via3 $xt $top_bus($n)
+        lappend bus_x($n) $xt
+    } else {
+        rect m4 [expr {$xt - $top_w / 2}] $bottom_edge [expr {$xt + $top_w / 2}] $y0
+    }
+}
+foreach {k xp bus} $top_ports {
+    if {$bus} {
+        rect m4 [expr {$xp - $top_w / 2}] $bottom_edge [expr {$xp + $top_w / 2}] [expr {$top_bus($k) + 0.25}]
+        via via3 $xp $top_bus($k)
+        set xs [concat $bus_x($k) $xp]
+        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$top_bus($k) - 0.25}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$top_bus($k) + 0.25}]
+    }
+    box [format %.3fum [expr {$xp - $top_w / 2}]] [format %.3fum $bottom_edge] \
+        [format %.3fum [expr {$xp + $top_w / 2}]] [format %.3fum [expr {$bottom_edge + 0.5}]]
+    label ${k}_t s m4
+    lappend report [format "%-6s south metal4 x = %8.2f um" ${k}_t $xp]
+}
+box 0um [format %.3fum $header0] 1um [format %.3fum $header1]
+label vss w m3
+lappend report [format "%-6s west  metal3 y = %8.2f um" vss [expr {($header0 + $header1) / 2}]]
+
+# north: vss plane (metal 2) over bottom-plate buses (metal 1), ports on metal 3
+set bottom_ports [ports $bottom_tracks]
+set order [bus_order $bottom_ports]
+set i 0
+foreach k $order {
+    set bottom_bus($k) [expr {$plane0 + 1.5 + $i * 1.3}]
+    incr i
+}
+set top_edge [expr {$plane0 + 2.5 + [llength $order] * 1.3}]
+rect m2 0 $plane0 $width $top_edge
+for {set i -1} {$i < [llength $order]} {incr i} {
+    set y [expr {$plane0 + 2.15 + $i * 1.3}]
+    rect m1 0.2 [expr {$y - 0.15}] [expr {$width - 0.2}] [expr {$y + 0.15}]
+    via via1 0.5 $y
+    via via1 [expr {$width - 0.5}] $y
+}
+proc junction {x y} {
+    box [format %.3fum [expr {$x - 0.55}]] [format %.3fum [expr {$y - 0.55}]] \
+        [format %.3fum [expr {$x + 0.55}]] [format %.3fum [expr {$y + 0.55}]]
+    erase m2
+    square m2 $x $y 0.5
+    via via2 $x $y
+    via via1 $x $y
+}
+foreach t $bottom_tracks {
+    lassign $t n xb y0 guard
+    if {$guard ne ""} {
+        # a PCTSC track's shield goes on as far as the track does
+        set y1 [expr {[info exists bottom_bus($guard)] ? $bottom_bus($guard) + 0.2 : $top_edge}]
+        rect m3 [expr {$xb - $bot_w / 2}] $y0 [expr {$xb + $bot_w / 2}] $y1
+        via via2 $xb [expr {$plane0 + 0.3}]
+    } elseif {$n eq "vss"} {
+        rect m3 [expr {$xb - $bot_w / 2}] $y0 [expr {$xb + $bot_w / 2}] [expr {$plane0 + 0.6}]
+        via via2 $xb [expr {$plane0 + 0.3}]
+    } elseif {[info exists bottom_bus($n)]} {
+        rect m3 [expr {$xb - $bot_w / 2}] $y0 [expr {$xb + $bot_w / 2}] [expr {$bottom_bus($n) + 0.2}]
+        junction $xb $bottom_bus($n)
+        lappend bottom_x($n) $xb
+    } else {
+        rect m3 [expr {$xb - $bot_w / 2}] $y0 [expr {$xb + $bot_w / 2}] $top_edge
+    }
+}
+foreach {k xp bus} $bottom_ports {
+    if {$bus} {
+        rect m3 [expr {$xp - $bot_w / 2}] [expr {$bottom_bus($k) - 0.2}] [expr {$xp + $bot_w / 2}] $top_edge
+        junction $xp $bottom_bus($k)
+        set xs [concat $bottom_x($k) $xp]
+        rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$bottom_bus($k) - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$bottom_bus($k) + 0.2}]
+    }
+    box [format %.3fum [expr {$xp - $bot_w / 2}]] [format %.3fum [expr {$top_edge - 0.5}]] \
+        [format %.3fum [expr {$xp + $bot_w / 2}]] [format %.3fum $top_edge]
+    label ${k}_b n m3
+    lappend report [format "%-6s north metal3 x = %8.2f um" ${k}_b $xp]
+}
+
+# vias last, so that no metal painted later covers them
+foreach v $vias {
+    lassign $v type x y
+    square $type $x $y [dict get {via1 0.26 via2 0.28 via3 0.32} $type]
+}
+
+# ports in the schematic's order
+set index 1
+foreach k $keys {
+    foreach p {t b} {
+        port ${k}_$p index $index
+        incr index
+    }
+}
+port vss index $index
+
+save cap_array
+gds write cap_array.gds
+set f [open ports.txt w]
+puts $f [format "cap_array: %.2f x %.2f um; south edge y = %.2f um, north edge y = %.2f um" \
+    $width [expr {$top_edge - $bottom_edge}] $bottom_edge $top_edge]
+puts $f [join $report "\n"]
+close $f
+quit -noprompt
