@@ -769,3 +769,201 @@ and `wr_*.txt`.
   scripts (response, notch, offset, testmode) belong to the circuit
   benches.
 - `tones` and `ain` must be passed in the order the deck applies them.
+
+## Capacitor array layout
+
+`layout/cap_array.tcl` draws the array in Magic from the placement of
+`scripts/gen_cap_array.py --grid`, the same grid the schematic is written
+from, so the two can't disagree. `make layout` runs it into
+`build/layout/cap_array.mag`, `.gds` and `ports.txt` (where each port is).
+The schematic now holds the 441 units alone: its estimated wire loads have
+gone, and the wiring comes from the extraction.
+
+### How it is drawn
+
+Every unit is alike: capm 5.4 um square on a 5.68 um metal 3 plate, a
+1.2 um metal 3 ledge on the plate's bottom-route side, a 2 um capm contact
+under a metal 4 pad, a 0.5 um metal 4 spine across the unit and a metal 4
+stub out to the plate's edge on the top-route side. Units sit at 8.6 um
+rows in columns. A column faces a top-plate channel on one side and a
+bottom-plate channel on the other, and the sides alternate from column to
+column, so a channel carries metal 4 top routes or metal 3 bottom routes,
+never both.
+
+The placement keeps each capacitor in long vertical runs, because a run
+needs only one route: its top plates are joined by the spine over the run
+itself (metal 4 over its own capm), and one exit from its southern unit
+leads to its track. A run's track sits farther from the column the farther
+north the run is, so no exit crosses another track. Bottom plates have a
+stub a unit, to a metal 3 track for the run, ordered the other way
+round. The centroids stay exact: X0 (19 units) holds the whole middle
+column, Y0 the two beside it plus a triangle (two stacked units and one at
+the south end, 13 rows of exposed track, the least for three cells whose
+offsets sum to zero), the other odd capacitors share mirrored triangles in
+pairs, and the rest is poured in point-symmetric pairs.
+
+Shields: every column has a metal 3 vss rail 1.2 um off its plates on the
+top-route side, covered by metal 4 (open only where an exit crosses); a
+row gap between runs of two nets gets a metal 3 and a metal 4 vss strip;
+the bottom tracks of X0 and Y0 have a vss track on each side; PCTSC top
+tracks keep 1.5 um clear of their neighbours, and their buses 3 um. Top
+tracks meet their metal 3 buses south of the array, the side facing the
+switches; bottom tracks reach metal 1 buses north of it through a metal 2
+vss plane, which keeps the bottom buses apart from the tracks that cross
+them. A net with a single track leaves straight, so X0 has no bus at all.
+
+Size: 377.2 x 229.3 um (86,494 um2, the sign-off's cap_array.area_um2),
+122 runs in 21 columns. Magic's full DRC and the kit's KLayout deck are
+clean; LVS matches.
+
+### Ports
+
+All top-plate ports are on metal 4 at the south edge (y = -28.39 um), all
+bottom-plate ports on metal 3 at the north edge (y = 200.94 um); vss is on
+metal 3 at the west end of the south header (y = -4.64 um). x in um, from
+the cell's west edge (build/layout/ports.txt):
+
+| capacitor | top (south) | bottom (north) |
+|---|---|---|
+| x0 | 195.68 | 182.26 |
+| x1 | 188.50 | 172.82 |
+| x2a | 207.18 | 188.50 |
+| x2b | 172.82 | 207.18 |
+| x3a | 146.22 | 146.22 |
+| x3b | 230.86 | 230.86 |
+| y0 | 252.78 | 252.78 |
+| y1 | 120.14 | 120.14 |
+| y2a | 275.66 | 99.54 |
+| y2b | 99.54 | 275.66 |
+| y3a | 299.92 | 76.66 |
+| y3b | 76.66 | 299.92 |
+| a | 316.40 | 60.68 |
+| b | 60.68 | 47.40 |
+| c | 329.74 | 316.40 |
+| d | 47.40 | 329.74 |
+| e | 34.06 | 343.02 |
+| dm | 343.02 | 34.06 |
+
+### Extracted figures
+
+From `signoff run signoff/cap_array.toml` (SIGNOFF PASS), bench `matrix`
+(benches/cap_array.sp, a capacitance matrix from one port driven at a
+time), extracted array. Magic extracts once, with the kit's typical layer
+capacitances, so the corners move the MIM model only: K rises 15% at
+ss_cold (cap high) and falls 14% at ff_hot (cap low) while the wiring
+stays.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ratio_err, worst ratio error (%) | at most 0.2 | 0.026 | 0.023 | 0.030 |
+| signal_coupling, worst from other bottom plates (fF) | at most 0.25 | 0.141 | 0.141 | 0.141 |
+| pctsc_ct, larger Ct/K of X0, Y0 (%) | at most 3.0 | 2.51 | 2.18 | 2.91 |
+
+Each capacitor at tt (fF; the ratio error at ss_cold and ff_hot is within
+0.005 points of tt's). C is K_t to K_b: the MIM units plus 1.68 fF a unit
+of metal 4 pad and spine over the bottom plate, which the extraction
+counts although capm lies between (every unit alike, so ratios keep).
+"Top" is everything else on K_t, of which "tops" goes to other top plates
+and "signal" to other capacitors' bottom plates.
+
+| K | units | C | ratio err (%) | top | tops | signal |
+|---|---|---|---|---|---|---|
+| x0 | 19 | 1202.4 | +0.006 | 16.5 | 2.3 | 0.000 |
+| x1 | 9 | 569.4 | -0.012 | 127.2 | 53.1 | 0.007 |
+| x2a | 10 | 632.7 | -0.014 | 131.0 | 111.1 | 0.001 |
+| x2b | 10 | 632.8 | +0.001 | 63.8 | 48.2 | 0.019 |
+| x3a | 21 | 1328.9 | +0.001 | 110.3 | 86.4 | 0.035 |
+| x3b | 21 | 1328.8 | -0.003 | 156.8 | 95.0 | 0.050 |
+| y0 | 41 | 2594.6 | +0.004 | 65.1 | 21.1 | 0.007 |
+| y1 | 12 | 759.3 | -0.006 | 124.3 | 105.6 | 0.012 |
+| y2a | 7 | 442.9 | -0.017 | 149.9 | 132.9 | 0.003 |
+| y2b | 7 | 442.8 | -0.026 | 192.6 | 130.6 | 0.013 |
+| y3a | 21 | 1328.8 | -0.003 | 196.8 | 146.8 | 0.012 |
+| y3b | 21 | 1328.8 | -0.004 | 196.6 | 129.7 | 0.058 |
+| a | 39 | 2468.0 | +0.004 | 155.4 | 98.7 | 0.123 |
+| b | 41 | 2594.6 | +0.005 | 143.1 | 83.9 | 0.141 |
+| c | 27 | 1708.6 | +0.002 | 167.1 | 125.4 | 0.079 |
+| d | 22 | 1392.2 | +0.002 | 144.4 | 82.2 | 0.066 |
+| e | 14 | 885.9 | +0.003 | 108.4 | 88.8 | 0.033 |
+| dm | 14 | 885.9 | +0.003 | 89.0 | 47.5 | 0.036 |
+
+The bottom plates of X0 and Y0, which meet the virtual ground while they
+deliver, take 0.000 and 0.110 fF from other bottom plates. Ct of X0 is
+16.5 fF (1.37%), of Y0 65.1 fF (2.51%). With counts searched at these,
+the MIM corners alone move Ct/K enough to take the counts' ideal notch from
+65.3 dB to 58.8 dB (ss_cold) and 57.8 dB (ff_hot) (model.design.figures
+with K_eff = K^2/(K + Ct)). Of Y0's Ct about 40 fF is metal over the
+substrate: the spine's 38 gap crossings (0.23 fF each), 13 rows of exposed
+track and its bus. The top plates of the TSI and loop capacitors carry 64
+to 197 fF, mostly to other top plates along the south buses; both sides sit
+at agnd or a virtual ground whenever connected, so this loads the virtual
+grounds but moves no signal charge. model/array_extracted.json holds these
+per capacitor for the count search (`make array-parasitics`).
+
+Run times (8 cores, shared): drawing 1.2 s (`make layout`), DRC 5 s
+(KLayout and Magic), LVS 1 s, extraction 1 s, the matrix bench 2.5 s a
+corner, the whole `signoff run signoff/cap_array.toml` 8.7 s with the
+planted fault.
+
+### Routes to the level above
+
+With the top-plate switches in a row right below the array, each top port
+drops straight down: about 20 um of metal 4 (0.076 fF/um to substrate,
+about 1.5 fF a net). The bottom ports are on the north edge: with the
+bottom-plate switches in a row along it, about 20 um of metal 3 (0.09 fF/um,
+about 2 fF); with them south of the array, about 260 um of metal 3 around
+its side (about 23 fF a net). X0 and Y0's bottom routes meet the virtual
+ground when they deliver and want a vss track beside them on that way.
+
+### Failures met, cause and fix
+
+1. **Tcl `expr` on a joined list.** `expr {([join $xs +]) / ...}` stopped
+   with "can't use non-numeric string as operand": inside braces the
+   joined string is one operand. Fix: `tcl::mathop::+ {*}$xs`.
+2. **5560 DRC errors from overlapping cells.** `load cap_array` read the
+   previous run's cap_array.mag, and the script painted over it. Fix: the
+   script deletes its outputs first, and so does the Makefile.
+3. **740 errors of capm.11 (capm to unrelated metal 3 under 1.34 um).**
+   Magic flags any metal 3 edge within 1.34 um of a capm that it does not
+   surround, the bottom plate's own stubs included, and the rails and row
+   shields sat 0.8 to 1.06 um off the plates. Fix: the 1.2 um ledge where
+   stubs leave the plate; rails and first bottom tracks 1.2 um off the
+   plates; rows at 8.6 um (from 8.3 um), which puts the row shields 1.21 um
+   off.
+4. **Signal coupling over the limit on the first extraction.** Top plates
+   took up to 0.44 fF (B) and 0.37 fF (Y3b) from other bottom plates: the
+   fringe of plate edges across the top-route channels onto metal 4 of the
+   next column, which the metal 3 rail alone did not stop (shortening the
+   stubs changed nothing). Fix: the metal 4 cover over each rail, with
+   via 3 to it between units. Worst now 0.141 fF.
+5. **Y0's Ct 120 fF (4.8%) on the first cut.** Y0's odd units sat in a
+   corner of the array (an exit 18 rows long, a bus across 15 columns), and
+   its tracks ran 0.3 um from other tracks. Fix: the PCTSC triangle of two
+   stacked units and one at the south end, with 1.5 um clear beside PCTSC
+   tracks and 3 um around their buses: 65 fF. Widening the clearance to
+   3.5 um gave 2.50% against 2.51%, so it stays at 1.5 um; the rest is
+   metal to substrate.
+6. **18 floating metal 4 pieces.** The rail covers' ends past the last exit
+   had no via; the extraction named them net_..._m4, which
+   scripts/array_parasitics.py refuses. Fix: a via 3 at both ends of every
+   cover.
+7. **First placement: 13 runs in a column.** Compact triangles near the
+   middle split the poured runs, and the widest column sets its channels.
+   Fix: each pair's triangle is the candidate that leaves the fewest runs
+   after the pour (133 runs in all before, 122 now; the PCTSC triangle,
+   chosen for Ct, leaves 15 in two columns).
+8. **`alter @v_x0_t[acmag]=1` left every current at zero** in the matrix
+   deck. Fix: `alter v_x0_t ac=1`.
+9. **Rows refused: "the deck of bench matrix never uses {vdd}".** The array
+   has no supply. Fix: each row says so in its reason.
+
+### Not done
+
+- Y0's Ct is 2.5% and moves with the MIM corner (about 7 dB of the ideal
+  notch at the cap corners, above). A shorter route needs Y0 at the centre,
+  which moves the triangle to X0 and costs more there.
+- The buses south of the array are long (the pour puts a capacitor in two
+  mirrored columns), so the TSI and loop top plates carry 64 to 197 fF.
+- The placement pours each capacitor in one or two column pairs: its
+  centroid is exact, but second-order gradients are not cancelled the way
+  a finer interleave would.
