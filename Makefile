@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists phases cosim layout array-parasitics sim test pytest signoff clean
+.PHONY: all netlists phases cosim layout array-parasitics sim test pytest signoff notch-mc64 clean
 all: netlists phases cosim layout
 
 # ---- generated sources (committed, each with its generator) ----
@@ -58,6 +58,12 @@ signoff: all
 	scripts/signoff_all.sh $(CONFIGS)
 
 test: pytest signoff
+
+# ---- longer runs outside CI, recorded in doc/notes.md ----
+JOBS ?= $(shell nproc)
+notch-mc64: all
+	signoff sim signoff/bagdec.toml notch --corner ss_cold --samples 64 -j $(JOBS) --out build/notch_mc64
+	cat build/notch_mc64/spec/table.md
 
 clean:
 	rm -rf build
