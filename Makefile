@@ -19,7 +19,9 @@ netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist_cell.sh
 	scripts/netlist_cell.sh $*
 netlist/phasegen.spice: rtl/phasegen_pkg.sv scripts/gen_phasegen_spice.py
 	$(PY) scripts/gen_phasegen_spice.py
-netlists: $(CELLS:%=netlist/%.spice) netlist/phasegen.spice
+benches/params.spice: model/counts.json netlist/bagdec.spice scripts/gen_bench_params.py
+	$(PY) scripts/gen_bench_params.py
+netlists: $(CELLS:%=netlist/%.spice) netlist/phasegen.spice benches/params.spice
 
 # ---- build products (never committed) ----
 phases: build/phases/table.txt
