@@ -1,0 +1,121 @@
+bagdec hold: held-level error of the output sample-and-hold against level
+* Five copies of the output path, one for each level of V1 (agnd -0.25,
+* -0.1, 0, +0.1, +0.25 V), and two more at agnd -+0.1 V whose next stage
+* stays closed, which show the hold alone. Each copy has its own OTA1 in its
+* E configuration (D, E and C on vg, X0 to agnd, A tracking on v1 through
+* its top-plate switch), held at the level by a DC path from out to vg and
+* the non-inverting input on the level. The hold is netlist/outsh.spice,
+* loaded by the next stage as benches/fixture.spice has it (a kit tg closed
+* in E onto 1 pF of kit MIM, 0.2 pF of wire). The phases come from sources
+* of the dac_bridge's shape through phase drivers; the output, A and the
+* next stage track in slots 9-15 for three periods.
+* Prints for copy k: hold_err_k_mv, vout in mid-O (slot 4.5) less V1 just
+* before the switches open, and ns_err_k_mv, the same for the next stage's
+* sample; the slope of each from agnd -0.1 V to +0.1 V (the test mode's
+* step) in percent: hold_gain_err_pct, ns_gain_err_pct, and
+* hold_alone_gain_err_pct from copies 6 and 7.
+
+.param vdd=1.8
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/netlist/tg.spice
+.include $ROOT/netlist/phdrv.spice
+.include $ROOT/netlist/ota.spice
+.include $ROOT/netlist/bias.spice
+.include $ROOT/netlist/outsh.spice
+.include $ROOT/benches/params.spice
+
+.param tslot={1/15.36meg}
+.param wu=5.4
+.func wcap(n) {sqrt(n)*(wu+0.15)-0.15}
+.func wpf(c) {sqrt(c/2e-15)-0.15}
+
+* one output path at level lv
+.subckt holdpath lv agnd pe pn vout ns vdd vss
+ib vdd ibias 10u
+xb ibias vbn vbp vcn vcp vdd vss bias
+xa lv vg v1 vbn vbp vcn vcp vdd vss ota
+l1 v1 vg 1e9
+xd vg v1   sky130_fd_pr__cap_mim_m3_1 w={wcap(nd)}  l={wcap(nd)}
+xe vg agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(ne)}  l={wcap(ne)}
+xc vg agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(nc)}  l={wcap(nc)}
+xx0 vg agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(nx0)} l={wcap(nx0)}
+* A tracks V1; its top-plate switch opens with the track switch
+xca v1 a_t sky130_fd_pr__cap_mim_m3_1 w={wcap(na)}  l={wcap(na)}
+xda pe s_a s_a_b vdd vss phdrv
+xta a_t agnd s_a s_a_b vdd vss tg wn={wn_a} wp={wp_a}
+* output hold, V1 selected
+xdm pe s_mux s_mux_b vdd vss phdrv
+xdo vss s_osel s_osel_b vdd vss phdrv
+xout v1 agnd vout s_osel s_osel_b s_mux s_mux_b vdd vss outsh
+* next stage
+xdn pn s_ns s_ns_b vdd vss phdrv
+xns vout ns s_ns s_ns_b vdd vss tg wn=1 wp=2
+xcns ns vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+xcw vout vss sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
+.ends holdpath
+
+vdd vdd 0 {vdd}
+vag agnd 0 {vdd/2}
+* high in slots 9-15 of each period, 1 ns edges, 2 ns after the slot's clock edge
+vpe pe 0 pulse(0 {vdd} {9*tslot+2n} 1n 1n {7*tslot-1n} {16*tslot})
+vl1 l1 0 {vdd/2-0.25}
+vl2 l2 0 {vdd/2-0.1}
+vl3 l3 0 {vdd/2}
+vl4 l4 0 {vdd/2+0.1}
+vl5 l5 0 {vdd/2+0.25}
+xp1 l1 agnd pe pe vout1 ns1 vdd 0 holdpath
+xp2 l2 agnd pe pe vout2 ns2 vdd 0 holdpath
+xp3 l3 agnd pe pe vout3 ns3 vdd 0 holdpath
+xp4 l4 agnd pe pe vout4 ns4 vdd 0 holdpath
+xp5 l5 agnd pe pe vout5 ns5 vdd 0 holdpath
+* the hold alone: the next stage's switch closed throughout
+xp6 l2 agnd pe vdd vout6 ns6 vdd 0 holdpath
+xp7 l4 agnd pe vdd vout7 ns7 vdd 0 holdpath
+
+.control
+set num_threads=1
+save v(vout1) v(vout2) v(vout3) v(vout4) v(vout5) v(vout6) v(vout7) v(ns1) v(ns2) v(ns3) v(ns4) v(ns5) v(ns6) v(ns7)
++ v(xp1.v1) v(xp2.v1) v(xp3.v1) v(xp4.v1) v(xp5.v1) v(xp6.v1) v(xp7.v1) v(pe)
+tran 0.5n 3.5u 0 5n
+* the third track window ends at slot 48 (plus the edge's 2 ns); read in slot 52.5
+let tslot = 1/15.36e6
+let topen = 48*tslot + 2e-9
+let tread = 52.5*tslot
+let bad = 0
+foreach k 1 2 3 4 5 6 7
+  let ve = 1000
+  let vh = 1000
+  let vn = 1000
+  meas tran ve find v(xp{$k}.v1) at=$&topen
+  meas tran vh find v(vout{$k}) at=$&tread
+  meas tran vn find v(ns{$k}) at=$&tread
+  if ve > 999
+    let bad = 1
+  end
+  if vh > 999
+    let bad = 1
+  end
+  if vn > 999
+    let bad = 1
+  end
+  let e{$k} = 1000*(vh - ve)
+  let n{$k} = 1000*(vn - ve)
+end
+if bad = 1
+  echo "error: a level was not read"
+else
+  foreach k 1 2 3 4 5
+    let ek = e{$k}
+    let nk = n{$k}
+    echo "hold_err_{$k}_mv = $&ek"
+    echo "ns_err_{$k}_mv = $&nk"
+  end
+  let g = 100*(e4 - e2)/1000/0.2
+  let gn = 100*(n4 - n2)/1000/0.2
+  echo "hold_gain_err_pct = $&g"
+  echo "ns_gain_err_pct = $&gn"
+  let go = 100*(e7 - e6)/1000/0.2
+  echo "hold_alone_gain_err_pct = $&go"
+end
+.endc
+.end
