@@ -1,164 +1,255 @@
 * bagdec stability: loop gain and phase margin of OTA1 and OTA2 in their charge-transfer configurations
 *
-* Four configurations, one OTA and one bias block each, built from kit MIM capacitors
-* of the unit counts of model/counts.json (one cap_mim_m3_1 a capacitor, sized for its count):
-*   1o  OTA1 in O: D out-vg; E vg-V2; X1, X2, X3 vg-agnd
-*   1e  OTA1 in E: D out-vg; E, C vg-V2; X0 vg-agnd; A out-agnd; output hold 1 pF + 1.2 pF on out
-*   2o  OTA2 in O: B out-vg; A, Y1, Y2, Y3 vg-agnd; C, E out-agnd (vg1 is a virtual ground)
-*   2e  OTA2 in E: B out-vg; Y0 vg-agnd; C, E out-agnd
-* V2 (OTA2's output, seen by OTA1) is AC-grounded at agnd.
+* The whole switched network as built, frozen in one slot: the capacitor array cell, every branch,
+* the balance dummy, the loop's A and C switches, the output hold and the next stage of
+* benches/fixture.spice, each switch a kit tg with the widths of netlist/bagdec.spice
+* (benches/params.spice) and its gate held on or off as the phase table has it in that slot of
+* period 0. Both OTAs and their bias block run in every copy. Five copies:
+*   s4   O, slots 1-7: X1, X2b, X3a, A deliver; X2a tracks; C on agnd
+*   s12  E, slots 10-15: X0, Y0 deliver; C between v2 and vg1; A, the hold and the next stage on v1
+*   s0, s8, s9   the slots between: nothing delivers, X0 and Y0 flip in slot 9
+* vin comes through the source's 1 kOhm; agnd is ideal.
 *
-* DC: the inverting input sees only capacitors, so each configuration has a DC-only feedback path,
-* an inductor from out to vg (a short at DC, open above a few Hz), and the operating point is
-* checked: an output more than 50 mV from agnd prints an error line and no pm figure.
+* DC: the virtual grounds see only capacitors, so each OTA has a DC-only feedback path, an
+* inductor from out to vg (a short at DC, open above a few Hz); an output more than 50 mV from
+* agnd at the operating point prints an error line and no pm figure.
 *
-* Loop gain: Middlebrook's double injection at the inverting input, with the capacitive feedback
-* in place. A voltage source vi (vg side to OTA pin side) and a current source ii into vg; two AC
-* runs, one with each source:
+* Loop gain: Middlebrook's double injection at each OTA's inverting input, a voltage source vi
+* (vg side to OTA pin side) and a current source ii into vg; two AC runs for each OTA:
 *   voltage run:  Tv = -v(vg) / v(pin)
 *   current run:  Ti = i(vg side) / i(pin side), the two parts of the injected current
 *   T = (Tv*Ti - 1) / (Tv + Ti + 2)
-* PM = 180 + phase(T) where |T| falls through 1. pm1_deg and pm2_deg are the worse of each OTA's phases.
+* PM = 180 + phase(T) where |T| falls through 1. pm1_deg and pm2_deg are the worse of O (s4) and
+* E (s12) for each OTA, the charge-transfer loops; pm1_idle_deg and pm2_idle_deg the worst of the
+* slots between.
 
 .param vdd=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../netlist/ota.spice
-.include ../netlist/bias.spice
+.include $ROOT/netlist/ota.spice
+.include $ROOT/netlist/bias.spice
+.include $ROOT/netlist/tg.spice
+.include $ROOT/netlist/cap_array.spice
+.include $ROOT/netlist/branches.spice
+.include $ROOT/netlist/outsh.spice
+.include $ROOT/benches/params.spice
 
-* unit counts (model/counts.json) and the MIM side for n units: 2 fF/um2 on (W + 0.15)(L + 0.15),
-* unit W = L = 5.4 um
-.param nx0=19 nx1=9 nx2=10 nx3=21 nd=22 nc=27 ne=14
-.param ny0=41 ny1=12 ny2=7 ny3=21 na=39 nb=41
-.param wu=5.4
-.func wcap(n) {sqrt(n)*(wu+0.15)-0.15}
-.func wpf(c) {sqrt(c/2e-15)-0.15}
+* slot q of period 0 lies in [a, b)
+.func win(q,a,b) {(q >= a && q < b) ? 1 : 0}
+
+* a gate pair held on (1) or off (0)
+.subckt gate en en_b vss on=0
+ve  en   vss {vdd*on}
+veb en_b vss {vdd*(1-on)}
+.ends gate
+
+* the decimator's switched network frozen in slot s; g1, g2 are the OTAs' inverting pins,
+* n1, n2 their virtual-ground nets
+.subckt frozen g1 n1 g2 n2 v1 v2 agnd vdd vss s=4
+.param te={win(s,9,16)} tl={win(s,9,16) || s == 0} dl={win(s,1,8)}
+.param to={win(s,1,8)} tol={win(s,1,9)}
+* phases of period 0 (rtl/phasegen_pkg.sv, phase_row)
+xg_x0_f  s_x0_f  s_x0_f_b  vss gate on={win(s,0,8) || win(s,10,16)}
+xg_x0_gv s_x0_gv s_x0_gv_b vss gate on={tol}
+xg_x0_gf s_x0_gf s_x0_gf_b vss gate on={s == 9}
+xg_x0_gd s_x0_gd s_x0_gd_b vss gate on={win(s,10,16)}
+xg_x1_te s_x1_te s_x1_te_b vss gate on={te}
+xg_x1_tl s_x1_tl s_x1_tl_b vss gate on={tl}
+xg_x1_d  s_x1_d  s_x1_d_b  vss gate on={dl}
+xg_x2a_te s_x2a_te s_x2a_te_b vss gate on={to}
+xg_x2a_tl s_x2a_tl s_x2a_tl_b vss gate on={tol}
+xg_x2a_d  s_x2a_d  s_x2a_d_b  vss gate on=0
+xg_x2b_te s_x2b_te s_x2b_te_b vss gate on=0
+xg_x2b_tl s_x2b_tl s_x2b_tl_b vss gate on=0
+xg_x2b_d  s_x2b_d  s_x2b_d_b  vss gate on={dl}
+xg_x3a_te s_x3a_te s_x3a_te_b vss gate on={te}
+xg_x3a_tl s_x3a_tl s_x3a_tl_b vss gate on={te}
+xg_x3a_d  s_x3a_d  s_x3a_d_b  vss gate on={dl}
+xg_x3b_te s_x3b_te s_x3b_te_b vss gate on=0
+xg_x3b_tl s_x3b_tl s_x3b_tl_b vss gate on={s == 0}
+xg_x3b_d  s_x3b_d  s_x3b_d_b  vss gate on=0
+xg_a_te s_a_te s_a_te_b vss gate on={te}
+xg_a_tl s_a_tl s_a_tl_b vss gate on={tl}
+xg_a_d  s_a_d  s_a_d_b  vss gate on={dl}
+xg_c_t  s_c_t  s_c_t_b  vss gate on={te}
+xg_c_b  s_c_b  s_c_b_b  vss gate on={tl}
+xg_c_g  s_c_g  s_c_g_b  vss gate on={dl}
+xg_dm_v s_dm_v s_dm_v_b vss gate on={tl}
+xg_dm_g s_dm_g s_dm_g_b vss gate on={dl}
+xg_mux  s_mux  s_mux_b  vss gate on={te}
+xg_osel s_osel s_osel_b vss gate on=0
+
+* source
+vsig vsig vss {vdd/2}
+rsrc vsig vin 1k
+
+* capacitor array: D vg1-v1, E vg1-v2, B vg2-v2 wired (netlist/bagdec.spice)
+xcap x0_t x0_b x1_t x1_b x2a_t x2a_b x2b_t x2b_b x3a_t x3a_b x3b_t x3b_b
++ y0_t y0_b y1_t y1_b y2a_t y2a_b y2b_t y2b_b y3a_t y3a_b y3b_t y3b_b
++ a_t a_b n2 v2 c_t c_b n1 v1 n1 v2 agnd dm_b vss cap_array
+
+* X set into vg1, Y set into vg2; the Y set keeps the X set's timing
+xbx0  x0_t  x0_b  vin agnd n1 s_x0_f s_x0_f_b s_x0_gv s_x0_gv_b
++ s_x0_gf s_x0_gf_b s_x0_gd s_x0_gd_b vdd vss pctsc wn={wn_x0} wp={wp_x0} wnf={wnf_x0} wpf={wpf_x0}
+xbx1  x1_t  x1_b  vin agnd n1 s_x1_te s_x1_te_b s_x1_tl s_x1_tl_b
++ s_x1_d s_x1_d_b vdd vss tsi wn={wn_x1} wp={wp_x1}
+xbx2a x2a_t x2a_b vin agnd n1 s_x2a_te s_x2a_te_b s_x2a_tl s_x2a_tl_b
++ s_x2a_d s_x2a_d_b vdd vss tsi wn={wn_x2a} wp={wp_x2a}
+xbx2b x2b_t x2b_b vin agnd n1 s_x2b_te s_x2b_te_b s_x2b_tl s_x2b_tl_b
++ s_x2b_d s_x2b_d_b vdd vss tsi wn={wn_x2b} wp={wp_x2b}
+xbx3a x3a_t x3a_b vin agnd n1 s_x3a_te s_x3a_te_b s_x3a_tl s_x3a_tl_b
++ s_x3a_d s_x3a_d_b vdd vss tsi wn={wn_x3a} wp={wp_x3a}
+xbx3b x3b_t x3b_b vin agnd n1 s_x3b_te s_x3b_te_b s_x3b_tl s_x3b_tl_b
++ s_x3b_d s_x3b_d_b vdd vss tsi wn={wn_x3b} wp={wp_x3b}
+xby0  y0_t  y0_b  vin agnd n2 s_x0_f s_x0_f_b s_x0_gv s_x0_gv_b
++ s_x0_gf s_x0_gf_b s_x0_gd s_x0_gd_b vdd vss pctsc wn={wn_y0} wp={wp_y0} wnf={wnf_y0} wpf={wpf_y0}
+xby1  y1_t  y1_b  vin agnd n2 s_x1_te s_x1_te_b s_x1_tl s_x1_tl_b
++ s_x1_d s_x1_d_b vdd vss tsi wn={wn_y1} wp={wp_y1}
+xby2a y2a_t y2a_b vin agnd n2 s_x2a_te s_x2a_te_b s_x2a_tl s_x2a_tl_b
++ s_x2a_d s_x2a_d_b vdd vss tsi wn={wn_y2a} wp={wp_y2a}
+xby2b y2b_t y2b_b vin agnd n2 s_x2b_te s_x2b_te_b s_x2b_tl s_x2b_tl_b
++ s_x2b_d s_x2b_d_b vdd vss tsi wn={wn_y2b} wp={wp_y2b}
+xby3a y3a_t y3a_b vin agnd n2 s_x3a_te s_x3a_te_b s_x3a_tl s_x3a_tl_b
++ s_x3a_d s_x3a_d_b vdd vss tsi wn={wn_y3a} wp={wp_y3a}
+xby3b y3b_t y3b_b vin agnd n2 s_x3b_te s_x3b_te_b s_x3b_tl s_x3b_tl_b
++ s_x3b_d s_x3b_d_b vdd vss tsi wn={wn_y3b} wp={wp_y3b}
+
+* balance dummy
+xdmv dm_b vin  s_dm_v s_dm_v_b vdd vss tg wn={wn_dm} wp={wp_dm}
+xdmg dm_b agnd s_dm_g s_dm_g_b vdd vss tg wn={wn_dm} wp={wp_dm}
+
+* loop: bias, both OTAs with their DC paths, the A and C switches (netlist/loop.spice)
+ib vdd ibias 10u
+xbias ibias vbn vbp vcn vcp vdd vss bias
+xota1 agnd g1 v1 vbn vbp vcn vcp vdd vss ota
+xota2 agnd g2 v2 vbn vbp vcn vcp vdd vss ota
+l1 v1 n1 1e9
+l2 v2 n2 1e9
+xate a_t agnd s_a_te s_a_te_b vdd vss tg wn={wn_a} wp={wp_a}
+xatl a_b v1   s_a_tl s_a_tl_b vdd vss tg wn={wn_a} wp={wp_a}
+xadb a_b agnd s_a_d  s_a_d_b  vdd vss tg wn={wn_a} wp={wp_a}
+xadt a_t n2   s_a_d  s_a_d_b  vdd vss tg wn={wn_a} wp={wp_a}
+xctt c_t n1   s_c_t  s_c_t_b  vdd vss tg wn={wn_c} wp={wp_c}
+xcbb c_b v2   s_c_b  s_c_b_b  vdd vss tg wn={wn_c} wp={wp_c}
+xcgt c_t agnd s_c_g  s_c_g_b  vdd vss tg wn={wn_c} wp={wp_c}
+xcgb c_b agnd s_c_g  s_c_g_b  vdd vss tg wn={wn_c} wp={wp_c}
+
+* output hold and the next stage (benches/fixture.spice), closed in E with C's top switch
+xout v1 v2 vout s_osel s_osel_b s_mux s_mux_b vdd vss outsh
+xns vout ns s_c_t s_c_t_b vdd vss tg wn=1 wp=2
+xcns ns vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+xcw vout vss sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
+.ends frozen
 
 vdd vdd 0 {vdd}
 vagnd agnd 0 {vdd/2}
-vv2 v2 0 {vdd/2}
 
-* ---- 1o: OTA1 in O
-ib1o vdd ib1o 10u
-xb1o ib1o vbn1o vbp1o vcn1o vcp1o vdd 0 bias
-xa1o agnd g1o o1o vbn1o vbp1o vcn1o vcp1o vdd 0 ota
-vi1o g1o n1o dc 0 ac 0
-ii1o 0 n1o dc 0 ac 0
-l1o o1o n1o 1e9
-xd1o  n1o o1o sky130_fd_pr__cap_mim_m3_1 w={wcap(nd)}  l={wcap(nd)}
-xe1o  n1o v2  sky130_fd_pr__cap_mim_m3_1 w={wcap(ne)}  l={wcap(ne)}
-xx11o n1o agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(nx1)} l={wcap(nx1)}
-xx21o n1o agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(nx2)} l={wcap(nx2)}
-xx31o n1o agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(nx3)} l={wcap(nx3)}
-
-* ---- 1e: OTA1 in E
-ib1e vdd ib1e 10u
-xb1e ib1e vbn1e vbp1e vcn1e vcp1e vdd 0 bias
-xa1e agnd g1e o1e vbn1e vbp1e vcn1e vcp1e vdd 0 ota
-vi1e g1e n1e dc 0 ac 0
-ii1e 0 n1e dc 0 ac 0
-l1e o1e n1e 1e9
-xd1e  n1e o1e sky130_fd_pr__cap_mim_m3_1 w={wcap(nd)}  l={wcap(nd)}
-xe1e  n1e v2  sky130_fd_pr__cap_mim_m3_1 w={wcap(ne)}  l={wcap(ne)}
-xc1e  n1e v2  sky130_fd_pr__cap_mim_m3_1 w={wcap(nc)}  l={wcap(nc)}
-xx01e n1e agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(nx0)} l={wcap(nx0)}
-xa_1e o1e agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(na)}  l={wcap(na)}
-xh1e  o1e agnd sky130_fd_pr__cap_mim_m3_1 w={wpf(1e-12)} l={wpf(1e-12)}
-xn1e  o1e agnd sky130_fd_pr__cap_mim_m3_1 w={wpf(1.2e-12)} l={wpf(1.2e-12)}
-
-* ---- 2o: OTA2 in O
-ib2o vdd ib2o 10u
-xb2o ib2o vbn2o vbp2o vcn2o vcp2o vdd 0 bias
-xa2o agnd g2o o2o vbn2o vbp2o vcn2o vcp2o vdd 0 ota
-vi2o g2o n2o dc 0 ac 0
-ii2o 0 n2o dc 0 ac 0
-l2o o2o n2o 1e9
-xb_2o n2o o2o sky130_fd_pr__cap_mim_m3_1 w={wcap(nb)}  l={wcap(nb)}
-xa_2o n2o agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(na)}  l={wcap(na)}
-xy12o n2o agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(ny1)} l={wcap(ny1)}
-xy22o n2o agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(ny2)} l={wcap(ny2)}
-xy32o n2o agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(ny3)} l={wcap(ny3)}
-xc2o  o2o agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(nc)}  l={wcap(nc)}
-xe2o  o2o agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(ne)}  l={wcap(ne)}
-
-* ---- 2e: OTA2 in E
-ib2e vdd ib2e 10u
-xb2e ib2e vbn2e vbp2e vcn2e vcp2e vdd 0 bias
-xa2e agnd g2e o2e vbn2e vbp2e vcn2e vcp2e vdd 0 ota
-vi2e g2e n2e dc 0 ac 0
-ii2e 0 n2e dc 0 ac 0
-l2e o2e n2e 1e9
-xb_2e n2e o2e sky130_fd_pr__cap_mim_m3_1 w={wcap(nb)}  l={wcap(nb)}
-xy02e n2e agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(ny0)} l={wcap(ny0)}
-xc2e  o2e agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(nc)}  l={wcap(nc)}
-xe2e  o2e agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(ne)}  l={wcap(ne)}
+* each copy: injection at OTA1 (vi1, ii1) and at OTA2 (vi2, ii2)
+vi1s0 g1s0 n1s0 dc 0 ac 0
+ii1s0 0 n1s0 dc 0 ac 0
+vi2s0 g2s0 n2s0 dc 0 ac 0
+ii2s0 0 n2s0 dc 0 ac 0
+xs0 g1s0 n1s0 g2s0 n2s0 o1s0 o2s0 agnd vdd 0 frozen s=0
+vi1s4 g1s4 n1s4 dc 0 ac 0
+ii1s4 0 n1s4 dc 0 ac 0
+vi2s4 g2s4 n2s4 dc 0 ac 0
+ii2s4 0 n2s4 dc 0 ac 0
+xs4 g1s4 n1s4 g2s4 n2s4 o1s4 o2s4 agnd vdd 0 frozen s=4
+vi1s8 g1s8 n1s8 dc 0 ac 0
+ii1s8 0 n1s8 dc 0 ac 0
+vi2s8 g2s8 n2s8 dc 0 ac 0
+ii2s8 0 n2s8 dc 0 ac 0
+xs8 g1s8 n1s8 g2s8 n2s8 o1s8 o2s8 agnd vdd 0 frozen s=8
+vi1s9 g1s9 n1s9 dc 0 ac 0
+ii1s9 0 n1s9 dc 0 ac 0
+vi2s9 g2s9 n2s9 dc 0 ac 0
+ii2s9 0 n2s9 dc 0 ac 0
+xs9 g1s9 n1s9 g2s9 n2s9 o1s9 o2s9 agnd vdd 0 frozen s=9
+vi1s12 g1s12 n1s12 dc 0 ac 0
+ii1s12 0 n1s12 dc 0 ac 0
+vi2s12 g2s12 n2s12 dc 0 ac 0
+ii2s12 0 n2s12 dc 0 ac 0
+xs12 g1s12 n1s12 g2s12 n2s12 o1s12 o2s12 agnd vdd 0 frozen s=12
 
 .control
 set num_threads=1
 op
 let bad = 0
-foreach k 1o 1e 2o 2e
-  let dv = v(o{$k}) - v(agnd)
-  echo "op_dv{$k}_v = $&dv"
-  if abs(dv) > 0.05
-    echo "error: configuration {$k}: OTA output $&dv V from agnd at the operating point"
-    let bad = 1
+foreach k s0 s4 s8 s9 s12
+  foreach j 1 2
+    let dv = v(o{$j}{$k}) - v(agnd)
+    echo "op_dv{$j}{$k}_v = $&dv"
+    if abs(dv) > 0.05
+      echo "error: copy {$k}: OTA{$j} output $&dv V from agnd at the operating point"
+      let bad = 1
+    end
   end
 end
+* values are carried in variables: a vector made by let lives in the plot of its analysis
+set missing = 0
 if bad = 0
-  * voltage run
-  foreach k 1o 1e 2o 2e
-    alter @vi{$k}[acmag] = 1
-    alter @ii{$k}[acmag] = 0
-  end
-  ac dec 50 1k 1g
-  foreach k 1o 1e 2o 2e
-    let tv{$k} = -v(n{$k})/v(g{$k})
-  end
-  set vplot = $curplot
-  * current run
-  foreach k 1o 1e 2o 2e
-    alter @vi{$k}[acmag] = 0
-    alter @ii{$k}[acmag] = 1
-  end
-  ac dec 50 1k 1g
-  let missing = 0
-  foreach k 1o 1e 2o 2e
-    let ia = -i(vi{$k})
-    let ti = (1 - ia)/ia
-    let tv = {$vplot}.tv{$k}
-    let t = (tv*ti - 1)/(tv + ti + 2)
-    let tmag = mag(t)
-    let tph = 180/pi*cph(t)
-    * a failed meas keeps the old value: start from impossible ones and check
-    let fc = -1
-    let ph = 1000
-    meas ac fc when tmag=1 fall=1
-    meas ac ph find tph at=fc
-    let ok = 1
-    if fc < 0
-      echo "error: configuration {$k}: the loop gain never falls through 1"
-      let ok = 0
+  foreach j 1 2
+    * voltage run at OTA j
+    foreach k s0 s4 s8 s9 s12
+      alter @vi{$j}{$k}[acmag] = 1
+      alter @ii{$j}{$k}[acmag] = 0
     end
-    if ph > 999
-      echo "error: configuration {$k}: no phase at the crossover"
-      let ok = 0
+    ac dec 50 1k 1g
+    foreach k s0 s4 s8 s9 s12
+      let tv{$k} = -v(n{$j}{$k})/v(g{$j}{$k})
     end
-    if ok = 1
-      * phase margin, folded into (-180, 180]
-      let pmk = 180 + ph
-      let pmk = pmk - 360*floor((pmk + 180)/360)
-      let pm{$k} = pmk
-      echo "fc{$k}_hz = $&fc"
-      echo "pm{$k}_deg = $&pmk"
-    else
-      let missing = 1
+    set vplot = $curplot
+    * current run at OTA j
+    foreach k s0 s4 s8 s9 s12
+      alter @vi{$j}{$k}[acmag] = 0
+      alter @ii{$j}{$k}[acmag] = 1
+    end
+    ac dec 50 1k 1g
+    foreach k s0 s4 s8 s9 s12
+      let ia = -i(vi{$j}{$k})
+      let ti = (1 - ia)/ia
+      let tv = {$vplot}.tv{$k}
+      let t = (tv*ti - 1)/(tv + ti + 2)
+      let tmag = mag(t)
+      let tph = 180/pi*cph(t)
+      * a failed meas keeps the old value: start from impossible ones and check
+      let fc = -1
+      let ph = 1000
+      meas ac fc when tmag=1 fall=1
+      meas ac ph find tph at=fc
+      let ok = 1
+      if fc < 0
+        echo "error: copy {$k}: the loop gain of OTA{$j} never falls through 1"
+        let ok = 0
+      end
+      if ph > 999
+        echo "error: copy {$k}: no phase at the crossover of OTA{$j}"
+        let ok = 0
+      end
+      if ok = 1
+        * phase margin, folded into (-180, 180]
+        let pmk = 180 + ph
+        let pmk = pmk - 360*floor((pmk + 180)/360)
+        set pm{$j}{$k} = "$&pmk"
+        echo "fc{$j}{$k}_hz = $&fc"
+        echo "pm{$j}{$k}_deg = $&pmk"
+      else
+        set missing = 1
+      end
+    end
+    * back to no injection at OTA j
+    foreach k s0 s4 s8 s9 s12
+      alter @ii{$j}{$k}[acmag] = 0
     end
   end
-  if missing = 0
-    let pm1 = min(pm1o, pm1e)
-    let pm2 = min(pm2o, pm2e)
+  if $missing = 0
+    let pm1 = min($pm1s4, $pm1s12)
+    let pm2 = min($pm2s4, $pm2s12)
+    let pm1i = min($pm1s0, min($pm1s8, $pm1s9))
+    let pm2i = min($pm2s0, min($pm2s8, $pm2s9))
     echo "pm1_deg = $&pm1"
     echo "pm2_deg = $&pm2"
+    echo "pm1_idle_deg = $&pm1i"
+    echo "pm2_idle_deg = $&pm2i"
   end
 end
 .endc
