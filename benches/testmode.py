@@ -61,9 +61,15 @@ wrdata testmode.dat v(vout) v(xfix.p_mux)
 
 
 def main():
-    branch = int(os.environ["SIGNOFF_BRANCH"])
-    if branch not in meas.BRANCHES:
-        sys.exit(f"testmode: branch {branch} is not 0-7")
+    # `signoff sim --at branch=4` passes "4.0", a configuration's list "4"
+    text = os.environ["SIGNOFF_BRANCH"]
+    try:
+        value = float(text)
+    except ValueError:
+        sys.exit(f"testmode: branch {text!r} is not a number")
+    branch = int(value)
+    if branch != value or branch not in meas.BRANCHES:
+        sys.exit(f"testmode: branch {text} is not 0-7")
     d = os.environ["SIGNOFF_DIR"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     with open(os.path.join(d, "testmode.sp"), "w") as fh:
