@@ -7,7 +7,9 @@ bagdec response: seven tones through the whole decimator, transistors
 * to settle (the loop decays by 1e-4 in 21 us), 50 us measured.
 * benches/response_post.py reads resp.dat: the held output once an output
 * period, the source, the output track phase and the supply current; it
-* prints peak_freq_khz, peak_gain_db, resp_err_db and power_mw.
+* prints peak_freq_khz, peak_gain_db, resp_err_db and power_mw. From
+* settle.dat (V1, V2 and two phases that end E and O) it prints the
+* settling of V1 and V2 at the end of each phase, settle_*_pct.
 .param vdd=1.8
 .param tm=0 bsel=0
 .include $ROOT/benches/stimulus.spice
@@ -23,8 +25,9 @@ vt7 vsig t6 sin(0 16m 300k 0 0 235)
 
 .control
 set num_threads=1
-save v(vsig) v(vout) v(xfix.p_mux) i(vdd)
+save v(vsig) v(vout) v(xfix.p_mux) i(vdd) v(xfix.xdut.v1) v(xfix.xdut.v2) v(xfix.p_c_t) v(xfix.p_a_d)
 tran 2n 71u 0 20n
 wrdata resp.dat v(vsig) v(vout) v(xfix.p_mux) i(vdd)
+wrdata settle.dat v(xfix.xdut.v1) v(xfix.xdut.v2) v(xfix.p_c_t) v(xfix.p_a_d)
 .endc
 .end

@@ -6,6 +6,10 @@ Reads $SIGNOFF_DIR/resp.dat: v(vsig), v(vout), v(xfix.p_mux), i(vdd). The
 input's complex amplitudes are fitted on the source itself, so the deck's
 tone table is the only one. The output is read from the first output
 period that starts after 20 us of settling.
+
+From settle.dat (V1, V2, p_c_t that ends E, p_a_d that ends O) it prints
+the settling of V1 and V2 at the end of E and of O over the same periods
+(meas.settling_figures): settle_pct and its four parts.
 """
 
 import os
@@ -26,8 +30,11 @@ def main():
     _, ain = meas.tone_fit(t[keep], vsig[keep], meas.TONES_HZ)
     fig = meas.response_figures(t, vout, ain, t0)
     fig["power_mw"] = meas.power_mw(t, np.full_like(t, vdd), idd, t0)
+    ts, (v1, v2, pct, pad), _ = meas.read_run("settle.dat", 4)
+    fig.update(meas.settling_figures(ts, v1, v2, pct, pad, vdd, t0))
     meas.print_figures(fig, ["peak_freq_khz", "peak_gain_db", "resp_err_db",
-                             "resp_phase_err_deg", "power_mw"])
+                             "resp_phase_err_deg", "power_mw", "settle_pct", "settle_v1_e_pct",
+                             "settle_v2_e_pct", "settle_v1_o_pct", "settle_v2_o_pct"])
 
 
 if __name__ == "__main__":
