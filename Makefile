@@ -2,6 +2,7 @@
 #   make          netlists, phase table, d_cosim library, layouts (everything from source)
 #   make sim      the decimator at typical: response, notch, offset; prints its table
 #   make test     every test: pytest, then signoff run on each configuration in signoff/
+#   make crossings  block benches and two whole-circuit benches at the crossings, once, outside CI
 SHELL := bash
 PY    ?= python3
 CELLS := ota bias tg phdrv cap_array
@@ -9,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists phases cosim layout array-parasitics sim test pytest signoff clean
+.PHONY: all netlists phases cosim layout array-parasitics sim test pytest signoff crossings clean
 all: netlists phases cosim layout
 
 # ---- generated sources (committed, each with its generator) ----
@@ -60,6 +61,9 @@ signoff: all
 	scripts/signoff_all.sh $(CONFIGS)
 
 test: pytest signoff
+
+crossings: all
+	scripts/crossings.sh
 
 clean:
 	rm -rf build

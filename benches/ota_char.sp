@@ -10,8 +10,9 @@
 *     idd_ota_ua    supply current of the OTA; idd_bias_ua that of the bias block, reference included
 *     tail_vds_v    Vds of the input tail; satmin_ota_v, satmin_bias_v the least |Vds| - |Vdsat| over the
 *                   OTA's MOS and over the bias block's saturated MOS (which one: satmin_*_dev)
-*  2. The four charge-transfer configurations of benches/stability.sp (kit MIM of the unit counts of
-*     model/counts.json, DC path by an inductor), each driven by a step on one input capacitor:
+*  2. The four charge-transfer configurations, each one kit MIM a capacitor of the unit counts of
+*     model/counts.json (benches/params.spice), the output hold and the next stage as 2.2 pF and 1 pF
+*     on OTA1 in E, DC path by an inductor, each driven by a step on one input capacitor:
 *     a 10 mV output step at 0.1 us (overshoot os*_pct), a 0.45 V output step up at 1.1 us and back
 *     at 2.1 us. tau*_up_ns, tau*_dn_ns: the time from the step to the last crossing of 0.05 % of the
 *     step, divided by ln(2000); slewing included. tau_max_ns is the largest of them.
@@ -19,15 +20,13 @@
 *     is the mismatch sigma when the library is an _mm one, with a fixed seed).
 
 .param vdd=1.8
-.temp 27
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../netlist/ota.spice
-.include ../netlist/bias.spice
+.include $ROOT/netlist/ota.spice
+.include $ROOT/netlist/bias.spice
+.include $ROOT/benches/params.spice
 * fixed seed for the mismatch draws of an _mm library
 .options seed=1
 
-.param nx0=19 nx1=9 nx2=10 nx3=21 nd=22 nc=27 ne=14
-.param ny0=41 ny1=12 ny2=7 ny3=21 na=39 nb=41
 .param wu=5.4
 .func wcap(n) {sqrt(n)*(wu+0.15)-0.15}
 .func wpf(c) {sqrt(c/2e-15)-0.15}
@@ -77,8 +76,8 @@ xe1e  n1e s1e sky130_fd_pr__cap_mim_m3_1 w={wcap(ne)}  l={wcap(ne)}
 xc1e  n1e s1e sky130_fd_pr__cap_mim_m3_1 w={wcap(nc)}  l={wcap(nc)}
 xx01e n1e agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(nx0)} l={wcap(nx0)}
 xa_1e o1e agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(na)}  l={wcap(na)}
-xh1e  o1e agnd sky130_fd_pr__cap_mim_m3_1 w={wpf(1e-12)} l={wpf(1e-12)}
-xn1e  o1e agnd sky130_fd_pr__cap_mim_m3_1 w={wpf(1.2e-12)} l={wpf(1.2e-12)}
+xh1e  o1e agnd sky130_fd_pr__cap_mim_m3_1 w={wpf(2.2e-12)} l={wpf(2.2e-12)}
+xn1e  o1e agnd sky130_fd_pr__cap_mim_m3_1 w={wpf(1e-12)} l={wpf(1e-12)}
 * OTA2 in O: step on A
 ibs2 vdd ibs2 10u
 xbs2 ibs2 vbns2 vbps2 vcns2 vcps2 vdd 0 bias

@@ -10,7 +10,8 @@ bagdec phdrv: turn-on and turn-off delays of the phase driver
 * has fallen below vdd/2 and en_b has risen above it, and as on at the first
 * of en rising above / en_b falling below vdd/2 (both conservative for a
 * signal near agnd). Delays are from in crossing vdd/2.
-* Corners: vdd, .temp and the .lib section below.
+* Corners: run by signoff sim with a corner of signoff/bagdec.toml or of
+* crossings/bagdec.toml; a plain run (scripts/run_deck.sh) is tt at 27 C.
 * Prints:
 *   toff_heavy_ns, toff_light_ns   in falling to the gate off
 *   ton_heavy_ns, ton_light_ns     in rising to the gate on
@@ -21,7 +22,6 @@ bagdec phdrv: turn-on and turn-off delays of the phase driver
 *               high (40-60 ns) and low (110-130 ns)
 
 .param vdd=1.8
-.temp 27
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/netlist/tg.spice
 .include $ROOT/netlist/phdrv.spice

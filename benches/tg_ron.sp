@@ -6,8 +6,8 @@ bagdec tg: on-resistance over agnd +-0.3 V, off leakage, junction capacitance
 * Y0 41 units; wn = 0.8 um a unit, wp = 2 wn), its RC through two switches
 * in series, the off leakage of the switch of a 1 pF node (16 units) and
 * the capacitance a switch adds to its nodes, per um of wn.
-* Corners: vdd, .temp and the .lib section below (tt; ss_cold = ss, 1.62 V,
-* -40 C; ss_hot = ss, 1.62 V, 125 C; ff_hot = ff, 1.98 V, 125 C).
+* Corners: run by signoff sim with a corner of signoff/bagdec.toml or of
+* crossings/bagdec.toml; a plain run (scripts/run_deck.sh) is tt at 27 C.
 * Prints, per corner:
 *   ron_std_max_kohm_um, ron_lvt_max_kohm_um  worst R_on * wn of the bare pairs
 *   ron_x1_max_ohm, ron_y0_max_ohm            worst R_on of the cell, X1 and Y0 sizes
@@ -18,7 +18,6 @@ bagdec tg: on-resistance over agnd +-0.3 V, off leakage, junction capacitance
 *   cj_a_ff_um, cj_b_ff_um capacitance of an off switch at node a / b, per um of wn
 
 .param vdd=1.8
-.temp 27
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/netlist/tg.spice
 
