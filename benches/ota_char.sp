@@ -296,7 +296,7 @@ alter vt dc = 0
 
 * ---- steps in the four configurations
 save v(o1o) v(o1e) v(o2o) v(o2e)
-tran 0.5n 3.1u
+tran 0.5n 3.2u
 let taumax = 0
 foreach k 1o 1e 2o 2e
   let vo = v(o{$k})

@@ -967,3 +967,339 @@ ground when they deliver and want a vss track beside them on that way.
 - The placement pours each capacitor in one or two column pairs: its
   centroid is exact, but second-order gradients are not cancelled the way
   a finer interleave would.
+
+## Output sample-and-hold
+
+netlist/outsh.spice. A static select (V1, or V2 in test mode with an X
+branch) feeds a track switch onto a 2 pF kit MIM; vout tracks in slots 9-15
+(test mode 12-15) and holds otherwise. The next stage of
+benches/fixture.spice loads vout with a kit tg closed in E (phase c_t) onto
+1 pF, plus 0.2 pF of wire.
+
+| device | size (um) | why |
+|---|---|---|
+| xs1, xs2 select | wn 16, wp 32 | static, so wide: about 0.8 kOhm at ss_cold |
+| xtr track | wn 6, wp 6 | about 3.7 kOhm at ss_cold near agnd; with the select, 10 ns into 2.2 pF |
+| xdm dummy | wn 3, wp 3 | half of each track device, shorted on vout, gates in antiphase |
+| xch hold | 31.5 x 31.5 MIM, 2.0 pF | the next stage's charge (below) scales as 1/C |
+
+When the track switch opens, the NMOS's electrons fall with the level and
+the PMOS's holes rise with it, so their signal-dependent parts add on the
+hold; only their constant parts cancel. Equal channel areas (the former
+sizes, wn 4 and wp 1.7) therefore did not cancel anything that depends on
+the signal. The dummy takes back the half of the channel charge that a
+fast edge leaves on the hold, at every level, since its devices see the
+same gate swing and the same level as the track switch.
+
+The next stage's switch opens at the same clock edge and leaves part of its
+own channel charge on vout. That is a property of the load and stays after
+the fix: it is most of what bench hold still reports.
+
+### Bench and figures
+
+benches/hold.sp runs the hold with its real drive: OTA1 in its E
+configuration (kit MIM of the counts in benches/params.spice, A tracking
+through its top-plate switch), held at a level by a DC path, phases of the
+dac_bridge's shape through phase drivers, and the fixture's next stage. Five
+copies at agnd -0.25, -0.1, 0, +0.1, +0.25 V, and two more at -+0.1 V whose
+next stage stays closed. The error is vout in mid-O less V1 just before the
+edge; the gain error is its slope from -0.1 to +0.1 V, the test mode's step.
+A run takes 10 s. `signoff sim signoff/bagdec.toml hold --corner C
+--samples 0`, schematic netlists:
+
+| design, corner | error at -0.25, -0.1, 0, +0.1, +0.25 V (mV) | gain error (%) | hold alone (%) | next stage's own sample (%) |
+|---|---|---|---|---|
+| as landed (commit 3bb1c07), tt | -1.40, -0.94, -0.59, -0.23, +0.30 | 0.356 | 0.137 | 0.346 |
+| as landed, ss_cold | -1.12, -0.96, -0.80, -0.59, -0.20 | 0.187 | 0.078 | 0.164 |
+| dummy only (track wn 4, wp 1.7; dummy 2, 0.85), tt | -0.23, -0.05, +0.10, +0.26, +0.50 | 0.157 | 0.0006 | 0.346 |
+| dummy only, ss_cold | -0.23, -0.20, -0.15, -0.07, +0.12 | 0.065 | -0.007 | 0.164 |
+| final, tt | -0.25, -0.07, +0.08, +0.23, +0.47 | 0.152 | -0.003 | 0.344 |
+| final, ss_cold | -0.23, -0.19, -0.14, -0.06, +0.13 | 0.066 | -0.006 | 0.162 |
+| final, ss_hot | -0.23, -0.07, +0.04, +0.15, +0.35 | 0.109 | -0.018 | 0.291 |
+| final, ff_hot | +0.01, +0.29, +0.48, +0.67, +0.97 | 0.192 | 0.004 | 0.421 |
+
+"Final" is the committed hold with the 1.5x OTA (section Settling). The
+hold alone is within 0.02% at every corner; what remains with the next
+stage switching is that stage's charge landing on vout. With the next
+stage closed, as in the first estimate for the landed design (0.146% at
+tt), bench hold gives 0.137%.
+
+The project's row hold_gain holds the gain error within -+0.25%, half of
+the branch-gain budget.
+
+Whole circuit, test mode at tt (`signoff sim signoff/bagdec.toml testmode
+--corner tt --at branch=B`, schematic netlists, the array as merged from
+main at b6c9d8c, that is without estimated wire loads):
+
+| branch | as landed (notes above) | final |
+|---|---|---|
+| 1 (X1, read through V2) | 0.35% (worst of the eight) | 0.164% |
+| 4 (Y0) | | 0.077% |
+
+The next stage's part could be removed only by opening the track switch
+well after the next stage's: an ideal delay of the track's opening gave
+0.098, 0.045, 0.015 and 0.005% at tt for 2, 5, 10 and 30 ns, since that
+charge then reaches V1 and OTA1 recovers it with its loop's time constant.
+A delay of tens of nanoseconds is a change of the phase table (the hold
+opening a slot after c_t, where A's bottom switch opens), so it is not
+built; the hold's 2 pF keeps the part small.
+
+### Design failures met, cause and fix
+
+1. **The hold's comment said the channel charges cancel.** They add (see
+   above): 0.137% of gain at tt from the hold alone. Fix: the dummy switch;
+   the comment now says what happens.
+2. **A local delay on the track switch caught V1's kick.** A phase driver
+   inside outsh, fed by s_mux_b, opened the track switch about 3.5 ns late.
+   With A's top-plate switch held still, the gain error fell to 0.10% at tt;
+   with it opening at the same edge, as in the circuit, V1 is kicked by
+   4 mV at that edge and the late hold caught part of it: -0.20% at tt and
+   0.79% at ss_cold. Not kept: the hold opens at the edge, before the other
+   switches' charge reaches V1.
+3. **A wider track switch bowed the error.** Track wn 12, wp 24 with a
+   12-um dummy: the phase driver's edge is slower on the larger gates, more
+   of the charge flows to the V1 side, and the half-size dummy took back too
+   much: the hold alone read -0.10% at tt and the error bowed over the range
+   (-0.44, -0.63, -0.67, -0.65, -0.42 mV). Track wn 6 with wp 12 read -0.055%
+   alone at ss_cold. Fix: wn = wp = 6, dummy 3.
+4. **A failed measure printed figures.** The first bench printed each
+   level's error inside its loop, so a level that was not read left zeros
+   before the error line. Fix: figures are printed only once every level is
+   read.
+5. **Tight tolerances stopped the bench.** reltol 1e-5 with vntol 1e-8 ended
+   in "Timestep too small" at a phase driver. With reltol 1e-4 and vntol
+   1e-7 the landed design read 0.372% and the dummy-only design 0.173%,
+   against 0.356% and 0.157% at the defaults, so the figures above carry
+   about 0.02% of tolerance.
+
+### Not done
+
+The V2 path (osel = 1) is not benched apart: it has the same switches, and
+test mode's X branches go through it (branch 1 above).
+
+## Settling
+
+In E, OTA2 settles Y0's charge from slot 10 and OTA1 follows through C and
+E, so V1 has 390 ns and comes second. The plan's budget is an OTA time
+constant of at most a tenth of the phase at ss_hot.
+
+### Measurement
+
+meas/settling.py. For each phase of a record we take the node's step (its
+value at the phase's end less that at the end of the phase before) and its
+motion over the last 40 ns, both read 1 ns before the phase signal's edge
+(p_c_t ends E, p_a_d ends O). The least-squares slope of motion against
+step over the record's phases is the settling fraction; the intercept is
+what moves regardless of the step. That keeps the leakage drift at 125 C
+(V1 and V2 move about 0.25 mV a microsecond in O, the same in every period)
+out of the figure. For one exponential of time constant tau that starts T
+before the end, the fraction is exp(-(T - w)/tau)(1 - exp(-w/tau)); a pole
+of 52 ns (a tenth of the phase) starting in slot 10 gives 0.064%.
+tests/test_meas_settling.py checks known exponentials to 1%, two time
+constants a factor 2 apart, a drift that must not count, the worst of the
+four in both orders, and garbled records.
+
+The response bench saves V1, V2, p_c_t and p_a_d (settle.dat) and its post
+script prints settle_v1_e_pct, settle_v2_e_pct, settle_v1_o_pct,
+settle_v2_o_pct and their worst, settle_pct, over the same 50 us as the
+response, so no simulated time is added. The project's row settling holds
+settle_pct to 0.06% at every corner.
+
+### Cause
+
+First runs on the landed design (the hold's dummy already in, which does
+not change settling): the response deck cut to 30 us with V1 and V2 saved
+(a scratch configuration under build/, the same decks and corners), the
+median over the phases of motion over step, and the slope above:
+
+| corner | V1, E: median / slope (%) | V2, E | V1, O | V2, O | V1's tail in E (ns) |
+|---|---|---|---|---|---|
+| tt | 0.0049 / 0.0044 | 0.0029 / 0.0025 | 0.0016 / 0.0010 | 0.0005 / 0.0001 | 38 |
+| ss_cold | 0.077 / 0.064 | 0.0076 / 0.0077 | 0.0020 / 0.0011 | 0.0005 / 0.0001 | 50 |
+| ss_hot | 0.086 / 0.075 | 0.037 / 0.013 | 0.017 / 0.0011 | 0.011 / 0.0002 | 58 |
+
+The tail's time constant is the local one of V1's motion in E, read from
+successive 20 ns differences; it stays the same through the phase, so one
+mode sets it. V2 settles; O settles; at ss_hot the medians in O are the
+drift. V1 in E is slow, and the same runs with the hold and the next stage
+taken off vout gave a tail of 30 ns (ss_cold) and 33 ns (ss_hot). So the
+cause is OTA1's load in E: A (2.4 pF), the hold (2.2 pF), the next stage
+(1 pF) and the compensation, at a feedback factor of 0.27. At ss_cold the
+hold's path (about 30 ns of RC through the former select and track
+switches) added a pole-zero pair in the loop as well. Slewing and the
+branch switches' RC were not it (the tail is exponential from 100 mV steps
+down, and without the hold it is the loop's own).
+
+### Fix
+
+- Hold path: select wn 16, track wn 6, wp 6 (section above), about 10 ns.
+  Alone it took ss_cold to 0.022% and ss_hot to 0.059% (slope of V1 in E).
+- OTA at 1.5 times the current: every width of xschem/ota.sch times 1.5 at
+  the same current density (tail 150 uA = 15 x the bias block's MN6,
+  folding sources 105 uA), so the bias block and every Vds stay as they
+  were, and CC from 0.66 to 1.33 pF, so that the lightly loaded loops keep
+  their crossover. With ibias raised to 15 uA as a first test, V1's tail at
+  ss_hot fell to 40 ns and its slope to 0.0062%.
+
+Final, `signoff sim signoff/bagdec.toml response --corner C --samples 0`,
+schematic netlists, array as merged from main at b6c9d8c:
+
+| corner | settle_pct | V1, E | V2, E | V1, O | V2, O | power (mW) | peak (kHz, dB) | resp_err (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.0017 | 0.0003 | 0.0017 | 0.0004 | 0.00005 | 0.834 | 207.80, 10.486 | 0.113 |
+| ss_cold | 0.0027 | 0.0027 | 0.0023 | 0.0004 | 0.00003 | 0.732 | 210.42, 10.488 | 0.156 |
+| ss_hot | 0.0060 | 0.0060 | 0.0029 | 0.0004 | 0.00006 | 0.752 | 208.03, 10.491 | 0.117 |
+| ff_hot | 0.0014 | 0.0002 | 0.0014 | 0.0005 | 0.0001 | 1.060 | 208.40, 10.514 | 0.075 |
+
+The cost is power: 0.584 mW at tt before, 0.834 mW now (limit 1.0 at tt);
+ff_hot draws 1.06 mW, which no row limits. OTA2 did not need the current.
+Scaling OTA1 alone would save about 0.13 mW at tt but needs a parameter on
+the cell and its own line in netlist/loop.spice.
+
+### Stability with the loads as built
+
+benches/stability.sp now builds the whole switched network (the array cell,
+every branch, the dummy, A and C, the hold and the next stage, each switch a
+kit tg of the widths in netlist/bagdec.spice through benches/params.spice)
+and freezes it in one slot of period 0, gates held as the phase table has
+them. Both OTAs and their bias run in every copy. Five copies: O (slots
+1-7), E (slots 10-15) and the slots between (0, 8, 9). pm1_deg and pm2_deg
+are the worse of O and E; pm*_idle_deg the worst of the others. A run takes
+20 s. `signoff sim signoff/bagdec.toml stability --corner C`, schematic:
+
+| corner | OTA1 O | OTA1 E | OTA2 O | OTA2 E | OTA1 slots 0, 8, 9 | OTA2 slots 0, 8, 9 |
+|---|---|---|---|---|---|---|
+| tt | 74.0 (21.6 MHz) | 90.5 (6.2 MHz) | 76.8 (16.9 MHz) | 79.7 (21.2 MHz) | 56.0, 52.6, 88.4 | 37.5, 33.4, 44.2 |
+| ss_cold | 77.3 (34.6) | 105.9 (7.9) | 88.6 (20.5) | 73.4 (42.6) | 56.9, 54.9, 100.0 | 41.1, 39.2, 48.9 |
+| ss_hot | 82.0 (16.9) | 95.3 (4.7) | 83.0 (12.7) | 90.9 (17.6) | 60.4, 57.6, 92.9 | 44.5, 41.8, 51.0 |
+| ff_hot | 70.4 (20.0) | 88.4 (5.7) | 74.0 (16.0) | 74.8 (19.7) | 55.5, 51.5, 86.4 | 36.2, 31.3, 42.6 |
+
+So pm1_deg is 74.0 / 77.3 / 82.0 / 70.4 and pm2_deg 76.8 / 73.4 / 83.0 /
+74.0 deg (tt / ss_cold / ss_hot / ff_hot). With the former OTA and the new
+bench they were 75.3 / 80.3 / 83.9 / 71.3 and 80.2 / 89.4 / 85.4 / 77.9;
+the former bench's figures (65.0 and 73.2 at tt) had the hold at 1 pF, no
+switches and no junctions. OTA1 in E is above 90 deg because the hold and
+A hang on V1 through switches, which adds a zero.
+
+Between its transfers (slots 0 and 8) OTA2 has only B on vg2: nearly a
+follower with about 1 pF of load, 31 deg at ff_hot. Nothing enters vg2
+then, so its charge is kept and a ring dies within the slot (about 10 ns
+at that damping) without leaving an error; CC was grown with the current so
+that these margins stay where they were with the former OTA (35 to 49 deg).
+No row holds them.
+
+### OTA figures at the new size
+
+ota_char.sp (part 2 now loads OTA1 in E with 2.2 pF and 1 pF for the hold
+and the next stage), `signoff sim crossings/bagdec.toml ota_char --corner
+C --samples 0`, schematic:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| DC gain, out at agnd (dB) | 79.7 | 78.7 | 77.7 | 79.2 |
+| gain at agnd -0.45 / +0.45 V (dB) | 79.6 / 75.0 | 78.0 / 72.5 | 70.5 / 64.6 | 79.4 / 74.9 |
+| swing with gain >= 62 dB, down / up (V) | >= 0.60 / >= 0.60 | 0.57 / 0.55 | 0.49 / 0.46 | >= 0.60 / >= 0.60 |
+| unity-gain frequency with 5 pF (MHz) | 35.4 | 34.9 | 26.3 | 33.8 |
+| phase margin with 5 pF, open loop (deg) | 50.8 | 54.8 | 57.1 | 48.3 |
+| settling tau, worst of the four configurations (ns) | 27.9 | 27.7 | 32.1 | 28.1 |
+| OTA supply current (uA) | 207.9 | 204.1 | 208.3 | 211.0 |
+| bias block current (uA) | 39.9 | 39.1 | 39.8 | 40.4 |
+| tail Vds (V) | 0.363 | 0.230 | 0.316 | 0.511 |
+| least Vds - Vdsat, OTA / bias (V) | 0.060 / 0.053 | 0.046 / 0.041 | 0.068 / 0.062 | 0.072 / 0.064 |
+| systematic offset (mV) | -0.03 | -0.02 | -0.03 | -0.05 |
+
+Gain, swing and headroom are those of the former size, as they should be at
+the same current density. A follower now needs more than 5 pF for 60 deg
+(48 to 57 deg with 5 pF); no configuration of the decimator is a follower
+with a light load except OTA2 between its transfers (above). The worst
+settling tau of this idealized bench (kit MIM to agnd, no switches) is OTA1
+in E; the whole circuit's tail is longer (40 ns at ss_hot) because the real
+hold and A hang on V1 through switches.
+
+### Design failures met, cause and fix
+
+1. **The stability bench lost its values between analyses.** A vector made
+   by `let` after one `ac` is gone after the next one (a new plot), so the
+   final `if missing = 0` failed with "vector missing is not available".
+   Fix: flags and margins are carried in `set` variables.
+2. **signoff sim --at passes 4.0.** `signoff sim ... testmode --at
+   branch=4` gave SIGNOFF_BRANCH = "4.0", and benches/testmode.py's int()
+   refused it. Fix: the bench reads the number and checks that it is whole.
+
+### Not done
+
+- The OTA figures of the section "OTA, bias and stability bench" are of the
+  former size; the table above replaces them where it has a figure.
+- The offset with mismatch (offset_mc, 16 draws) was not rerun with the new
+  OTA; its pair is larger (240 um2), so the offset can only fall.
+
+## Crossings
+
+The corners of signoff/bagdec.toml are tt and three extremes. The
+specification's ranges allow more, and each block's shortest bench was run
+once at these crossings, outside CI:
+
+| name | process | vdd (V) | temp (C) | res, cap |
+|---|---|---|---|---|
+| ss_cold (CI's corner) | ss | 1.62 | -40 | high |
+| ff_hot_lv | ff | 1.62 | 125 | low |
+| ff_cold_hv | ff | 1.98 | -40 | low |
+| ss_cold_rc_low | ss | 1.62 | -40 | low |
+| ff_hot_rc_high | ff | 1.98 | 125 | high |
+
+They are corners of crossings/bagdec.toml, a configuration that includes
+signoff/bagdec.toml (so every bench and row of the whole circuit comes with
+it) and adds the block benches ota_char, tg_ron and phdrv_delay. CI runs only
+signoff/*.toml; `signoff validate` accepts this file and `signoff sim` runs
+any of its benches at any of its corners, so the sign-off serves the whole
+circuit here too and no own header is needed for the passives' corners. The
+block decks keep their `.lib` line for plain runs, which the sign-off
+replaces, and no longer set a temperature.
+
+`make crossings` (scripts/crossings.sh) runs ota_char, stability, tg_ron,
+phdrv_delay and hold at all five, notch and response at the four that CI
+does not run, two at a time, with `signoff sim crossings/bagdec.toml BENCH
+--corner C --samples 0`, and writes build/crossings/summary.txt. Run on
+2026-12-22 at commit 1ea10ea (the fixes of the two sections above, the
+array as merged from main at b6c9d8c), schematic netlists: 33 runs in
+1081 s of wall time. ota_char at ff_cold_hv failed (below) and was rerun
+after its fix.
+
+Blocks:
+
+| crossing | OTA gain (dB), swing down / up (V), tau (ns) | pm1, pm2 (deg); between transfers | tg R_on*wn worst (kOhm um); off leakage (pA) | phdrv off / on / gap (ns) | hold gain error, alone (%) |
+|---|---|---|---|---|---|
+| ss_cold | 78.7, 0.57 / 0.55, 27.7 | 77.3, 73.4; 54.9, 39.2 | 12.8; 0.6 | 0.67 / 4.52 / 3.70 | 0.066, -0.006 |
+| ff_hot_lv | 77.3, 0.50 / 0.46, 28.4 | 73.3, 76.1; 53.3, 35.4 | 4.2; 72.8 | 0.41 / 4.40 / 3.90 | 0.186, 0.001 |
+| ff_cold_hv | 80.2, >= 0.60 / >= 0.60, 25.1 | 68.2, 72.1; 48.5, 26.1 | 2.5; 0.6 | 0.36 / 2.31 / 1.89 | 0.221, 0.030 |
+| ss_cold_rc_low | 78.7, 0.57 / 0.55, 25.3 | 73.9, 70.2; 50.0, 32.4 | 12.8; 0.6 | 0.67 / 4.52 / 3.70 | 0.083, -0.008 |
+| ff_hot_rc_high | 79.2, >= 0.60 / >= 0.60, 31.3 | 74.7, 78.0; 56.4, 38.6 | 2.7; 41.0 | 0.29 / 3.68 / 3.33 | 0.152, 0.003 |
+
+Whole circuit (nominal devices):
+
+| crossing | notch_rej (dB) | peak (kHz, dB) | resp_err (dB) | settle_pct (%) | power (mW) |
+|---|---|---|---|---|---|
+| ff_hot_lv | 72.6 | 208.73, 10.509 | 0.089 | 0.0015 | 0.799 |
+| ff_cold_hv | 66.6 | 207.21, 10.490 | 0.084 | 0.0015 | 0.921 |
+| ss_cold_rc_low | 69.5 | 210.57, 10.488 | 0.163 | 0.0016 | 0.732 |
+| ff_hot_rc_high | 66.3 | 209.35, 10.519 | 0.090 | 0.0021 | 1.060 |
+
+Every row that binds at every corner was met at every crossing: peak_freq,
+peak_gain, notch_rej, function, stability_ota1, stability_ota2, and the
+project's rows settling and hold_gain. `signoff sim --corner` judges each
+row at the corner given, also rows that the specification states at tt
+alone: power read 1.060 mW at ff_hot_rc_high, over the 1.0 mW that binds at
+tt (0.834 mW there), and the run's exit status says so.
+
+The thinnest margins are at ff_cold_hv: OTA2 between its transfers (slot 8)
+at 26 deg, the hold's gain error at 0.22% of its 0.25%, and the phase
+driver's gap at 1.89 ns (limit 1 ns). The switches' off leakage is highest
+at ff_hot_lv (73 pA, 151 uV of droop over a period on 1 pF, limit 250 uV).
+
+### Failures met, cause and fix
+
+1. **ota_char stopped at ff_cold_hv.** "Timestep too small ... trouble with
+   node vs2o#branch" at 3.1 us, the transient's stop time, which lies
+   nowhere near an edge of the deck (the last step is at 2.1 us). Fix: the
+   transient runs to 3.2 us; every measure ends by 3.09 us. Rerun at
+   ff_cold_hv with the fix: the figures in the table.
