@@ -1176,17 +1176,19 @@ are the worse of O and E; pm*_idle_deg the worst of the others. A run takes
 
 So pm1_deg is 74.0 / 77.3 / 82.0 / 70.4 and pm2_deg 76.8 / 73.4 / 83.0 /
 74.0 deg (tt / ss_cold / ss_hot / ff_hot). With the former OTA and the new
-bench they were 75.3 / 80.3 / 83.9 / 71.3 and 80.2 / 89.4 / 85.4 / 77.9;
-the former bench's figures (65.0 and 73.2 at tt) had the hold at 1 pF, no
-switches and no junctions. OTA1 in E is above 90 deg because the hold and
+bench (and the array before b6c9d8c, with its estimated wire loads) pm1_deg
+was 75.3 / 80.3 / 83.9 / 71.3 and pm2_deg 80.2 / 89.4 / 85.4 at the first
+three; the former bench's figures (65.0 and 73.2 at tt) had the hold at
+1 pF, no switches and no junctions. OTA1 in E is above 90 deg because the hold and
 A hang on V1 through switches, which adds a zero.
 
 Between its transfers (slots 0 and 8) OTA2 has only B on vg2: nearly a
 follower with about 1 pF of load, 31 deg at ff_hot. Nothing enters vg2
 then, so its charge is kept and a ring dies within the slot (about 10 ns
-at that damping) without leaving an error; CC was grown with the current so
-that these margins stay where they were with the former OTA (35 to 49 deg).
-No row holds them.
+at that damping) without leaving an error. CC was grown with the current so
+that these margins stay near the former OTA's: 36.7 against 35.4 deg at
+ff_hot, both on the array with its former estimated wire loads (with CC
+kept at 0.66 pF the new OTA gave 28.9). No row holds them.
 
 ### OTA figures at the new size
 
