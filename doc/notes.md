@@ -1188,7 +1188,7 @@ then, so its charge is kept and a ring dies within the slot (about 10 ns
 at that damping) without leaving an error. CC was grown with the current so
 that these margins stay near the former OTA's: 36.7 against 35.4 deg at
 ff_hot, both on the array with its former estimated wire loads (with CC
-kept at 0.66 pF the new OTA gave 28.9). No row holds them.
+grown only to 1.0 pF the new OTA gave 28.9). No row holds them.
 
 ### OTA figures at the new size
 
