@@ -1232,8 +1232,12 @@ hold and A hang on V1 through switches.
 
 - The OTA figures of the section "OTA, bias and stability bench" are of the
   former size; the table above replaces them where it has a figure.
-- The offset with mismatch (offset_mc, 16 draws) was not rerun with the new
-  OTA; its pair is larger (240 um2), so the offset can only fall.
+- Only offset_mc and the notch were rerun on the whole circuit besides the
+  tables above: offset over 16 draws at tt 0.36 to 5.17 mV (sigma 1.37,
+  before 0.34 to 5.68), notch nominal 68.3 dB at tt and 63.2 dB at ss_cold
+  (`signoff sim signoff/bagdec.toml offset --corner tt`, `... notch
+  --corner C --samples 0`; the notch also moved with the array's merge).
+  The notch's mismatch draws were not run.
 
 ## Crossings
 
