@@ -2,6 +2,7 @@
 #   make          netlists, phase table, d_cosim library, layouts (everything from source)
 #   make sim      the decimator at typical: response, notch, offset; prints its table
 #   make test     every test: pytest, then signoff run on each configuration in signoff/
+#   make crossings  block benches and two whole-circuit benches at the crossings, once, outside CI
 SHELL := bash
 PY    ?= python3
 CELLS := ota bias tg phdrv cap_array
@@ -9,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists phases cosim layout array-parasitics sim test pytest signoff notch-mc64 clean
+.PHONY: all netlists phases cosim layout array-parasitics sim test pytest signoff notch-mc64 crossings clean
 all: netlists phases cosim layout
 
 # ---- generated sources (committed, each with its generator) ----
@@ -21,7 +22,9 @@ netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist_cell.sh
 	scripts/netlist_cell.sh $*
 netlist/phasegen.spice: rtl/phasegen_pkg.sv scripts/gen_phasegen_spice.py
 	$(PY) scripts/gen_phasegen_spice.py
-netlists: $(CELLS:%=netlist/%.spice) netlist/phasegen.spice
+benches/params.spice: model/counts.json netlist/bagdec.spice scripts/gen_bench_params.py
+	$(PY) scripts/gen_bench_params.py
+netlists: $(CELLS:%=netlist/%.spice) netlist/phasegen.spice benches/params.spice
 
 # ---- build products (never committed) ----
 phases: build/phases/table.txt
@@ -64,6 +67,9 @@ JOBS ?= $(shell nproc)
 notch-mc64: all
 	signoff sim signoff/bagdec.toml notch --corner ss_cold --samples 64 -j $(JOBS) --out build/notch_mc64
 	cat build/notch_mc64/spec/table.md
+
+crossings: all
+	scripts/crossings.sh
 
 clean:
 	rm -rf build
