@@ -7,6 +7,7 @@
                                                             (response.py)
     offset_mv, dc_step_gain, power_mw                       (dc.py)
     branch_gains, cap_array_caps, expected_branch_gains     (testmode.py)
+    lag: sampling lags of the input branches                (lag.py)
     print_figures       "name = value" lines, as the benches print them
 
 Every function raises MeasError (a ValueError) on input it can't use.
@@ -18,6 +19,7 @@ from .record import crossings, held_samples, period_start, tone_fit, whole_perio
 from .response import (ERR_TONES_HZ, FRAC_READ, P_OUT, PEAK_TONES_HZ, TONES_HZ, default_lag,
                        notch_rejection, peak_from_gains, response_figures,
                        response_gains, sin_phasor)
+from . import lag
 from .testmode import (BRANCHES, CAPS, PORTS, branch_gains, cap_array_caps,
                        expected_branch_gains, parse_subckts)
 from .wrdata import read_run, read_wrdata

@@ -10,17 +10,27 @@
 * vss. agnd comes from outside (vdd/2 through its source) and is decoupled
 * here.
 *
-* Switch widths follow the branch capacitance for equal RC (design review
-* R7), from the on-resistance of the low-threshold TG at ss_cold, about
-* 12.8 kOhm um (doc/notes.md, R8 sweep): a TSI has wn = 0.2 um a unit of
-* 61.6 fF, wp = 2 wn, so its two switches in series give R C of about 8 ns
-* there. A PCTSC's top-plate switch is small (its junction enters the
-* transfer), about 6 ns with its capacitor, and its bottom-plate switches
-* take 0.4 um a unit, about 2 ns: 8 ns again. The lag is then common to
-* every branch.
+* Input branch widths (design notes, "Input branches: lags, switch sizes
+* and Ct"): every branch samples with the same lag, so that a tone sees one
+* delay through every coefficient. At ss_cold each top-plate switch gives
+* R_on(agnd) (K + Ct) = 2.7 ns and each bottom-plate switch
+* R_on(agnd + 0.05 V) (K + Cb) = 1.2 ns, both read from the switch's own
+* on-resistance at its own width (R_on * wn moves by up to 2x between 1
+* and 20 um there). wnt, wnf are the width of one copy of the top switch.
 .include branches.spice
 .include loop.spice
 .include outsh.spice
+
+* Estimated load of a route from the array to its switches: len um of a
+* 0.3 um wire to substrate, the kit's layer capacitances as in
+* scripts/gen_cap_array.py (metal 3 12.37 aF/um2, 40.99 aF/um fringe; metal 4
+* 8.42 aF/um2, 36.68 aF/um).
+.subckt wire_m3 n vss len=30
+c1 n vss {(len*0.3*12.37 + 2*(len+0.3)*40.99)*1e-18}
+.ends wire_m3
+.subckt wire_m4 n vss len=30
+c1 n vss {(len*0.3*8.42 + 2*(len+0.3)*36.68)*1e-18}
+.ends wire_m4
 
 .subckt bagdec vin vout agnd ibias
 + p_x0_f p_x0_gv p_x0_gf p_x0_gd p_x1_te p_x1_tl p_x1_d
@@ -89,36 +99,75 @@ xcap x0_t x0_b x1_t x1_b x2a_t x2a_b x2b_t x2b_b x3a_t x3a_b x3b_t x3b_b
 + a_t a_b vg2 v2 c_t c_b vg1 v1 vg1 v2 agnd dm_b vss cap_array
 
 * ---- X set, into vg1 ----
+* top / bottom tracking widths from the 2.7 ns / 1.2 ns rule; delivery
+* switches 0.2 um a unit (TSI), 0.4 um a unit (PCTSC, in series with f)
 xbx0  x0_t  x0_b  vin agnd vg1 s_x0_f s_x0_f_b s_x0_gv s_x0_gv_b
-+ s_x0_gf s_x0_gf_b s_x0_gd s_x0_gd_b vdd vss pctsc wn=7.6 wp=15.2 wnf=2.4 wpf=0.84
++ s_x0_gf s_x0_gf_b s_x0_gd s_x0_gd_b vdd vss pctsc
++ wnf=2.73 wpf=0.84 wnv=13.98 wpv=27.96 wng=7.20 wpg=14.40
 xbx1  x1_t  x1_b  vin agnd vg1 s_x1_te s_x1_te_b s_x1_tl s_x1_tl_b
-+ s_x1_d s_x1_d_b vdd vss tsi wn=1.8 wp=3.6
++ s_x1_d s_x1_d_b vdd vss tsi wnt=2.76 wpt=0.84 wnl=7.68 wpl=15.36 wnd=1.8 wpd=3.6
 xbx2a x2a_t x2a_b vin agnd vg1 s_x2a_te s_x2a_te_b s_x2a_tl s_x2a_tl_b
-+ s_x2a_d s_x2a_d_b vdd vss tsi wn=2.0 wp=4.0
++ s_x2a_d s_x2a_d_b vdd vss tsi wnt=3.23 wpt=0.84 wnl=8.98 wpl=17.96 wnd=2.2 wpd=4.4
 xbx2b x2b_t x2b_b vin agnd vg1 s_x2b_te s_x2b_te_b s_x2b_tl s_x2b_tl_b
-+ s_x2b_d s_x2b_d_b vdd vss tsi wn=2.0 wp=4.0
++ s_x2b_d s_x2b_d_b vdd vss tsi wnt=3.23 wpt=0.84 wnl=8.98 wpl=17.96 wnd=2.2 wpd=4.4
 xbx3a x3a_t x3a_b vin agnd vg1 s_x3a_te s_x3a_te_b s_x3a_tl s_x3a_tl_b
-+ s_x3a_d s_x3a_d_b vdd vss tsi wn=4.2 wp=8.4
++ s_x3a_d s_x3a_d_b vdd vss tsi3 wnt=4.23 wpt=0.84 wnl=17.57 wpl=35.14 wnd=4.6 wpd=9.2
 xbx3b x3b_t x3b_b vin agnd vg1 s_x3b_te s_x3b_te_b s_x3b_tl s_x3b_tl_b
-+ s_x3b_d s_x3b_d_b vdd vss tsi wn=4.2 wp=8.4
++ s_x3b_d s_x3b_d_b vdd vss tsi3 wnt=4.23 wpt=0.84 wnl=17.57 wpl=35.14 wnd=4.6 wpd=9.2
 
 * ---- Y set, into vg2 ----
 xby0  y0_t  y0_b  vin agnd vg2 s_y0_f s_y0_f_b s_y0_gv s_y0_gv_b
-+ s_y0_gf s_y0_gf_b s_y0_gd s_y0_gd_b vdd vss pctsc wn=16.4 wp=32.8 wnf=5.0 wpf=0.84
++ s_y0_gf s_y0_gf_b s_y0_gd s_y0_gd_b vdd vss pctsc
++ wnf=5.17 wpf=0.84 wnv=29.71 wpv=59.42 wng=15.60 wpg=31.20
 xby1  y1_t  y1_b  vin agnd vg2 s_y1_te s_y1_te_b s_y1_tl s_y1_tl_b
-+ s_y1_d s_y1_d_b vdd vss tsi wn=2.4 wp=4.8
++ s_y1_d s_y1_d_b vdd vss tsi wnt=3.47 wpt=0.84 wnl=9.62 wpl=19.24 wnd=2.4 wpd=4.8
 xby2a y2a_t y2a_b vin agnd vg2 s_y2a_te s_y2a_te_b s_y2a_tl s_y2a_tl_b
-+ s_y2a_d s_y2a_d_b vdd vss tsi wn=1.4 wp=2.8
++ s_y2a_d s_y2a_d_b vdd vss tsi wnt=2.28 wpt=0.84 wnl=6.35 wpl=12.70 wnd=1.4 wpd=2.8
 xby2b y2b_t y2b_b vin agnd vg2 s_y2b_te s_y2b_te_b s_y2b_tl s_y2b_tl_b
-+ s_y2b_d s_y2b_d_b vdd vss tsi wn=1.4 wp=2.8
++ s_y2b_d s_y2b_d_b vdd vss tsi wnt=2.28 wpt=0.84 wnl=6.35 wpl=12.70 wnd=1.4 wpd=2.8
 xby3a y3a_t y3a_b vin agnd vg2 s_y3a_te s_y3a_te_b s_y3a_tl s_y3a_tl_b
-+ s_y3a_d s_y3a_d_b vdd vss tsi wn=4.2 wp=8.4
++ s_y3a_d s_y3a_d_b vdd vss tsi3 wnt=4.23 wpt=0.84 wnl=17.57 wpl=35.14 wnd=4.6 wpd=9.2
 xby3b y3b_t y3b_b vin agnd vg2 s_y3b_te s_y3b_te_b s_y3b_tl s_y3b_tl_b
-+ s_y3b_d s_y3b_d_b vdd vss tsi wn=4.2 wp=8.4
++ s_y3b_d s_y3b_d_b vdd vss tsi3 wnt=4.23 wpt=0.84 wnl=17.57 wpl=35.14 wnd=4.6 wpd=9.2
 
 * ---- balance dummy: tracks vin in E so both instants load vin alike ----
-xdmv dm_b vin  s_dm_v s_dm_v_b vdd vss tg wn=2.8 wp=5.6
-xdmg dm_b agnd s_dm_g s_dm_g_b vdd vss tg wn=2.8 wp=5.6
+* its vin switch follows the bottom-plate rule, so that vin sees the same
+* capacitance through it as through a branch
+xdmv dm_b vin  s_dm_v s_dm_v_b vdd vss tg wn=7.02 wp=14.04
+xdmg dm_b agnd s_dm_g s_dm_g_b vdd vss tg wn=1.6 wp=3.2
+
+* ---- routes from the array to the switches ----
+* 30 um of metal 4 to a top plate, 30 um of metal 3 to a bottom plate, until
+* the floorplan sets them; x0_t and y0_t are part of the PCTSC's Ct
+xrt_x0  x0_t  vss wire_m4 len=30
+xrb_x0  x0_b  vss wire_m3 len=30
+xrt_x1  x1_t  vss wire_m4 len=30
+xrb_x1  x1_b  vss wire_m3 len=30
+xrt_x2a x2a_t vss wire_m4 len=30
+xrb_x2a x2a_b vss wire_m3 len=30
+xrt_x2b x2b_t vss wire_m4 len=30
+xrb_x2b x2b_b vss wire_m3 len=30
+xrt_x3a x3a_t vss wire_m4 len=30
+xrb_x3a x3a_b vss wire_m3 len=30
+xrt_x3b x3b_t vss wire_m4 len=30
+xrb_x3b x3b_b vss wire_m3 len=30
+xrt_y0  y0_t  vss wire_m4 len=30
+xrb_y0  y0_b  vss wire_m3 len=30
+xrt_y1  y1_t  vss wire_m4 len=30
+xrb_y1  y1_b  vss wire_m3 len=30
+xrt_y2a y2a_t vss wire_m4 len=30
+xrb_y2a y2a_b vss wire_m3 len=30
+xrt_y2b y2b_t vss wire_m4 len=30
+xrb_y2b y2b_b vss wire_m3 len=30
+xrt_y3a y3a_t vss wire_m4 len=30
+xrb_y3a y3a_b vss wire_m3 len=30
+xrt_y3b y3b_t vss wire_m4 len=30
+xrb_y3b y3b_b vss wire_m3 len=30
+xrt_a   a_t   vss wire_m4 len=30
+xrb_a   a_b   vss wire_m3 len=30
+xrt_c   c_t   vss wire_m4 len=30
+xrb_c   c_b   vss wire_m3 len=30
+xrb_dm  dm_b  vss wire_m3 len=30
 
 * ---- loop ----
 xloop vg1 v1 vg2 v2 agnd a_t a_b c_t c_b
