@@ -6,11 +6,15 @@ that branch switches. The source steps from agnd - 0.1 V to agnd + 0.1 V
 at 25 us; vout is averaged over the last four whole output periods before
 the step and before the end (50 us), the loop having decayed by 1e-4 in
 21 us. The expected gain is computed from the capacitances of cap_array as
-$SIGNOFF_NETLIST gives them (meas.branch_gains; signed, design review R3).
+$SIGNOFF_NETLIST gives them (meas.branch_gains; signed, design review R3),
+a PCTSC's (branches 0 and 4) with the Ct of its top-plate net, measured
+on this very netlist at this corner before the run (top_plate_cts, in its
+own ct.sp).
 
-Prints branch_err_pct, the gain measured and expected, and ripple_pct:
-the spread (largest less smallest) of vout's means over each slot of the
-last four periods, as a share of the output step. vout is held outside
+Prints branch_err_pct, the gain measured and expected, ripple_pct, and for
+a PCTSC ct_x0_ff and ct_y0_ff. ripple_pct is the spread (largest less
+smallest) of vout's means over each slot of the last four periods, as a
+share of the output step. vout is held outside
 slots 12-15, so a tester reading it as a DC level sees the level that the
 ratio sets, although V1 itself moves within a period when Y0 alone
 switches (A delivers in O, Y0 in E); slot means leave out the switches'
@@ -60,12 +64,55 @@ wrdata testmode.dat v(vout) v(xfix.p_mux)
 """
 
 
+def bagdec_ports(path=os.path.join(ROOT, "netlist", "bagdec.spice")):
+    """Port names of the top level's .subckt line, in order."""
+    cards = meas.lag.logical_lines(open(path).read())
+    for c in cards:
+        w = c.split()
+        if w[0].lower() == ".subckt" and len(w) > 1 and w[1].lower() == "bagdec":
+            return [t for t in w[2:] if "=" not in t]
+    sys.exit(f"testmode: no .subckt bagdec in {path}")
+
+
+def top_plate_cts(run_dir, header, netlist, vdd):
+    """Ct of x0 and y0 (fF) on the simulated netlist, in the flip slot: top
+    plate floating (f open), bottom plate on agnd (gf closed), every other
+    switch open, the amplifiers biased."""
+    flip = {"p_x0_gf", "p_y0_gf"}
+    nodes = []
+    for p in bagdec_ports():
+        if p in ("vin", "vout", "agnd", "ibias", "vdd"):
+            nodes.append(p)
+        elif p == "vss":
+            nodes.append("0")
+        else:
+            nodes.append("pon" if p in flip else "0")
+    circuit = [f".include {header}", f".include {netlist}",
+               f".include {ROOT}/netlist/bagdec.spice",
+               "vdd vdd 0 {vdd}", "vpon pon 0 {vdd}", "vag agnd 0 {vdd/2}", "vvin vin 0 {vdd/2}",
+               "ib vdd ibias 10u",
+               "xdut " + " ".join(nodes) + " bagdec",
+               ".nodeset v(xdut.v1)={vdd/2} v(xdut.v2)={vdd/2} v(xdut.vg1)={vdd/2} v(xdut.vg2)={vdd/2}"]
+    return meas.top_plate_ct(run_dir, circuit, {"x0": ("xdut.x0_t", "xdut.x0_b"),
+                                                "y0": ("xdut.y0_t", "xdut.y0_b")}, vdd / 2)
+
+
 def main():
-    branch = int(os.environ["SIGNOFF_BRANCH"])
+    # `signoff sim --at branch=0` passes "0.0", the configuration's list "0"
+    text = os.environ["SIGNOFF_BRANCH"]
+    try:
+        branch = float(text)
+    except ValueError:
+        sys.exit(f"testmode: branch {text!r} is not a number")
     if branch not in meas.BRANCHES:
-        sys.exit(f"testmode: branch {branch} is not 0-7")
+        sys.exit(f"testmode: branch {text} is not 0-7")
+    branch = int(branch)
     d = os.environ["SIGNOFF_DIR"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    # only a PCTSC's gain depends on Ct
+    ct = None
+    if meas.BRANCHES[branch][1][0] in ("x0", "y0"):
+        ct = top_plate_cts(d, os.environ["SIGNOFF_HEADER"], netlist, float(os.environ["SIGNOFF_VDD"]))
     with open(os.path.join(d, "testmode.sp"), "w") as fh:
         fh.write(deck(branch, os.environ["SIGNOFF_HEADER"], netlist))
     with open(os.path.join(d, "testmode.log"), "w") as log:
@@ -78,13 +125,16 @@ def main():
     tb = meas.period_start(t, pmux, vdd / 2, T_STEP - (N_AVG + 1) * P)
     ta = meas.period_start(t, pmux, vdd / 2, T_END - (N_AVG + 1) * P)
     with open(netlist) as fh:
-        fig = meas.branch_gains(branch, fh.read(), t, vout, DV, (tb, N_AVG), (ta, N_AVG))
+        fig = meas.branch_gains(branch, fh.read(), t, vout, DV, (tb, N_AVG), (ta, N_AVG), ct=ct)
+    names = ["branch_err_pct", "branch_gain_measured", "branch_gain_expected", "ripple_pct"]
+    if ct is not None:
+        fig["ct_x0_ff"], fig["ct_y0_ff"] = ct["x0"], ct["y0"]
+        names += ["ct_x0_ff", "ct_y0_ff"]
     slot = P / 16
     means = [meas.window_mean(t, vout, ta + k * slot, ta + (k + 1) * slot) for k in range(16 * N_AVG)]
     step = abs(fig["branch_gain_measured"] * DV)
     fig["ripple_pct"] = 100 * (max(means) - min(means)) / step
-    meas.print_figures(fig, ["branch_err_pct", "branch_gain_measured", "branch_gain_expected",
-                             "ripple_pct"])
+    meas.print_figures(fig, names)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,8 @@
     response_figures, peak_from_gains, notch_rejection, sin_phasor
                                                             (response.py)
     offset_mv, dc_step_gain, power_mw                       (dc.py)
-    branch_gains, cap_array_caps, expected_branch_gains     (testmode.py)
+    branch_gains, cap_array_caps, expected_branch_gains,
+    top_plate_ct                                            (testmode.py)
     lag: sampling lags of the input branches                (lag.py)
     print_figures       "name = value" lines, as the benches print them
 
@@ -21,7 +22,7 @@ from .response import (ERR_TONES_HZ, FRAC_READ, P_OUT, PEAK_TONES_HZ, TONES_HZ, 
                        response_gains, sin_phasor)
 from . import lag
 from .testmode import (BRANCHES, CAPS, PORTS, branch_gains, cap_array_caps,
-                       expected_branch_gains, parse_subckts)
+                       expected_branch_gains, parse_subckts, top_plate_ct)
 from .wrdata import read_run, read_wrdata
 
 

@@ -11,8 +11,13 @@ an extraction) are summed apart, for each top-plate port they touch.
 
 A PCTSC (X0, Y0) delivers K vin K/(K + Ct), Ct being the capacitance on its
 top plate besides K (doc/design.md, "Branches"): its expected gain uses
-that K_eff, with Ct the parasitic capacitance found on K_t. TSI branches and
-the loop capacitors are insensitive to their plates' parasitics.
+that K_eff. Ct is every capacitance of the top-plate net as simulated, the
+array's wiring, the route and the f switch's junction and overlap alike,
+so it is measured on the netlist itself (top_plate_ct: an AC run with the
+bottom plate driven like the top, so that K carries no current). Plain
+capacitors found on K_t inside cap_array are the fallback when no
+measurement is given. TSI branches and the loop capacitors are insensitive
+to their plates' parasitics.
 
 cap_array's ports, in order: for each capacitor K of CAPS, K_t K_b; then
 vss. They are found by name.
@@ -25,6 +30,7 @@ the mean of its two halves:
 """
 
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -231,15 +237,71 @@ def expected_branch_gains(caps):
     return out
 
 
-def branch_gains(branch, netlist, t, v, dvin, before, after, period=P_OUT):
+def top_plate_ct(run_dir, circuit, nodes, level, freq=1e6):
+    """Capacitance (fF) of each named top-plate net besides its capacitor,
+    measured by ngspice on the circuit as it is simulated.
+
+    circuit: deck lines (includes, sources, the instance), which must hold
+    every plate in the state whose Ct is wanted; nodes: {name: (top net,
+    bottom net)}, hierarchical names as ngspice spells them (xdut.x0_t).
+    Both plates of each capacitor are driven at DC `level` and with one AC
+    volt, one capacitor at a time, so its own current cancels and the top
+    source's current is j w Ct. Writes ct.sp and ct.log in run_dir.
+    Raises MeasError when ngspice fails or a figure is missing or not
+    positive."""
+    run_dir = Path(run_dir)
+    names = list(nodes)
+    if not names:
+        raise MeasError("no top plate to measure")
+    lines = ["bagdec: top-plate capacitance besides the capacitor", *circuit]
+    for k in names:
+        top, bot = nodes[k]
+        lines += [f"vct_{k} {top} 0 dc {level} ac 0", f"vcb_{k} {bot} 0 dc {level} ac 0"]
+    lines += [".control", "set num_threads=1", "op"]
+    for k in names:
+        on = [f"alter vct_{k} ac = 1", f"alter vcb_{k} ac = 1"]
+        off = [f"alter vct_{k} ac = 0", f"alter vcb_{k} ac = 0"]
+        lines += on + [f"ac lin 1 {freq:g} {freq:g}",
+                       f"let ct = -imag(i(vct_{k}))/(2*pi*{freq:g})*1e15",
+                       f'echo "ct_{k} = $&ct"'] + off
+    lines += [".endc", ".end"]
+    (run_dir / "ct.sp").write_text("\n".join(lines) + "\n")
+    with open(run_dir / "ct.log", "w") as log:
+        r = subprocess.run(["ngspice", "-b", "ct.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
+    text = (run_dir / "ct.log").read_text()
+    if r.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
+        raise MeasError(f"ngspice failed on the top-plate capacitance (exit {r.returncode}); see {run_dir}/ct.log")
+    out = {}
+    for k in names:
+        m = re.findall(rf"^ct_{k} = (\S+)\s*$", text, re.M)
+        if len(m) != 1:
+            raise MeasError(f"no single figure ct_{k} in {run_dir}/ct.log")
+        try:
+            out[k] = float(m[0])
+        except ValueError:
+            raise MeasError(f"ct_{k} is not a number: {m[0]!r}") from None
+        if not out[k] > 0:
+            raise MeasError(f"ct_{k} = {out[k]} fF is not positive: the bottom plate is not driven like the top")
+    return out
+
+
+def branch_gains(branch, netlist, t, v, dvin, before, after, period=P_OUT, ct=None):
     """One test-mode branch (0-7): the measured signed DC gain from a step
     of the input by dvin (dc_step_gain: before and after are (t_start,
     n_periods) windows of whole output periods), the expected one from
-    the netlist's cap_array, and branch_err_pct = 100 |measured - expected|
-    / |expected|. Returns a dict of the three."""
+    the netlist's cap_array with the PCTSCs' Ct from ct ({x0, y0: fF},
+    measured by top_plate_ct; without it, the plain capacitors on the top
+    plates), and branch_err_pct = 100 |measured - expected| / |expected|.
+    Returns a dict of the three."""
     if branch not in BRANCHES:
         raise MeasError(f"branch must be 0-7, not {branch}")
-    expected = expected_branch_gains(cap_array_caps(netlist))[branch]
+    caps = cap_array_caps(netlist)
+    if ct is not None:
+        missing = [k for k in PCTSC if k not in ct]
+        if missing:
+            raise MeasError(f"no top-plate capacitance for {missing}")
+        caps["parasitic"] = dict(caps["parasitic"], **{k: float(ct[k]) for k in PCTSC})
+    expected = expected_branch_gains(caps)[branch]
     measured = dc_step_gain(t, v, dvin, before, after, period)
     return {
         "branch_gain_measured": float(measured),

@@ -1,11 +1,11 @@
-"""meas.cap_array_caps, expected_branch_gains, branch_gains."""
+"""meas.cap_array_caps, expected_branch_gains, branch_gains, top_plate_ct."""
 
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from meas import (BRANCHES, P_OUT, MeasError, branch_gains, cap_array_caps,
+from meas import (BRANCHES, P_OUT, MeasError, branch_gains, cap_array_caps, top_plate_ct,
                   expected_branch_gains)
 from meas.testmode import spice_number
 
@@ -146,3 +146,53 @@ def test_factor_two_and_bad_inputs():
     with pytest.raises(MeasError, match="lacks ports"):
         branch_gains(1, CASES / "cap_array_port_bad.spice", t, v, **WIN)
     assert set(BRANCHES) == set(range(8))
+
+
+# ---- Ct of a top-plate net, measured by ngspice ----
+
+def junction_circuit(extra=""):
+    """A capacitor of 1 pF whose top-plate net also carries 2 fF of wire
+    and a reverse-biased junction (cjo 5 fF, vj 1 V, m 0.5 at 0.9 V:
+    3.627 fF), both plates internal to a subcircuit as in the top level."""
+    return [".subckt top a", "ck t b 1p", "cw t 0 2f", "dj 0 t dj", "rb b a 1k", "rt t a 1g",
+            ".model dj d cjo=5f vj=1 m=0.5", extra, ".ends", "x1 n top", "vn n 0 0.9"]
+
+
+def test_top_plate_ct_counts_a_junction_and_not_the_capacitor(tmp_path):
+    got = top_plate_ct(tmp_path, junction_circuit(), {"x0": ("x1.t", "x1.b")}, 0.9)
+    assert got["x0"] == pytest.approx(2.0 + 5.0 / np.sqrt(1.9), rel=1e-3)
+
+
+def test_top_plate_ct_one_net_at_a_time(tmp_path):
+    # a second capacitor with 7 fF on its top plate and 1 fF between the tops
+    extra = "ck2 t2 b2 2p\ncw2 t2 0 7f\ncc t t2 1f\nrb2 b2 a 1k\nrt2 t2 a 1g"
+    got = top_plate_ct(tmp_path, junction_circuit(extra),
+                       {"x0": ("x1.t", "x1.b"), "y0": ("x1.t2", "x1.b2")}, 0.9)
+    assert got["x0"] == pytest.approx(3.0 + 5.0 / np.sqrt(1.9), rel=1e-3)
+    assert got["y0"] == pytest.approx(8.0, rel=1e-3)
+
+
+def test_top_plate_ct_fails_on_a_bad_circuit(tmp_path):
+    bad = [l.replace("dj 0 t dj", "dj 0 t nomodel") for l in junction_circuit()]
+    with pytest.raises(MeasError, match="ngspice"):
+        top_plate_ct(tmp_path, bad, {"x0": ("x1.t", "x1.b")}, 0.9)
+    # top and bottom given the other way round: the capacitor's own current
+    # cancels all the same, but the bottom's parasitic is read, and it is nil
+    with pytest.raises(MeasError, match="positive"):
+        top_plate_ct(tmp_path, [l for l in junction_circuit() if not l.startswith(("cw", "dj"))],
+                     {"x0": ("x1.b", "x1.t")}, 0.9)
+    with pytest.raises(MeasError):
+        top_plate_ct(tmp_path, junction_circuit(), {}, 0.9)
+
+
+def test_branch_gain_takes_the_measured_ct():
+    caps = cap_array_caps(CASES / "cap_array_flat.spice")
+    k, c = caps["x0"], caps["c"]
+    t, v = step_record(-k * k / (k + 30.0) / c)
+    r = branch_gains(0, CASES / "cap_array_flat.spice", t, v, **WIN, ct={"x0": 30.0, "y0": 45.0})
+    assert r["branch_err_pct"] == pytest.approx(0.0, abs=1e-3)
+    # the same record judged without the 30 fF reads 30 / 1170 = 2.5% off
+    r0 = branch_gains(0, CASES / "cap_array_flat.spice", t, v, **WIN)
+    assert r0["branch_err_pct"] == pytest.approx(100 * 30.0 / (k + 30.0), rel=1e-3)
+    with pytest.raises(MeasError, match="y0"):
+        branch_gains(0, CASES / "cap_array_flat.spice", t, v, **WIN, ct={"x0": 30.0})
