@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists phases cosim
 
 # ---- generated sources (committed, each with its generator) ----
-model/counts.json: model/design.py model/hz.py
+model/counts.json: model/design.py model/hz.py netlist/bagdec.spice netlist/branches.spice scripts/gen_cap_array.py $(wildcard model/array_extracted.json)
 	$(PY) -m model.design --write $@ >/dev/null
 xschem/cap_array.sch xschem/cap_array.sym &: model/counts.json scripts/gen_cap_array.py
 	$(PY) scripts/gen_cap_array.py

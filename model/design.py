@@ -24,13 +24,175 @@ committed unit counts.
 """
 
 import argparse
-import itertools
+import importlib.util
 import json
+import os
+import re
 import sys
 
 import numpy as np
 
 from . import hz
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOP_NETLIST = os.path.join(ROOT, "netlist", "bagdec.spice")
+BRANCH_NETLIST = os.path.join(ROOT, "netlist", "branches.spice")
+ARRAY_EXTRACTED = os.path.join(ROOT, "model", "array_extracted.json")
+PCTSC = ("X0", "Y0")
+
+# Off tg at node a, both nodes at agnd, tt: c0 + cn wn + cp wp (fF, um),
+# from benches/switch_cap.sp.
+SWITCH_C0_FF, SWITCH_CN_FF_UM, SWITCH_CP_FF_UM = 0.029, 0.472, 0.256
+
+
+def _gen_cap_array():
+    spec = importlib.util.spec_from_file_location(
+        "gen_cap_array", os.path.join(ROOT, "scripts", "gen_cap_array.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+GEN = _gen_cap_array()
+UNIT_FF = (GEN.UNIT_W_UM + 0.15) ** 2 * 2.0      # 61.6 fF at typical
+
+
+def array_counts(counts):
+    """Units of each capacitor of the array (x0, x1, x2a, ..., dm)."""
+    full = dict(counts, dummy_E=balance_dummy(counts))
+    return {k: full[GEN.SOURCE[k]] for k in GEN.KEYS}
+
+
+def read_extracted(extracted=ARRAY_EXTRACTED):
+    """{X0, Y0: fF} of the extracted array's own top-plate parasitic, or
+    None without the file. The file holds {"top_plate_ff": {"x0": fF,
+    "y0": fF, ...}}."""
+    if not extracted or not os.path.exists(extracted):
+        return None
+    with open(extracted) as fh:
+        data = json.load(fh)
+    try:
+        top = data["top_plate_ff"]
+        out = {k: float(top[k.lower()]) for k in PCTSC}
+    except (KeyError, TypeError, ValueError) as e:
+        raise ValueError(f"{extracted}: no top_plate_ff for x0 and y0 ({e})") from None
+    if not all(v >= 0 for v in out.values()):
+        raise ValueError(f"{extracted}: negative top-plate capacitance {out}")
+    return out
+
+
+def array_top_plate(counts, extracted=ARRAY_EXTRACTED):
+    """{X0, Y0: fF} of the array's own top-plate parasitic, and where it
+    came from: the extracted array's file, or else the generator's wire
+    estimate (a metal 4 strap a unit and a trunk across the array, whose
+    side follows the units drawn). Counts may be arrays of candidates."""
+    fixed = read_extracted(extracted)
+    if fixed is not None:
+        return fixed, os.path.relpath(extracted, ROOT)
+    w = GEN.WIRE
+    strap = GEN.wire_w(GEN.PITCH_UM, w["m4_area_af_um2"], w["m4_fringe_af_um"])
+    n_active = np.asarray(_drawn(counts)[1], dtype=float)
+    core = np.ceil(np.sqrt(n_active + 1))
+    core = core + (core % 2 == 0)
+    trunk = GEN.wire_w((core + 2 * GEN.RING) * GEN.PITCH_UM, w["m4_area_af_um2"], w["m4_fringe_af_um"])
+    return {k: counts[k] * strap + trunk for k in PCTSC}, "estimate of scripts/gen_cap_array.py"
+
+
+def _cards(path):
+    cards = []
+    for line in open(path):
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and cards:
+            cards[-1] += " " + line.lstrip()[1:]
+        else:
+            cards.append(line)
+    return cards
+
+
+def f_copies(netlist=BRANCH_NETLIST):
+    """Number of tg copies that make the PCTSC's top-plate switch: the
+    instances of .subckt pctsc between its top and agnd."""
+    inside, n = False, 0
+    for c in _cards(netlist):
+        w = c.lower().split()
+        if w[0] == ".subckt":
+            inside = len(w) > 1 and w[1] == "pctsc"
+        elif w[0] == ".ends":
+            inside = False
+        elif inside and w[0].startswith("x") and w[1:3] == ["top", "agnd"] and "tg" in w:
+            n += 1
+    if n < 1:
+        raise ValueError(f"{netlist}: .subckt pctsc has no switch from top to agnd")
+    return n
+
+
+def top_level_parts(netlist=TOP_NETLIST):
+    """{X0, Y0: (route length um, f switch wn, wp of one copy)} from the top level."""
+    cards = _cards(netlist)
+    out = {}
+    for k in PCTSC:
+        cap = k.lower()
+        route = [c for c in cards if re.match(rf"xrt_{cap}\s+{cap}_t\s+vss\s+wire_m4\b", c, re.I)]
+        branch = [c for c in cards if re.match(rf"xb{cap}\s", c, re.I)]
+        if len(route) != 1 or len(branch) != 1:
+            raise ValueError(f"{netlist}: need one metal 4 route xrt_{cap} and one branch xb{cap}")
+        par = dict(re.findall(r"(\w+)\s*=\s*([\d.]+)", route[0] + " " + branch[0]))
+        try:
+            out[k] = (float(par["len"]), float(par["wnf"]), float(par["wpf"]))
+        except KeyError as e:
+            raise ValueError(f"{netlist}: {cap} lacks {e}") from None
+    return out
+
+
+def wire_m4_ff(length_um):
+    """A metal 4 route, 0.3 um wide, to substrate (as the top level's wire_m4)."""
+    w = GEN.WIRE
+    return GEN.wire_w(length_um, w["m4_area_af_um2"], w["m4_fringe_af_um"])
+
+
+def _ct_parts(array, parts, copies):
+    out = {}
+    for k in PCTSC:
+        length, wn, wp = parts[k]
+        p = {"array": array[k], "route": wire_m4_ff(length),
+             "switch": copies * (SWITCH_C0_FF + SWITCH_CN_FF_UM * wn + SWITCH_CP_FF_UM * wp)}
+        p["total"] = p["array"] + p["route"] + p["switch"]
+        out[k] = p
+    return out
+
+
+def top_plate_parasitics(counts, extracted=ARRAY_EXTRACTED, netlist=TOP_NETLIST,
+                         branches=BRANCH_NETLIST):
+    """Ct of X0 and Y0 (fF) with its parts, {K: {array, route, switch,
+    total}}, and the array part's source.
+
+    A PCTSC delivers K vin K/(K + Ct), Ct being the capacitance on its
+    floating top plate besides K: the array's top-plate wiring (as
+    extracted, or the generator's estimate), the route to the switch and
+    the f switch's junctions and overlaps, from the top level's netlist."""
+    array, source = array_top_plate(counts, extracted)
+    return _ct_parts(array, top_level_parts(netlist), f_copies(branches)), source
+
+
+def ct_function(extracted=ARRAY_EXTRACTED, netlist=TOP_NETLIST, branches=BRANCH_NETLIST):
+    """Ct {X0, Y0: fF} as a function of candidate counts (arrays), for the search."""
+    parts, copies = top_level_parts(netlist), f_copies(branches)
+
+    def ct(caps):
+        out = _ct_parts(array_top_plate(caps, extracted)[0], parts, copies)
+        return {k: out[k]["total"] for k in PCTSC}
+    return ct
+
+
+def effective(counts, ct_ff):
+    """Counts with each PCTSC as its K_eff = K^2 / (K + Ct), in units."""
+    c = dict(counts)
+    for k in PCTSC:
+        units = np.asarray(c[k], dtype=float)
+        c[k] = units ** 2 / (units + ct_ff[k] / UNIT_FF)
+    return c
 
 NODE1 = ("X0", "X1", "X2", "X3", "D", "C", "E")   # capacitors at vg1
 NODE2 = ("Y0", "Y1", "Y2", "Y3", "A", "B")        # capacitors at vg2
@@ -90,44 +252,90 @@ def figures(caps):
     return fp, gp, gp - gn
 
 
-def search_counts(n1, n2):
-    """Whole unit counts with X1 = n1 units at vg1 and Y2 = n2 at vg2.
+def _drawn(caps):
+    """Dummy units and all units drawn, for counts that may be arrays."""
+    dummy = caps["X0"] + caps["Y0"] + caps["X2"] + caps["Y2"] - caps["X1"] - caps["Y1"] - caps["X3"] - caps["Y3"]
+    pairs = caps["X2"] + caps["X3"] + caps["Y2"] + caps["Y3"]
+    return dummy, sum(caps[k] for k in NODE1 + NODE2) + pairs + dummy
 
-    Every other capacitor takes its rounded count or one unit either side
-    (3^11 sets, searched exhaustively and deterministically). Of the sets
-    whose peak lies within 0.2% and 0.05 dB of H(z)'s, the one with the
-    deepest rejection at the notch is kept; ties go to fewer units.
+
+def search_counts(n1, n2, ct_ff=None, span=2, chunk=100000):
+    """Whole unit counts with X1 = n1 units at vg1 and Y2 = n2 at vg2, the
+    PCTSCs delivering K_eff. ct_ff gives their Ct: {X0, Y0: fF}, a function
+    of the candidate counts (arrays) returning that, or none for Ct = 0.
+
+    Every other capacitor takes its rounded count (for a PCTSC, the count
+    whose K_eff is the ratio) or up to `span` units either side (5^11 sets
+    with span 2, searched exhaustively and deterministically). Of the sets
+    whose peak lies within 0.2% and 0.05 dB of H(z)'s and whose drawn units
+    are even in number (the array's common centroid places odd counts in
+    pairs of triangles), the one with the deepest rejection at the notch is
+    kept; ties go to fewer units. The response must also stay within
+    0.2 dB of H(z) at 100 and 300 kHz (the function tones), since the loop
+    capacitors can trade bandwidth for notch depth. A first pass at the
+    notch and six frequencies across the flat top keeps the sets within
+    0.1 dB of the peak gain and over 40 dB of rejection; those are judged on
+    a 50 Hz grid.
     """
+    ct_of = ct_ff if callable(ct_ff) else (lambda caps: ct_ff or {k: 0.0 for k in PCTSC})
     r = scaled_ratios()
     f0, g0 = hz.peak()
-    base = {k: int(round(r[k] * (n1 if k in NODE1 else n2))) for k in r}
+    ideal = {k: r[k] * (n1 if k in NODE1 else n2) for k in r}
+    ct0 = ct_of({k: np.array([float(round(v))]) for k, v in ideal.items()})
+    for k in PCTSC:
+        # K^2 / (K + ct) = ideal: the PCTSC's count sits above its ratio
+        ct = float(np.asarray(ct0[k]).ravel()[0]) / UNIT_FF
+        ideal[k] = 0.5 * (ideal[k] + np.sqrt(ideal[k] ** 2 + 4 * ideal[k] * ct))
+    base = {k: int(round(v)) for k, v in ideal.items()}
     base["X1"], base["Y2"] = n1, n2
     keys = [k for k in NODE1 + NODE2 if k not in ("X1", "Y2")]
-    steps = np.array(list(itertools.product((-1, 0, 1), repeat=len(keys))))
-    f = np.concatenate([np.linspace(195e3, 222e3, 541), [hz.NOTCH_HZ]])
-    best = None
-    for s in range(0, len(steps), 20000):
-        st = steps[s:s + 20000]
-        caps = {k: np.full((len(st), 1), float(base[k])) for k in base}
+    m = 2 * span + 1
+    coarse = np.concatenate([np.linspace(199e3, 218e3, 6), [hz.NOTCH_HZ]])
+    fine = np.concatenate([np.linspace(195e3, 222e3, 541), [hz.NOTCH_HZ]])
+    sides = np.array([100e3, 300e3])
+    h_sides = np.abs(hz.response(sides))
+
+    def sets(idx):
+        caps = {k: np.full((len(idx), 1), float(base[k])) for k in base}
         for j, k in enumerate(keys):
-            caps[k] = caps[k] + st[:, j:j + 1]
-        t1 = np.abs(transfer(f, caps)[0])
+            caps[k] = caps[k] + ((idx // m ** j) % m - span)[:, None]
+        return caps
+
+    def judge(caps, f):
+        dummy, drawn = _drawn(caps)
+        drawable = (dummy[:, 0] >= 0) & (np.round(drawn[:, 0]).astype(int) % 2 == 0)
+        t1 = np.abs(transfer(f, effective(caps, ct_of(caps)))[0])
         g = 20 * np.log10(t1[:, :-1])
-        fp = f[np.argmax(g, axis=1)]
-        gp = g.max(axis=1)
-        rej = gp - 20 * np.log10(t1[:, -1])
-        units = st.sum(axis=1)
-        ok = (np.abs(fp / f0 - 1) < 0.002) & (np.abs(gp - g0) < 0.05)
+        return drawable, f[np.argmax(g, axis=1)], g.max(axis=1), g.max(axis=1) - 20 * np.log10(t1[:, -1])
+
+    # the notch alone first: over 40 dB below a peak within 0.1 dB of H(z)'s
+    notch_max = 10 ** ((g0 + 0.1 - 40) / 20)
+    keep = []
+    for s in range(0, m ** len(keys), chunk):
+        idx = np.arange(s, min(s + chunk, m ** len(keys)))
+        caps = sets(idx)
+        low = np.abs(transfer(hz.NOTCH_HZ, effective(caps, ct_of(caps)))[0][:, 0]) < notch_max
+        idx = idx[low]
+        if len(idx):
+            drawable, _, gp, rej = judge(sets(idx), coarse)
+            keep.append(idx[drawable & (np.abs(gp - g0) < 0.1) & (rej > 40)])
+    keep = np.concatenate(keep) if keep else np.array([], dtype=int)
+    best = None
+    for s in range(0, len(keep), 20000):
+        idx = keep[s:s + 20000]
+        caps = sets(idx)
+        drawable, fp, gp, rej = judge(caps, fine)
+        shape = np.abs(transfer(sides, effective(caps, ct_of(caps)))[0]) / h_sides
+        ok = ((np.abs(fp / f0 - 1) < 0.002) & (np.abs(gp - g0) < 0.05) & drawable
+              & np.all(np.abs(20 * np.log10(shape)) < 0.2, axis=1))
+        units = _drawn(caps)[1][:, 0]
         for i in np.nonzero(ok)[0]:
-            key = (round(float(rej[i]), 6), -int(units[i]))
+            key = (round(float(rej[i]), 6), -int(round(units[i])), -int(idx[i]))
             if best is None or key > best[0]:
-                best = (key, st[i])
+                best = (key, {k: int(round(caps[k][i, 0])) for k in base})
     if best is None:
         raise ValueError(f"no whole counts near n1={n1}, n2={n2} meet the peak targets")
-    counts = dict(base)
-    for j, k in enumerate(keys):
-        counts[k] += int(best[1][j])
-    return counts
+    return best[1]
 
 
 def balance_dummy(counts):
@@ -150,14 +358,24 @@ def total_units(counts):
     return sum(counts.values()) + pairs + balance_dummy(counts)
 
 
+def design_counts(n1, n2, extracted=ARRAY_EXTRACTED, netlist=TOP_NETLIST):
+    """Counts searched with each candidate's own Ct (the array's wiring
+    follows the counts). Returns (counts, Ct parts, Ct source)."""
+    counts = search_counts(n1, n2, ct_function(extracted, netlist))
+    parts, source = top_plate_parasitics(counts, extracted, netlist)
+    return counts, {k: {q: float(v) for q, v in p.items()} for k, p in parts.items()}, source
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("--n1", type=int, default=9, help="units of X1 at vg1")
     p.add_argument("--n2", type=int, default=7, help="units of Y2 at vg2")
     p.add_argument("--write", metavar="JSON", help="write the counts file")
     a = p.parse_args(argv)
-    counts = search_counts(a.n1, a.n2)
-    fp, gp, rej = figures(counts)
+    counts, parts, source = design_counts(a.n1, a.n2)
+    ct = {k: parts[k]["total"] for k in PCTSC}
+    fp, gp, rej = figures(effective(counts, ct))
+    rej_ideal = figures(counts)[2]
     f0, g0 = hz.peak()
     out = {
         "generated_by": "python3 -m model.design --n1 %d --n2 %d --write" % (a.n1, a.n2),
@@ -165,7 +383,10 @@ def main(argv=None):
         "counts": counts,
         "dummy_E": balance_dummy(counts),
         "total_units": total_units(counts),
-        "ideal": {"peak_hz": round(fp, 1), "peak_db": round(gp, 4), "notch_rej_db": round(rej, 2)},
+        "ct_ff": {k: {q: round(v, 2) for q, v in parts[k].items()} for k in PCTSC},
+        "ct_source": source,
+        "with_ct": {"peak_hz": round(fp, 1), "peak_db": round(gp, 4), "notch_rej_db": round(rej, 2)},
+        "ideal_ct0": {"notch_rej_db": round(rej_ideal, 2)},
         "target": {"peak_hz": round(f0, 1), "peak_db": round(g0, 4)},
     }
     text = json.dumps(out, indent=1) + "\n"

@@ -21,9 +21,19 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 @pytest.fixture(scope="module")
-def counts():
+def counts_file():
     with open(os.path.join(ROOT, "model", "counts.json")) as fh:
-        return json.load(fh)["counts"]
+        return json.load(fh)
+
+
+@pytest.fixture(scope="module")
+def counts(counts_file):
+    return counts_file["counts"]
+
+
+@pytest.fixture(scope="module")
+def ct(counts_file):
+    return {k: v["total"] for k, v in counts_file["ct_ff"].items()}
 
 
 @pytest.fixture(scope="module")
@@ -75,18 +85,112 @@ def test_ratios_give_h():
     assert abs(np.abs(t1s).max() / np.abs(t2s).max() - 1) < 1e-3
 
 
-def test_counts_meet_targets(counts):
-    fp, gp, rej = design.figures(counts)
+def test_counts_meet_targets_with_ct(counts, ct):
+    """The PCTSCs deliver K^2/(K + Ct): the counts meet the targets with the
+    Ct that they were searched with."""
+    fp, gp, rej = design.figures(design.effective(counts, ct))
     f0, g0 = hz.peak()
     assert abs(fp / f0 - 1) < 0.002
     assert abs(gp - g0) < 0.05
     assert rej >= 55
     assert design.total_units(counts) <= 800
+    assert design.total_units(counts) % 2 == 0
     assert design.balance_dummy(counts) >= 0
 
 
-def test_counts_file_is_current(counts):
-    assert design.search_counts(9, 7) == counts
+def test_notch_with_ct_off_by_half(counts, ct):
+    """Ct at 0.5x and 1.5x of its value (both PCTSCs together): the
+    rejection must stay well above the specification's 35 dB."""
+    for scale in (0.5, 1.5):
+        rej = design.figures(design.effective(counts, {k: scale * v for k, v in ct.items()}))[2]
+        assert rej >= 50, scale
+
+
+def test_counts_file_is_current(counts_file, counts):
+    """The committed counts and Ct are what the design calculation gives
+    from the top level's switches and routes today."""
+    got, parts, source = design.design_counts(9, 7)
+    assert got == counts
+    for k in design.PCTSC:
+        for q, v in parts[k].items():
+            assert counts_file["ct_ff"][k][q] == pytest.approx(v, abs=0.006), (k, q)
+    assert counts_file["ct_source"] == source
+
+
+def test_array_estimate_matches_the_generator(counts):
+    """The search's own estimate of the array's top-plate wiring is the
+    generator's, for the committed counts."""
+    est, _ = design.array_top_plate(counts, extracted=None)
+    units = design.array_counts(counts)
+    side = len(design.GEN.placement(units))
+    loads = design.GEN.wire_loads(units, side)
+    for k in design.PCTSC:
+        assert est[k] == pytest.approx(loads[f"{k.lower()}_t"], rel=1e-12)
+
+
+def test_wider_search_is_needed():
+    """With one unit either side of the rounded ratios, no set reaches 55 dB
+    at a Ct of 34 fF and 52 fF; two units either side do."""
+    ct = {"X0": 34.0, "Y0": 52.0}
+    for span, deep in ((1, False), (2, True)):
+        c = design.search_counts(9, 7, ct, span=span)
+        assert (design.figures(design.effective(c, ct))[2] >= 55) == deep, span
+
+
+def test_k_eff():
+    c = design.effective({"X0": 19, "Y0": 41, "X1": 9}, {"X0": design.UNIT_FF, "Y0": 0.0})
+    assert c["X0"] == pytest.approx(19 * 19 / 20)
+    assert c["Y0"] == pytest.approx(41) and c["X1"] == 9
+
+
+def test_ct_parts_from_the_top_level(counts):
+    parts = design.top_level_parts()
+    assert set(parts) == {"X0", "Y0"}
+    for length, wn, wp in parts.values():
+        assert 0 < length <= 100 and wn >= 0.84 and wp >= 0.84
+    # 30 um of 0.3 um metal 4: 0.0758 fF of area, 2.223 fF of fringe
+    assert design.wire_m4_ff(30) == pytest.approx(2.299, abs=1e-3)
+
+
+def test_ct_reads_the_extracted_array(tmp_path, counts):
+    p = tmp_path / "array_extracted.json"
+    p.write_text(json.dumps({"top_plate_ff": {"x0": 20.0, "y0": 33.0, "x1": 18.0}}))
+    parts, source = design.top_plate_parasitics(counts, extracted=str(p))
+    est, _ = design.top_plate_parasitics(counts, extracted=None)
+    assert parts["X0"]["array"] == 20.0 and parts["Y0"]["array"] == 33.0
+    assert source.endswith("array_extracted.json")
+    for k in design.PCTSC:
+        assert parts[k]["total"] - parts[k]["array"] == pytest.approx(est[k]["total"] - est[k]["array"])
+    p.write_text(json.dumps({"top_plate_ff": {"x0": 20.0}}))
+    with pytest.raises(ValueError, match="y0"):
+        design.top_plate_parasitics(counts, extracted=str(p))
+
+
+def test_ct_agrees_with_the_simulated_netlist(tmp_path, counts, ct):
+    """The Ct that the counts allow for is the Ct that ngspice finds on the
+    top-plate nets of the whole netlist at typical (the test-mode bench's
+    own measurement), to 1%."""
+    import sys
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import testmode
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                      ".temp 27\n.param vdd=1.8\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(open(os.path.join(ROOT, "netlist", f"{c}.spice")).read()
+                             for c in ("tg", "phdrv", "cap_array", "ota", "bias")))
+    got = testmode.top_plate_cts(tmp_path, str(header), str(cells), 1.8)
+    for k in design.PCTSC:
+        assert got[k.lower()] == pytest.approx(ct[k], rel=0.01), k
+
+
+def test_ct_refuses_a_top_level_without_its_route(tmp_path):
+    text = open(design.TOP_NETLIST).read()
+    p = tmp_path / "bagdec.spice"
+    p.write_text("\n".join(l for l in text.splitlines() if not l.startswith("xrt_y0")))
+    with pytest.raises(ValueError, match="xrt_y0"):
+        design.top_level_parts(str(p))
 
 
 def test_a_wrong_count_moves_the_figures(counts):
