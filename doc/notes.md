@@ -769,3 +769,192 @@ and `wr_*.txt`.
   scripts (response, notch, offset, testmode) belong to the circuit
   benches.
 - `tones` and `ain` must be passed in the order the deck applies them.
+
+## Input branches: lags, switch sizes and Ct
+
+Files: netlist/branches.spice (tsi, tsi3, pctsc), the branch widths, the
+dummy and the plate routes in netlist/bagdec.spice, model/design.py (the
+count search with Ct), benches/lag.py with meas/lag.py (the lag bench),
+benches/switch_cap.sp (a switch's off capacitance), the Ct measurement in
+meas/testmode.py and benches/testmode.py. Figures are from the schematic
+netlists with the capacitor array as a schematic with estimated wire
+loads, or from the design calculation where a line says so.
+
+### How a branch lags
+
+While a branch tracks, vin reaches its capacitor K through the bottom-plate
+switch, and K's top plate reaches agnd through the top-plate switch. For a
+ramp of slope s the charge that the top plate holds at the instant is
+-K (vin - s tau) with
+
+    tau = R_bottom(vin) (K + Cb) + R_top(agnd) (K + Ct) + 1 kOhm * (all C on vin)
+
+Cb and Ct being the bottom and top plates' parasitics. The last term is the
+same for every branch that samples at one instant, and the balance dummy
+makes it the same at both kinds of instant, so only the first two must
+match. R_top only ever sees agnd, so its term is a constant; R_bottom moves
+with the signal (at ss_cold the bottom switch's R_on * wn runs from 2.4 to
+14.5 kOhm um over agnd +-0.2 V). We therefore give every branch the same
+R_top (K + Ct) and the same R_bottom (K + Cb), each read from the switch's
+own on-resistance at its own width: 2.7 ns and 1.2 ns at ss_cold, the
+bottom one at agnd + 0.05 V, where R_on peaks.
+
+Sizing from a rule of kOhm um fails at ss_cold. There the nfet at agnd is
+near threshold (Vgs = 0.81 V), and R_on * wn depends on the width of one
+finger, through the kit's width bins (1-3, 3-5, 5-7 and over 7 um a
+finger): for a top-plate switch with wp at the 0.84 um minimum it is 24.3
+kOhm um at wn = 2 um, 20.6 at 4, 15.7 at 8 and 12.6 at 16 (tg on-resistance
+sweep, ss, 1.62 V, -40 C; the same sweep at ss_hot gives 8.9 to 8.3, so the
+dependence is a cold one). The landed design's X0 top switch (wn 2.4 um,
+wp 0.84 um) was 9.7 kOhm at agnd, not the 5.3 kOhm that 12.8 kOhm um
+predicts.
+
+The top-plate switch is therefore built from equal copies whose fingers
+all lie between 1.1 and 2.6 um, in one bin: two copies in a TSI, three in
+X3 and Y3 (subcircuit tsi3), four in a PCTSC. The delivery switches keep
+0.2 um of wn a unit (TSI) and 0.4 um (PCTSC); the dummy's vin switch
+follows the bottom-plate rule for its 8 units.
+
+| branch | units | top copies x wn (um) | bottom wn / wp (um) | delivery wn (um) |
+|---|---|---|---|---|
+| X0 (PCTSC) | 18 | 4 x 2.73 | 13.98 / 27.96 | 7.2 |
+| X1 | 9 | 2 x 2.76 | 7.68 / 15.36 | 1.8 |
+| X2a, X2b | 11 | 2 x 3.23 | 8.98 / 17.96 | 2.2 |
+| X3a, X3b | 23 | 3 x 4.23 | 17.57 / 35.14 | 4.6 |
+| Y0 (PCTSC) | 39 | 4 x 5.17 | 29.71 / 59.42 | 15.6 |
+| Y1 | 12 | 2 x 3.47 | 9.62 / 19.24 | 2.4 |
+| Y2a, Y2b | 7 | 2 x 2.28 | 6.35 / 12.70 | 1.4 |
+| Y3a, Y3b | 23 | 3 x 4.23 | 17.57 / 35.14 | 4.6 |
+| dummy | 8 | | 7.02 / 14.04 | 1.6 |
+
+Every top copy has wp = 0.84 um. Between the array and the switches each
+plate net carries a route, 30 um of metal 4 (top, 2.30 fF) or metal 3
+(bottom, 2.60 fF) at the kit's layer capacitances, until the floorplan sets
+the lengths.
+
+### Lag bench
+
+benches/lag.py takes the input side of netlist/bagdec.spice as it stands
+(phase drivers, capacitor array, branch instances, dummy, routes, agnd
+decoupling) and drives vin through 1 kOhm. Each branch delivers into its
+own 0 V source at agnd, so that its charge is read alone; the phases are
+the phase table's normal mode as sources with 1 ns edges. Around each
+instant vin ramps at 0.5 V/us (the steepest slope of the notch bench's
+427 kHz tone) through a level, rising at slots 0 and 8, falling at 16 and
+24, so that every branch sees each level once on each slope, at its two
+instants (X0, X1) or with its two halves (X2 to Y3; the bench refuses
+halves that differ). The mean of the two slopes' charges gives the charge
+gain and the injection, their difference the lag. Levels agnd - 0.2, 0 and
++0.2 V, one cycle each: 7.4 us of simulation, about 45 CPU-s alone on the
+machine (160 s when four other ngspice runs shared it).
+
+`signoff sim signoff/bagdec.toml lag --corner C --samples 0`, lags in ns at
+agnd - 0.2 / 0 / +0.2 V (schematic array):
+
+| corner | X0 | X1 | X2 | X3 | Y0 | Y1 | Y2 | Y3 | spread |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 8.17 / 8.98 / 8.99 | 8.19 / 9.06 / 8.90 | 8.20 / 9.07 / 9.01 | 8.19 / 9.02 / 9.00 | 8.23 / 9.02 / 9.02 | 8.18 / 9.01 / 8.98 | 8.19 / 9.16 / 8.94 | 8.19 / 9.02 / 9.00 | 0.179 |
+| ss_hot | 7.03 / 7.36 / 7.55 | 7.00 / 7.34 / 7.49 | 7.07 / 7.41 / 7.57 | 7.09 / 7.43 / 7.60 | 7.08 / 7.42 / 7.61 | 7.03 / 7.38 / 7.54 | 7.02 / 7.35 / 7.50 | 7.09 / 7.43 / 7.60 | 0.112 |
+| tt | 5.41 / 5.61 / 5.79 | 5.40 / 5.61 / 5.77 | 5.45 / 5.66 / 5.82 | 5.44 / 5.65 / 5.83 | 5.45 / 5.64 / 5.83 | 5.42 / 5.63 / 5.80 | 5.44 / 5.64 / 5.79 | 5.44 / 5.65 / 5.83 | 0.057 |
+| ff_hot | 4.82 / 4.86 / 4.96 | 4.81 / 4.87 / 4.92 | 4.87 / 4.91 / 4.96 | 4.87 / 4.91 / 4.98 | 4.83 / 4.90 / 4.99 | 4.84 / 4.88 / 4.93 | 4.84 / 4.89 / 4.94 | 4.87 / 4.91 / 4.98 | 0.069 |
+
+The spread is the largest difference between branches at one level; the
+project's row lag_spread holds it to 0.5 ns at ss_cold. About 5 ns of each
+lag is the common term through the source. The landed design, through the
+first version of the same bench at ss_cold, lagged 19.0 to 20.7 ns on X0,
+17.4 to 18.8 ns on Y0 and 10.6 to 16.2 ns on the TSIs: a spread of 8.4 ns.
+
+### Ct in the unit counts
+
+A PCTSC delivers K vin K/(K + Ct). The count search now takes Ct as the sum
+of the array's top-plate wiring (model/array_extracted.json once the array
+is extracted, in the form {"top_plate_ff": {"x0": fF, "y0": fF}}; until
+then the generator's estimate, a strap a unit and a trunk across the
+array), the route (read from netlist/bagdec.spice) and the f switch's
+copies at 0.472 fF/um of wn and 0.256 fF/um of wp plus 0.029 fF each
+(benches/switch_cap.sp at tt). Each candidate set of counts is judged with
+its own Ct, since the strap count and the array's side follow the counts.
+model/counts.json records the Ct that it used:
+
+| | array | route | switch | Ct (fF) |
+|---|---|---|---|---|
+| X0 (18 units) | 25.31 | 2.30 | 6.13 | 33.74 |
+| Y0 (39 units) | 38.52 | 2.30 | 10.74 | 51.56 |
+
+The test-mode bench measures the same nets on the simulated netlist at tt
+(an AC run with both plates driven alike, so that K carries no current):
+33.741 and 51.559 fF. Design calculation (`python3 -m model.design`) with
+these counts: peak 208.77 kHz, 10.515 dB, rejection 63.1 dB with Ct, 75.4 dB
+with Ct at 0.5x and 57.7 dB at 1.5x; within 0.05 dB of H(z) at 100 and
+300 kHz. In the design calculation a lag of 0.5 ns on X0 alone takes the
+rejection to 59.7 dB, and one on Y0 alone to 58.3 dB or 66.7 dB with its
+sign.
+
+Test mode at tt with the measured Ct (`signoff sim signoff/bagdec.toml
+testmode --corner tt --at branch=N`): branch 0 (X0) 0.328%, branch 4 (Y0)
+0.286%. Both still read high by about 0.3%, as the TSI branches did before
+(0.19% to 0.35%), which points at the output hold (the second review's D3),
+not at Ct.
+
+### Whole circuit with the new branches
+
+`signoff sim signoff/bagdec.toml notch --corner C --samples 0`, schematic
+array:
+
+| corner | landed design | single top switches, old counts | this design |
+|---|---|---|---|
+| tt | 59.1 dB | 59.4 dB | 68.5 dB |
+| ss_cold | 50.8 dB | 55.6 dB | 53.6 dB |
+| ss_hot | 53.5 dB | | 56.7 dB |
+
+At ss_cold the lags now match to 0.18 ns and the design calculation gives
+63 dB, so the rest of the loss there lies elsewhere; the settling of V1 and
+V2 at ss_cold (the second review's D6) is the likeliest cause. The counts
+changed (below), so benches/stability.sp's typed-in counts and doc/design.md's
+tables of loads are out of date until they are updated.
+
+### Design failures met, cause and fix
+
+1. **The landed switch rule held for one shape only.** The top level's
+   comment gave 12.8 kOhm um for every switch, true for wp = 2 wn at one
+   width; the PCTSC top switches had wp = 0.84 um and were 23 kOhm um at
+   agnd at ss_cold. Fix: each switch sized from its own R_on sweep.
+2. **Lags matched at ss_cold and not at ss_hot.** The first cut (one top
+   switch a branch, 3.5 ns and 1.2 ns at ss_cold, the old counts) gave a
+   spread of 0.170 ns at ss_cold, 0.280 at tt, 0.239 at ff_hot and 0.793 ns
+   at ss_hot, Y0 0.7 ns behind (lag bench, first version). Cause: the width
+   dependence of R_on * wn at ss_cold, which the sizing had followed, is
+   mostly absent at the other corners, and Y0's top switch had 5.6 um
+   fingers against the TSIs' 1.6 to 2.5 um. Fix: top switches from copies
+   with fingers in one bin (0.112 ns at ss_hot).
+3. **The count search could no longer reach 55 dB.** With the copies' Ct
+   (34 and 52 fF) the search over one unit either side of the rounded
+   ratios found 54.25 dB at best (54.6 dB when held to the 21 x 21 array).
+   Fix: two units either side (5^11 sets, about 10 s with a first pass at
+   the notch alone), 63.1 dB. The first wide search traded bandwidth for
+   notch depth (0.58 dB low at 100 and 300 kHz); the search now also holds
+   the response within 0.2 dB of H(z) there.
+4. **The counts outgrew the 19 x 19 core.** The counts found have 362
+   units; the generator's core of 19 x 19 holds 360 and the array became
+   23 x 23 (529 units with dummies, 184 um square).
+5. **The lag bench read nothing.** Its first run left vss without a source:
+   the phase drivers and the array's wiring floated, and every charge was
+   about 0.01 fC. Fix: vss at 0 V in the deck.
+6. **ngspice's charge tolerance hid the lag.** With the default chgtol
+   (10 fC, a tenth of a branch's charge) two identical instants of X0 read
+   lags 1.9 ns apart; reltol 1e-3 gave lags off by several ns, and reltol
+   1e-5 with abstol 1e-15 and chgtol 1e-18 stopped with "Timestep too
+   small". Fix: reltol 1e-4, chgtol 1e-17; identical instants then agree to
+   0.06 ns, and reltol 1e-5 with chgtol 1e-16 gives the same lags to
+   0.03 ns.
+7. **`--at branch=0` reached the test-mode bench as "0.0".** The bench
+   read SIGNOFF_BRANCH with int() and stopped. Fix: read it as a number
+   and check that it is a whole branch number.
+
+### Not done
+
+The lag bench runs the schematic array; the extracted array and the
+floorplan's route lengths will move Cb and Ct by a few percent and the
+counts may change again (`make` reruns the search). The lag row is held at
+ss_cold alone, for the bench's cost. The notch at ss_cold is still 53.6 dB
+(limit 35 dB) and the mismatch draws of the notch were not run here.
