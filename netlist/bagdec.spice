@@ -14,9 +14,9 @@
 * and Ct"): every branch samples with the same lag, so that a tone sees one
 * delay through every coefficient. At ss_cold each top-plate switch gives
 * R_on(agnd) (K + Ct) = 2.7 ns and each bottom-plate switch
-* R_on(agnd + 0.05 V) (K + Cb) = 1.2 ns, both read from the switch's own
-* on-resistance at its own width (R_on * wn moves by up to 2x between 1
-* and 20 um there). wnt, wnf are the width of one copy of the top switch.
+* R_on(agnd + 0.05 V) (K + Cb) = 1.2 ns, each from the switch's own R_on at
+* its own width (scripts/size_branches.py; R_on * wn moves by up to 2x
+* between 1 and 20 um there). wnt, wnf: the width of one top-switch copy.
 .include branches.spice
 .include loop.spice
 .include outsh.spice

@@ -773,8 +773,9 @@ and `wr_*.txt`.
 ## Input branches: lags, switch sizes and Ct
 
 Files: netlist/branches.spice (tsi, tsi3, pctsc), the branch widths, the
-dummy and the plate routes in netlist/bagdec.spice, model/design.py (the
-count search with Ct), benches/lag.py with meas/lag.py (the lag bench),
+dummy and the plate routes in netlist/bagdec.spice, scripts/size_branches.py
+(the widths), model/design.py (the count search with Ct), benches/lag.py
+with meas/lag.py (the lag bench),
 benches/switch_cap.sp (a switch's off capacitance), the Ct measurement in
 meas/testmode.py and benches/testmode.py. Figures are from the schematic
 netlists with the capacitor array as a schematic with estimated wire
@@ -793,8 +794,8 @@ Cb and Ct being the bottom and top plates' parasitics. The last term is the
 same for every branch that samples at one instant, and the balance dummy
 makes it the same at both kinds of instant, so only the first two must
 match. R_top only ever sees agnd, so its term is a constant; R_bottom moves
-with the signal (at ss_cold the bottom switch's R_on * wn runs from 2.4 to
-14.5 kOhm um over agnd +-0.2 V). We therefore give every branch the same
+with the signal (at ss_cold a bottom switch of wn = 4 um has R_on * wn of
+2.36, 12.72, 14.50 and 7.30 kOhm um at agnd - 0.2, 0, + 0.05 and + 0.2 V). We therefore give every branch the same
 R_top (K + Ct) and the same R_bottom (K + Cb), each read from the switch's
 own on-resistance at its own width: 2.7 ns and 1.2 ns at ss_cold, the
 bottom one at agnd + 0.05 V, where R_on peaks.
@@ -803,17 +804,20 @@ Sizing from a rule of kOhm um fails at ss_cold. There the nfet at agnd is
 near threshold (Vgs = 0.81 V), and R_on * wn depends on the width of one
 finger, through the kit's width bins (1-3, 3-5, 5-7 and over 7 um a
 finger): for a top-plate switch with wp at the 0.84 um minimum it is 24.3
-kOhm um at wn = 2 um, 20.6 at 4, 15.7 at 8 and 12.6 at 16 (tg on-resistance
-sweep, ss, 1.62 V, -40 C; the same sweep at ss_hot gives 8.9 to 8.3, so the
-dependence is a cold one). The landed design's X0 top switch (wn 2.4 um,
-wp 0.84 um) was 9.7 kOhm at agnd, not the 5.3 kOhm that 12.8 kOhm um
-predicts.
+kOhm um at wn = 2 um, 20.6 at 4, 19.4 at 6 and 15.7 at 8, where ss_hot
+gives 9.9, 8.9, 8.6 and 8.4 (`python3 scripts/size_branches.py --corner C`),
+so the dependence is a cold one. The landed design's X0 top switch
+(wn 2.4 um, wp 0.84 um) was 9.7 kOhm at agnd, not the 5.3 kOhm that 12.8
+kOhm um predicts.
 
 The top-plate switch is therefore built from equal copies whose fingers
 all lie between 1.1 and 2.6 um, in one bin: two copies in a TSI, three in
 X3 and Y3 (subcircuit tsi3), four in a PCTSC. The delivery switches keep
 0.2 um of wn a unit (TSI) and 0.4 um (PCTSC); the dummy's vin switch
-follows the bottom-plate rule for its 8 units.
+follows the bottom-plate rule for its 8 units. `python3
+scripts/size_branches.py` solves the widths from the counts, the array's
+wire estimate, the routes and a sweep of the tg at ss_cold (unit 71.06 fF
+there, an off top switch 0.566 fF/um of wn, a bottom one 1.051 fF/um):
 
 | branch | units | top copies x wn (um) | bottom wn / wp (um) | delivery wn (um) |
 |---|---|---|---|---|
@@ -893,7 +897,7 @@ sign.
 Test mode at tt with the measured Ct (`signoff sim signoff/bagdec.toml
 testmode --corner tt --at branch=N`): branch 0 (X0) 0.328%, branch 4 (Y0)
 0.286%. Both still read high by about 0.3%, as the TSI branches did before
-(0.19% to 0.35%), which points at the output hold (the second review's D3),
+(0.19% to 0.35%), which points at the output hold (design review D3),
 not at Ct.
 
 ### Whole circuit with the new branches
@@ -909,7 +913,7 @@ array:
 
 At ss_cold the lags now match to 0.18 ns and the design calculation gives
 63 dB, so the rest of the loss there lies elsewhere; the settling of V1 and
-V2 at ss_cold (the second review's D6) is the likeliest cause. The counts
+V2 at ss_cold (design review D6) is the likeliest cause. The counts
 changed (below), so benches/stability.sp's typed-in counts and doc/design.md's
 tables of loads are out of date until they are updated.
 
