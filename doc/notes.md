@@ -810,9 +810,16 @@ so the dependence is a cold one. The landed design's X0 top switch
 (wn 2.4 um, wp 0.84 um) was 9.7 kOhm at agnd, not the 5.3 kOhm that 12.8
 kOhm um predicts.
 
-The top-plate switch is therefore built from equal copies whose fingers
-all lie between 1.1 and 2.6 um, in one bin: two copies in a TSI, three in
-X3 and Y3 (subcircuit tsi3), four in a PCTSC. The delivery switches keep
+The PCTSC's top switch trades lag against Ct: its R_on times its own
+junction and overlap is fixed by the device, about 20.6 kOhm um x 0.566
+fF/um = 12 ps at ss_cold for a copy of wn = 4 um, so a top lag of 2.7 ns
+puts about 0.45% of K on the floating plate (6.1 fF on X0, 10.7 fF on Y0 at
+tt). The counts allow for it, and the rest of Ct (array wiring and route,
+27.6 fF and 40.8 fF) is larger.
+
+Against the width bins, the top-plate switch is built from equal copies
+whose fingers all lie between 1.1 and 2.6 um, in one bin: two copies in a
+TSI, three in X3 and Y3 (subcircuit tsi3), four in a PCTSC. The delivery switches keep
 0.2 um of wn a unit (TSI) and 0.4 um (PCTSC); the dummy's vin switch
 follows the bottom-plate rule for its 8 units. `python3
 scripts/size_branches.py` solves the widths from the counts, the array's
