@@ -89,33 +89,45 @@ xcap x0_t x0_b x1_t x1_b x2a_t x2a_b x2b_t x2b_b x3a_t x3a_b x3b_t x3b_b
 
 * X set into vg1, Y set into vg2; the Y set keeps the X set's timing
 xbx0  x0_t  x0_b  vin agnd n1 s_x0_f s_x0_f_b s_x0_gv s_x0_gv_b
-+ s_x0_gf s_x0_gf_b s_x0_gd s_x0_gd_b vdd vss pctsc wn={wn_x0} wp={wp_x0} wnf={wnf_x0} wpf={wpf_x0}
++ s_x0_gf s_x0_gf_b s_x0_gd s_x0_gd_b vdd vss pctsc wnf={wnf_x0} wpf={wpf_x0}
++ wnv={wnv_x0} wpv={wpv_x0} wng={wng_x0} wpg={wpg_x0}
 xbx1  x1_t  x1_b  vin agnd n1 s_x1_te s_x1_te_b s_x1_tl s_x1_tl_b
-+ s_x1_d s_x1_d_b vdd vss tsi wn={wn_x1} wp={wp_x1}
++ s_x1_d s_x1_d_b vdd vss tsi wnt={wnt_x1} wpt={wpt_x1}
++ wnl={wnl_x1} wpl={wpl_x1} wnd={wnd_x1} wpd={wpd_x1}
 xbx2a x2a_t x2a_b vin agnd n1 s_x2a_te s_x2a_te_b s_x2a_tl s_x2a_tl_b
-+ s_x2a_d s_x2a_d_b vdd vss tsi wn={wn_x2a} wp={wp_x2a}
++ s_x2a_d s_x2a_d_b vdd vss tsi wnt={wnt_x2a} wpt={wpt_x2a}
++ wnl={wnl_x2a} wpl={wpl_x2a} wnd={wnd_x2a} wpd={wpd_x2a}
 xbx2b x2b_t x2b_b vin agnd n1 s_x2b_te s_x2b_te_b s_x2b_tl s_x2b_tl_b
-+ s_x2b_d s_x2b_d_b vdd vss tsi wn={wn_x2b} wp={wp_x2b}
++ s_x2b_d s_x2b_d_b vdd vss tsi wnt={wnt_x2b} wpt={wpt_x2b}
++ wnl={wnl_x2b} wpl={wpl_x2b} wnd={wnd_x2b} wpd={wpd_x2b}
 xbx3a x3a_t x3a_b vin agnd n1 s_x3a_te s_x3a_te_b s_x3a_tl s_x3a_tl_b
-+ s_x3a_d s_x3a_d_b vdd vss tsi wn={wn_x3a} wp={wp_x3a}
++ s_x3a_d s_x3a_d_b vdd vss tsi3 wnt={wnt_x3a} wpt={wpt_x3a}
++ wnl={wnl_x3a} wpl={wpl_x3a} wnd={wnd_x3a} wpd={wpd_x3a}
 xbx3b x3b_t x3b_b vin agnd n1 s_x3b_te s_x3b_te_b s_x3b_tl s_x3b_tl_b
-+ s_x3b_d s_x3b_d_b vdd vss tsi wn={wn_x3b} wp={wp_x3b}
++ s_x3b_d s_x3b_d_b vdd vss tsi3 wnt={wnt_x3b} wpt={wpt_x3b}
++ wnl={wnl_x3b} wpl={wpl_x3b} wnd={wnd_x3b} wpd={wpd_x3b}
 xby0  y0_t  y0_b  vin agnd n2 s_x0_f s_x0_f_b s_x0_gv s_x0_gv_b
-+ s_x0_gf s_x0_gf_b s_x0_gd s_x0_gd_b vdd vss pctsc wn={wn_y0} wp={wp_y0} wnf={wnf_y0} wpf={wpf_y0}
++ s_x0_gf s_x0_gf_b s_x0_gd s_x0_gd_b vdd vss pctsc wnf={wnf_y0} wpf={wpf_y0}
++ wnv={wnv_y0} wpv={wpv_y0} wng={wng_y0} wpg={wpg_y0}
 xby1  y1_t  y1_b  vin agnd n2 s_x1_te s_x1_te_b s_x1_tl s_x1_tl_b
-+ s_x1_d s_x1_d_b vdd vss tsi wn={wn_y1} wp={wp_y1}
++ s_x1_d s_x1_d_b vdd vss tsi wnt={wnt_y1} wpt={wpt_y1}
++ wnl={wnl_y1} wpl={wpl_y1} wnd={wnd_y1} wpd={wpd_y1}
 xby2a y2a_t y2a_b vin agnd n2 s_x2a_te s_x2a_te_b s_x2a_tl s_x2a_tl_b
-+ s_x2a_d s_x2a_d_b vdd vss tsi wn={wn_y2a} wp={wp_y2a}
++ s_x2a_d s_x2a_d_b vdd vss tsi wnt={wnt_y2a} wpt={wpt_y2a}
++ wnl={wnl_y2a} wpl={wpl_y2a} wnd={wnd_y2a} wpd={wpd_y2a}
 xby2b y2b_t y2b_b vin agnd n2 s_x2b_te s_x2b_te_b s_x2b_tl s_x2b_tl_b
-+ s_x2b_d s_x2b_d_b vdd vss tsi wn={wn_y2b} wp={wp_y2b}
++ s_x2b_d s_x2b_d_b vdd vss tsi wnt={wnt_y2b} wpt={wpt_y2b}
++ wnl={wnl_y2b} wpl={wpl_y2b} wnd={wnd_y2b} wpd={wpd_y2b}
 xby3a y3a_t y3a_b vin agnd n2 s_x3a_te s_x3a_te_b s_x3a_tl s_x3a_tl_b
-+ s_x3a_d s_x3a_d_b vdd vss tsi wn={wn_y3a} wp={wp_y3a}
++ s_x3a_d s_x3a_d_b vdd vss tsi3 wnt={wnt_y3a} wpt={wpt_y3a}
++ wnl={wnl_y3a} wpl={wpl_y3a} wnd={wnd_y3a} wpd={wpd_y3a}
 xby3b y3b_t y3b_b vin agnd n2 s_x3b_te s_x3b_te_b s_x3b_tl s_x3b_tl_b
-+ s_x3b_d s_x3b_d_b vdd vss tsi wn={wn_y3b} wp={wp_y3b}
++ s_x3b_d s_x3b_d_b vdd vss tsi3 wnt={wnt_y3b} wpt={wpt_y3b}
++ wnl={wnl_y3b} wpl={wpl_y3b} wnd={wnd_y3b} wpd={wpd_y3b}
 
 * balance dummy
-xdmv dm_b vin  s_dm_v s_dm_v_b vdd vss tg wn={wn_dm} wp={wp_dm}
-xdmg dm_b agnd s_dm_g s_dm_g_b vdd vss tg wn={wn_dm} wp={wp_dm}
+xdmv dm_b vin  s_dm_v s_dm_v_b vdd vss tg wn={wn_dmv} wp={wp_dmv}
+xdmg dm_b agnd s_dm_g s_dm_g_b vdd vss tg wn={wn_dmg} wp={wp_dmg}
 
 * loop: bias, both OTAs with their DC paths, the A and C switches (netlist/loop.spice)
 ib vdd ibias 10u

@@ -6,8 +6,9 @@ its sky130_fd_pr__cap_mim_m3_1 units are grouped by the port of cap_array
 that their terminal c0 (the top plate) reaches, through any levels of
 subcircuits below cap_array. A unit is (W + 0.15 um)(L + 0.15 um) times
 2 fF/um2 (W, L in um; a value under 1e-3 is taken as metres). Plain
-capacitors inside cap_array (the estimated wire loads, or the parasitics of
-an extraction) are summed apart, for each top-plate port they touch.
+capacitors inside cap_array (the parasitics of an extraction) between a
+capacitor's own two plates add to it; the rest are summed apart, for each
+top-plate port they touch.
 
 A PCTSC (X0, Y0) delivers K vin K/(K + Ct), Ct being the capacitance on its
 top plate besides K (doc/design.md, "Branches"): its expected gain uses
@@ -186,8 +187,13 @@ def cap_array_caps(netlist):
                     ff = spice_number(params["value"]) * 1e15
                 except MeasError as e:
                     raise MeasError(f"{where}: {e}") from None
-                for n in nodes:
-                    net = netmap.get(n, f"{path}.{n}")
+                nets = [netmap.get(n, f"{path}.{n}") for n in nodes]
+                k = top.get(nets[0]) or top.get(nets[1])
+                if k and set(nets) == {f"{k}_t", f"{k}_b"}:
+                    # wiring between a capacitor's own plates is part of it
+                    caps[k] += ff
+                    continue
+                for net in nets:
                     if net in top:
                         par[top[net]] += ff
                 continue

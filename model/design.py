@@ -40,6 +40,11 @@ BRANCH_NETLIST = os.path.join(ROOT, "netlist", "branches.spice")
 ARRAY_EXTRACTED = os.path.join(ROOT, "model", "array_extracted.json")
 PCTSC = ("X0", "Y0")
 
+# The MIM unit at the capacitor corners against typical: 71.1 fF at ss_cold
+# (cap high) and 53.2 fF at ff_hot (cap low) against 61.6 fF (the array's
+# matrix bench on the extracted array).
+MIM_SCALES = (0.864, 1.154)
+
 # Off tg at node a, both nodes at agnd, tt: c0 + cn wn + cp wp (fF, um),
 # from benches/switch_cap.sp.
 SWITCH_C0_FF, SWITCH_CN_FF_UM, SWITCH_CP_FF_UM = 0.029, 0.472, 0.256
@@ -81,20 +86,14 @@ def read_extracted(extracted=ARRAY_EXTRACTED):
 
 
 def array_top_plate(counts, extracted=ARRAY_EXTRACTED):
-    """{X0, Y0: fF} of the array's own top-plate parasitic, and where it
-    came from: the extracted array's file, or else the generator's wire
-    estimate (a metal 4 strap a unit and a trunk across the array, whose
-    side follows the units drawn). Counts may be arrays of candidates."""
+    """{X0, Y0: fF} of the array's own top-plate parasitic, from the
+    extracted array (make array-parasitics), and the file it came from.
+    The counts and the drawn array are a fixed point: after the counts
+    change, the array is drawn and extracted again and the search rerun."""
     fixed = read_extracted(extracted)
-    if fixed is not None:
-        return fixed, os.path.relpath(extracted, ROOT)
-    w = GEN.WIRE
-    strap = GEN.wire_w(GEN.PITCH_UM, w["m4_area_af_um2"], w["m4_fringe_af_um"])
-    n_active = np.asarray(_drawn(counts)[1], dtype=float)
-    core = np.ceil(np.sqrt(n_active + 1))
-    core = core + (core % 2 == 0)
-    trunk = GEN.wire_w((core + 2 * GEN.RING) * GEN.PITCH_UM, w["m4_area_af_um2"], w["m4_fringe_af_um"])
-    return {k: counts[k] * strap + trunk for k in PCTSC}, "estimate of scripts/gen_cap_array.py"
+    if fixed is None:
+        raise ValueError(f"{extracted}: no extracted array; run make array-parasitics")
+    return fixed, os.path.relpath(extracted, ROOT)
 
 
 def _cards(path):
@@ -145,10 +144,19 @@ def top_level_parts(netlist=TOP_NETLIST):
     return out
 
 
+# metal to substrate, aF/um2 of area and aF/um of fringe (sky130A.tech), as
+# the top level's wire_m3 and wire_m4 loads
+ROUTE_AF = {"m3": (12.37, 40.99), "m4": (8.42, 36.68)}
+
+
+def route_ff(length_um, layer):
+    """A route of the top level, 0.3 um wide, to substrate (fF)."""
+    area, fringe = ROUTE_AF[layer]
+    return (length_um * 0.3 * area + 2 * (length_um + 0.3) * fringe) * 1e-3
+
+
 def wire_m4_ff(length_um):
-    """A metal 4 route, 0.3 um wide, to substrate (as the top level's wire_m4)."""
-    w = GEN.WIRE
-    return GEN.wire_w(length_um, w["m4_area_af_um2"], w["m4_fringe_af_um"])
+    return route_ff(length_um, "m4")
 
 
 def _ct_parts(array, parts, copies):
@@ -269,7 +277,9 @@ def search_counts(n1, n2, ct_ff=None, span=2, chunk=100000):
     whose peak lies within 0.2% and 0.05 dB of H(z)'s and whose drawn units
     are even in number (the array's common centroid places odd counts in
     pairs of triangles), the one with the deepest rejection at the notch is
-    kept; ties go to fewer units. The response must also stay within
+    kept, the rejection being the worst of typical and of the MIM's two
+    corners (MIM_SCALES, with Ct's wiring and junctions fixed); ties go to
+    fewer units. The response must also stay within
     0.2 dB of H(z) at 100 and 300 kHz (the function tones), since the loop
     capacitors can trade bandwidth for notch depth. A first pass at the
     notch and six frequencies across the flat top keeps the sets within
@@ -328,6 +338,11 @@ def search_counts(n1, n2, ct_ff=None, span=2, chunk=100000):
         ok = ((np.abs(fp / f0 - 1) < 0.002) & (np.abs(gp - g0) < 0.05) & drawable
               & np.all(np.abs(20 * np.log10(shape)) < 0.2, axis=1))
         units = _drawn(caps)[1][:, 0]
+        ct = ct_of(caps)
+        for scale in MIM_SCALES:
+            # the MIM moves with its corner while the wiring and junctions in Ct stay
+            t1 = np.abs(transfer(hz.NOTCH_HZ, effective(caps, {k: ct[k] / scale for k in PCTSC}))[0][:, 0])
+            rej = np.minimum(rej, gp - 20 * np.log10(t1))
         for i in np.nonzero(ok)[0]:
             key = (round(float(rej[i]), 6), -int(round(units[i])), -int(idx[i]))
             if best is None or key > best[0]:
@@ -385,6 +400,8 @@ def main(argv=None):
         "ct_ff": {k: {q: round(v, 2) for q, v in parts[k].items()} for k in PCTSC},
         "ct_source": source,
         "with_ct": {"peak_hz": round(fp, 1), "peak_db": round(gp, 4), "notch_rej_db": round(rej, 2)},
+        "mim_corners": {f"{scale:g}": round(figures(effective(counts, {k: ct[k] / scale for k in PCTSC}))[2], 2)
+                        for scale in MIM_SCALES},
         "ideal_ct0": {"notch_rej_db": round(rej_ideal, 2)},
         "target": {"peak_hz": round(f0, 1), "peak_db": round(g0, 4)},
     }

@@ -22,9 +22,9 @@
 .include outsh.spice
 
 * Estimated load of a route from the array to its switches: len um of a
-* 0.3 um wire to substrate, the kit's layer capacitances as in
-* scripts/gen_cap_array.py (metal 3 12.37 aF/um2, 40.99 aF/um fringe; metal 4
-* 8.42 aF/um2, 36.68 aF/um).
+* 0.3 um wire to substrate, the kit's layer capacitances (sky130A.tech:
+* metal 3 12.37 aF/um2, 40.99 aF/um fringe; metal 4 8.42 aF/um2,
+* 36.68 aF/um).
 .subckt wire_m3 n vss len=30
 c1 n vss {(len*0.3*12.37 + 2*(len+0.3)*40.99)*1e-18}
 .ends wire_m3
@@ -103,71 +103,74 @@ xcap x0_t x0_b x1_t x1_b x2a_t x2a_b x2b_t x2b_b x3a_t x3a_b x3b_t x3b_b
 * switches 0.2 um a unit (TSI), 0.4 um a unit (PCTSC, in series with f)
 xbx0  x0_t  x0_b  vin agnd vg1 s_x0_f s_x0_f_b s_x0_gv s_x0_gv_b
 + s_x0_gf s_x0_gf_b s_x0_gd s_x0_gd_b vdd vss pctsc
-+ wnf=2.73 wpf=0.84 wnv=13.98 wpv=27.96 wng=7.20 wpg=14.40
++ wnf=2.83 wpf=0.84 wnv=14.71 wpv=29.42 wng=7.60 wpg=15.20
 xbx1  x1_t  x1_b  vin agnd vg1 s_x1_te s_x1_te_b s_x1_tl s_x1_tl_b
-+ s_x1_d s_x1_d_b vdd vss tsi wnt=2.76 wpt=0.84 wnl=7.68 wpl=15.36 wnd=1.8 wpd=3.6
++ s_x1_d s_x1_d_b vdd vss tsi wnt=3.15 wpt=0.84 wnl=8.99 wpl=17.98 wnd=1.80 wpd=3.60
 xbx2a x2a_t x2a_b vin agnd vg1 s_x2a_te s_x2a_te_b s_x2a_tl s_x2a_tl_b
-+ s_x2a_d s_x2a_d_b vdd vss tsi wnt=3.23 wpt=0.84 wnl=8.98 wpl=17.96 wnd=2.2 wpd=4.4
++ s_x2a_d s_x2a_d_b vdd vss tsi wnt=3.65 wpt=0.84 wnl=10.29 wpl=20.58 wnd=2.20 wpd=4.40
 xbx2b x2b_t x2b_b vin agnd vg1 s_x2b_te s_x2b_te_b s_x2b_tl s_x2b_tl_b
-+ s_x2b_d s_x2b_d_b vdd vss tsi wnt=3.23 wpt=0.84 wnl=8.98 wpl=17.96 wnd=2.2 wpd=4.4
++ s_x2b_d s_x2b_d_b vdd vss tsi wnt=3.65 wpt=0.84 wnl=10.29 wpl=20.58 wnd=2.20 wpd=4.40
 xbx3a x3a_t x3a_b vin agnd vg1 s_x3a_te s_x3a_te_b s_x3a_tl s_x3a_tl_b
-+ s_x3a_d s_x3a_d_b vdd vss tsi3 wnt=4.23 wpt=0.84 wnl=17.57 wpl=35.14 wnd=4.6 wpd=9.2
++ s_x3a_d s_x3a_d_b vdd vss tsi3 wnt=4.22 wpt=0.84 wnl=17.58 wpl=35.16 wnd=4.20 wpd=8.40
 xbx3b x3b_t x3b_b vin agnd vg1 s_x3b_te s_x3b_te_b s_x3b_tl s_x3b_tl_b
-+ s_x3b_d s_x3b_d_b vdd vss tsi3 wnt=4.23 wpt=0.84 wnl=17.57 wpl=35.14 wnd=4.6 wpd=9.2
++ s_x3b_d s_x3b_d_b vdd vss tsi3 wnt=4.22 wpt=0.84 wnl=17.58 wpl=35.16 wnd=4.20 wpd=8.40
 
 * ---- Y set, into vg2 ----
 xby0  y0_t  y0_b  vin agnd vg2 s_y0_f s_y0_f_b s_y0_gv s_y0_gv_b
 + s_y0_gf s_y0_gf_b s_y0_gd s_y0_gd_b vdd vss pctsc
-+ wnf=5.17 wpf=0.84 wnv=29.71 wpv=59.42 wng=15.60 wpg=31.20
++ wnf=5.33 wpf=0.84 wnv=31.35 wpv=62.70 wng=16.00 wpg=32.00
 xby1  y1_t  y1_b  vin agnd vg2 s_y1_te s_y1_te_b s_y1_tl s_y1_tl_b
-+ s_y1_d s_y1_d_b vdd vss tsi wnt=3.47 wpt=0.84 wnl=9.62 wpl=19.24 wnd=2.4 wpd=4.8
++ s_y1_d s_y1_d_b vdd vss tsi wnt=3.69 wpt=0.84 wnl=10.29 wpl=20.58 wnd=2.20 wpd=4.40
 xby2a y2a_t y2a_b vin agnd vg2 s_y2a_te s_y2a_te_b s_y2a_tl s_y2a_tl_b
-+ s_y2a_d s_y2a_d_b vdd vss tsi wnt=2.28 wpt=0.84 wnl=6.35 wpl=12.70 wnd=1.4 wpd=2.8
++ s_y2a_d s_y2a_d_b vdd vss tsi wnt=2.92 wpt=0.84 wnl=8.14 wpl=16.28 wnd=1.40 wpd=2.80
 xby2b y2b_t y2b_b vin agnd vg2 s_y2b_te s_y2b_te_b s_y2b_tl s_y2b_tl_b
-+ s_y2b_d s_y2b_d_b vdd vss tsi wnt=2.28 wpt=0.84 wnl=6.35 wpl=12.70 wnd=1.4 wpd=2.8
++ s_y2b_d s_y2b_d_b vdd vss tsi wnt=2.92 wpt=0.84 wnl=8.14 wpl=16.28 wnd=1.40 wpd=2.80
 xby3a y3a_t y3a_b vin agnd vg2 s_y3a_te s_y3a_te_b s_y3a_tl s_y3a_tl_b
-+ s_y3a_d s_y3a_d_b vdd vss tsi3 wnt=4.23 wpt=0.84 wnl=17.57 wpl=35.14 wnd=4.6 wpd=9.2
++ s_y3a_d s_y3a_d_b vdd vss tsi3 wnt=3.98 wpt=0.84 wnl=16.59 wpl=33.18 wnd=3.80 wpd=7.60
 xby3b y3b_t y3b_b vin agnd vg2 s_y3b_te s_y3b_te_b s_y3b_tl s_y3b_tl_b
-+ s_y3b_d s_y3b_d_b vdd vss tsi3 wnt=4.23 wpt=0.84 wnl=17.57 wpl=35.14 wnd=4.6 wpd=9.2
++ s_y3b_d s_y3b_d_b vdd vss tsi3 wnt=3.98 wpt=0.84 wnl=16.59 wpl=33.18 wnd=3.80 wpd=7.60
 
 * ---- balance dummy: tracks vin in E so both instants load vin alike ----
 * its vin switch follows the bottom-plate rule, so that vin sees the same
 * capacitance through it as through a branch
-xdmv dm_b vin  s_dm_v s_dm_v_b vdd vss tg wn=7.02 wp=14.04
-xdmg dm_b agnd s_dm_g s_dm_g_b vdd vss tg wn=1.6 wp=3.2
+xdmv dm_b vin  s_dm_v s_dm_v_b vdd vss tg wn=15.06 wp=30.12
+xdmg dm_b agnd s_dm_g s_dm_g_b vdd vss tg wn=3.40 wp=6.80
 
 * ---- routes from the array to the switches ----
-* 30 um of metal 4 to a top plate, 30 um of metal 3 to a bottom plate, until
-* the floorplan sets them; x0_t and y0_t are part of the PCTSC's Ct
-xrt_x0  x0_t  vss wire_m4 len=30
-xrb_x0  x0_b  vss wire_m3 len=30
-xrt_x1  x1_t  vss wire_m4 len=30
-xrb_x1  x1_b  vss wire_m3 len=30
-xrt_x2a x2a_t vss wire_m4 len=30
-xrb_x2a x2a_b vss wire_m3 len=30
-xrt_x2b x2b_t vss wire_m4 len=30
-xrb_x2b x2b_b vss wire_m3 len=30
-xrt_x3a x3a_t vss wire_m4 len=30
-xrb_x3a x3a_b vss wire_m3 len=30
-xrt_x3b x3b_t vss wire_m4 len=30
-xrb_x3b x3b_b vss wire_m3 len=30
-xrt_y0  y0_t  vss wire_m4 len=30
-xrb_y0  y0_b  vss wire_m3 len=30
-xrt_y1  y1_t  vss wire_m4 len=30
-xrb_y1  y1_b  vss wire_m3 len=30
-xrt_y2a y2a_t vss wire_m4 len=30
-xrb_y2a y2a_b vss wire_m3 len=30
-xrt_y2b y2b_t vss wire_m4 len=30
-xrb_y2b y2b_b vss wire_m3 len=30
-xrt_y3a y3a_t vss wire_m4 len=30
-xrb_y3a y3a_b vss wire_m3 len=30
-xrt_y3b y3b_t vss wire_m4 len=30
-xrb_y3b y3b_b vss wire_m3 len=30
-xrt_a   a_t   vss wire_m4 len=30
-xrb_a   a_b   vss wire_m3 len=30
-xrt_c   c_t   vss wire_m4 len=30
-xrb_c   c_b   vss wire_m3 len=30
-xrb_dm  dm_b  vss wire_m3 len=30
+* The top-plate ports are on metal 4 at the array's south edge and the
+* bottom-plate ports on metal 3 at its north edge, so the top-plate switches
+* sit in a row below the array and the bottom-plate ones in a row above it:
+* 20 um of metal 4 to a top plate, 20 um of metal 3 to a bottom plate.
+* x0_t and y0_t are part of the PCTSC's Ct
+xrt_x0  x0_t  vss wire_m4 len=20
+xrb_x0  x0_b  vss wire_m3 len=20
+xrt_x1  x1_t  vss wire_m4 len=20
+xrb_x1  x1_b  vss wire_m3 len=20
+xrt_x2a x2a_t vss wire_m4 len=20
+xrb_x2a x2a_b vss wire_m3 len=20
+xrt_x2b x2b_t vss wire_m4 len=20
+xrb_x2b x2b_b vss wire_m3 len=20
+xrt_x3a x3a_t vss wire_m4 len=20
+xrb_x3a x3a_b vss wire_m3 len=20
+xrt_x3b x3b_t vss wire_m4 len=20
+xrb_x3b x3b_b vss wire_m3 len=20
+xrt_y0  y0_t  vss wire_m4 len=20
+xrb_y0  y0_b  vss wire_m3 len=20
+xrt_y1  y1_t  vss wire_m4 len=20
+xrb_y1  y1_b  vss wire_m3 len=20
+xrt_y2a y2a_t vss wire_m4 len=20
+xrb_y2a y2a_b vss wire_m3 len=20
+xrt_y2b y2b_t vss wire_m4 len=20
+xrb_y2b y2b_b vss wire_m3 len=20
+xrt_y3a y3a_t vss wire_m4 len=20
+xrb_y3a y3a_b vss wire_m3 len=20
+xrt_y3b y3b_t vss wire_m4 len=20
+xrb_y3b y3b_b vss wire_m3 len=20
+xrt_a   a_t   vss wire_m4 len=20
+xrb_a   a_b   vss wire_m3 len=20
+xrt_c   c_t   vss wire_m4 len=20
+xrb_c   c_b   vss wire_m3 len=20
+xrb_dm  dm_b  vss wire_m3 len=20
 
 * ---- loop ----
 xloop vg1 v1 vg2 v2 agnd a_t a_b c_t c_b

@@ -26,14 +26,15 @@ OUT = ROOT / "benches" / "params.spice"
 CAPS = ["X0", "X1", "X2", "X3", "D", "C", "E", "Y0", "Y1", "Y2", "Y3", "A", "B"]
 
 # instance of netlist/bagdec.spice: (suffix of the .param names, its width parameters)
-PCTSC = ["wn", "wp", "wnf", "wpf"]
-TSI = ["wn", "wp"]
+PCTSC = ["wnf", "wpf", "wnv", "wpv", "wng", "wpg"]
+TSI = ["wnt", "wpt", "wnl", "wpl", "wnd", "wpd"]
+TG = ["wn", "wp"]
 SWITCHES = {
     "xbx0": ("x0", PCTSC), "xbx1": ("x1", TSI), "xbx2a": ("x2a", TSI), "xbx2b": ("x2b", TSI),
     "xbx3a": ("x3a", TSI), "xbx3b": ("x3b", TSI),
     "xby0": ("y0", PCTSC), "xby1": ("y1", TSI), "xby2a": ("y2a", TSI), "xby2b": ("y2b", TSI),
     "xby3a": ("y3a", TSI), "xby3b": ("y3b", TSI),
-    "xdmv": ("dm", TSI),
+    "xdmv": ("dmv", TG), "xdmg": ("dmg", TG),
 }
 LOOP = {"wna": "wn_a", "wpa": "wp_a", "wnc": "wn_c", "wpc": "wp_c"}
 

@@ -71,9 +71,10 @@ def read_counts(path=COUNTS):
 
 
 def core_side(n_active):
-    """Smallest odd side whose square holds every active unit and the centre."""
+    """Smallest odd side whose square holds every active unit and leaves no
+    lone dummy, which could make no triangle of three."""
     s = 1
-    while s * s < n_active + 1:
+    while s * s < n_active + 1 or s * s - n_active == 1:
         s += 2
     return s
 

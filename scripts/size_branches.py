@@ -137,9 +137,13 @@ def main(argv):
     top, bottom, c = simulate(corner)
     counts = json.load(open(os.path.join(ROOT, "model", "counts.json")))["counts"]
     units = design.array_counts(counts)
-    side = len(design.GEN.placement(units))
-    wires = design.GEN.wire_loads(units, side)
-    w3 = design.GEN.WIRE
+    extracted = json.load(open(design.ARRAY_EXTRACTED))["caps"]
+    wires = {}
+    for b, e in extracted.items():
+        if e["units"] != units[b]:
+            sys.exit(f"size_branches: the extracted array has {e['units']} units of {b}, "
+                     f"the counts {units[b]}; run make array-parasitics")
+        wires[f"{b}_t"], wires[f"{b}_b"] = e["top_ff"], e["bot_ff"]
     masters, route = {}, {}
     for card in design._cards(design.TOP_NETLIST):
         m = re.match(r"xb([xy]\d[ab]?)\s.*\b(tsi3|tsi|pctsc)\b", card)
@@ -147,9 +151,7 @@ def main(argv):
             masters[m.group(1)] = m.group(2)
         m = re.match(r"xr([tb])_(\w+)\s+\S+\s+vss\s+wire_m([34])\s+len=([\d.]+)", card)
         if m:
-            layer = f"m{m.group(3)}"
-            route[f"{m.group(2)}_{m.group(1)}"] = design.GEN.wire_w(
-                float(m.group(4)), w3[f"{layer}_area_af_um2"], w3[f"{layer}_fringe_af_um"])
+            route[f"{m.group(2)}_{m.group(1)}"] = design.route_ff(float(m.group(4)), f"m{m.group(3)}")
     print(f"# {corner}: unit {c['unit_ff']:.2f} fF; off top switch {c['top_ff_um']:.3f} fF/um of wn, "
           f"bottom {c['bottom_ff_um']:.3f} fF/um; top {t_top} ns, bottom {t_bottom} ns")
     print("branch units copies top_wn bottom_wn delivery_wn")

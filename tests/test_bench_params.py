@@ -15,7 +15,7 @@ spec.loader.exec_module(gen)
 
 TOP = """.subckt bagdec vin vout
 xbx0  x0_t  x0_b  vin agnd vg1 s_x0_f s_x0_f_b
-+ s_x0_gf s_x0_gf_b vdd vss pctsc wn=7.6 wp=15.2 wnf=2.4 wpf=0.84
++ s_x0_gf s_x0_gf_b vdd vss pctsc wnf=2.4 wpf=0.84 wnv=13.98 wpv=27.96 wng=7.2 wpg=14.4
 {tsi}
 xloop vg1 v1 vg2 v2 loop
 + wna=31.2 wpa=62.4 wnc=21.6 wpc=43.2
@@ -29,9 +29,12 @@ def top(**over):
         if inst in ("xbx0",):
             continue
         if keys == gen.PCTSC:
-            lines.append(f"{inst} a b pctsc wn=16.4 wp=32.8 wnf=5.0 wpf=0.84")
+            lines.append(f"{inst} a b pctsc wnf=5.0 wpf=0.84 wnv=29.7 wpv=59.4 wng=15.6 wpg=31.2")
+        elif keys == gen.TSI:
+            lines.append(f"{inst} a b tsi wnt={over.get(inst, '2.76')} wpt=0.84 wnl=7.68 wpl=15.36"
+                         " wnd=1.8 wpd=3.6")
         else:
-            lines.append(f"{inst} a b tsi wn={over.get(inst, '1.8')} wp=3.6")
+            lines.append(f"{inst} a b tg wn=7.02 wp=14.04")
     return TOP.format(tsi="\n".join(lines))
 
 
@@ -43,8 +46,8 @@ def test_committed_include_is_current():
 
 def test_widths_and_counts_read():
     w = gen.width_params(top(xbx1="2.2"))
-    assert w["wn_x0"] == 7.6 and w["wnf_x0"] == 2.4 and w["wpf_y0"] == 0.84
-    assert w["wn_x1"] == 2.2 and w["wp_x1"] == 3.6
+    assert w["wnv_x0"] == 13.98 and w["wnf_x0"] == 2.4 and w["wpf_y0"] == 0.84
+    assert w["wnt_x1"] == 2.2 and w["wpd_x1"] == 3.6 and w["wn_dmv"] == 7.02
     assert w["wn_a"] == 31.2 and w["wp_c"] == 43.2
     doc = json.loads((ROOT / "model" / "counts.json").read_text())
     c = gen.counts_params(doc)

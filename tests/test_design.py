@@ -117,15 +117,9 @@ def test_counts_file_is_current(counts_file, counts):
     assert counts_file["ct_source"] == source
 
 
-def test_array_estimate_matches_the_generator(counts):
-    """The search's own estimate of the array's top-plate wiring is the
-    generator's, for the committed counts."""
-    est, _ = design.array_top_plate(counts, extracted=None)
-    units = design.array_counts(counts)
-    side = len(design.GEN.placement(units))
-    loads = design.GEN.wire_loads(units, side)
-    for k in design.PCTSC:
-        assert est[k] == pytest.approx(loads[f"{k.lower()}_t"], rel=1e-12)
+def test_search_needs_the_extracted_array(tmp_path, counts):
+    with pytest.raises(ValueError, match="array-parasitics"):
+        design.array_top_plate(counts, extracted=str(tmp_path / "none.json"))
 
 
 def test_wider_search_is_needed():
@@ -157,20 +151,21 @@ def test_ct_reads_the_extracted_array(tmp_path, counts):
     p.write_text(json.dumps({"caps": {"x0": {"top_ff": 20.0}, "y0": {"top_ff": 33.0},
                                       "x1": {"top_ff": 18.0}}}))
     parts, source = design.top_plate_parasitics(counts, extracted=str(p))
-    est, _ = design.top_plate_parasitics(counts, extracted=None)
+    ours, _ = design.top_plate_parasitics(counts)
     assert parts["X0"]["array"] == 20.0 and parts["Y0"]["array"] == 33.0
     assert source.endswith("array_extracted.json")
     for k in design.PCTSC:
-        assert parts[k]["total"] - parts[k]["array"] == pytest.approx(est[k]["total"] - est[k]["array"])
+        assert parts[k]["total"] - parts[k]["array"] == pytest.approx(ours[k]["total"] - ours[k]["array"])
     p.write_text(json.dumps({"caps": {"x0": {"top_ff": 20.0}}}))
     with pytest.raises(ValueError, match="y0"):
         design.top_plate_parasitics(counts, extracted=str(p))
 
 
-def test_ct_agrees_with_the_simulated_netlist(tmp_path, counts, ct):
-    """The Ct that the counts allow for is the Ct that ngspice finds on the
-    top-plate nets of the whole netlist at typical (the test-mode bench's
-    own measurement), to 1%."""
+def test_ct_agrees_with_the_simulated_netlist(tmp_path, counts_file):
+    """The route and switch parts of the Ct that the counts allow for are
+    what ngspice finds on the top-plate nets of the whole netlist at typical
+    (the test-mode bench's own measurement), to 1%. The schematic array
+    adds nothing there; its extracted part comes from the extraction."""
     import sys
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import testmode
@@ -183,7 +178,8 @@ def test_ct_agrees_with_the_simulated_netlist(tmp_path, counts, ct):
                              for c in ("tg", "phdrv", "cap_array", "ota", "bias")))
     got = testmode.top_plate_cts(tmp_path, str(header), str(cells), 1.8)
     for k in design.PCTSC:
-        assert got[k.lower()] == pytest.approx(ct[k], rel=0.01), k
+        parts = counts_file["ct_ff"][k]
+        assert got[k.lower()] == pytest.approx(parts["route"] + parts["switch"], rel=0.01), k
 
 
 def test_ct_refuses_a_top_level_without_its_route(tmp_path):

@@ -196,3 +196,15 @@ def test_branch_gain_takes_the_measured_ct():
     assert r0["branch_err_pct"] == pytest.approx(100 * 30.0 / (k + 30.0), rel=1e-3)
     with pytest.raises(MeasError, match="y0"):
         branch_gains(0, CASES / "cap_array_flat.spice", t, v, **WIN, ct={"x0": 30.0})
+
+
+def test_wiring_between_own_plates_adds_to_the_capacitor():
+    text = (CASES / "cap_array_flat.spice").read_text()
+    cut = text.index(".ends")
+    extra = "Cw1 x1_t x1_b 1.68f\nCw2 y0_b y0_t 3.0f\nCw3 x1_t y0_b 0.5f\n"
+    c = cap_array_caps(text[:cut] + extra + text[cut:])
+    assert c["x1"] == pytest.approx(9 * UNIT_FF + 1.68)
+    assert c["y0"] == pytest.approx(41 * UNIT_FF + 3.0)
+    # a coupling to another capacitor's plate stays a parasitic of the top plate
+    assert c["parasitic"]["x1"] == pytest.approx(0.5)
+    assert c["parasitic"]["y0"] == pytest.approx(0.0)
