@@ -211,14 +211,16 @@ def test_garbled_table_fails(tmp_path):
         charge.read_table(str(p))
 
 
-def test_charge_model_gives_h(counts, table):
+def test_charge_model_gives_h(counts, table, ct):
+    """The phase table's charge calculation, with Ct on the PCTSCs' floating
+    top plates, gives the counts' own response with K_eff = K^2/(K + Ct)."""
     rows, _ = table
-    net = charge.Network(counts)
+    net = charge.Network(counts, parasitic={f"{k.lower()}_t": ct[k] / design.UNIT_FF for k in design.PCTSC})
     for f in (100e3, 209e3, 300e3):
         g1, _ = charge.tone_gain(net, rows["normal"], f)
-        # the counts' own response, with one input period of flat delay (the
-        # read at the end of E follows the newest input instant by 1/1.92 MHz)
-        expect = design.transfer(f, counts)[0] * np.exp(-2j * np.pi * f / hz.FS_IN)
+        # one input period of flat delay: the read at the end of E follows
+        # the newest input instant by 1/1.92 MHz
+        expect = design.transfer(f, design.effective(counts, ct))[0] * np.exp(-2j * np.pi * f / hz.FS_IN)
         assert abs(g1 / expect - 1) < 1e-6, f
         # and within 0.1 dB of H(z) itself
         assert abs(20 * np.log10(abs(g1) / abs(hz.response(f)))) < 0.1
