@@ -36,24 +36,16 @@ N_AVG = 4
 
 
 def deck(branch, header, netlist):
-    bits = [(branch >> k) & 1 for k in range(3)]
-    lv = lambda b: "{vdd}" if b else "0"
+    # the sign-off puts the project's path for $ROOT in decks only, so the
+    # shared stimulus is inlined here with it
+    with open(os.path.join(ROOT, "benches", "stimulus.spice")) as fh:
+        stimulus = fh.read().replace("$ROOT", ROOT)
     return f"""bagdec test mode, branch {branch}
 .include {header}
 .include {netlist}
-.include {ROOT}/netlist/phasegen.spice
-.include {ROOT}/netlist/bagdec.spice
-.include {ROOT}/benches/fixture.spice
-.model phasegen_cosim d_cosim simulation="{ROOT}/build/cosim/phasegen_cosim.so"
-vdd vdd 0 {{vdd}}
-vddb vddb 0 {{vdd}}
-vtm tm 0 {{vdd}}
-vb0 bsel0 0 {lv(bits[0])}
-vb1 bsel1 0 {lv(bits[1])}
-vb2 bsel2 0 {lv(bits[2])}
+.param tm=1 bsel={branch}
+{stimulus}
 vsig vsig 0 pwl(0 {{vdd/2-{DV / 2}}} {T_STEP} {{vdd/2-{DV / 2}}} {T_STEP + 1e-9} {{vdd/2+{DV / 2}}})
-xfix vsig tm bsel0 bsel1 bsel2 vout vdd vddb 0 fixture
-.ic v(xfix.xdut.v1)={{vdd/2}} v(xfix.xdut.v2)={{vdd/2}} v(xfix.xdut.vg1)={{vdd/2}} v(xfix.xdut.vg2)={{vdd/2}}
 .control
 set num_threads=1
 save v(vout) v(xfix.p_mux)
