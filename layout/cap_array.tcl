@@ -6,21 +6,26 @@
 # The top plates of a vertical run of one capacitor are joined by a metal 4
 # spine over the run itself, which leaves one exit and one track a run. A
 # run's track sits farther out the farther north the run is, so no exit
-# crosses another track. Top tracks meet their buses south of the array
-# (the side facing the switches), bottom tracks north of it, over a vss
-# plane that keeps the bottom buses apart from the tracks that cross them.
+# crosses another track; a dummy run ties to the vss rail beside it and
+# needs none. Top tracks meet their buses south of the array (the side
+# facing the switches), the PCTSC buses nearest, and bottom tracks north of
+# it, over a vss plane that keeps the bottom buses apart from the tracks
+# that cross them.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set keys {x0 x1 x2a x2b x3a x3b y0 y1 y2a y2b y3a y3b a b c d e dm}
 set pctsc {x0 y0}
 
 # unit and channel geometry (um)
-set pitch_y 8.6
+set row_gap 1.2
+set shield_gap 2.92
 set plate 2.84
 set capm 2.7
 set contact 1.0
 set spine 0.25
-set spine_out 0.3
+# a run's spine ends as far into the gap as two ends across a narrow one allow,
+# so that an end unit sees about what a unit inside the run does
+set spine_out [expr {($row_gap - 0.3) / 2}]
 set rail0 1.2
 set rail1 1.6
 set top0 2.0
@@ -56,7 +61,9 @@ foreach line [split [exec python3 [file join $root scripts gen_cap_array.py] --g
 set side [llength $grid]
 proc net {key} { expr {$key eq "dum" ? "vss" : $key} }
 
-# runs of each column, top first: {net first_row last_row}
+# runs of each column, top first: {net first_row last_row}; the centre
+# column's top side faces east, and the sides alternate from there
+set centre [expr {($side - 1) / 2}]
 for {set c 0} {$c < $side} {incr c} {
     set runs {}
     for {set r 0} {$r < $side} {incr r} {
@@ -68,29 +75,74 @@ for {set c 0} {$c < $side} {incr c} {
         }
     }
     set column_runs($c) $runs
-    set dir($c) [expr {$c % 2 == 0 ? 1 : -1}]
+    set dir($c) [expr {($c - $centre) % 2 == 0 ? 1 : -1}]
+}
 
-    # top slots: nearest for the southern run, the north ring in the middle;
-    # a PCTSC track keeps its neighbours farther off (its Ct is in its transfer)
+# How each run's top plate leaves: a track to the south ("track"), the
+# rail's cover beside it (vss, "tie"), or, for a short PCTSC run at the
+# north end of a column whose top side faces a longer run of its own
+# capacitor, a join across that channel ("top"), where no track has begun
+# yet. A join saves a track and a longer bus.
+proc run_at {c r} {
+    global column_runs
+    foreach run $column_runs($c) {
+        if {[lindex $run 1] <= $r && $r <= [lindex $run 2]} {return $run}
+    }
+}
+# whether a run of another net in either column ends above row r, so that
+# its track passes there
+proc track_above {c other r} {
+    global column_runs
+    foreach k [list $c $other] {
+        foreach run $column_runs($k) {
+            if {[lindex $run 0] ne "vss" && [lindex $run 2] < $r} {return 1}
+        }
+    }
+    return 0
+}
+for {set c 0} {$c < $side} {incr c} {
+    set modes {}
+    foreach run $column_runs($c) {
+        lassign $run n r0 r1
+        set mode track
+        if {$n eq "vss"} {
+            set mode tie
+        } elseif {$n in $pctsc} {
+            set up [expr {$c + $dir($c)}]
+            if {$up >= 0 && $up < $side} {
+                lassign [run_at $up $r0] m a0 a1
+                if {$m eq $n && $a1 > $r1 && ![track_above $c $up $r0]} {set mode [list top $up]}
+            }
+        }
+        lappend modes $mode
+    }
+    set run_mode($c) $modes
+}
+
+for {set c 0} {$c < $side} {incr c} {
+    set runs $column_runs($c)
     set count [llength $runs]
+
+    # top slots: the southern run nearest; a PCTSC track keeps its
+    # neighbours and the rail's cover farther off (its Ct is in its transfer)
     set top_slots {}
     set offsets {}
     set edge $top0
     for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
         set n [lindex $runs $i 0]
-        if {$count > 1 && $i == 0} {
-            set top_slots [linsert $top_slots 0 mid]
+        if {[lindex $run_mode($c) $i 0] ni {track top}} {
+            set top_slots [linsert $top_slots 0 ""]
             continue
         }
         set clear [expr {$n in $pctsc ? $pctsc_clear : 0}]
-        if {[llength $offsets]} {set edge [expr {$edge + $top_space + $clear}]}
+        set edge [expr {$edge + $clear + ([llength $offsets] ? $top_space : 0)}]
         set top_slots [linsert $top_slots 0 [expr {[llength $offsets] + 1}]]
         lappend offsets [expr {$edge + $top_w / 2}]
         set edge [expr {$edge + $top_w + $clear}]
     }
     set top_slot($c) $top_slots
     set top_offset($c) $offsets
-    set top_group($c) $edge
+    set top_group($c) [expr {[llength $offsets] ? $edge : $rail1}]
 
     # bottom slots, north run nearest; a PCTSC track gets a vss shield on each side
     set slots {}
@@ -114,29 +166,47 @@ for {set c 0} {$c < $side} {incr c} {
 }
 
 # columns and channels, west to east
-set x [expr {$bottom_group(0) + 1.0 + $plate}]
+# an edge column (the dummy ring) may face the edge with either side
+proc outer {c} {
+    global dir top_group bottom_group
+    expr {$dir($c) > 0 ? $bottom_group($c) : $top_group($c)}
+}
+set x [expr {[outer 0] + 1.0 + $plate}]
 for {set c 0} {$c < $side} {incr c} {
     set xc($c) $x
     if {$c == $side - 1} break
     set east [expr {$c + 1}]
     if {$dir($c) > 0} {
-        set mid_top($c) [expr {$x + $plate + $top_group($c) + $top_space + $top_w / 2}]
-        set mid_top($east) $mid_top($c)
-        set x [expr {$x + 2 * $plate + $top_group($c) + 2 * $top_space + $top_w + $top_group($east)}]
+        set x [expr {$x + 2 * $plate + $top_group($c) + $top_space + $top_group($east)}]
     } else {
         set mid_bottom($c) [expr {$x + $plate + $bottom_group($c) + 0.4 + $bot_w / 2}]
         set mid_bottom($east) $mid_bottom($c)
         set x [expr {$x + 2 * $plate + $bottom_group($c) + 1.2 + $bottom_group($east)}]
     }
 }
-set width [expr {$x + $plate + $top_group([expr {$side - 1}]) + 1.0}]
-proc yc {r} { global side pitch_y; expr {($side - 1 - $r) * $pitch_y} }
+set last [expr {$side - 1}]
+set width [expr {$x + $plate + ($dir($last) > 0 ? $top_group($last) : $bottom_group($last)) + 1.0}]
+# Units of one run sit as close as capm.11 allows (capm to unrelated
+# metal 3), so that the spine crosses short gaps. Between runs of two
+# signal nets the gap widens to take the metal 3 and metal 4 shields, so
+# each column has its own rows; the south rings line up.
+for {set c 0} {$c < $side} {incr c} {
+    set row_y($c,[expr {$side - 1}]) 0.0
+    for {set r [expr {$side - 2}]} {$r >= 0} {incr r -1} {
+        set a [net [lindex [lindex $grid $r] $c]]
+        set b [net [lindex [lindex $grid [expr {$r + 1}]] $c]]
+        set gap_below($c,$r) [expr {$a ne $b && "vss" ni [list $a $b] ? $shield_gap : $row_gap}]
+        set row_y($c,$r) [expr {$row_y($c,[expr {$r + 1}]) + 2 * $plate + $gap_below($c,$r)}]
+    }
+}
+proc yc {c r} { global row_y; return $row_y($c,$r) }
+# the middle of the gap below row r
+proc gap_y {c r} { global row_y plate gap_below; expr {$row_y($c,$r) - $plate - $gap_below($c,$r) / 2} }
 # a distance d out from the column's top-side or bottom-side plate edge
 proc tx {c d} { global xc dir plate; expr {$xc($c) + $dir($c) * ($plate + $d)} }
 proc bx {c d} { global xc dir plate; expr {$xc($c) - $dir($c) * ($plate + $d)} }
 proc top_track {c slot} {
-    global mid_top top_offset
-    if {$slot eq "mid"} {return $mid_top($c)}
+    global top_offset
     tx $c [lindex $top_offset($c) [expr {$slot - 1}]]
 }
 proc bottom_track {c slot} {
@@ -145,8 +215,9 @@ proc bottom_track {c slot} {
     bx $c [expr {$bot0 + ($slot - 1) * $bot_pitch + $bot_w / 2}]
 }
 
-set south [expr {[yc [expr {$side - 1}]] - $plate}]
-set north [expr {[yc 0] + $plate}]
+set south [expr {-$plate}]
+set north $south
+for {set c 0} {$c < $side} {incr c} {set north [expr {max($north, [yc $c 0] + $plate)}]}
 set header0 [expr {$south - 2.1}]
 set header1 [expr {$south - 1.5}]
 set plane0 [expr {$north + 1.5}]
@@ -159,13 +230,28 @@ snap internal
 # units
 for {set c 0} {$c < $side} {incr c} {
     for {set r 0} {$r < $side} {incr r} {
-        set y [yc $r]
+        set y [yc $c $r]
         square m3 $xc($c) $y [expr {2 * $plate}]
         rect m3 [bx $c 0] [expr {$y - $plate}] [bx $c $ledge] [expr {$y + $plate}]
         square mimcap $xc($c) $y [expr {2 * $capm}]
         square mimcc $xc($c) $y [expr {2 * $contact}]
         square m4 $xc($c) $y [expr {2 * $contact + 0.01}]
         rect m4 $xc($c) [expr {$y - $spine}] [tx $c 0] [expr {$y + $spine}]
+    }
+}
+
+# rows where an exit or a join crosses a column's rail
+for {set c 0} {$c < $side} {incr c} {set rail_gaps($c) {}}
+for {set c 0} {$c < $side} {incr c} {
+    foreach run $column_runs($c) mode $run_mode($c) {
+        lassign $run n r0 r1
+        lassign $mode kind other
+        if {$kind eq "track"} {
+            lappend rail_gaps($c) $r1
+        } elseif {$kind eq "top"} {
+            lappend rail_gaps($c) $r0
+            lappend rail_gaps($other) $r0
+        }
     }
 }
 
@@ -178,31 +264,50 @@ for {set c 0} {$c < $side} {incr c} {
     set runs $column_runs($c)
 
     # the rail's metal 4 cover, open where an exit crosses; via 3 between units
-    set exits {}
-    foreach run $runs {lappend exits [lindex $run 2]}
+    set exits $rail_gaps($c)
     set y_top [expr {$plane0 + 0.6}]
     for {set r 0} {$r < $side} {incr r} {
-        set y [yc $r]
+        set y [yc $c $r]
         if {$r in $exits} {
             rect m4 [tx $c $rail0] [expr {$y + $spine + 0.3}] [tx $c $rail1] $y_top
             set y_top [expr {$y - $spine - 0.3}]
         }
-        if {$r < $side - 1} {via via3 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$y - $pitch_y / 2}]}
+        if {$r < $side - 1} {via via3 [tx $c [expr {($rail0 + $rail1) / 2}]] [gap_y $c $r]}
     }
     rect m4 [tx $c $rail0] $header0 [tx $c $rail1] $y_top
     via via3 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$header0 + 0.3}]
     via via3 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$plane0 - 0.3}]
-    foreach run $runs slot $top_slot($c) {
+    foreach run $runs slot $top_slot($c) mode $run_mode($c) {
         lassign $run n r0 r1
-        rect m4 [expr {$xc($c) - $spine}] [expr {[yc $r1] - $plate - $spine_out}] \
-            [expr {$xc($c) + $spine}] [expr {[yc $r0] + $plate + $spine_out}]
-        set xt [top_track $c $slot]
-        set y [yc $r1]
-        rect m4 [tx $c 0] [expr {$y - $spine}] [expr {$xt + $dir($c) * $top_w / 2}] [expr {$y + $spine}]
-        lappend top_tracks [list $n $xt [expr {$y + $spine}]]
+        lassign $mode kind other
+        rect m4 [expr {$xc($c) - $spine}] [expr {[yc $c $r1] - $plate - $spine_out}] \
+            [expr {$xc($c) + $spine}] [expr {[yc $c $r0] + $plate + $spine_out}]
+        set y [yc $c $r1]
+        switch $kind {
+            track {
+                set xt [top_track $c $slot]
+                rect m4 [tx $c 0] [expr {$y - $spine}] [expr {$xt + $dir($c) * $top_w / 2}] [expr {$y + $spine}]
+                lappend top_tracks [list $n $xt [expr {$y + $spine}]]
+            }
+            tie {
+                rect m4 [tx $c 0] [expr {$y - $spine}] [tx $c $rail1] [expr {$y + $spine}]
+                via via3 [tx $c [expr {($rail0 + $rail1) / 2}]] $y
+            }
+            top {
+                # out to its slot, along it to the other column's row, and across
+                set y [yc $c $r0]
+                set y2 [yc $other $r0]
+                set xt [top_track $c $slot]
+                rect m4 [tx $c 0] [expr {$y - $spine}] [expr {$xt + $dir($c) * $top_w / 2}] [expr {$y + $spine}]
+                rect m4 [expr {$xt - $top_w / 2}] [expr {min($y, $y2) - $spine}] [expr {$xt + $top_w / 2}] [expr {max($y, $y2) + $spine}]
+                rect m4 [expr {$xt - $dir($c) * $top_w / 2}] [expr {$y2 - $spine}] [tx $other 0] [expr {$y2 + $spine}]
+            }
+        }
     }
     foreach a [lrange $runs 0 end-1] b [lrange $runs 1 end] {
-        set y [expr {[yc [lindex $a 2]] - $pitch_y / 2}]
+        set r [lindex $a 2]
+        if {$gap_below($c,$r) < $shield_gap} continue
+        set y [gap_y $c $r]
         rect m4 [expr {$xc($c) - $plate}] [expr {$y - 0.25}] [expr {$xc($c) + $plate}] [expr {$y + 0.25}]
         rect m3 [bx $c 0] [expr {$y - 0.25}] [tx $c $rail1] [expr {$y + 0.25}]
         via via3 $xc($c) $y
@@ -211,9 +316,9 @@ for {set c 0} {$c < $side} {incr c} {
         lassign $slot k n r guard
         set xb [bottom_track $c $k]
         if {[lindex $guard 0] eq "near"} {
-            set y0 [expr {[yc $r] + 0.65}]
+            set y0 [expr {[yc $c $r] + 0.65}]
         } else {
-            set y0 [expr {[yc $r] - $spine}]
+            set y0 [expr {[yc $c $r] - $spine}]
         }
         lappend bottom_tracks [list $n $xb $y0 [lindex $guard 1]]
         if {$guard ne ""} continue
@@ -221,7 +326,7 @@ for {set c 0} {$c < $side} {incr c} {
             lassign $run rn r0 r1
             if {$rn ne $n || $r1 != $r} continue
             for {set u $r0} {$u <= $r1} {incr u} {
-                set y [yc $u]
+                set y [yc $c $u]
                 rect m3 [bx $c $ledge] [expr {$y - $spine}] [expr {$xb - $dir($c) * $bot_w / 2}] [expr {$y + $spine}]
             }
         }
@@ -229,12 +334,19 @@ for {set c 0} {$c < $side} {incr c} {
 }
 
 # port positions: a net with one track leaves straight; the others take the
-# free unit column nearest their tracks
-proc ports {tracks} {
-    global keys xc side
+# free unit column nearest their tracks. With keep_out, the PCTSC are placed
+# first and no other port may cross their buses.
+proc ports {tracks {keep_out 0}} {
+    global keys xc side pctsc pctsc_clear
     set used {}
     set out {}
-    foreach k $keys {
+    set spans {}
+    set order $keys
+    if {$keep_out} {
+        set order $pctsc
+        foreach k $keys {if {$k ni $pctsc} {lappend order $k}}
+    }
+    foreach k $order {
         set xs {}
         foreach t $tracks {if {[lindex $t 0] eq $k} {lappend xs [lindex $t 1]}}
         if {[llength $xs] == 1} {
@@ -245,26 +357,39 @@ proc ports {tracks} {
         set best ""
         for {set c 0} {$c < $side} {incr c} {
             if {$c in $used} continue
+            set inside 0
+            foreach span $spans {
+                lassign $span a b
+                if {$xc($c) > $a - 2 * $pctsc_clear && $xc($c) < $b + 2 * $pctsc_clear} {set inside 1}
+            }
+            if {$inside} continue
             if {$best eq "" || abs($xc($c) - $mean) < abs($xc($best) - $mean)} {set best $c}
         }
         lappend used $best
         lappend out $k $xc($best) 1
+        if {$keep_out && $k in $pctsc} {
+            lappend xs $xc($best)
+            lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
     }
     return $out
 }
-proc bus_order {portlist} {
+proc bus_order {portlist {pctsc_first 0}} {
     global pctsc
-    set order {}
-    foreach {k x bus} $portlist {if {$bus && $k ni $pctsc} {lappend order $k}}
-    foreach {k x bus} $portlist {if {$bus && $k in $pctsc} {lappend order $k}}
-    return $order
+    set first {}
+    set last {}
+    foreach {k x bus} $portlist {
+        if {!$bus} continue
+        if {($k in $pctsc) == $pctsc_first} {lappend first $k} else {lappend last $k}
+    }
+    return [concat $first $last]
 }
 set report {}
 
 # south: top-plate buses (metal 3) under the tracks, ports on metal 4
 rect m3 0 $header0 $width $header1
-set top_ports [ports $top_tracks]
-set order [bus_order $top_ports]
+set top_ports [ports $top_tracks 1]
+set order [bus_order $top_ports 1]
 set y [expr {$header0 - 0.75}]
 foreach k $order {
     set gap [expr {$k in $pctsc ? 0.4 + 2 * $pctsc_clear : 0.4}]
@@ -275,10 +400,7 @@ foreach k $order {
 set bottom_edge [expr {$y - 1.4}]
 foreach t $top_tracks {
     lassign $t n xt y0
-    if {$n eq "vss"} {
-        rect m4 [expr {$xt - $top_w / 2}] [expr {$header0 + 0.1}] [expr {$xt + $top_w / 2}] $y0
-        via via3 $xt [expr {$header0 + 0.3}]
-    } elseif {[info exists top_bus($n)]} {
+    if {[info exists top_bus($n)]} {
         rect m4 [expr {$xt - $top_w / 2}] [expr {$top_bus($n) - 0.25}] [expr {$xt + $top_w / 2}] $y0
         via via3 $xt $top_bus($n)
         lappend bus_x($n) $xt

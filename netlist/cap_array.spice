@@ -68,11 +68,11 @@ XCb_r01c04 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3a_r01c05 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx1_r01c06 x1_t x1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r01c07 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx3a_r01c08 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy0_r01c08 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r01c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r01c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r01c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy0_r01c12 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx1_r01c12 x1_t x1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCc_r01c13 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy2b_r01c14 y2b_t y2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r01c15 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -135,7 +135,7 @@ XCx3a_r04c08 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r04c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r04c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r04c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx1_r04c12 x1_t x1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx2a_r04c12 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3b_r04c13 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy1_r04c14 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r04c15 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -215,11 +215,11 @@ XCa_r08c04 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3b_r08c05 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy2a_r08c06 y2a_t y2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx2b_r08c07 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx2b_r08c08 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx3a_r08c08 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r08c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r08c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r08c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx2a_r08c12 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx2b_r08c12 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCe_r08c13 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy1_r08c14 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3b_r08c15 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -299,11 +299,11 @@ XCa_r12c04 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3b_r12c05 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx2b_r12c06 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx2a_r12c07 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx2a_r12c08 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx2b_r12c08 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r12c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r12c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r12c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx2b_r12c12 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx3a_r12c12 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy1_r12c13 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy2a_r12c14 y2a_t y2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3b_r12c15 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -383,7 +383,7 @@ XCa_r16c04 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r16c05 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy1_r16c06 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3b_r16c07 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx1_r16c08 x1_t x1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx2a_r16c08 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r16c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r16c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r16c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -446,11 +446,11 @@ XCy3a_r19c04 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r19c05 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r19c06 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r19c07 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy0_r19c08 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx1_r19c08 x1_t x1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r19c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r19c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r19c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx3a_r19c12 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy0_r19c12 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCc_r19c13 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy2a_r19c14 y2a_t y2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3a_r19c15 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1

@@ -21,9 +21,11 @@ core's centre exactly:
     other; of the candidates, the one that leaves the fewest runs is kept,
     but a PCTSC's is two stacked cells and one near the south end, which
     leaves it the shortest top-plate tracks;
+  - the other PCTSC capacitor holds whole columns next to the middle, and
+    what is left of it the north end of the next column west and the south
+    end of the next column east (short top-plate routes);
   - everything else is poured in point-symmetric pairs, column by column
-    from the middle outwards, the PCTSC capacitors first so that they hold
-    whole columns next to the middle (short top-plate routes).
+    from the middle outwards.
 
 `--grid` prints the grid (rows top first) and each centroid's offset.
 
@@ -143,12 +145,34 @@ def placement(counts=None):
     if min(left.values()) < 0:
         raise SystemExit("gen_cap_array: a capacitor too small for its triangle")
 
-    # pour order: the PCTSC first, next to the middle
-    order = [k for k in PCTSC if k != owner] + [k for k in KEYS if k not in PCTSC and k != owner]
+    # pour order: everything but the owner and the PCTSC, which are placed first
+    order = [k for k in KEYS if k not in PCTSC and k != owner]
     order += [DUMMY] if owner != DUMMY else []
     order += [owner] if owner not in order else []
     pairs = {k: left[k] // 2 for k in items}
-    reserved = -(-sum(pairs[k] for k in PCTSC if k != owner) // s)
+    reserved = -(-sum(pairs[k] for k in PCTSC) // s)
+
+    # A PCTSC owner's units beyond the middle column start at the north end
+    # of the column east of it, whose top side faces the middle (the layout
+    # joins them across that channel), and their mirrors at the south end
+    # of the column west. The other PCTSC takes whole columns west of the
+    # middle, top to bottom, and their mirrors east; what is left over
+    # starts at the north end of the next column west, which faces the
+    # whole column beside it in the same way, and its mirror at the south
+    # end of the next column east, which needs a short track.
+    def place(k, seq):
+        seq = [p for p in seq if p not in fixed and mirror((p,))[0] not in fixed]
+        if len(seq) < pairs[k]:
+            raise SystemExit("gen_cap_array: core too small")
+        for p in seq[:pairs[k]]:
+            fixed[p] = fixed[mirror((p,))[0]] = k
+        pairs[k] = 0
+
+    if owner in PCTSC:
+        place(owner, [(i, -1) for i in range(h, -h - 1, -1)])
+    for k in PCTSC:
+        if k != owner:
+            place(k, [(i, j) for j in range(-1, -h - 1, -1) for i in range(-h, h + 1)])
 
     # triangles: cells near the column ends or the middle row, outside the
     # columns the PCTSC will hold; greedy, each pair taking the candidate

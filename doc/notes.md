@@ -776,134 +776,214 @@ and `wr_*.txt`.
 `scripts/gen_cap_array.py --grid`, the same grid the schematic is written
 from, so the two can't disagree. `make layout` runs it into
 `build/layout/cap_array.mag`, `.gds` and `ports.txt` (where each port is).
-The schematic now holds the 441 units alone: its estimated wire loads have
-gone, and the wiring comes from the extraction.
+The schematic holds the 441 units alone, and the wiring comes from the
+extraction.
 
 ### How it is drawn
 
 Every unit is alike: capm 5.4 um square on a 5.68 um metal 3 plate, a
 1.2 um metal 3 ledge on the plate's bottom-route side, a 2 um capm contact
-under a metal 4 pad, a 0.5 um metal 4 spine across the unit and a metal 4
-stub out to the plate's edge on the top-route side. Units sit at 8.6 um
-rows in columns. A column faces a top-plate channel on one side and a
-bottom-plate channel on the other, and the sides alternate from column to
-column, so a channel carries metal 4 top routes or metal 3 bottom routes,
-never both.
+under a metal 4 pad, a 0.5 um metal 4 spine along the column and a metal 4
+stub out to the plate's edge on the top-route side. A column faces a
+top-plate channel on one side and a bottom-plate channel on the other. The
+middle column's top side faces east and the sides alternate from there, so
+a channel carries metal 4 top routes or metal 3 bottom routes, never both.
+
+Each column has its own rows. Units of one run sit 1.2 um apart, the least
+that capm.11 (capm to unrelated metal 3) allows, so that the spine crosses
+short gaps. Between runs of two signal nets the gap is 2.92 um and holds a
+metal 3 and a metal 4 vss strip, as before. Between a run and a dummy it
+stays 1.2 um, without strips. The south rings line up and
+the north edge follows the column with the most run boundaries. A spine
+reaches 0.45 um into the gap at either end of its run, so that an end unit
+sees about what a unit inside the run sees.
 
 The placement keeps each capacitor in long vertical runs, because a run
-needs only one route: its top plates are joined by the spine over the run
-itself (metal 4 over its own capm), and one exit from its southern unit
-leads to its track. A run's track sits farther from the column the farther
-north the run is, so no exit crosses another track. Bottom plates have a
-stub a unit, to a metal 3 track for the run, ordered the other way
-round. The centroids stay exact: X0 (19 units) holds the whole middle
-column, Y0 the two beside it plus a triangle (two stacked units and one at
-the south end, 13 rows of exposed track, the least for three cells whose
-offsets sum to zero), the other odd capacitors share mirrored triangles in
-pairs, and the rest is poured in point-symmetric pairs.
+needs only one route: its top plates are joined by the spine and one exit
+from its southern unit leads to its track. A run's track sits farther from
+the column the farther north the run is, so no exit crosses another track.
+A dummy run needs no track, since its exit ends on the metal 4 cover of the
+vss rail beside it. X0 (19 units) holds the whole middle column and Y0 the
+two columns beside it. Y0's two units beyond those columns sit at the north
+end of the second column west, whose top side faces Y0's column, and at the
+south end of the second column east. The northern one is joined to Y0's
+column by a metal 4 jog in its channel's outermost slot, where no track has
+begun yet, and the southern one has a track of one row. The other odd
+capacitors share mirrored triangles in pairs, and the rest is poured in
+point-symmetric pairs, so every centroid is exact.
 
-Shields: every column has a metal 3 vss rail 1.2 um off its plates on the
-top-route side, covered by metal 4 (open only where an exit crosses); a
-row gap between runs of two nets gets a metal 3 and a metal 4 vss strip;
-the bottom tracks of X0 and Y0 have a vss track on each side; PCTSC top
-tracks keep 1.5 um clear of their neighbours, and their buses 3 um. Top
-tracks meet their metal 3 buses south of the array, the side facing the
-switches; bottom tracks reach metal 1 buses north of it through a metal 2
-vss plane, which keeps the bottom buses apart from the tracks that cross
-them. A net with a single track leaves straight, so X0 has no bus at all.
+Every column has a metal 3 vss rail 1.2 um off its plates on the top-route
+side, covered by metal 4 that opens only where an exit or a join crosses.
+The bottom tracks of X0 and Y0 have a vss track on each side. A PCTSC top
+track keeps 1.5 um clear of its neighbours and of the rail's cover, and its
+bus 3 um. Top tracks meet their metal 3 buses south of the array, the side
+facing the switches, with the PCTSC buses nearest, and no other port may
+cross a PCTSC bus. X0 has a single track and no bus. Bottom tracks reach
+metal 1 buses north of the array through a metal 2 vss plane.
 
-Size: 377.2 x 229.3 um (86,494 um2, the sign-off's cap_array.area_um2),
-122 runs in 21 columns. Magic's full DRC and the kit's KLayout deck are
-clean; LVS matches.
+Size: 391.7 x 215.6 um (84,434 um2, the sign-off's cap_array.area_um2;
+94,865 um2 before), 21 x 21 units. Magic's full DRC and the kit's KLayout
+deck are clean; LVS matches.
 
 ### Ports
 
 All top-plate ports are on metal 4 at the south edge (y = -28.39 um), all
-bottom-plate ports on metal 3 at the north edge (y = 200.94 um); vss is on
+bottom-plate ports on metal 3 at the north edge (y = 187.18 um); vss is on
 metal 3 at the west end of the south header (y = -4.64 um). x in um, from
 the cell's west edge (build/layout/ports.txt):
 
 | capacitor | top (south) | bottom (north) |
 |---|---|---|
-| x0 | 195.68 | 182.26 |
-| x1 | 188.50 | 172.82 |
-| x2a | 207.18 | 188.50 |
-| x2b | 172.82 | 207.18 |
-| x3a | 146.22 | 146.22 |
-| x3b | 230.86 | 230.86 |
-| y0 | 252.78 | 252.78 |
-| y1 | 120.14 | 120.14 |
-| y2a | 275.66 | 99.54 |
-| y2b | 99.54 | 275.66 |
-| y3a | 299.92 | 76.66 |
-| y3b | 76.66 | 299.92 |
-| a | 316.40 | 60.68 |
-| b | 60.68 | 47.40 |
-| c | 329.74 | 316.40 |
-| d | 47.40 | 329.74 |
-| e | 34.06 | 343.02 |
-| dm | 343.02 | 34.06 |
+| x0 | 200.42 | 187.66 |
+| x1 | 158.88 | 178.22 |
+| x2a | 252.42 | 193.90 |
+| x2b | 134.40 | 210.60 |
+| x3a | 282.50 | 229.48 |
+| x3b | 111.16 | 158.88 |
+| y0 | 210.60 | 252.42 |
+| y1 | 302.44 | 134.40 |
+| y2a | 320.52 | 111.16 |
+| y2b | 88.28 | 282.50 |
+| y3a | 72.96 | 88.28 |
+| y3b | 52.48 | 302.44 |
+| a | 337.82 | 72.96 |
+| b | 35.18 | 320.52 |
+| c | 358.30 | 52.48 |
+| d | 17.10 | 35.18 |
+| e | 372.96 | 337.82 |
+| dm | 5.84 | 358.30 |
 
 ### Extracted figures
 
-From `signoff run signoff/cap_array.toml` (SIGNOFF PASS), bench `matrix`
-(benches/cap_array.sp, a capacitance matrix from one port driven at a
-time), extracted array. Magic extracts once, with the kit's typical layer
+From `signoff run signoff/cap_array.toml` (SIGNOFF PASS, the planted fault
+caught by LVS), bench `matrix` (benches/cap_array.sp, a capacitance matrix
+from one port driven at a time), extracted array drawn for the committed
+counts (X0 19, Y0 40). Magic extracts once, with the kit's typical layer
 capacitances, so the corners move the MIM model only: K rises 15% at
-ss_cold (cap high) and falls 14% at ff_hot (cap low) while the wiring
-stays.
+ss_cold and falls 14% at ff_hot while the wiring stays.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ratio_err, worst ratio error (%) | at most 0.2 | 0.026 | 0.023 | 0.030 |
-| signal_coupling, worst from other bottom plates (fF) | at most 0.25 | 0.141 | 0.141 | 0.141 |
-| pctsc_ct, larger Ct/K of X0, Y0 (%) | at most 3.0 | 2.51 | 2.18 | 2.91 |
+| ratio_err, worst ratio error (%) | at most 0.2 | 0.021 | 0.018 | 0.024 |
+| signal_coupling, worst from other bottom plates (fF) | at most 0.25 | 0.101 | 0.101 | 0.101 |
+| pctsc_ct, larger Ct/K of X0, Y0 (%) | at most 3.0 | 1.28 | 1.11 | 1.48 |
 
-Each capacitor at tt (fF; the ratio error at ss_cold and ff_hot is within
-0.005 points of tt's). C is K_t to K_b: the MIM units plus 1.68 fF a unit
-of metal 4 pad and spine over the bottom plate, which the extraction
+The array drawn before gave 0.021 to 0.027%, 0.101 fF and 2.24 to 2.99% in
+the same rows. Each capacitor at tt (fF): C is K_t to K_b, the MIM units
+plus 1.68 fF a unit of metal 4 over the bottom plate, which the extraction
 counts although capm lies between (every unit alike, so ratios keep).
 "Top" is everything else on K_t, of which "tops" goes to other top plates
 and "signal" to other capacitors' bottom plates.
 
 | K | units | C | ratio err (%) | top | tops | signal |
 |---|---|---|---|---|---|---|
-| x0 | 19 | 1202.4 | +0.006 | 16.5 | 2.3 | 0.000 |
-| x1 | 9 | 569.4 | -0.012 | 127.2 | 53.1 | 0.007 |
-| x2a | 10 | 632.7 | -0.014 | 131.0 | 111.1 | 0.001 |
-| x2b | 10 | 632.8 | +0.001 | 63.8 | 48.2 | 0.019 |
-| x3a | 21 | 1328.9 | +0.001 | 110.3 | 86.4 | 0.035 |
-| x3b | 21 | 1328.8 | -0.003 | 156.8 | 95.0 | 0.050 |
-| y0 | 41 | 2594.6 | +0.004 | 65.1 | 21.1 | 0.007 |
-| y1 | 12 | 759.3 | -0.006 | 124.3 | 105.6 | 0.012 |
-| y2a | 7 | 442.9 | -0.017 | 149.9 | 132.9 | 0.003 |
-| y2b | 7 | 442.8 | -0.026 | 192.6 | 130.6 | 0.013 |
-| y3a | 21 | 1328.8 | -0.003 | 196.8 | 146.8 | 0.012 |
-| y3b | 21 | 1328.8 | -0.004 | 196.6 | 129.7 | 0.058 |
-| a | 39 | 2468.0 | +0.004 | 155.4 | 98.7 | 0.123 |
-| b | 41 | 2594.6 | +0.005 | 143.1 | 83.9 | 0.141 |
-| c | 27 | 1708.6 | +0.002 | 167.1 | 125.4 | 0.079 |
-| d | 22 | 1392.2 | +0.002 | 144.4 | 82.2 | 0.066 |
-| e | 14 | 885.9 | +0.003 | 108.4 | 88.8 | 0.033 |
-| dm | 14 | 885.9 | +0.003 | 89.0 | 47.5 | 0.036 |
+| x0 | 19 | 1202.4 | +0.007 | 12.4 | 2.0 | 0.000 |
+| x1 | 9 | 569.5 | -0.008 | 135.9 | 109.0 | 0.020 |
+| x2a | 11 | 696.1 | -0.005 | 141.5 | 122.9 | 0.018 |
+| x2b | 11 | 696.1 | -0.005 | 138.4 | 118.1 | 0.007 |
+| x3a | 21 | 1328.9 | -0.000 | 149.1 | 122.4 | 0.009 |
+| x3b | 21 | 1328.9 | -0.003 | 215.2 | 183.8 | 0.022 |
+| y0 | 40 | 2531.4 | +0.006 | 32.4 | 4.2 | 0.001 |
+| y1 | 11 | 696.1 | -0.005 | 158.7 | 139.2 | 0.009 |
+| y2a | 7 | 442.9 | -0.021 | 207.5 | 186.0 | 0.005 |
+| y2b | 7 | 442.9 | -0.013 | 157.7 | 136.9 | 0.009 |
+| y3a | 19 | 1202.3 | -0.002 | 191.1 | 163.1 | 0.033 |
+| y3b | 19 | 1202.4 | +0.001 | 148.3 | 123.5 | 0.042 |
+| a | 38 | 2404.8 | +0.004 | 166.3 | 133.2 | 0.071 |
+| b | 41 | 2594.6 | +0.001 | 282.9 | 239.2 | 0.072 |
+| c | 29 | 1835.2 | +0.002 | 188.3 | 152.8 | 0.032 |
+| d | 23 | 1455.4 | -0.001 | 236.1 | 189.9 | 0.040 |
+| e | 15 | 949.2 | -0.001 | 178.7 | 151.6 | 0.026 |
+| dm | 17 | 1075.8 | +0.000 | 157.7 | 119.1 | 0.034 |
 
 The bottom plates of X0 and Y0, which meet the virtual ground while they
-deliver, take 0.000 and 0.110 fF from other bottom plates. Ct of X0 is
-16.5 fF (1.37%), of Y0 65.1 fF (2.51%). With counts searched at these,
-the MIM corners alone move Ct/K enough to take the counts' ideal notch from
-65.3 dB to 58.8 dB (ss_cold) and 57.8 dB (ff_hot) (model.design.figures
-with K_eff = K^2/(K + Ct)). Of Y0's Ct about 40 fF is metal over the
-substrate: the spine's 38 gap crossings (0.23 fF each), 13 rows of exposed
-track and its bus. The top plates of the TSI and loop capacitors carry 64
-to 197 fF, mostly to other top plates along the south buses; both sides sit
-at agnd or a virtual ground whenever connected, so this loads the virtual
-grounds but moves no signal charge. model/array_extracted.json holds these
-per capacitor for the count search (`make array-parasitics`).
+deliver, take 0.000 and 0.101 fF from other bottom plates. The top plates
+of the TSI and loop capacitors carry 136 to 283 fF, mostly to other top
+plates along the south buses; both sides sit at agnd or a virtual ground
+whenever connected, so this loads the virtual grounds but moves no signal
+charge. model/array_extracted.json holds these per capacitor for the count
+search (`make array-parasitics`).
 
-Run times (8 cores, shared): drawing 1.2 s (`make layout`), DRC 5 s
+Run times (8 cores, shared): drawing 1.3 s (`make layout`), DRC 5 s
 (KLayout and Magic), LVS 1 s, extraction 1 s, the matrix bench 2.5 s a
-corner, the whole `signoff run signoff/cap_array.toml` 8.7 s with the
+corner, the whole `signoff run signoff/cap_array.toml` about 30 s with the
 planted fault.
+
+### Ct of X0 and Y0
+
+Ct in fF at tt, the array part from the extraction (array_extracted.json),
+the route and the switch as the count search takes them (model/counts.json):
+
+| | array before | array now | route | switch | Ct now | Ct/K now |
+|---|---|---|---|---|---|---|
+| X0 (19 units) | 16.46 | 12.45 | 1.54 | 6.32 | 20.31 | 1.69% |
+| Y0 (40 units) | 65.30 | 32.44 | 1.54 | 11.04 | 45.02 | 1.78% |
+
+Of Y0's 32.4 fF, 16.7 fF go to the substrate, 11.5 fF to vss and 4.2 fF
+to other top plates (X1 1.4, X3a 1.0, X0 0.5). About half of it is the
+units themselves: a lone column of these units, extracted the same way,
+carries 0.41 fF a unit to the substrate at the new row pitch (0.63 fF at
+the old one). Most of that is the spine's edge, which Magic gives about
+15 aF/um of fringe to the substrate even over the plate and the full
+fringe over the gaps, and the pad; a smaller capm contact (0.5 um) saved
+0.26 fF on Y0 and was not kept. The other half is routing: three tracks
+through the ring row and the header to the bus, the bus itself (about
+60 um of metal 3, from the track west of Y0's west column to the track
+east of its southern unit's column), the port through the other buses,
+the exits and the join. That sets the floor: below about 30 fF Y0 needs a shorter bus or a
+way to join its southern unit without a track.
+
+The attempts, each on the committed counts and extracted the same way:
+
+| attempt | Y0 array (fF) | X0 array (fF) | what limited it |
+|---|---|---|---|
+| drawn before | 65.3 | 16.5 | a track of 18 rows for Y0's northern unit beside X1's track (6.8 fF to X1 alone); four tracks down to Y0's bus, the farthest of the buses |
+| 1. dummies tied to the rail, PCTSC buses nearest, other ports kept off them, northern unit joined, southern unit with its own track | 41.3 | 17.0 | spine and pad of every unit, three tracks and a long bus |
+| 1b. as 1, the southern unit joined across the bottom channel instead | 37.5 | 17.0 | the join runs over Y0's own plates and bottom tracks: Y0 rose 1.2 fF (ratio error +0.05%), so it was dropped |
+| 2. no rail cover beside X0 and Y0 | 40.5 | 16.3 | the fringe went from vss to the substrate; floating ring dummies (failure 10) |
+| 3. rows 1.2 um apart everywhere | 32.7 | 13.0 | 0.754 fF from X3a's bottom plate onto Y0's (failure 11) |
+| 3b. per-column rows, narrow inside runs, wide between signal runs | 33.0 | 12.9 | ratio error 0.040% (failure 12) |
+| 3c. as 3b, spine ends 0.45 um into the gaps, PCTSC tracks clear of the cover | 32.4 | 12.5 | the floor above |
+
+### Counts and the fixed point
+
+The count search does not come back to X0 19 and Y0 40 with this array.
+Given the new Ct (20.3 and 45.0 fF) it picks 366 units, which need a 21 x 21
+core, and the rounds of the fixed point (`make netlists layout
+array-parasitics` and `python3 -m model.design --write`) then cycle:
+
+| round | counts drawn (units, core) | X0 / Y0 array Ct (fF) | search then gives | its with_ct, corners (dB) |
+|---|---|---|---|---|
+| 1 | X0 19, Y0 40 (358, 19) | 12.45 / 32.44 | X0 19, Y0 41 (366) | 58.1; 56.2 / 59.2 |
+| 2 | X0 19, Y0 41 (366, 21) | 13.65 / 54.00 | X0 18, Y0 42 (362) | 62.0; 64.9 / 56.6 |
+| 3 | X0 18, Y0 42 (362, 21) | 24.17 / 49.73 | X0 20, Y0 43 (374) | 64.1; 59.5 / 69.3 |
+| 4 | X0 20, Y0 43 (374, 21) | 25.91 / 30.91 | X0 19, Y0 40 (346) | 69.8; 75.6 / 66.3 |
+| 5 | X0 19, Y0 40 (346, 19) | 12.45 / 32.44 | as round 1 | |
+
+Each set's rejection with its own array's Ct (design calculation) is only
+47.3, 47.6, 49.8 and 47.5 dB: the deep notches above hold only for the Ct of
+the array drawn before them. Two sets with X0 18 and Y0 39 (348 and 362
+units) were drawn as well, and both lead back to the 346-unit set of round
+4. A search held to X0 19 and an even Y0 of at least 38 in a 19 x 19 core
+(a trial outside model/design.py) finds at most 47.5 dB at the new Ct, and
+the set committed before gives 45.5 dB there. A map of the search over Ct
+shows why: X0 19 with Y0 40 in a 19 x 19 core comes out only near X0 22 to
+30 fF with Y0 30 to 39 fF (346 units), or along Y0 = X0 + 50 fF (358 units, the fixed point
+before, where Ct at 0.5x and 1.5x gives 47 and 49 dB). Around the new Ct the
+search alternates between the 366-unit set and a 348-unit set with X0 18
+and Y0 39. Whole units step the ratios coarsely, and the search reaches a
+deep notch by using Ct as the fine trim; with less Ct there is less trim,
+and no set falls on its own array's Ct.
+
+The committed counts therefore stay at the last fixed point (X0 19, Y0 40,
+358 units), and model/array_extracted.json is this array drawn for them.
+The design calculation with both (`python3 -m model.design`) picks the
+366-unit set (with_ct 58.06 dB, MIM corners 56.23 and 59.17 dB), so
+tests/test_design.py's test_counts_file_is_current fails, and
+test_notch_with_ct_off_by_half still reads the counts file's old Ct
+(47.3 and 48.9 dB). `python3 scripts/size_branches.py` on this array gives
+widths within 1% of netlist/bagdec.spice's (Y0's top copy 5.28 um against
+5.33 um), so the widths stay.
 
 ### Routes to the level above
 
@@ -928,42 +1008,59 @@ ground when they deliver and want a vss track beside them on that way.
    surround, the bottom plate's own stubs included, and the rails and row
    shields sat 0.8 to 1.06 um off the plates. Fix: the 1.2 um ledge where
    stubs leave the plate; rails and first bottom tracks 1.2 um off the
-   plates; rows at 8.6 um (from 8.3 um), which puts the row shields 1.21 um
-   off.
+   plates; shielded row gaps of 2.92 um, which put the strips 1.2 um off.
 4. **Signal coupling over the limit on the first extraction.** Top plates
    took up to 0.44 fF (B) and 0.37 fF (Y3b) from other bottom plates: the
    fringe of plate edges across the top-route channels onto metal 4 of the
    next column, which the metal 3 rail alone did not stop (shortening the
    stubs changed nothing). Fix: the metal 4 cover over each rail, with
-   via 3 to it between units. Worst now 0.141 fF.
+   via 3 to it between units.
 5. **Y0's Ct 120 fF (4.8%) on the first cut.** Y0's odd units sat in a
    corner of the array (an exit 18 rows long, a bus across 15 columns), and
-   its tracks ran 0.3 um from other tracks. Fix: the PCTSC triangle of two
-   stacked units and one at the south end, with 1.5 um clear beside PCTSC
-   tracks and 3 um around their buses: 65 fF. Widening the clearance to
-   3.5 um gave 2.50% against 2.51%, so it stays at 1.5 um; the rest is
-   metal to substrate.
+   its tracks ran 0.3 um from other tracks. Fix then: a PCTSC triangle near
+   the middle, 1.5 um clear beside PCTSC tracks and 3 um around their
+   buses (65 fF); now the layout above (32.4 fF).
 6. **18 floating metal 4 pieces.** The rail covers' ends past the last exit
    had no via; the extraction named them net_..._m4, which
    scripts/array_parasitics.py refuses. Fix: a via 3 at both ends of every
    cover.
 7. **First placement: 13 runs in a column.** Compact triangles near the
    middle split the poured runs, and the widest column sets its channels.
-   Fix: each pair's triangle is the candidate that leaves the fewest runs
-   after the pour (133 runs in all before, 122 now; the PCTSC triangle,
-   chosen for Ct, leaves 15 in two columns).
+   Fix: each pair's triangle is the candidate that leaves the fewest runs.
 8. **`alter @v_x0_t[acmag]=1` left every current at zero** in the matrix
    deck. Fix: `alter v_x0_t ac=1`.
 9. **Rows refused: "the deck of bench matrix never uses {vdd}".** The array
    has no supply. Fix: each row says so in its reason.
+10. **Four extra top-plate nets in LVS** with the covers taken away beside
+    X0 and Y0: the ring dummies there reached vss only through the cover.
+    Fix: a dummy's exit has its own via 3 to the rail.
+11. **0.754 fF from X3a's bottom plate onto Y0's** with every row 1.2 um
+    apart: Y0's two lone units faced X3a units across a gap too narrow for
+    the metal 3 strip, and B's top plate rose to 0.19 fF the same way. Fix:
+    rows per column, 2.92 um with both strips between runs of two signal
+    nets (0.101 fF again).
+12. **Ratio error 0.040% (Y2a)** with narrow gaps inside runs and the spine
+    ending at the plate edge: a unit inside a run took more of the spine's
+    fringe than an end unit. Fix: spine ends 0.45 um into the gap (0.021%).
+13. **"join of y0 at row 6 crosses the track of d"** on a 21 x 21 core,
+    where a Y0 run that is not at a column's north end faced a Y0 column.
+    Fix: a run is joined only where no other net's track passes.
+14. **`make netlists` rewrote model/counts.json** from the new extraction,
+    because the Makefile rebuilds the counts whenever the extraction is
+    newer. Fix: the array for the committed counts is built with `make -o
+    model/counts.json netlists layout array-parasitics`.
+15. **The planted fault's patch no longer applied** after the drawing
+    moved. Fix: tests/faults/unit_on_neighbour_plate.patch made again for
+    the new script, with the same slip (LVS still catches it).
 
 ### Not done
 
-- Y0's Ct is 2.5% and moves with the MIM corner (about 7 dB of the ideal
-  notch at the cap corners, above). A shorter route needs Y0 at the centre,
-  which moves the triangle to X0 and costs more there.
+- The counts are not at a fixed point with this array (above).
+- Y0's southern extra unit has its own track and widens Y0's bus by about
+  two columns; joining it across the bottom channel saves 3.8 fF but moves
+  Y0's value by 0.05%.
 - The buses south of the array are long (the pour puts a capacitor in two
-  mirrored columns), so the TSI and loop top plates carry 64 to 197 fF.
+  mirrored columns), so the TSI and loop top plates carry 136 to 283 fF.
 - The placement pours each capacitor in one or two column pairs: its
   centroid is exact, but second-order gradients are not cancelled the way
   a finer interleave would.
