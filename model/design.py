@@ -183,8 +183,9 @@ def top_plate_parasitics(counts, extracted=ARRAY_EXTRACTED, netlist=TOP_NETLIST,
     return _ct_parts(array, top_level_parts(netlist), f_copies(branches)), source
 
 
-def ct_function(extracted=ARRAY_EXTRACTED, netlist=TOP_NETLIST, branches=BRANCH_NETLIST):
-    """Ct {X0, Y0: fF} as a function of candidate counts (arrays), for the search."""
+def wiring_function(extracted=ARRAY_EXTRACTED, netlist=TOP_NETLIST, branches=BRANCH_NETLIST):
+    """The PCTSCs' top-plate wiring {X0, Y0: fF} (all of Ct but the trim) as
+    a function of candidate counts (arrays), for the search."""
     parts, copies = top_level_parts(netlist), f_copies(branches)
 
     def ct(caps):
@@ -200,6 +201,54 @@ def effective(counts, ct_ff):
         units = np.asarray(c[k], dtype=float)
         c[k] = units ** 2 / (units + ct_ff[k] / UNIT_FF)
     return c
+
+# A PCTSC's top plate carries a trim capacitor to vss besides its wiring,
+# a MIM drawn in the array (square, side w: 2 fF/um2 on (w + 0.15 um)^2 at
+# typical). Its value puts the notch's zero on the unit circle at 427.0 kHz,
+# and it tracks the units over the MIM corners, where the wiring does not.
+TRIM_MIN_FF, TRIM_MAX_FF = 9.2, 180.0             # sides 2.0 and 9.3 um
+TRIM_GRID_UM = 0.01
+
+
+def trims(caps, wiring_ff):
+    """{X0, Y0: fF} of trim capacitor that nulls T1 at the notch exactly,
+    for counts (scalars or arrays of candidates) whose PCTSC top plates
+    already carry wiring_ff. The numerator is linear in X0_eff and Y0_eff:
+    N = N0 - X0_eff B (1 - z^-1) + Y0_eff (C + E - E z^-1), a complex
+    equation in two real unknowns."""
+    Zi = np.exp(-2j * np.pi * hz.NOTCH_HZ / hz.FS_IN)
+    zi = Zi ** 2
+    c = {k: np.asarray(v, dtype=float) for k, v in caps.items()}
+    xr = c["X1"] * Zi + c["X2"] * Zi ** 2 + c["X3"] * Zi ** 3
+    yr = c["Y1"] * Zi + c["Y2"] * Zi ** 2 + c["Y3"] * Zi ** 3
+    a = c["B"] * (1 - zi)
+    b = c["C"] + c["E"] - c["E"] * zi
+    n0 = a * xr - b * yr
+    # x a - y b = n0
+    det = -a.real * b.imag + b.real * a.imag
+    x = (-n0.real * b.imag + b.real * n0.imag) / det
+    y = (a.real * n0.imag - a.imag * n0.real) / det
+    out = {}
+    for k, eff in (("X0", x), ("Y0", y)):
+        ct_units = c[k] ** 2 / eff - c[k]
+        out[k] = ct_units * UNIT_FF - np.asarray(wiring_ff[k], dtype=float)
+    return out
+
+
+def trim_side(trim_ff):
+    """Side (um) of the square MIM of a trim, on the drawing grid."""
+    return round(round((np.sqrt(trim_ff / 2.0) - 0.15) / TRIM_GRID_UM) * TRIM_GRID_UM, 2)
+
+
+def trim_ff_of(side_um):
+    return 2.0 * (side_um + 0.15) ** 2
+
+
+def at_mim_scale(wiring_ff, trim_ff, scale):
+    """Ct in fF of the typical unit, with the MIM scaled: the trim scales
+    with the units and the wiring does not."""
+    return {k: np.asarray(trim_ff[k]) + np.asarray(wiring_ff[k]) / scale for k in PCTSC}
+
 
 NODE1 = ("X0", "X1", "X2", "X3", "D", "C", "E")   # capacitors at vg1
 NODE2 = ("Y0", "Y1", "Y2", "Y3", "A", "B")        # capacitors at vg2
@@ -266,41 +315,42 @@ def _drawn(caps):
     return dummy, sum(caps[k] for k in NODE1 + NODE2) + pairs + dummy
 
 
-def search_counts(n1, n2, ct_ff=None, span=2, chunk=100000):
-    """Whole unit counts with X1 = n1 units at vg1 and Y2 = n2 at vg2, the
-    PCTSCs delivering K_eff. ct_ff gives their Ct: {X0, Y0: fF}, a function
-    of the candidate counts (arrays) returning that, or none for Ct = 0.
+def search_counts(n1, n2, wiring_ff=None, span=2, chunk=100000):
+    """Whole unit counts with X1 = n1 units at vg1 and Y2 = n2 at vg2, and
+    the trims of X0 and Y0. wiring_ff gives the PCTSCs' top-plate wiring:
+    {X0, Y0: fF}, a function of the candidate counts (arrays) returning
+    that, or none for no wiring.
 
     Every other capacitor takes its rounded count (for a PCTSC, the count
-    whose K_eff is the ratio) or up to `span` units either side (5^11 sets
-    with span 2, searched exhaustively and deterministically). Of the sets
-    whose peak lies within 0.2% and 0.05 dB of H(z)'s and whose drawn units
-    are even in number (the array's common centroid places odd counts in
-    pairs of triangles), the one with the deepest rejection at the notch is
-    kept, the rejection being the worst of typical and of the MIM's two
-    corners (MIM_SCALES, with Ct's wiring and junctions fixed); ties go to
-    fewer units. The response must also stay within
-    0.2 dB of H(z) at 100 and 300 kHz (the function tones), since the loop
-    capacitors can trade bandwidth for notch depth. A first pass at the
-    notch and six frequencies across the flat top keeps the sets within
-    0.1 dB of the peak gain and over 40 dB of rejection; those are judged on
+    whose K_eff is the ratio with a mid-range trim) or up to `span` units
+    either side (5^11 sets with span 2, searched exhaustively and
+    deterministically). Each set gets the trims that null the notch at
+    typical (`trims`); a set is kept if both trims can be drawn, its drawn
+    units are even in number (the array's common centroid places odd counts
+    in pairs of triangles), its peak lies within 0.2% and 0.05 dB of H(z)'s
+    and its response within 0.2 dB of H(z) at 100 and 300 kHz (the function
+    tones). Of those, the one whose rejection at the MIM's two corners
+    (MIM_SCALES, the wiring fixed and the trim scaling) is deepest is kept;
+    ties go to fewer units. A first pass at the peak tone and the function
+    tones keeps the sets within 0.1 dB of H(z) there; those are judged on
     a 50 Hz grid.
     """
-    ct_of = ct_ff if callable(ct_ff) else (lambda caps: ct_ff or {k: 0.0 for k in PCTSC})
+    wiring_of = wiring_ff if callable(wiring_ff) else (lambda caps: wiring_ff or {k: 0.0 for k in PCTSC})
     r = scaled_ratios()
     f0, g0 = hz.peak()
     ideal = {k: r[k] * (n1 if k in NODE1 else n2) for k in r}
-    ct0 = ct_of({k: np.array([float(round(v))]) for k, v in ideal.items()})
+    w0 = wiring_of({k: np.array([float(round(v))]) for k, v in ideal.items()})
     for k in PCTSC:
         # K^2 / (K + ct) = ideal: the PCTSC's count sits above its ratio
-        ct = float(np.asarray(ct0[k]).ravel()[0]) / UNIT_FF
+        ct = (float(np.asarray(w0[k]).ravel()[0]) + 0.5 * (TRIM_MIN_FF + TRIM_MAX_FF)) / UNIT_FF
         ideal[k] = 0.5 * (ideal[k] + np.sqrt(ideal[k] ** 2 + 4 * ideal[k] * ct))
     base = {k: int(round(v)) for k, v in ideal.items()}
     base["X1"], base["Y2"] = n1, n2
     keys = [k for k in NODE1 + NODE2 if k not in ("X1", "Y2")]
     m = 2 * span + 1
-    coarse = np.concatenate([np.linspace(199e3, 218e3, 6), [hz.NOTCH_HZ]])
-    fine = np.concatenate([np.linspace(195e3, 222e3, 541), [hz.NOTCH_HZ]])
+    coarse = np.array([f0, 100e3, 300e3])
+    h_coarse = np.abs(hz.response(coarse))
+    fine = np.linspace(195e3, 222e3, 541)
     sides = np.array([100e3, 300e3])
     h_sides = np.abs(hz.response(sides))
 
@@ -310,45 +360,54 @@ def search_counts(n1, n2, ct_ff=None, span=2, chunk=100000):
             caps[k] = caps[k] + ((idx // m ** j) % m - span)[:, None]
         return caps
 
-    def judge(caps, f):
-        dummy, drawn = _drawn(caps)
-        drawable = (dummy[:, 0] >= 0) & (np.round(drawn[:, 0]).astype(int) % 2 == 0)
-        t1 = np.abs(transfer(f, effective(caps, ct_of(caps)))[0])
-        g = 20 * np.log10(t1[:, :-1])
-        return drawable, f[np.argmax(g, axis=1)], g.max(axis=1), g.max(axis=1) - 20 * np.log10(t1[:, -1])
+    def trimmed(caps):
+        wiring = wiring_of(caps)
+        trim = trims(caps, wiring)
+        fits = np.ones(len(caps["X0"]), dtype=bool)
+        for k in PCTSC:
+            fits &= (trim[k][:, 0] >= TRIM_MIN_FF) & (trim[k][:, 0] <= TRIM_MAX_FF)
+        return wiring, trim, fits
 
-    # the notch alone first: over 40 dB below a peak within 0.1 dB of H(z)'s
-    notch_max = 10 ** ((g0 + 0.1 - 40) / 20)
+    # first pass: trims that can be drawn, and the response near H(z) at the
+    # peak and the function tones
     keep = []
-    for s in range(0, m ** len(keys), chunk):
-        idx = np.arange(s, min(s + chunk, m ** len(keys)))
+    for s0 in range(0, m ** len(keys), chunk):
+        idx = np.arange(s0, min(s0 + chunk, m ** len(keys)))
         caps = sets(idx)
-        low = np.abs(transfer(hz.NOTCH_HZ, effective(caps, ct_of(caps)))[0][:, 0]) < notch_max
-        idx = idx[low]
-        if len(idx):
-            drawable, _, gp, rej = judge(sets(idx), coarse)
-            keep.append(idx[drawable & (np.abs(gp - g0) < 0.1) & (rej > 40)])
+        dummy, drawn = _drawn(caps)
+        wiring, trim, fits = trimmed(caps)
+        ok = fits & (dummy[:, 0] >= 0) & (np.round(drawn[:, 0]).astype(int) % 2 == 0)
+        if not ok.any():
+            continue
+        idx = idx[ok]
+        caps = sets(idx)
+        wiring, trim, _ = trimmed(caps)
+        g = np.abs(transfer(coarse, effective(caps, {k: wiring[k] + trim[k] for k in PCTSC}))[0]) / h_coarse
+        keep.append(idx[np.all(np.abs(20 * np.log10(g)) < 0.1, axis=1)])
     keep = np.concatenate(keep) if keep else np.array([], dtype=int)
     best = None
-    for s in range(0, len(keep), 20000):
-        idx = keep[s:s + 20000]
+    for s0 in range(0, len(keep), 20000):
+        idx = keep[s0:s0 + 20000]
         caps = sets(idx)
-        drawable, fp, gp, rej = judge(caps, fine)
-        shape = np.abs(transfer(sides, effective(caps, ct_of(caps)))[0]) / h_sides
-        ok = ((np.abs(fp / f0 - 1) < 0.002) & (np.abs(gp - g0) < 0.05) & drawable
+        wiring, trim, _ = trimmed(caps)
+        eff = effective(caps, {k: wiring[k] + trim[k] for k in PCTSC})
+        g = 20 * np.log10(np.abs(transfer(fine, eff)[0]))
+        fp, gp = fine[np.argmax(g, axis=1)], g.max(axis=1)
+        shape = np.abs(transfer(sides, eff)[0]) / h_sides
+        ok = ((np.abs(fp / f0 - 1) < 0.002) & (np.abs(gp - g0) < 0.05)
               & np.all(np.abs(20 * np.log10(shape)) < 0.2, axis=1))
-        units = _drawn(caps)[1][:, 0]
-        ct = ct_of(caps)
+        rej = np.full(len(idx), np.inf)
         for scale in MIM_SCALES:
-            # the MIM moves with its corner while the wiring and junctions in Ct stay
-            t1 = np.abs(transfer(hz.NOTCH_HZ, effective(caps, {k: ct[k] / scale for k in PCTSC}))[0][:, 0])
+            ct = at_mim_scale(wiring, trim, scale)
+            t1 = np.abs(transfer(hz.NOTCH_HZ, effective(caps, ct))[0][:, 0])
             rej = np.minimum(rej, gp - 20 * np.log10(t1))
+        units = _drawn(caps)[1][:, 0]
         for i in np.nonzero(ok)[0]:
             key = (round(float(rej[i]), 6), -int(round(units[i])), -int(idx[i]))
             if best is None or key > best[0]:
                 best = (key, {k: int(round(caps[k][i, 0])) for k in base})
     if best is None:
-        raise ValueError(f"no whole counts near n1={n1}, n2={n2} meet the peak targets")
+        raise ValueError(f"no whole counts near n1={n1}, n2={n2} meet the peak targets with a trim that can be drawn")
     return best[1]
 
 
@@ -373,11 +432,18 @@ def total_units(counts):
 
 
 def design_counts(n1, n2, extracted=ARRAY_EXTRACTED, netlist=TOP_NETLIST):
-    """Counts searched with each candidate's own Ct (the array's wiring
-    follows the counts). Returns (counts, Ct parts, Ct source)."""
-    counts = search_counts(n1, n2, ct_function(extracted, netlist))
+    """Counts searched with each candidate's own wiring, and the trims
+    drawn for them. Returns (counts, Ct parts with the trim, trim sides in
+    um, Ct source)."""
+    counts = search_counts(n1, n2, wiring_function(extracted, netlist))
     parts, source = top_plate_parasitics(counts, extracted, netlist)
-    return counts, {k: {q: float(v) for q, v in p.items()} for k, p in parts.items()}, source
+    wiring = {k: parts[k]["total"] for k in PCTSC}
+    ideal = trims({k: float(v) for k, v in counts.items()}, wiring)
+    sides = {k: trim_side(float(ideal[k])) for k in PCTSC}
+    for k in PCTSC:
+        parts[k]["trim"] = trim_ff_of(sides[k])
+        parts[k]["total"] = wiring[k] + parts[k]["trim"]
+    return counts, {k: {q: float(v) for q, v in p.items()} for k, p in parts.items()}, sides, source
 
 
 def main(argv=None):
@@ -386,23 +452,24 @@ def main(argv=None):
     p.add_argument("--n2", type=int, default=7, help="units of Y2 at vg2")
     p.add_argument("--write", metavar="JSON", help="write the counts file")
     a = p.parse_args(argv)
-    counts, parts, source = design_counts(a.n1, a.n2)
+    counts, parts, sides, source = design_counts(a.n1, a.n2)
     ct = {k: parts[k]["total"] for k in PCTSC}
+    wiring = {k: ct[k] - parts[k]["trim"] for k in PCTSC}
+    trim = {k: parts[k]["trim"] for k in PCTSC}
     fp, gp, rej = figures(effective(counts, ct))
-    rej_ideal = figures(counts)[2]
     f0, g0 = hz.peak()
     out = {
         "generated_by": "python3 -m model.design --n1 %d --n2 %d --write" % (a.n1, a.n2),
-        "note": "generated file: unit counts of every capacitor, from the design calculation",
+        "note": "generated file: unit counts of every capacitor and the PCTSC trims, from the design calculation",
         "counts": counts,
         "dummy_E": balance_dummy(counts),
         "total_units": total_units(counts),
+        "trim_side_um": sides,
         "ct_ff": {k: {q: round(v, 2) for q, v in parts[k].items()} for k in PCTSC},
         "ct_source": source,
         "with_ct": {"peak_hz": round(fp, 1), "peak_db": round(gp, 4), "notch_rej_db": round(rej, 2)},
-        "mim_corners": {f"{scale:g}": round(figures(effective(counts, {k: ct[k] / scale for k in PCTSC}))[2], 2)
+        "mim_corners": {f"{scale:g}": round(figures(effective(counts, at_mim_scale(wiring, trim, scale)))[2], 2)
                         for scale in MIM_SCALES},
-        "ideal_ct0": {"notch_rej_db": round(rej_ideal, 2)},
         "target": {"peak_hz": round(f0, 1), "peak_db": round(g0, 4)},
     }
     text = json.dumps(out, indent=1) + "\n"
