@@ -304,7 +304,8 @@ def figures(caps):
     mag = lambda x: np.abs(transfer(x, caps)[0])
     fp = hz.grid_peak(mag, np.linspace(150e3, 280e3, 1301), iters=50)
     gp = 20 * np.log10(mag(fp))
-    gn = 20 * np.log10(mag(hz.NOTCH_HZ))
+    with np.errstate(divide="ignore"):          # an exact null is an infinite rejection
+        gn = 20 * np.log10(mag(hz.NOTCH_HZ))
     return fp, gp, gp - gn
 
 
@@ -400,7 +401,8 @@ def search_counts(n1, n2, wiring_ff=None, span=2, chunk=100000):
         for scale in MIM_SCALES:
             ct = at_mim_scale(wiring, trim, scale)
             t1 = np.abs(transfer(hz.NOTCH_HZ, effective(caps, ct))[0][:, 0])
-            rej = np.minimum(rej, gp - 20 * np.log10(t1))
+            with np.errstate(divide="ignore"):
+                rej = np.minimum(rej, gp - 20 * np.log10(t1))
         units = _drawn(caps)[1][:, 0]
         for i in np.nonzero(ok)[0]:
             key = (round(float(rej[i]), 6), -int(round(units[i])), -int(idx[i]))

@@ -98,19 +98,58 @@ def test_counts_meet_targets_with_ct(counts, ct):
     assert design.balance_dummy(counts) >= 0
 
 
-def test_notch_with_ct_off_by_half(counts, ct):
-    """Ct at 0.5x and 1.5x of its value (both PCTSCs together): the
-    rejection must stay well above the specification's 35 dB."""
+def test_notch_with_ct_off_by_half(counts, counts_file):
+    """The wiring part of Ct (array, route, switch; the trim is a drawn MIM
+    of known value) at 0.5x and 1.5x of its extracted value, both PCTSCs
+    together: the rejection must stay well above the specification's 35 dB."""
+    parts = counts_file["ct_ff"]
     for scale in (0.5, 1.5):
-        rej = design.figures(design.effective(counts, {k: scale * v for k, v in ct.items()}))[2]
+        ct = {k: parts[k]["trim"] + scale * (parts[k]["total"] - parts[k]["trim"]) for k in design.PCTSC}
+        rej = design.figures(design.effective(counts, ct))[2]
         assert rej >= 50, scale
+
+
+def test_counts_hold_over_the_mim_corners(counts, counts_file):
+    """The MIM moves +15% and -14% with its corner; the trims follow it and
+    the wiring does not."""
+    parts = counts_file["ct_ff"]
+    wiring = {k: parts[k]["total"] - parts[k]["trim"] for k in design.PCTSC}
+    trim = {k: parts[k]["trim"] for k in design.PCTSC}
+    for scale in design.MIM_SCALES:
+        assert design.figures(design.effective(counts, design.at_mim_scale(wiring, trim, scale)))[2] >= 60, scale
+
+
+def test_trims_null_the_notch(counts):
+    wiring = {"X0": 20.0, "Y0": 45.0}
+    trim = design.trims(counts, wiring)
+    ct = {k: wiring[k] + trim[k] for k in design.PCTSC}
+    assert design.figures(design.effective(counts, ct))[2] > 120
+    # the two trims exchanged leave a shallow notch
+    swapped = {"X0": wiring["X0"] + trim["Y0"], "Y0": wiring["Y0"] + trim["X0"]}
+    assert design.figures(design.effective(counts, swapped))[2] < 60
+
+
+def test_trim_takes_up_the_wiring(counts):
+    """More wiring on one top plate needs as much less trim there, and no
+    change on the other."""
+    a = design.trims(counts, {"X0": 20.0, "Y0": 45.0})
+    b = design.trims(counts, {"X0": 25.0, "Y0": 45.0})
+    assert b["X0"] == pytest.approx(a["X0"] - 5.0, abs=1e-9)
+    assert b["Y0"] == pytest.approx(a["Y0"], abs=1e-9)
+
+
+def test_trim_side():
+    assert design.trim_ff_of(2.0) == pytest.approx(9.245)
+    assert design.trim_side(design.trim_ff_of(3.0)) == 3.0
+    assert design.trim_side(50.0) == pytest.approx(4.85, abs=0.006)
 
 
 def test_counts_file_is_current(counts_file, counts):
     """The committed counts and Ct are what the design calculation gives
     from the top level's switches and routes today."""
-    got, parts, source = design.design_counts(9, 7)
+    got, parts, sides, source = design.design_counts(9, 7)
     assert got == counts
+    assert sides == counts_file["trim_side_um"]
     for k in design.PCTSC:
         for q, v in parts[k].items():
             assert counts_file["ct_ff"][k][q] == pytest.approx(v, abs=0.006), (k, q)
@@ -122,13 +161,15 @@ def test_search_needs_the_extracted_array(tmp_path, counts):
         design.array_top_plate(counts, extracted=str(tmp_path / "none.json"))
 
 
-def test_wider_search_is_needed():
-    """With one unit either side of the rounded ratios, no set reaches 55 dB
-    at a Ct of 34 fF and 52 fF; two units either side do."""
-    ct = {"X0": 34.0, "Y0": 52.0}
-    for span, deep in ((1, False), (2, True)):
-        c = design.search_counts(9, 7, ct, span=span)
-        assert (design.figures(design.effective(c, ct))[2] >= 55) == deep, span
+def test_search_without_wiring_meets_the_targets():
+    """With no wiring at all the search still finds drawable trims, whose
+    null is then exact over the MIM corners too."""
+    c = design.search_counts(9, 7, None)
+    trim = design.trims(c, {k: 0.0 for k in design.PCTSC})
+    assert all(design.TRIM_MIN_FF <= trim[k] <= design.TRIM_MAX_FF for k in design.PCTSC)
+    for scale in design.MIM_SCALES:
+        ct = design.at_mim_scale({k: 0.0 for k in design.PCTSC}, trim, scale)
+        assert design.figures(design.effective(c, ct))[2] > 120
 
 
 def test_k_eff():
@@ -162,10 +203,10 @@ def test_ct_reads_the_extracted_array(tmp_path, counts):
 
 
 def test_ct_agrees_with_the_simulated_netlist(tmp_path, counts_file):
-    """The route and switch parts of the Ct that the counts allow for are
-    what ngspice finds on the top-plate nets of the whole netlist at typical
-    (the test-mode bench's own measurement), to 1%. The schematic array
-    adds nothing there; its extracted part comes from the extraction."""
+    """The route, switch and trim parts of the Ct that the counts allow for
+    are what ngspice finds on the top-plate nets of the whole netlist at
+    typical (the test-mode bench's own measurement), to 1%. The schematic
+    array adds no wiring there; that part comes from the extraction."""
     import sys
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import testmode
@@ -179,7 +220,7 @@ def test_ct_agrees_with_the_simulated_netlist(tmp_path, counts_file):
     got = testmode.top_plate_cts(tmp_path, str(header), str(cells), 1.8)
     for k in design.PCTSC:
         parts = counts_file["ct_ff"][k]
-        assert got[k.lower()] == pytest.approx(parts["route"] + parts["switch"], rel=0.01), k
+        assert got[k.lower()] == pytest.approx(parts["route"] + parts["switch"] + parts["trim"], rel=0.01), k
 
 
 def test_ct_refuses_a_top_level_without_its_route(tmp_path):
