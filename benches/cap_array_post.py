@@ -1,7 +1,8 @@
 """Figures of benches/cap_array.sp (meas.capmatrix): each capacitor's value
 against its unit count and the stray capacitance on its plates, from the
-rows of the capacitance matrix in $SIGNOFF_DIR. Unit counts come from
-model/counts.json, as the array's generator reads them."""
+rows of the capacitance matrix and the trims measured alone in
+$SIGNOFF_DIR. Unit counts come from model/counts.json, as the array's
+generator reads them."""
 
 import os
 import sys
@@ -21,7 +22,7 @@ def main():
     if not folder:
         raise meas.MeasError("SIGNOFF_DIR is not set")
     c, _ = capmatrix.read_matrix(folder)
-    fig = capmatrix.array_figures(c, read_counts())
+    fig = capmatrix.array_figures(c, read_counts(), capmatrix.read_trims(folder))
     # below 1e-5 fF a coupling is the solver's rounding, printed as 0
     fig = {k: (0.0 if abs(v) < 1e-5 else v) for k, v in fig.items()}
     meas.print_figures(fig, WORST + tuple(k for k in fig if k not in WORST))

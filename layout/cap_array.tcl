@@ -9,12 +9,16 @@
 # crosses another track; a dummy run ties to the vss rail beside it and
 # needs none. Top tracks meet their buses south of the array (the side
 # facing the switches), the PCTSC buses nearest, and bottom tracks north of
-# it, over a vss plane that keeps the bottom buses apart from the tracks
-# that cross them.
+# it; on both sides a vss plane keeps the buses apart from the tracks that
+# cross them. Every top-plate route runs between vss guards, so that no two
+# top plates see each other: a floating top plate follows vin.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set keys {x0 x1 x2a x2b x3a x3b y0 y1 y2a y2b y3a y3b a b c d e dm}
 set pctsc {x0 y0}
+foreach {k side_um} [exec python3 [file join $root scripts gen_cap_array.py] --trims] {
+    set trim($k) $side_um
+}
 
 # unit and channel geometry (um)
 set row_gap 1.2
@@ -29,9 +33,25 @@ set spine_out [expr {($row_gap - 0.3) / 2}]
 set rail0 1.2
 set rail1 1.6
 set top0 2.0
-set top_space 0.3
 set top_w 0.36
 set pctsc_clear 1.5
+# A track's guard reaches vss through the rail's cover; those of ports and
+# trims, which stand alone, are wide enough for a via 3.
+set guard_w 0.3
+set pad_w 0.4
+set guard_space 0.3
+# South buses: metal 2 under the metal 3 plane, a vss strip between two
+# buses. A hole keeps 0.4 um off the plane (met3.3c), and the buses are far
+# enough apart to leave 0.4 um of plane between the holes of neighbours.
+set bus_w 0.4
+set bus_space 0.45
+set strip_w 0.3
+# an island under a via: wide enough in x for met3.6, narrow in y
+set island_x 0.6
+set island_y 0.4
+# a trim's capm, its vss guard ring on metal 4 this far out
+set ring_gap 0.5
+set trim_contact 1.0
 set ledge 1.2
 set bot0 1.6
 set bot_pitch 0.8
@@ -123,26 +143,31 @@ for {set c 0} {$c < $side} {incr c} {
     set runs $column_runs($c)
     set count [llength $runs]
 
-    # top slots: the southern run nearest; a PCTSC track keeps its
-    # neighbours and the rail's cover farther off (its Ct is in its transfer)
+    # top slots: the southern run nearest, each track with a vss guard on
+    # its outer side; a PCTSC track keeps its guards and the rail's cover
+    # farther off (its Ct is in its transfer)
     set top_slots {}
     set offsets {}
-    set edge $top0
+    set guards {}
+    set edge $rail1
     for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
         set n [lindex $runs $i 0]
         if {[lindex $run_mode($c) $i 0] ni {track top}} {
             set top_slots [linsert $top_slots 0 ""]
             continue
         }
-        set clear [expr {$n in $pctsc ? $pctsc_clear : 0}]
-        set edge [expr {$edge + $clear + ([llength $offsets] ? $top_space : 0)}]
+        set clear [expr {$n in $pctsc ? $pctsc_clear : $guard_space}]
+        set inner [expr {[llength $offsets] ? $clear : max($clear, $top0 - $rail1)}]
         set top_slots [linsert $top_slots 0 [expr {[llength $offsets] + 1}]]
-        lappend offsets [expr {$edge + $top_w / 2}]
-        set edge [expr {$edge + $top_w + $clear}]
+        lappend offsets [expr {$edge + $inner + $top_w / 2}]
+        set edge [expr {$edge + $inner + $top_w + $clear}]
+        lappend guards [expr {$edge + $guard_w / 2}]
+        set edge [expr {$edge + $guard_w}]
     }
     set top_slot($c) $top_slots
     set top_offset($c) $offsets
-    set top_group($c) [expr {[llength $offsets] ? $edge : $rail1}]
+    set top_guard($c) $guards
+    set top_group($c) $edge
 
     # bottom slots, north run nearest; a PCTSC track gets a vss shield on each side
     set slots {}
@@ -177,7 +202,7 @@ for {set c 0} {$c < $side} {incr c} {
     if {$c == $side - 1} break
     set east [expr {$c + 1}]
     if {$dir($c) > 0} {
-        set x [expr {$x + 2 * $plate + $top_group($c) + $top_space + $top_group($east)}]
+        set x [expr {$x + 2 * $plate + $top_group($c) + $top_group($east)}]
     } else {
         set mid_bottom($c) [expr {$x + $plate + $bottom_group($c) + 0.4 + $bot_w / 2}]
         set mid_bottom($east) $mid_bottom($c)
@@ -208,6 +233,10 @@ proc bx {c d} { global xc dir plate; expr {$xc($c) - $dir($c) * ($plate + $d)} }
 proc top_track {c slot} {
     global top_offset
     tx $c [lindex $top_offset($c) [expr {$slot - 1}]]
+}
+proc top_guard {c slot} {
+    global top_guard
+    tx $c [lindex $top_guard($c) [expr {$slot - 1}]]
 }
 proc bottom_track {c slot} {
     global mid_bottom bot0 bot_pitch bot_w
@@ -255,9 +284,11 @@ for {set c 0} {$c < $side} {incr c} {
     }
 }
 
-# rails, runs, exits, shields, stubs
+# rails, runs, exits, shields, stubs; guards that go on south of the
+# array are drawn with the buses
 set top_tracks {}
 set bottom_tracks {}
+set south_guards {}
 for {set c 0} {$c < $side} {incr c} {
     rect m3 [tx $c $rail0] $header0 [tx $c $rail1] [expr {$plane0 + 0.6}]
     via via2 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$plane0 + 0.3}]
@@ -276,6 +307,7 @@ for {set c 0} {$c < $side} {incr c} {
     }
     rect m4 [tx $c $rail0] $header0 [tx $c $rail1] $y_top
     via via3 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$header0 + 0.3}]
+    lappend south_guards [list [tx $c $rail0] [tx $c $rail1] $header0]
     via via3 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$plane0 - 0.3}]
     foreach run $runs slot $top_slot($c) mode $run_mode($c) {
         lassign $run n r0 r1
@@ -288,6 +320,13 @@ for {set c 0} {$c < $side} {incr c} {
                 set xt [top_track $c $slot]
                 rect m4 [tx $c 0] [expr {$y - $spine}] [expr {$xt + $dir($c) * $top_w / 2}] [expr {$y + $spine}]
                 lappend top_tracks [list $n $xt [expr {$y + $spine}]]
+                # the guard: over the exit from the rail's cover, then down
+                # the track's outer side
+                set clear [expr {$n in $pctsc ? $pctsc_clear : $guard_space}]
+                set xg [top_guard $c $slot]
+                set yg [expr {$y + $spine + $clear}]
+                rect m4 [tx $c $rail0] $yg [expr {$xg + $dir($c) * $guard_w / 2}] [expr {$yg + $guard_w}]
+                lappend south_guards [list [expr {$xg - $guard_w / 2}] [expr {$xg + $guard_w / 2}] [expr {$yg + $guard_w}]]
             }
             tie {
                 rect m4 [tx $c 0] [expr {$y - $spine}] [tx $c $rail1] [expr {$y + $spine}]
@@ -333,9 +372,16 @@ for {set c 0} {$c < $side} {incr c} {
     }
 }
 
+# A trim's reach from its port line: the capm and its guard ring.
+proc trim_reach {k} {
+    global trim ring_gap pad_w top_w pctsc_clear
+    expr {max($trim($k) / 2 + $ring_gap, $top_w / 2 + $pctsc_clear) + $pad_w}
+}
+
 # port positions: a net with one track leaves straight; the others take the
 # free unit column nearest their tracks. With keep_out, the PCTSC are placed
-# first and no other port may cross their buses.
+# first, each far enough from the other's trim for its own, and no other
+# port may cross their buses or trims.
 proc ports {tracks {keep_out 0}} {
     global keys xc side pctsc pctsc_clear
     set used {}
@@ -349,27 +395,36 @@ proc ports {tracks {keep_out 0}} {
     foreach k $order {
         set xs {}
         foreach t $tracks {if {[lindex $t 0] eq $k} {lappend xs [lindex $t 1]}}
+        set own [expr {$keep_out && $k in $pctsc}]
+        set margin [expr {$own ? [trim_reach $k] + 0.3 : 2 * $pctsc_clear}]
         if {[llength $xs] == 1} {
             lappend out $k [lindex $xs 0] 0
-            continue
-        }
-        set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
-        set best ""
-        for {set c 0} {$c < $side} {incr c} {
-            if {$c in $used} continue
-            set inside 0
-            foreach span $spans {
-                lassign $span a b
-                if {$xc($c) > $a - 2 * $pctsc_clear && $xc($c) < $b + 2 * $pctsc_clear} {set inside 1}
+        } else {
+            set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+            set best ""
+            for {set c 0} {$c < $side} {incr c} {
+                if {$c in $used} continue
+                set inside 0
+                foreach span $spans {
+                    lassign $span a b
+                    if {$xc($c) > $a - $margin && $xc($c) < $b + $margin} {set inside 1}
+                }
+                if {$inside} continue
+                if {$best eq "" || abs($xc($c) - $mean) < abs($xc($best) - $mean)} {set best $c}
             }
-            if {$inside} continue
-            if {$best eq "" || abs($xc($c) - $mean) < abs($xc($best) - $mean)} {set best $c}
-        }
-        lappend used $best
-        lappend out $k $xc($best) 1
-        if {$keep_out && $k in $pctsc} {
+            lappend used $best
+            lappend out $k $xc($best) 1
             lappend xs $xc($best)
-            lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        if {$own} {
+            set reach [trim_reach $k]
+            set xp [lindex $out end-1]
+            if {[llength $xs] == 1} {
+                lappend spans [list [expr {$xp - $reach}] [expr {$xp + $reach}]]
+            } else {
+                lappend spans [list [expr {min([tcl::mathfunc::min {*}$xs], $xp - $reach)}] \
+                    [expr {max([tcl::mathfunc::max {*}$xs], $xp + $reach)}]]
+            }
         }
     }
     return $out
@@ -386,40 +441,131 @@ proc bus_order {portlist {pctsc_first 0}} {
 }
 set report {}
 
-# south: top-plate buses (metal 3) under the tracks, ports on metal 4
-rect m3 0 $header0 $width $header1
+# South: top-plate buses on metal 2 under a vss plane of metal 3, so that a
+# track or port crossing another net's bus is shielded from it. Each bus
+# lies between vss strips of metal 2. Tracks and ports are metal 4 between
+# vss guards, and a track meets its bus through a hole in the plane.
 set top_ports [ports $top_tracks 1]
 set order [bus_order $top_ports 1]
-set y [expr {$header0 - 0.75}]
+set y [expr {$header0 - 0.6}]
+set strips [list $y]
+set y [expr {$y - $strip_w}]
 foreach k $order {
-    set gap [expr {$k in $pctsc ? 0.4 + 2 * $pctsc_clear : 0.4}]
-    set y [expr {$y - $gap - 0.25}]
-    set top_bus($k) $y
-    set y [expr {$y - 0.25 - ($k in $pctsc ? 2 * $pctsc_clear : 0)}]
+    set clear [expr {$k in $pctsc ? $pctsc_clear : $bus_space}]
+    set top_bus($k) [expr {$y - $clear - $bus_w / 2}]
+    set y [expr {$top_bus($k) - $bus_w / 2 - $clear}]
+    lappend strips $y
+    set y [expr {$y - $strip_w}]
 }
-set bottom_edge [expr {$y - 1.4}]
+set bus_end $y
+
+# the trims below the buses, each on its port's line, with room for the
+# largest ring
+set reach 0
+foreach k $pctsc {set reach [expr {max($reach, [trim_reach $k])}]}
+set trim_y [expr {$bus_end - 1.5 - $reach}]
+set bottom_edge [expr {$trim_y - $reach - 1.5}]
+
+rect m3 0 $bottom_edge $width $header1
+foreach y $strips {
+    rect m2 0.3 [expr {$y - $strip_w}] [expr {$width - 0.3}] $y
+    via via2 0.6 [expr {$y - $strip_w / 2}]
+    via via2 [expr {$width - 0.6}] [expr {$y - $strip_w / 2}]
+}
+foreach g $south_guards {
+    lassign $g x0 x1 y1
+    rect m4 $x0 $bus_end $x1 $y1
+}
+
+set holes {}
+proc land {x y} {
+    global holes
+    lappend holes [list $x $y]
+    via via2 $x $y
+    via via3 $x $y
+}
+# lines of metal 4 that go on past the buses: {net x top}
+set lines {}
 foreach t $top_tracks {
     lassign $t n xt y0
     if {[info exists top_bus($n)]} {
-        rect m4 [expr {$xt - $top_w / 2}] [expr {$top_bus($n) - 0.25}] [expr {$xt + $top_w / 2}] $y0
-        via via3 $xt $top_bus($n)
+        rect m4 [expr {$xt - $top_w / 2}] [expr {$top_bus($n) - 0.2}] [expr {$xt + $top_w / 2}] $y0
+        land $xt $top_bus($n)
         lappend bus_x($n) $xt
     } else {
         rect m4 [expr {$xt - $top_w / 2}] $bottom_edge [expr {$xt + $top_w / 2}] $y0
+        lappend lines [list $n $xt [expr {$bus_end + 0.5}] $guard_w]
     }
 }
 foreach {k xp bus} $top_ports {
     if {$bus} {
-        rect m4 [expr {$xp - $top_w / 2}] $bottom_edge [expr {$xp + $top_w / 2}] [expr {$top_bus($k) + 0.25}]
-        via via3 $xp $top_bus($k)
+        rect m4 [expr {$xp - $top_w / 2}] $bottom_edge [expr {$xp + $top_w / 2}] [expr {$top_bus($k) + 0.2}]
+        land $xp $top_bus($k)
         set xs [concat $bus_x($k) $xp]
-        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$top_bus($k) - 0.25}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$top_bus($k) + 0.25}]
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$top_bus($k) - $bus_w / 2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$top_bus($k) + $bus_w / 2}]
+        lappend lines [list $k $xp [expr {$top_bus($k) + 1.0}] $pad_w]
     }
     box [format %.3fum [expr {$xp - $top_w / 2}]] [format %.3fum $bottom_edge] \
         [format %.3fum [expr {$xp + $top_w / 2}]] [format %.3fum [expr {$bottom_edge + 0.5}]]
     label ${k}_t s m4
     lappend report [format "%-6s south metal4 x = %8.2f um" ${k}_t $xp]
+}
+
+# guards of the lines; a PCTSC line crosses its trim (capm on the plane,
+# which is its bottom plate) inside a guard ring
+foreach line $lines {
+    lassign $line n x ytop g
+    set clear [expr {$n in $pctsc ? $pctsc_clear : $guard_space}]
+    set d [expr {$top_w / 2 + $clear + $g / 2}]
+    foreach other $lines {
+        lassign $other m xo
+        if {$m eq $n || $n ni $pctsc} continue
+        if {abs($xo - $x) < [trim_reach $n] + 1.2} {
+            error "the trim of $n has no room beside the line of $m"
+        }
+    }
+    # a track's guards go on from the channel's
+    if {$n ni $pctsc} {
+        foreach s {-1 1} {
+            set xg [expr {$x + $s * $d}]
+            rect m4 [expr {$xg - $g / 2}] $bottom_edge [expr {$xg + $g / 2}] $ytop
+            if {$g >= $pad_w} {via via3 $xg [expr {$bottom_edge + 0.4}]}
+        }
+        continue
+    }
+    set half [expr {[trim_reach $n] - $pad_w}]
+    set out [expr {$half + $pad_w}]
+    set y0 [expr {$trim_y - $half}]
+    set y1 [expr {$trim_y + $half}]
+    square mimcap $x $trim_y $trim($n)
+    square mimcc $x $trim_y $trim_contact
+    square m4 $x $trim_y [expr {$trim_contact + 0.01}]
+    foreach s {-1 1} {
+        set xg [expr {$x + $s * $d}]
+        rect m4 [expr {$xg - $g / 2}] $y1 [expr {$xg + $g / 2}] $ytop
+        rect m4 [expr {$xg - $g / 2}] $bottom_edge [expr {$xg + $g / 2}] $y0
+        rect m4 [expr {$x + $s * $half}] [expr {$trim_y - $out}] [expr {$x + $s * $out}] [expr {$trim_y + $out}]
+        foreach yr [list $y0 $y1] {
+            set yo [expr {$yr + ($yr > $trim_y ? $pad_w : -$pad_w)}]
+            rect m4 [expr {$x + $s * ($d - $g / 2)}] $yr [expr {$x + $s * $out}] $yo
+            via via3 [expr {$x + $s * ($half + $pad_w / 2)}] [expr {($yr + $yo) / 2}]
+        }
+    }
+}
+
+# holes in the plane where tracks and ports meet their buses
+foreach h $holes {
+    lassign $h x y
+    set sx [expr {$island_x / 2 + 0.4}]
+    set sy [expr {$island_y / 2 + 0.4}]
+    box [format %.3fum [expr {$x - $sx}]] [format %.3fum [expr {$y - $sy}]] \
+        [format %.3fum [expr {$x + $sx}]] [format %.3fum [expr {$y + $sy}]]
+    erase m3
+}
+foreach h $holes {
+    lassign $h x y
+    rect m3 [expr {$x - $island_x / 2}] [expr {$y - $island_y / 2}] [expr {$x + $island_x / 2}] [expr {$y + $island_y / 2}]
 }
 box 0um [format %.3fum $header0] 1um [format %.3fum $header1]
 label vss w m3

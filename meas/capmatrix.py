@@ -8,19 +8,26 @@ every port held, the imaginary current of port j while port i is driven
 is j omega C_ij, and port i's own is -j omega times the sum of all its
 capacitances; what is left of that sum past the ports goes to the substrate.
 
+A PCTSC's top plate also carries a trim capacitor to vss, which the matrix
+can't tell from wiring to vss. The bench therefore measures a copy of each
+trim alone at the same corner, and that value is taken off.
+
 Figures, for each capacitor K of CAPS (values in fF, errors in %):
 
     K_c_ff          K_t to K_b, the MIM units and any wiring between the plates
     K_ratio_pct     (K_c_ff / units) over the mean of the array's units, less 1
-    K_top_ff        everything else on K_t (vss, substrate, other plates)
-    K_top_top_ff    the part of it to other capacitors' top plates
-    K_top_sig_ff    the part of it to other capacitors' bottom plates
-    K_bot_sig_ff    the same on K_b, from other capacitors' bottom plates
+    K_top_ff        everything else on K_t (vss, substrate, other plates) but
+                    its trim: the wiring part of Ct for X0 and Y0
+    K_trim_ff       the trim, for X0 and Y0
+    K_top_top_ff    the part of K_top_ff to other capacitors' top plates
+    K_top_bot_ff    the part of it to other capacitors' bottom plates
+    K_top_sig_ff    the two together: all that other capacitors put on K_t
+    K_bot_sig_ff    on K_b, from other capacitors' plates, top and bottom
 
 and the worst of them: ratio_err_pct (largest magnitude), signal_ff (largest
-coupling onto a top plate from other bottom plates, or onto a PCTSC's bottom
-plate, which meets the virtual ground), top_top_ff, and pctsc_ct_pct (the
-larger Ct / K of X0 and Y0).
+K_top_sig_ff, or K_bot_sig_ff of a PCTSC, whose bottom plate meets the
+virtual ground), top_top_ff, and pctsc_ct_pct (the larger wiring Ct / K of
+X0 and Y0).
 """
 
 from pathlib import Path
@@ -31,6 +38,26 @@ from .errors import MeasError
 from .testmode import CAPS, PCTSC, PORTS
 
 FREQ_HZ = 1e6
+TRIM_FILE = "trims"
+
+
+def _imag_currents(path, n, freq):
+    """Imaginary parts of the n source currents in one wrdata row of
+    (f, re, im) each, checked for its shape, numbers and frequency."""
+    if not path.is_file():
+        raise MeasError(f"{path}: no such file")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != 3 * n:
+        raise MeasError(f"{path}: expected one row of {3 * n} columns")
+    try:
+        a = np.array([float(w) for w in rows[0]]).reshape(n, 3)
+    except ValueError:
+        raise MeasError(f"{path}: not a number in {' '.join(rows[0])[:60]!r}") from None
+    if not np.all(np.isfinite(a)):
+        raise MeasError(f"{path}: a value is not finite")
+    if not np.allclose(a[:, 0], freq, rtol=1e-6):
+        raise MeasError(f"{path}: frequency {a[0, 0]:g} Hz, not {freq:g}")
+    return a[:, 2]
 
 
 def read_matrix(folder, ports=PORTS, freq=FREQ_HZ):
@@ -45,21 +72,7 @@ def read_matrix(folder, ports=PORTS, freq=FREQ_HZ):
     n = len(ports)
     c = np.zeros((n, n))
     for i, p in enumerate(ports):
-        path = folder / f"row_v_{p}"
-        if not path.is_file():
-            raise MeasError(f"{path}: no such file")
-        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-        if len(rows) != 1 or len(rows[0]) != 3 * n:
-            raise MeasError(f"{path}: expected one row of {3 * n} columns")
-        try:
-            a = np.array([float(w) for w in rows[0]]).reshape(n, 3)
-        except ValueError:
-            raise MeasError(f"{path}: not a number in {' '.join(rows[0])[:60]!r}") from None
-        if not np.all(np.isfinite(a)):
-            raise MeasError(f"{path}: a value is not finite")
-        if not np.allclose(a[:, 0], freq, rtol=1e-6):
-            raise MeasError(f"{path}: frequency {a[0, 0]:g} Hz, not {freq:g}")
-        im = a[:, 2] / (2 * np.pi * freq) * 1e15
+        im = _imag_currents(folder / f"row_v_{p}", n, freq) / (2 * np.pi * freq) * 1e15
         c[i] = im
         c[i, i] = -im[i]
     off = c - np.diag(np.diag(c))
@@ -72,17 +85,34 @@ def read_matrix(folder, ports=PORTS, freq=FREQ_HZ):
     return c, to_ground
 
 
-def array_figures(c, units, ports=PORTS, caps=CAPS, pctsc=PCTSC):
-    """Figures of the docstring from the matrix of read_matrix and the unit
-    count of each capacitor ({K: units}). Raises MeasError on a capacitor
-    without units, a port missing from ports, or a plate pair with no
-    capacitance between them."""
+def read_trims(folder, pctsc=PCTSC, freq=FREQ_HZ):
+    """{K: fF} of each PCTSC's trim measured alone: the bench's file trims,
+    one row of (f, re, im) of each trim's source current in the order of
+    pctsc. Raises MeasError on a missing or garbled file, another frequency,
+    or a trim that is not a positive capacitance."""
+    path = Path(folder) / TRIM_FILE
+    # the source drives the trim, so its current is -j w C
+    ff = -_imag_currents(path, len(pctsc), freq) / (2 * np.pi * freq) * 1e15
+    if not np.all(ff > 0):
+        raise MeasError(f"{path}: a trim reads {ff.min():g} fF, not a capacitance")
+    return {k: float(v) for k, v in zip(pctsc, ff)}
+
+
+def array_figures(c, units, trims, ports=PORTS, caps=CAPS, pctsc=PCTSC):
+    """Figures of the docstring from the matrix of read_matrix, the unit
+    count of each capacitor ({K: units}) and the trims ({K: fF}, one for
+    each PCTSC, as read_trims gives them). Raises MeasError on a capacitor
+    without units, a port missing from ports, a PCTSC without its trim, or
+    a plate pair with no capacitance between them."""
     idx = {p: i for i, p in enumerate(ports)}
     for k in caps:
         if f"{k}_t" not in idx or f"{k}_b" not in idx:
             raise MeasError(f"no ports for capacitor {k}")
         if units.get(k, 0) < 1:
             raise MeasError(f"capacitor {k} has no units")
+    missing = [k for k in pctsc if k in caps and k not in trims]
+    if missing:
+        raise MeasError(f"no trim for {missing}")
     value = {k: c[idx[f"{k}_t"], idx[f"{k}_b"]] for k in caps}
     if min(value.values()) <= 0:
         raise MeasError("a capacitor reads no capacitance between its plates")
@@ -92,12 +122,16 @@ def array_figures(c, units, ports=PORTS, caps=CAPS, pctsc=PCTSC):
         t, b = idx[f"{k}_t"], idx[f"{k}_b"]
         tops = [idx[f"{q}_t"] for q in caps if q != k]
         bots = [idx[f"{q}_b"] for q in caps if q != k]
+        trim = trims[k] if k in pctsc else 0.0
         fig[f"{k}_c_ff"] = value[k]
         fig[f"{k}_ratio_pct"] = 100 * (value[k] / units[k] / mean_unit - 1)
-        fig[f"{k}_top_ff"] = c[t, t] - value[k]
+        fig[f"{k}_top_ff"] = c[t, t] - value[k] - trim
+        if k in pctsc:
+            fig[f"{k}_trim_ff"] = trim
         fig[f"{k}_top_top_ff"] = c[t, tops].sum()
-        fig[f"{k}_top_sig_ff"] = c[t, bots].sum()
-        fig[f"{k}_bot_sig_ff"] = c[b, bots].sum()
+        fig[f"{k}_top_bot_ff"] = c[t, bots].sum()
+        fig[f"{k}_top_sig_ff"] = fig[f"{k}_top_top_ff"] + fig[f"{k}_top_bot_ff"]
+        fig[f"{k}_bot_sig_ff"] = c[b, tops].sum() + c[b, bots].sum()
     fig["ratio_err_pct"] = max(abs(fig[f"{k}_ratio_pct"]) for k in caps)
     fig["signal_ff"] = max([fig[f"{k}_top_sig_ff"] for k in caps]
                            + [fig[f"{k}_bot_sig_ff"] for k in caps if k in pctsc])
@@ -109,15 +143,19 @@ def array_figures(c, units, ports=PORTS, caps=CAPS, pctsc=PCTSC):
 GROUND = ("vss", "0", "untied_substrate")
 
 
-def netlist_parasitics(netlist, caps=CAPS, ports=PORTS, ground=GROUND):
+def netlist_parasitics(netlist, caps=CAPS, ports=PORTS, ground=GROUND, pctsc=PCTSC):
     """Capacitances (fF) of each capacitor's plates in the extracted netlist
-    of cap_array (its text): {K: {units, mim_ff, wiring_tb_ff, c_ff, top_ff,
-    top_signal_ff, bot_ff, bot_signal_ff}}. mim_ff is the units at the kit's
-    typical 2 fF/um2 on (W + 0.15 um)(L + 0.15 um); wiring_tb_ff the
-    extracted capacitance between K_t and K_b, which c_ff adds to it; the
-    signal parts are those to nets other than vss and the substrate. Raises
-    MeasError on a netlist without cap_array, a unit or capacitor on a net
-    that is no port (an unconnected piece), or a capacitor without units."""
+    of cap_array (its text): {K: {units, mim_ff, wiring_tb_ff, c_ff, trim_ff,
+    top_ff, top_top_ff, top_signal_ff, bot_ff, bot_signal_ff}}. mim_ff is
+    the units at the kit's typical 2 fF/um2 on (W + 0.15 um)(L + 0.15 um);
+    wiring_tb_ff the extracted capacitance between K_t and K_b, which c_ff
+    adds to it. A MIM from K_t to vss is K's trim (trim_ff, the same
+    typical value; only X0 and Y0 have one), which top_ff leaves out: top_ff is the wiring on K_t,
+    its signal part that to nets other than vss and the substrate, and
+    top_top_ff the part of that to other top plates. Raises MeasError on a
+    netlist without cap_array, a unit or capacitor on a net that is no port
+    (an unconnected piece), a MIM between two capacitors' plates, or a
+    capacitor without units."""
     from .testmode import _unit_ff, parse_subckts, spice_number
 
     subs = parse_subckts(netlist)
@@ -128,8 +166,8 @@ def netlist_parasitics(netlist, caps=CAPS, ports=PORTS, ground=GROUND):
     if missing:
         raise MeasError(f"cap_array lacks ports {missing[:6]}")
     known = set(ports) | set(ground)
-    out = {k: dict(units=0, mim_ff=0.0, wiring_tb_ff=0.0, top_ff=0.0, top_signal_ff=0.0,
-                   bot_ff=0.0, bot_signal_ff=0.0) for k in caps}
+    out = {k: dict(units=0, mim_ff=0.0, wiring_tb_ff=0.0, trim_ff=0.0, top_ff=0.0, top_top_ff=0.0,
+                   top_signal_ff=0.0, bot_ff=0.0, bot_signal_ff=0.0) for k in caps}
     plate = {f"{k}_{p}": (k, p) for k in caps for p in "tb"}
     for name, nodes, master, params in insts:
         for n in nodes:
@@ -153,9 +191,16 @@ def netlist_parasitics(netlist, caps=CAPS, ports=PORTS, ground=GROUND):
                 out[k][f"{key}_ff"] += ff
                 if other not in ground:
                     out[k][f"{key}_signal_ff"] += ff
+                if p == "t" and plate.get(other, ("", ""))[1] == "t":
+                    out[k]["top_top_ff"] += ff
         elif master == "sky130_fd_pr__cap_mim_m3_1":
             t, b = nodes
             if t in ground and b in ground:
+                continue
+            if t in plate and plate[t][1] == "t" and b in ground:
+                if plate[t][0] not in pctsc:
+                    raise MeasError(f"{name}: a MIM from {t} to {b}, but only a PCTSC has a trim")
+                out[plate[t][0]]["trim_ff"] += _unit_ff(params, name)
                 continue
             if t not in plate or plate[t][1] != "t" or b != f"{plate[t][0]}_b":
                 raise MeasError(f"{name}: a unit between {t} and {b}, not one capacitor's plates")

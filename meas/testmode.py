@@ -5,10 +5,12 @@ netlist (the whole netlist the sign-off gives, flattened or hierarchical):
 its sky130_fd_pr__cap_mim_m3_1 units are grouped by the port of cap_array
 that their terminal c0 (the top plate) reaches, through any levels of
 subcircuits below cap_array. A unit is (W + 0.15 um)(L + 0.15 um) times
-2 fF/um2 (W, L in um; a value under 1e-3 is taken as metres). Plain
-capacitors inside cap_array (the parasitics of an extraction) between a
-capacitor's own two plates add to it; the rest are summed apart, for each
-top-plate port they touch.
+2 fF/um2 (W, L in um; a value under 1e-3 is taken as metres). A MIM counts
+to capacitor K only when its c1 reaches K_b as well; one from K_t to
+anywhere else (the trim of a PCTSC, to vss) is part of K_t's parasitic.
+Plain capacitors inside cap_array (the parasitics of an extraction) between
+a capacitor's own two plates add to it; the rest are summed apart, for
+each top-plate port they touch.
 
 A PCTSC (X0, Y0) delivers K vin K/(K + Ct), Ct being the capacitance on its
 top plate besides K (doc/design.md, "Branches"): its expected gain uses
@@ -152,10 +154,11 @@ def _unit_ff(params, where):
 
 
 def cap_array_caps(netlist):
-    """Capacitance (fF) on each top-plate port of cap_array, from a netlist
-    (its text, or a path). Returns {K: fF} for K in CAPS (0.0 where no unit
-    reaches K_t), plus "vss" and "internal" (units whose top plate is on
-    vss or on a net that is no port). Raises MeasError on a netlist without
+    """Capacitance (fF) of each capacitor of cap_array, from a netlist (its
+    text, or a path). Returns {K: fF} for K in CAPS (0.0 where no unit
+    joins K_t and K_b), "vss" and "internal" (units whose top plate is on
+    vss or on a net that is no port), and "parasitic", {K: fF} of the rest
+    on K_t (a trim included). Raises MeasError on a netlist without
     cap_array, without its ports, or with a broken unit."""
     if isinstance(netlist, Path) or (isinstance(netlist, str) and "\n" not in netlist
                                      and len(netlist) < 4096):
@@ -200,10 +203,12 @@ def cap_array_caps(netlist):
             if master == UNIT:
                 if len(nodes) != 2:
                     raise MeasError(f"{where}: {UNIT} with {len(nodes)} nodes, not 2")
-                c0 = netmap.get(nodes[0], f"{path}.{nodes[0]}")
+                c0, c1 = (netmap.get(n, f"{path}.{n}") for n in nodes)
                 ff = _unit_ff(params, where)
                 count[0] += 1
-                if c0 in top:
+                if c0 in top and c1 != f"{top[c0]}_b":
+                    par[top[c0]] += ff
+                elif c0 in top:
                     caps[top[c0]] += ff
                 elif c0 == "vss":
                     caps["vss"] += ff

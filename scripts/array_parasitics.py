@@ -2,7 +2,8 @@
 """Write model/array_extracted.json from the extracted netlist of the array
 (build/extracted/cap_array.spice, from `signoff extract
 signoff/cap_array.toml`): each capacitor's units and the capacitance on its
-plates, for the count search (the PCTSC's Ct is its top_ff).
+plates, for the count search (the wiring part of a PCTSC's Ct is its
+top_ff; its trim, trim_ff, the search sizes itself).
 
 usage: python3 scripts/array_parasitics.py [NETLIST] [--write JSON]
 """
@@ -16,7 +17,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from meas import capmatrix  # noqa: E402
 
-KEYS = ("units", "c_ff", "mim_ff", "wiring_tb_ff", "top_ff", "top_signal_ff", "bot_ff", "bot_signal_ff")
+KEYS = ("units", "c_ff", "mim_ff", "wiring_tb_ff", "trim_ff", "top_ff", "top_top_ff", "top_signal_ff",
+        "bot_ff", "bot_signal_ff")
 
 
 def main(argv=None):
@@ -33,8 +35,10 @@ def main(argv=None):
         "note": ("generated file: capacitances of the drawn array from its Magic extraction "
                  "(layout/cap_array.tcl, one set of typical layer capacitances), in fF; mim_ff "
                  "at the kit's typical 2 fF/um2 on (W + 0.15 um)(L + 0.15 um); c_ff adds the "
-                 "wiring between the two plates; top_ff is all else on K_t (Ct for X0, Y0), "
-                 "its signal part all but vss and the substrate; bot_ff the same on K_b"),
+                 "wiring between the two plates; trim_ff is the trim MIM from K_t to vss (X0, Y0) "
+                 "at the same typical value; top_ff is all else on K_t (the wiring part of Ct for "
+                 "X0, Y0), its signal part all but vss and the substrate, top_top_ff the part of "
+                 "that to other top plates; bot_ff the same on K_b"),
         "caps": {k: {key: (v[key] if key == "units" else round(v[key], 3)) for key in KEYS}
                  for k, v in caps.items()},
     }

@@ -28,12 +28,42 @@ def check(counts):
 
 
 def test_committed_counts():
-    rows = check(gen.read_counts())
-    # X0 (19 units, odd) holds the whole middle column of the core; Y0 the two beside it
+    counts = gen.read_counts()
+    rows = check(counts)
+    # the first odd PCTSC takes a run centred in the middle column, as long
+    # as the core allows; the other holds the columns beside it, top to bottom
     mid = len(rows) // 2
-    core = rows[1:-1]
-    assert all(r[mid] == "x0" for r in core)
-    assert all(r[mid - 1] == "y0" and r[mid + 1] == "y0" for r in core)
+    core = [r[1:-1] for r in rows[1:-1]]
+    s = len(core)
+    owner = next(k for k in gen.PCTSC if counts[k] % 2)
+    other = next(k for k in gen.PCTSC if k != owner)
+    run = min(counts[owner], s) // 2
+    assert all(rows[mid + i][mid] == owner for i in range(-run, run + 1))
+    assert counts[other] >= 2 * s
+    assert all(r[s // 2 - 1] == other and r[s // 2 + 1] == other for r in core)
+
+
+def test_trims_in_the_schematic():
+    trims = gen.read_trims()
+    assert set(trims) == set(gen.PCTSC)
+    text = gen.OUT_SCH.read_text()
+    for k, side in trims.items():
+        line = next(l for l in text.splitlines() if f"name=Ctrim_{k} " in l)
+        assert f"W={side:g} L={side:g}" in line
+    assert f"trim_x0={trims['x0']:g}" in gen.OUT_TRIMS.read_text()
+
+
+def test_bad_trims_fail(tmp_path):
+    data = json.loads((ROOT / "model" / "counts.json").read_text())
+    p = tmp_path / "counts.json"
+    data["trim_side_um"]["Y0"] = 20.0
+    p.write_text(json.dumps(data))
+    with pytest.raises(SystemExit, match="trim"):
+        gen.read_trims(p)
+    del data["trim_side_um"]
+    p.write_text(json.dumps(data))
+    with pytest.raises(SystemExit, match="trim_side_um"):
+        gen.read_trims(p)
 
 
 @pytest.mark.parametrize("change", [{"x0": 20, "y0": 42}, {"x0": 18, "dm": 15}, {"x1": 8, "e": 13},

@@ -208,3 +208,22 @@ def test_wiring_between_own_plates_adds_to_the_capacitor():
     # a coupling to another capacitor's plate stays a parasitic of the top plate
     assert c["parasitic"]["x1"] == pytest.approx(0.5)
     assert c["parasitic"]["y0"] == pytest.approx(0.0)
+
+
+def test_trim_to_vss_is_a_parasitic_of_the_top_plate():
+    text = (CASES / "cap_array_flat.spice").read_text()
+    cut = text.index(".ends")
+    trim = "XCtrim_x0 x0_t vss sky130_fd_pr__cap_mim_m3_1 W=2.96 L=2.96 MF=1 m=1\n"
+    c = cap_array_caps(text[:cut] + trim + text[cut:])
+    k, cc = 19 * UNIT_FF, 27 * UNIT_FF
+    trim_ff = (2.96 + 0.15) ** 2 * 2.0                  # 19.344 fF
+    assert c["x0"] == pytest.approx(k)
+    assert c["parasitic"]["x0"] == pytest.approx(trim_ff)
+    assert c["vss"] == pytest.approx(24 * UNIT_FF)
+    assert expected_branch_gains(c)[0] == pytest.approx(-k * k / (k + trim_ff) / cc)
+    # drawn the other way round, its top plate is on vss: no part of X0
+    flipped = trim.replace("x0_t vss", "vss x0_t")
+    c = cap_array_caps(text[:cut] + flipped + text[cut:])
+    assert c["x0"] == pytest.approx(k)
+    assert c["parasitic"]["x0"] == pytest.approx(0.0)
+    assert c["vss"] == pytest.approx(24 * UNIT_FF + trim_ff)

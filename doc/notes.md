@@ -776,8 +776,8 @@ and `wr_*.txt`.
 `scripts/gen_cap_array.py --grid`, the same grid the schematic is written
 from, so the two can't disagree. `make layout` runs it into
 `build/layout/cap_array.mag`, `.gds` and `ports.txt` (where each port is).
-The schematic holds the 441 units alone, and the wiring comes from the
-extraction.
+The schematic holds the 441 units and the two trim capacitors of X0 and
+Y0, and the wiring comes from the extraction.
 
 ### How it is drawn
 
@@ -792,198 +792,244 @@ a channel carries metal 4 top routes or metal 3 bottom routes, never both.
 Each column has its own rows. Units of one run sit 1.2 um apart, the least
 that capm.11 (capm to unrelated metal 3) allows, so that the spine crosses
 short gaps. Between runs of two signal nets the gap is 2.92 um and holds a
-metal 3 and a metal 4 vss strip, as before. Between a run and a dummy it
-stays 1.2 um, without strips. The south rings line up and
-the north edge follows the column with the most run boundaries. A spine
-reaches 0.45 um into the gap at either end of its run, so that an end unit
-sees about what a unit inside the run sees.
+metal 3 and a metal 4 vss strip. Between a run and a dummy it stays 1.2 um,
+without strips. The south rings line up and the north edge follows the
+column with the most run boundaries. A spine reaches 0.45 um into the gap
+at either end of its run, so that an end unit sees about what a unit inside
+the run sees.
 
 The placement keeps each capacitor in long vertical runs, because a run
 needs only one route: its top plates are joined by the spine and one exit
 from its southern unit leads to its track. A run's track sits farther from
 the column the farther north the run is, so no exit crosses another track.
 A dummy run needs no track, since its exit ends on the metal 4 cover of the
-vss rail beside it. X0 (19 units) holds the whole middle column and Y0 the
-two columns beside it. Y0's two units beyond those columns sit at the north
-end of the second column west, whose top side faces Y0's column, and at the
-south end of the second column east. The northern one is joined to Y0's
-column by a metal 4 jog in its channel's outermost slot, where no track has
-begun yet, and the southern one has a track of one row. The other odd
-capacitors share mirrored triangles in pairs, and the rest is poured in
-point-symmetric pairs, so every centroid is exact.
+vss rail beside it. X0 (19 units) holds the whole middle column and Y0
+(42) the two columns beside it. Y0's four units beyond those columns sit at
+the north end of the second column west, whose top side faces Y0's column,
+and at the south end of the second column east. The northern ones are
+joined to Y0's column by a metal 4 jog in their channel's outermost slot,
+where no track has begun yet, and the southern ones have a track of their
+own. The other odd capacitors share mirrored triangles in pairs, and the
+rest is poured in point-symmetric pairs, so every centroid is exact.
 
 Every column has a metal 3 vss rail 1.2 um off its plates on the top-route
 side, covered by metal 4 that opens only where an exit or a join crosses.
-The bottom tracks of X0 and Y0 have a vss track on each side. A PCTSC top
-track keeps 1.5 um clear of its neighbours and of the rail's cover, and its
-bus 3 um. Top tracks meet their metal 3 buses south of the array, the side
-facing the switches, with the PCTSC buses nearest, and no other port may
-cross a PCTSC bus. X0 has a single track and no bus. Bottom tracks reach
-metal 1 buses north of the array through a metal 2 vss plane.
+The bottom tracks of X0 and Y0 have a vss track on each side. Top tracks
+meet their buses south of the array, the side facing the switches, with
+the PCTSC buses nearest, and no other port may cross a PCTSC bus or trim.
+X0 has a single track and no bus. Bottom tracks reach metal 1 buses north
+of the array through a metal 2 vss plane.
 
-Size: 391.7 x 215.6 um (84,434 um2, the sign-off's cap_array.area_um2;
-94,865 um2 before), 21 x 21 units. Magic's full DRC and the kit's KLayout
-deck are clean; LVS matches.
+### Shields between top plates
+
+Every top-plate route runs between vss, so that no top plate sees another.
+This matters because a top plate floats for a slot in every branch: a
+TSI's opens one slot before its bottom plate and follows vin, and a
+PCTSC's swings by -vin in its flip slot, while the tops of B, D and E are
+the virtual grounds themselves.
+
+- In a channel, each track has a metal 4 vss guard 0.3 wide on its outer
+  side, 0.3 um off (1.5 um for X0 and Y0). The guard starts as a strip
+  across the channel just north of the track's exit, joined to the rail's
+  cover, which ties it to vss, and runs down beside the track. The next
+  track out lies beyond it, and the first track's inner side faces the
+  cover. The outermost guards of the two columns touch. A track slot is
+  1.26 um wide (0.66 um before).
+- South of the array the top buses are metal 2 under a metal 3 vss plane
+  that covers the whole south side, with a metal 2 vss strip between two
+  buses. A track or port crosses other buses over the plane and meets its
+  own through a hole in the plane, on a stacked via 2 and via 3. The
+  covers and channel guards go on down to the last bus. A port, and X0's
+  track, which goes on past the buses, have guards of their own (0.4 um
+  wide where they need a via 3 to the plane). Buses are 1.6 um apart
+  (0.9 um before).
+- The trims of X0 and Y0 sit below the buses, each centred on its own
+  port's line: capm on the plane, which is the trim's bottom plate (vss),
+  a 1 um contact under the line and a metal 4 vss ring 0.5 um off the
+  capm, open only where the line passes. Y0's port keeps far enough from
+  X0's line for both rings.
+
+Magic counts sidewall coupling to the nearest edge only and within 8 um,
+and no coupling between two layers with a third between them. So a guard
+between two tracks and the plane between a track and a bus that it crosses
+each leave nothing in the extraction, where 1.2 pF had been.
+
+Size: 414.1 x 231.3 um (95,789 um2, the sign-off's cap_array.area_um2),
+21 x 21 units. The same counts drawn without the shields took 367.7 x
+212.1 um (77,993 um2): the guards widen the channels by 46 um in all, and
+the wider bus pitch and the trims add 19 um of height. Magic's full DRC
+and the kit's KLayout deck are clean, and LVS matches.
 
 ### Ports
 
-All top-plate ports are on metal 4 at the south edge (y = -28.39 um), all
-bottom-plate ports on metal 3 at the north edge (y = 187.18 um); vss is on
+All top-plate ports are on metal 4 at the south edge (y = -47.60 um), all
+bottom-plate ports on metal 3 at the north edge (y = 183.74 um). vss is on
 metal 3 at the west end of the south header (y = -4.64 um). x in um, from
 the cell's west edge (build/layout/ports.txt):
 
 | capacitor | top (south) | bottom (north) |
 |---|---|---|
-| x0 | 200.42 | 187.66 |
-| x1 | 158.88 | 178.22 |
-| x2a | 252.42 | 193.90 |
-| x2b | 134.40 | 210.60 |
-| x3a | 282.50 | 229.48 |
-| x3b | 111.16 | 158.88 |
-| y0 | 210.60 | 252.42 |
-| y1 | 302.44 | 134.40 |
-| y2a | 320.52 | 111.16 |
-| y2b | 88.28 | 282.50 |
-| y3a | 72.96 | 88.28 |
-| y3b | 52.48 | 302.44 |
-| a | 337.82 | 72.96 |
-| b | 35.18 | 320.52 |
-| c | 358.30 | 52.48 |
-| d | 17.10 | 35.18 |
-| e | 372.96 | 337.82 |
-| dm | 5.84 | 358.30 |
+| x0 | 212.14 | 199.78 |
+| x1 | 169.00 | 206.02 |
+| x2a | 143.72 | 190.34 |
+| x2b | 272.64 | 222.22 |
+| x3a | 297.92 | 241.10 |
+| x3b | 113.22 | 169.00 |
+| y0 | 222.22 | 143.72 |
+| y1 | 319.60 | 272.64 |
+| y2a | 93.54 | 113.22 |
+| y2b | 337.68 | 297.92 |
+| y3a | 360.62 | 319.60 |
+| y3b | 74.38 | 93.54 |
+| a | 378.70 | 337.68 |
+| b | 54.70 | 74.38 |
+| c | 34.28 | 54.70 |
+| d | 18.60 | 360.62 |
+| e | 395.34 | 378.70 |
+| dm | 5.84 | 34.28 |
 
 ### Extracted figures
 
 From `signoff run signoff/cap_array.toml` (SIGNOFF PASS, the planted fault
 caught by LVS), bench `matrix` (benches/cap_array.sp, a capacitance matrix
-from one port driven at a time), extracted array drawn for the committed
-counts (X0 19, Y0 40). Magic extracts once, with the kit's typical layer
+from one port driven at a time, and each trim's copy measured alone),
+extracted array drawn for the committed counts (X0 19, Y0 42, 356 units,
+trims 2.33 and 7.66 um). Magic extracts once, with the kit's typical layer
 capacitances, so the corners move the MIM model only: K rises 15% at
 ss_cold and falls 14% at ff_hot while the wiring stays.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ratio_err, worst ratio error (%) | at most 0.2 | 0.021 | 0.018 | 0.024 |
-| signal_coupling, worst from other bottom plates (fF) | at most 0.25 | 0.101 | 0.101 | 0.101 |
-| pctsc_ct, larger Ct/K of X0, Y0 (%) | at most 3.0 | 1.28 | 1.11 | 1.48 |
+| ratio_err, worst ratio error (%) | at most 0.2 | 0.014 | 0.012 | 0.016 |
+| signal_coupling, worst from other plates (fF) | at most 0.25 | 0.101 | 0.101 | 0.101 |
+| pctsc_ct, larger wiring Ct/K of X0, Y0 (%) | at most 3.0 | 1.82 | 1.58 | 2.11 |
 
-The array drawn before gave 0.021 to 0.027%, 0.101 fF and 2.24 to 2.99% in
-the same rows. Each capacitor at tt (fF): C is K_t to K_b, the MIM units
-plus 1.68 fF a unit of metal 4 over the bottom plate, which the extraction
-counts although capm lies between (every unit alike, so ratios keep).
-"Top" is everything else on K_t, of which "tops" goes to other top plates
-and "signal" to other capacitors' bottom plates.
+signal_coupling now counts everything that other capacitors' plates, top
+and bottom, put on a top plate, or on the bottom plate of X0 or Y0. Its
+worst is the 0.101 fF from X3a's bottom plate onto Y0's bottom plate, as
+before. On the array drawn before, counted the same way, it was 239 fF (on
+B), with 1.2 pF between top plates in 153 pairs; the largest pairs were
+Y1 to Y2a at 66 fF and C to D at 57 fF. pctsc_ct judges the wiring alone:
+the post script takes off the trim, measured by itself at the same corner
+(12.30, 14.79 and 10.13 fF for X0 at tt, ss_cold and ff_hot), and X0's
+wiring reads 19.57 fF at all three.
+
+Each capacitor at tt (fF): C is K_t to K_b, the MIM units plus 1.68 fF a
+unit of metal 4 over the bottom plate, which the extraction counts although
+capm lies between (every unit alike, so ratios keep). "Top" is everything
+else on K_t but the trim, "tops" the part of it to other top plates and
+"signal" the part to other capacitors' plates.
 
 | K | units | C | ratio err (%) | top | tops | signal |
 |---|---|---|---|---|---|---|
-| x0 | 19 | 1202.4 | +0.007 | 12.4 | 2.0 | 0.000 |
-| x1 | 9 | 569.5 | -0.008 | 135.9 | 109.0 | 0.020 |
-| x2a | 11 | 696.1 | -0.005 | 141.5 | 122.9 | 0.018 |
-| x2b | 11 | 696.1 | -0.005 | 138.4 | 118.1 | 0.007 |
-| x3a | 21 | 1328.9 | -0.000 | 149.1 | 122.4 | 0.009 |
-| x3b | 21 | 1328.9 | -0.003 | 215.2 | 183.8 | 0.022 |
-| y0 | 40 | 2531.4 | +0.006 | 32.4 | 4.2 | 0.001 |
-| y1 | 11 | 696.1 | -0.005 | 158.7 | 139.2 | 0.009 |
-| y2a | 7 | 442.9 | -0.021 | 207.5 | 186.0 | 0.005 |
-| y2b | 7 | 442.9 | -0.013 | 157.7 | 136.9 | 0.009 |
-| y3a | 19 | 1202.3 | -0.002 | 191.1 | 163.1 | 0.033 |
-| y3b | 19 | 1202.4 | +0.001 | 148.3 | 123.5 | 0.042 |
-| a | 38 | 2404.8 | +0.004 | 166.3 | 133.2 | 0.071 |
-| b | 41 | 2594.6 | +0.001 | 282.9 | 239.2 | 0.072 |
-| c | 29 | 1835.2 | +0.002 | 188.3 | 152.8 | 0.032 |
-| d | 23 | 1455.4 | -0.001 | 236.1 | 189.9 | 0.040 |
-| e | 15 | 949.2 | -0.001 | 178.7 | 151.6 | 0.026 |
-| dm | 17 | 1075.8 | +0.000 | 157.7 | 119.1 | 0.034 |
+| x0 | 19 | 1202.4 | +0.006 | 19.6 | 0.000 | 0.000 |
+| x1 | 9 | 569.5 | -0.009 | 163.7 | 0.000 | 0.021 |
+| x2a | 9 | 569.5 | -0.009 | 158.6 | 0.000 | 0.012 |
+| x2b | 9 | 569.5 | -0.010 | 156.7 | 0.000 | 0.006 |
+| x3a | 22 | 1392.2 | +0.001 | 125.3 | 0.000 | 0.007 |
+| x3b | 22 | 1392.2 | -0.002 | 179.3 | 0.000 | 0.031 |
+| y0 | 42 | 2658.0 | +0.005 | 48.4 | 0.000 | 0.003 |
+| y1 | 10 | 632.8 | +0.000 | 93.9 | 0.000 | 0.017 |
+| y2a | 7 | 442.9 | -0.010 | 156.6 | 0.000 | 0.003 |
+| y2b | 7 | 442.9 | -0.014 | 187.4 | 0.000 | 0.010 |
+| y3a | 21 | 1328.9 | -0.001 | 196.8 | 0.000 | 0.045 |
+| y3b | 21 | 1328.9 | +0.000 | 175.1 | 0.000 | 0.043 |
+| a | 39 | 2468.0 | +0.001 | 255.2 | 0.000 | 0.064 |
+| b | 41 | 2594.5 | -0.001 | 385.9 | 0.000 | 0.054 |
+| c | 27 | 1708.7 | +0.003 | 170.8 | 0.000 | 0.051 |
+| d | 22 | 1392.2 | +0.002 | 175.4 | 0.000 | 0.049 |
+| e | 14 | 886.0 | +0.003 | 132.3 | 0.000 | 0.026 |
+| dm | 15 | 949.2 | -0.002 | 216.5 | 0.000 | 0.029 |
 
-The bottom plates of X0 and Y0, which meet the virtual ground while they
-deliver, take 0.000 and 0.101 fF from other bottom plates. The top plates
-of the TSI and loop capacitors carry 136 to 283 fF, mostly to other top
-plates along the south buses; both sides sit at agnd or a virtual ground
-whenever connected, so this loads the virtual grounds but moves no signal
+The top plates of the TSI and loop capacitors carry 94 to 386 fF, now
+almost all to vss: it loads the virtual grounds and moves no signal
 charge. model/array_extracted.json holds these per capacitor for the count
-search (`make array-parasitics`).
+search (`make array-parasitics`), with each trim apart (trim_ff).
 
-Run times (8 cores, shared): drawing 1.3 s (`make layout`), DRC 5 s
-(KLayout and Magic), LVS 1 s, extraction 1 s, the matrix bench 2.5 s a
-corner, the whole `signoff run signoff/cap_array.toml` about 30 s with the
+Run times (8 cores, shared): drawing 1.5 s (`make layout`), DRC 5 s
+(KLayout and Magic), LVS 1 s, extraction 1 s, the matrix bench 3 s a
+corner, the whole `signoff run signoff/cap_array.toml` 20 s with the
 planted fault.
 
 ### Ct of X0 and Y0
 
-Ct in fF at tt, the array part from the extraction (array_extracted.json),
-the route and the switch as the count search takes them (model/counts.json):
+Ct in fF at tt: the array's wiring from the extraction
+(array_extracted.json), the trim, route and switch as the count search
+takes them (model/counts.json):
 
-| | array before | array now | route | switch | Ct now | Ct/K now |
-|---|---|---|---|---|---|---|
-| X0 (19 units) | 16.46 | 12.45 | 1.54 | 6.32 | 20.31 | 1.69% |
-| Y0 (40 units) | 65.30 | 32.44 | 1.54 | 11.04 | 45.02 | 1.78% |
+| | wiring unshielded | wiring now | trim | route | switch | Ct | wiring / K |
+|---|---|---|---|---|---|---|---|
+| X0 (19 units) | 12.45 | 19.57 | 12.30 (2.33 um) | 1.54 | 6.32 | 39.73 | 1.63% |
+| Y0 (42 units) | 32.44 | 48.40 | 121.99 (7.66 um) | 1.54 | 11.04 | 182.97 | 1.82% |
 
-Of Y0's 32.4 fF, 16.7 fF go to the substrate, 11.5 fF to vss and 4.2 fF
-to other top plates (X1 1.4, X3a 1.0, X0 0.5). About half of it is the
-units themselves: a lone column of these units, extracted the same way,
-carries 0.41 fF a unit to the substrate at the new row pitch (0.63 fF at
-the old one). Most of that is the spine's edge, which Magic gives about
-15 aF/um of fringe to the substrate even over the plate and the full
-fringe over the gaps, and the pad; a smaller capm contact (0.5 um) saved
-0.26 fF on Y0 and was not kept. The other half is routing: three tracks
-through the ring row and the header to the bus, the bus itself (about
-60 um of metal 3, from the track west of Y0's west column to the track
-east of its southern unit's column), the port through the other buses,
-the exits and the join. That sets the floor: below about 30 fF Y0 needs a shorter bus or a
-way to join its southern unit without a track.
+The wiring grew with the shields. X0's track now crosses the buses over
+the plane and runs on past them to its trim, about 45 um of metal 4 over
+metal 3 between guards, where before it ran over the substrate. Y0's bus
+is metal 2 under the plane. Of X0's 19.57 fF, 14.9 fF go to vss and
+4.7 fF to the substrate, and nothing to another capacitor. Guards 3 um off
+the PCTSC routes instead of 1.5 um gave 19.0 fF on X0 and 50.3 fF on Y0
+(a longer bus), so they were not kept: the fringe to the plane dominates.
 
-The attempts, each on the committed counts and extracted the same way:
+Before the shields, the array part of Y0's Ct had been brought from 65.3
+to 32.4 fF in these steps, each on the counts of that time and extracted
+the same way:
 
 | attempt | Y0 array (fF) | X0 array (fF) | what limited it |
 |---|---|---|---|
-| drawn before | 65.3 | 16.5 | a track of 18 rows for Y0's northern unit beside X1's track (6.8 fF to X1 alone); four tracks down to Y0's bus, the farthest of the buses |
+| drawn first | 65.3 | 16.5 | a track of 18 rows for Y0's northern unit beside X1's track (6.8 fF to X1 alone); four tracks down to Y0's bus, the farthest of the buses |
 | 1. dummies tied to the rail, PCTSC buses nearest, other ports kept off them, northern unit joined, southern unit with its own track | 41.3 | 17.0 | spine and pad of every unit, three tracks and a long bus |
 | 1b. as 1, the southern unit joined across the bottom channel instead | 37.5 | 17.0 | the join runs over Y0's own plates and bottom tracks: Y0 rose 1.2 fF (ratio error +0.05%), so it was dropped |
 | 2. no rail cover beside X0 and Y0 | 40.5 | 16.3 | the fringe went from vss to the substrate; floating ring dummies (failure 10) |
 | 3. rows 1.2 um apart everywhere | 32.7 | 13.0 | 0.754 fF from X3a's bottom plate onto Y0's (failure 11) |
 | 3b. per-column rows, narrow inside runs, wide between signal runs | 33.0 | 12.9 | ratio error 0.040% (failure 12) |
-| 3c. as 3b, spine ends 0.45 um into the gaps, PCTSC tracks clear of the cover | 32.4 | 12.5 | the floor above |
+| 3c. as 3b, spine ends 0.45 um into the gaps, PCTSC tracks clear of the cover | 32.4 | 12.5 | spine and pad of every unit, tracks, bus |
 
-### Counts and the fixed point
+### Counts, trims and the fixed point
 
-The count search does not come back to X0 19 and Y0 40 with this array.
-Given the new Ct (20.3 and 45.0 fF) it picks 366 units, which need a 21 x 21
-core, and the rounds of the fixed point (`make netlists layout
-array-parasitics` and `python3 -m model.design --write`) then cycle:
+The count search now puts a trim on each PCTSC top plate, sized to null
+the notch at typical, and the rounds (`make -o model/counts.json netlists
+layout array-parasitics`, then `python3 -m model.design --write
+model/counts.json` and `python3 scripts/gen_cap_array.py`) settle within
+three:
 
-| round | counts drawn (units, core) | X0 / Y0 array Ct (fF) | search then gives | its with_ct, corners (dB) |
+| round | drawn (trims X0 / Y0, um) | wiring X0 / Y0 (fF) | search gives (trims, um) | with_ct; MIM corners 0.864 / 1.154 (dB) |
 |---|---|---|---|---|
-| 1 | X0 19, Y0 40 (358, 19) | 12.45 / 32.44 | X0 19, Y0 41 (366) | 58.1; 56.2 / 59.2 |
-| 2 | X0 19, Y0 41 (366, 21) | 13.65 / 54.00 | X0 18, Y0 42 (362) | 62.0; 64.9 / 56.6 |
-| 3 | X0 18, Y0 42 (362, 21) | 24.17 / 49.73 | X0 20, Y0 43 (374) | 64.1; 59.5 / 69.3 |
-| 4 | X0 20, Y0 43 (374, 21) | 25.91 / 30.91 | X0 19, Y0 40 (346) | 69.8; 75.6 / 66.3 |
-| 5 | X0 19, Y0 40 (346, 19) | 12.45 / 32.44 | as round 1 | |
+| 0 | unshielded, 2.96 / 8.16 | 12.45 / 32.44 | 356 units, 2.96 / 8.16 | 89.03; 68.63 / 72.00 |
+| 1 | shielded, 2.96 / 8.16 | 19.66 / 48.57 | 356 units, 2.32 / 7.66 | 102.72; 66.67 / 68.38 |
+| 2 | shielded, 2.32 / 7.66 | 19.57 / 48.40 | 356 units, 2.33 / 7.66 | 99.98; 66.97 / 67.98 |
+| 3 | shielded, 2.33 / 7.66 | 19.57 / 48.40 | the same | the same |
 
-Each set's rejection with its own array's Ct (design calculation) is only
-47.3, 47.6, 49.8 and 47.5 dB: the deep notches above hold only for the Ct of
-the array drawn before them. Two sets with X0 18 and Y0 39 (348 and 362
-units) were drawn as well, and both lead back to the 346-unit set of round
-4. A search held to X0 19 and an even Y0 of at least 38 in a 19 x 19 core
-(a trial outside model/design.py) finds at most 47.5 dB at the new Ct, and
-the set committed before gives 45.5 dB there. A map of the search over Ct
-shows why: X0 19 with Y0 40 in a 19 x 19 core comes out only near X0 22 to
-30 fF with Y0 30 to 39 fF (346 units), or along Y0 = X0 + 50 fF (358 units, the fixed point
-before, where Ct at 0.5x and 1.5x gives 47 and 49 dB). Around the new Ct the
-search alternates between the 366-unit set and a 348-unit set with X0 18
-and Y0 39. Whole units step the ratios coarsely, and the search reaches a
-deep notch by using Ct as the fine trim; with less Ct there is less trim,
-and no set falls on its own array's Ct.
+The counts never moved (X0 19, X1 9, X2 9, X3 22, D 22, C 27, E 14, Y0 42,
+Y1 10, Y2 7, Y3 21, A 39, B 41, balance dummy 15), only the trims. The
+design calculation (`python3 -m model.design`) gives a peak of 208.39 kHz
+and 10.542 dB with Ct, a notch of 99.98 dB at typical and 66.97 and
+67.98 dB at the MIM corners. The shields cost 1.7 and 4.0 dB there, since
+the wiring, which does not track the units, grew by 7 and 16 fF.
 
-The committed counts therefore stay at the last fixed point (X0 19, Y0 40,
-358 units), and model/array_extracted.json is this array drawn for them.
-The design calculation with both (`python3 -m model.design`) picks the
-366-unit set (with_ct 58.06 dB, MIM corners 56.23 and 59.17 dB), so
-tests/test_design.py's test_counts_file_is_current fails, and
-test_notch_with_ct_off_by_half still reads the counts file's old Ct
-(47.3 and 48.9 dB). `python3 scripts/size_branches.py` on this array gives
-widths within 1% of netlist/bagdec.spice's (Y0's top copy 5.28 um against
-5.33 um), so the widths stay.
+### Whole circuit on the shielded array
+
+`signoff sim signoff/bagdec.toml BENCH --corner C --samples 0 --out
+build/runs/...`, the array extracted as drawn here, the other blocks as
+schematics:
+
+| bench, corner | unshielded array | shielded array | schematic array |
+|---|---|---|---|
+| response, tt: peak | 215.3 kHz | 208.18 kHz, 10.55 dB | 208.6 kHz |
+| notch, tt | 58.5 dB | 66.7 dB | 68.5 dB |
+| lag, ss_cold: spread | 6.7 ns | 1.15 ns | 0.18 ns |
+
+The response run on the shielded array also gave resp_err 0.066 dB,
+power 0.835 mW and settling 0.0026%, all met. The peak is back within
+its limits (204.82 to 213.18 kHz), and the notch within 2 dB of the
+schematic array's.
+
+The lag spread is still over its 0.5 ns. The branch switches in the top
+level were sized for the 358-unit set (X2 11, X3 21, Y0 40, Y1 11, Y3 19),
+and the lags follow the units now on each: X2 8.97 ns, Y1 9.24 ns against
+X3 9.86 and Y3 10.04 ns. `python3 scripts/size_branches.py` for the
+committed counts gives new bottom switch widths of 8.96 um for X2 (10.29
+now), 17.70 um for X3 (17.58), 32.71 um for Y0 (31.35) and 17.68 um for Y3
+(16.59).
 
 ### Routes to the level above
 
@@ -993,7 +1039,8 @@ about 1.5 fF a net). The bottom ports are on the north edge: with the
 bottom-plate switches in a row along it, about 20 um of metal 3 (0.09 fF/um,
 about 2 fF); with them south of the array, about 260 um of metal 3 around
 its side (about 23 fF a net). X0 and Y0's bottom routes meet the virtual
-ground when they deliver and want a vss track beside them on that way.
+ground when they deliver and want a vss track beside them on that way, and
+every top route wants vss beside it as well.
 
 ### Failures met, cause and fix
 
@@ -1019,7 +1066,7 @@ ground when they deliver and want a vss track beside them on that way.
    corner of the array (an exit 18 rows long, a bus across 15 columns), and
    its tracks ran 0.3 um from other tracks. Fix then: a PCTSC triangle near
    the middle, 1.5 um clear beside PCTSC tracks and 3 um around their
-   buses (65 fF); now the layout above (32.4 fF).
+   buses (65 fF), then the attempts above (32.4 fF).
 6. **18 floating metal 4 pieces.** The rail covers' ends past the last exit
    had no via; the extraction named them net_..._m4, which
    scripts/array_parasitics.py refuses. Fix: a via 3 at both ends of every
@@ -1051,16 +1098,53 @@ ground when they deliver and want a vss track beside them on that way.
     model/counts.json netlists layout array-parasitics`.
 15. **The planted fault's patch no longer applied** after the drawing
     moved. Fix: tests/faults/unit_on_neighbour_plate.patch made again for
-    the new script, with the same slip (LVS still catches it).
+    the new script, with the same slip (LVS still catches it). It was made
+    again for the shielded drawing in the same way.
+16. **Counts without a fixed point.** Without a trim, the count search
+    never came back to the counts it was drawn for: four sets of 346 to
+    374 units followed each other, each with only 47 to 50 dB at its own
+    array's Ct, because whole units step the ratios coarsely and the search
+    had used Ct as its fine trim. Fix: a trim MIM on each PCTSC top plate,
+    which the search sizes (model/design.py), and the rounds above.
+17. **Top plates coupled to each other.** The extraction put 1.2 pF between
+    the top plates of different capacitors (153 pairs, along adjacent
+    tracks and the parallel buses south of the array). The rows had taken
+    this as harmless, but every top plate floats for a slot and three are
+    the virtual grounds. On the whole circuit it moved the peak to 215.3 kHz
+    and cost 10 dB of notch (the same benches, table above). Fix: the shields above, and a
+    signal_coupling row that counts top plates as well.
+18. **met3.3c and met3.3d at the plane's holes, 352 of them, and met3.1
+    slivers.** A wide metal 3 wants 0.4 um to other metal 3, and the holes
+    of neighbouring buses, 0.9 um apart then, left thin plane between
+    them. Fix: holes 0.4 um around the island, and buses 1.6 um apart,
+    which leaves 0.4 um of plane between the holes of neighbours.
+19. **met3.6 on the islands.** A 0.4 um square island under the stacked
+    vias is 0.16 um2, under the 0.24 um2 minimum. Fix: islands of 0.6 x
+    0.4 um, long across the bus.
+20. **m4.3 and met4.2 at the guards' vias.** A via 3 on a 0.3 um guard
+    leaves too little metal 4 around the cut and comes within 0.3 um of
+    the port. Fix: a track's guard needs no via, since its strip over the
+    exit joins the rail's cover, and the guards of ports and the trims'
+    rings, which stand alone, are 0.4 um wide.
+21. **array_parasitics refused the first shielded extraction** with "a unit
+    between x0_t and vss, not one capacitor's plates": the trim. Fix: a MIM
+    from a PCTSC's top plate to vss is its trim, reported apart (trim_ff)
+    and left out of top_ff; any other MIM to vss is still refused.
+22. **LVS: "XCtrim_x0 is area=5.3824 in the schematic and area=8.7616 in
+    the layout"** after the first round. `make -o model/counts.json layout`
+    takes the counts as old, so the layout was not drawn again for the new
+    trims. Fix: the GDS is deleted before each round's `make`.
 
 ### Not done
 
-- The counts are not at a fixed point with this array (above).
-- Y0's southern extra unit has its own track and widens Y0's bus by about
-  two columns; joining it across the bottom channel saves 3.8 fF but moves
-  Y0's value by 0.05%.
+- The lag spread on the whole circuit needs the branch switches sized for
+  the committed counts (above).
+- Y0's southern extra units have their own track and widen Y0's bus by
+  about two columns; joining them across the bottom channel saves 3.8 fF
+  but moves Y0's value by 0.05%.
 - The buses south of the array are long (the pour puts a capacitor in two
-  mirrored columns), so the TSI and loop top plates carry 136 to 283 fF.
+  mirrored columns), and X0's route crosses all of them over the plane,
+  which sets the floor of its wiring Ct.
 - The placement pours each capacitor in one or two column pairs: its
   centroid is exact, but second-order gradients are not cancelled the way
   a finer interleave would.
