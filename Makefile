@@ -16,7 +16,7 @@ all: netlists phases cosim layout
 # ---- generated sources (committed, each with its generator) ----
 model/counts.json: model/design.py model/hz.py netlist/bagdec.spice netlist/branches.spice scripts/gen_cap_array.py $(wildcard model/array_extracted.json)
 	$(PY) -m model.design --write $@ >/dev/null
-xschem/cap_array.sch xschem/cap_array.sym &: model/counts.json scripts/gen_cap_array.py
+xschem/cap_array.sch xschem/cap_array.sym benches/cap_array_trims.spice &: model/counts.json scripts/gen_cap_array.py
 	$(PY) scripts/gen_cap_array.py
 netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist_cell.sh
 	scripts/netlist_cell.sh $*
@@ -38,7 +38,7 @@ build/cosim/phasegen_cosim.so: rtl/phasegen_pkg.sv rtl/phasegen.sv rtl/phasegen_
 	scripts/build_cosim.sh
 
 layout: build/layout/cap_array.gds
-build/layout/cap_array.gds: layout/cap_array.tcl scripts/gen_cap_array.py model/counts.json
+build/layout/cap_array.gds: layout/cap_array.tcl scripts/gen_cap_array.py model/counts.json xschem/cap_array.sch
 	mkdir -p build/layout
 	rm -f build/layout/cap_array.gds build/layout/cap_array.mag build/layout/ports.txt
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cap_array.tcl </dev/null >magic.log 2>&1 \

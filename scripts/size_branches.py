@@ -143,7 +143,8 @@ def main(argv):
         if e["units"] != units[b]:
             sys.exit(f"size_branches: the extracted array has {e['units']} units of {b}, "
                      f"the counts {units[b]}; run make array-parasitics")
-        wires[f"{b}_t"], wires[f"{b}_b"] = e["top_ff"], e["bot_ff"]
+        # a PCTSC's trim is on its top plate too
+        wires[f"{b}_t"], wires[f"{b}_b"] = e["top_ff"] + e.get("trim_ff", 0.0), e["bot_ff"]
     masters, route = {}, {}
     for card in design._cards(design.TOP_NETLIST):
         m = re.match(r"xb([xy]\d[ab]?)\s.*\b(tsi3|tsi|pctsc)\b", card)
