@@ -1,13 +1,123 @@
-bagdec: cases from the second review of the plan
-================================================
+bagdec design review table
+=========================
 
-Cases found by reading the architecture and the specification, each
-checked here against the circuit by the shortest simulation that shows it.
-Only cases that held for the plan are entered. The project's table of the
-first review (R0 to R11) is docs/review.md.
+The project's record of the reviews held on its design: the review of the
+plan before any circuit existed (R0 to R11), the second review's cases
+(S1), and the review of the first whole circuit (D1 to D6). Each row gives
+the failing case, how severe it was, the fix or the reason for none, and
+the test or run that covers it. "CI" is ``make test``: pytest, then
+``signoff run`` on each configuration in ``signoff/``. Severity: *high*
+means a binding row of the specification fails or can't fail, *medium*
+that a row's margin or a measurement's truth is at stake, *low* that only
+time or a document is.
 
-Case 1: the test-mode output of Y0 is not a DC level
-----------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R0
+     - The reference's scaled capacitor values give V1 = 0.9407 H(z), a 9.96 dB peak, below the 10.0 dB limit.
+     - high
+     - Ratios rescaled for V1 = H(z) and equal peak swing at V1 and V2 (model/design.py).
+     - tests/test_design.py checks the ratios against the plan's table and the charge calculation of the RTL's phase table against H(z); rows peak_gain in CI.
+   * - R1
+     - Delays counted from the wrong instant, or Y0 delivered in O(n+1): peak 231-242 kHz, rejection 4-6 dB.
+     - high
+     - Every delay counts from the read of V1 at the end of E(n); X0 and Y0 deliver in E(n), the rest in O(n); OTA time constant within a tenth of the phase at ss_hot.
+     - tests/test_design.py: the charge calculation of the phase table gives the counts' response to 1e-6 (with Ct on the PCTSC top plates); rows notch_rej and notch_rej_mc at every corner, the project row settling (D6) in CI.
+   * - R2
+     - X3 and Y3 built as PCTSC: peak 242-252 kHz, rejection 5-6 dB.
+     - high
+     - X3 and Y3 are pairs of TSI capacitors on alternate periods.
+     - tests/test_design.py asserts each branch's sign from the phase table; row branch_gain reads the signs of X3 and Y3 on transistors.
+   * - R3
+     - A test-mode comparison by magnitude would hide a PCTSC wired as a TSI.
+     - high
+     - Signed expected gains (meas/testmode.py).
+     - tests/test_meas_testmode.py (known answers of both signs, a sign-flipped PCTSC reads about 200%); the planted fault pctsc_as_tsi fails spec:branch_gain in CI.
+   * - R4
+     - The offset gain of the chosen branches can reach 7.6; at 1 mV of input sigma the 16-draw offset row would fail about two times in three.
+     - medium
+     - Input pair sized for offset (ota.sch, 0.35 mV a device).
+     - Row offset_mc (16 draws at tt) in CI. The model's DC charge balance that gives the offset gain is not built yet (the model bench, signoff/pending).
+   * - R5
+     - The flat peak: tones at 100, 209 and 300 kHz can't find it, and a parabola misplaces it.
+     - high
+     - Five tones 189-229 kHz plus 100 and 300 kHz, a least-squares gain per tone, the peak from a fit.
+     - tests/test_meas_response.py: the ideal H(z) gives 208.600 kHz, poles moved 2% give the moved peak within 0.1%, a factor of 2 and a swapped sign are caught.
+   * - R6
+     - In .ac and .noise the OTA inputs see only capacitors: the operating point floats and the phase margin is false.
+     - high
+     - A DC-only feedback path in each configuration and an operating-point check that withholds the figures beyond 50 mV.
+     - benches/stability.sp (rows stability_ota1, stability_ota2 in CI); the margin against a transient step's overshoot at ss_cold and ff_hot is in doc/notes.md. The noise bench is not built yet (signoff/pending).
+   * - R7
+     - Unequal sampling lags: 1 ns on Y0 alone leaves 57.6 dB, 5 ns 44.1 dB.
+     - high
+     - Each tracking switch sized from its own on-resistance curve for one lag (D2); the balance dummy keeps vin's load equal at both kinds of instant; no reconnection in the slot before an instant.
+     - The project row lag_spread (benches/lag.py, at most 0.5 ns at ss_cold) in CI; tests/test_design.py checks the dummy and the reconnection rule.
+   * - R8
+     - Standard transmission gates starve near agnd at ss_cold, 1.62 V.
+     - high
+     - Low-threshold devices in every tg.
+     - benches/tg_ron.sp and its table in doc/notes.md; benches/lag.py at ss_cold.
+   * - R9
+     - kT/C: 25 fF units give 285-403 uVrms in band, over the stretch row.
+     - medium
+     - Unit of 61.6 fF, chosen from the kT/C budget.
+     - Open: the noise bench (.noise plus kT/C) and the model's kT/C routine are not built yet (signoff/pending).
+   * - R10
+     - CI time: the rows imply 220-400 CPU-minutes at the estimated speed.
+     - low
+     - A short notch bench, eight parallel test-mode points, faults at their cheapest rows; ngspice's XSPICE trtol at 2.
+     - Seconds per simulated microsecond and the CI run's CPU-minutes in doc/notes.md ("Simulation speed").
+   * - R11
+     - Kind models passes rows simulated on a schematic array with only a note.
+     - medium
+     - The array drawn, extracted and signed off alone (signoff/cap_array.toml); its layout key in signoff/bagdec.toml.
+     - Every row of CI runs on the extracted array; signoff run signoff/cap_array.toml ends SIGNOFF PASS.
+   * - S1
+     - In test mode with Y0 alone, V1 is a 960 kHz square wave; an output read straight from V1 averages about 40% off +Y0/A.
+     - high
+     - vout is a sample-and-hold that tracks only in the settled slots 12-15 in test mode.
+     - tests/test_design.py::test_test_mode_y0_moves_v1_within_a_period; the project row testmode_dc_level (every branch, tt) in CI.
+   * - D1
+     - The PCTSC delivers K^2/(K + Ct) but the counts were searched with Ct = 0: 57.1 dB with the estimated Ct, 40-43 dB with one PCTSC's Ct doubled.
+     - high
+     - The count search takes Ct as extracted (array, route, switch) and puts a trim capacitor on each PCTSC top plate that nulls the notch; the top-plate routes are short and shielded.
+     - tests/test_design.py: the counts meet the targets with the extracted Ct and their trims, hold at least 60 dB over the MIM corners, and keep at least 50 dB with the wiring part of Ct at 0.5x and 1.5x; the charge calculation with Ct on the floating top plates gives K_eff; the counts file is the search's output on the committed extraction (CI checks both). Row pctsc_ct of signoff/cap_array.toml; rows notch_rej and notch_rej_mc in CI.
+   * - D2
+     - Tracking lags at ss_cold: X0 13.0 ns, Y0 11.4 ns, a TSI 6.1-9.1 ns moving with the signal, against a spread of 0.5 ns.
+     - high
+     - Each tracking switch sized from its own on-resistance curve at ss_cold (2.7 ns top, 1.2 ns bottom), the top switch as equal copies in one width bin.
+     - The project row lag_spread (benches/lag.py) at ss_cold in CI: 0.44 ns on the extracted array (``signoff sim signoff/bagdec.toml lag --corner ss_cold``); 8.4 ns before.
+   * - D3
+     - The output hold's track switch leaves +0.146% of gain at tt: the two channel charges add.
+     - medium
+     - A half-size dummy switch in antiphase on vout; wider select and track switches.
+     - benches/hold.sp and the project row hold_gain (at most 0.25%, every corner) in CI; row branch_gain.
+   * - D4
+     - The test-mode expectation counted only the capacitors inside cap_array: X0 and Y0 expected about 0.2% too much.
+     - medium
+     - Ct measured by ngspice on the simulated netlist itself (an AC run with both plates of K driven alike).
+     - tests/test_meas_testmode.py (a junction and a trim on the top-plate net, coupling between nets, failures); the test-mode bench prints the Ct it measured (X0 39.7 fF, Y0 183.1 fF at tt, trims included) beside row branch_gain.
+   * - D5
+     - The stability bench loaded OTA1 with a 1 pF hold and no switches.
+     - medium
+     - The whole switched network frozen in each slot, both OTAs running, widths generated from the netlist and the counts.
+     - Rows stability_ota1 and stability_ota2 at every corner in CI.
+   * - D6
+     - V1 and V2 still moved by a median 0.09% of their step in the last 40 ns at ss_cold and ss_hot.
+     - medium
+     - Wider output-hold path; OTA at 1.5 times the current with 1.33 pF of compensation.
+     - meas/settling.py and its tests; the project row settling (at most 0.06%, every corner) from the response bench in CI.
+
+S1: the test-mode output of Y0 is not a DC level
+------------------------------------------------
 
 *Held for the plan.* With only Y0 switching, A still delivers V1 into vg2
 in phase O while Y0 delivers in E, so V2 steps up in O and back in E, and

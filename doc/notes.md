@@ -2,11 +2,15 @@
 
 Design failures with their cause and fix, the figures of each block with
 the run that made them, and what was not run. Every figure is from ngspice
-45 on the schematic netlists (the capacitor array a schematic with
-estimated wire loads) unless a line says otherwise; none is from an
-extracted layout. Sections: the whole circuit (integration), the OTA and
-bias, the switch, phase driver and capacitor array, the phase generator in
-d_cosim and the measurement code.
+45. The whole circuit's figures in the first section come from the
+transistor schematics of every analog block with the capacitor array as
+drawn and extracted (Magic, capacitance only), except where a line says
+"schematic array"; the block sections say which netlist their figures come
+from. Sections: the whole circuit (integration and simulation speed), the
+OTA and bias, the switch, phase driver and capacitor array schematic, the
+phase generator in d_cosim and the measurement code, the capacitor array
+layout, the output sample-and-hold, settling, the crossings, and the input
+branches.
 
 ## Whole circuit
 
@@ -123,8 +127,39 @@ pctsc_as_tsi was caught by spec:branch_gain.
     testmode.ripple_pct found no such figure: goals see the rows' figures.
     Fix: the test-mode DC level is a row of the project's own configuration
     (testmode_dc_level, at most 5% of the step, every branch).
+13. **The whole circuit on the extracted array missed the peak.** With the
+    array's layout key in the sign-off configuration, response at tt gave
+    215.32 kHz (limit 204.82 to 213.18 kHz; 208.55 kHz on the schematic
+    array), notch at tt 58.5 dB (68.5 dB on the schematic array), and the
+    lag bench 6.74 ns of spread at ss_cold (0.18 ns on the schematic
+    array). Cause: 1.2 pF of coupling between the top plates of different
+    capacitors in the drawn array (153 pairs, up to 66 fF), which the
+    array's own rows took as harmless because every top plate sits at agnd
+    or a virtual ground when it is connected. It is not always connected:
+    bottom-plate sampling opens a TSI's top switch a slot before its bottom
+    switch, so for 65 ns its top plate floats and follows vin, and a PCTSC's
+    top plate swings by about -vin in its flip slot. The top plates of B, D
+    and E are the virtual grounds themselves, so a neighbour that follows
+    vin injects charge straight into an integrator. Fix: every top-plate
+    route shielded from every other, and the array's coupling row counting
+    top plates too (Capacitor array layout, below).
+14. **The counts, the drawn array and its extraction did not settle.** With
+    Y0's array wiring cut from 65 to 32 fF the count search went round a
+    cycle of four sets (358, 366, 362, 374 units) whose rejection with
+    their own Ct was 47 to 50 dB. Cause: the search had been reaching deep
+    notches by using Ct as a fine trim on top of whole unit counts; with
+    less Ct no set of whole counts in reach gives more than about 48 dB.
+    Fix: a trim capacitor on each PCTSC top plate, a square MIM whose
+    side the search chooses so that the notch's zero lies on the unit
+    circle at 427.0 kHz (model/design.py, `trims`). The trim tracks the
+    units over the MIM corners, where the wiring does not, so the search
+    keeps the set whose notch holds best there.
+15. **A lone dummy could not be placed.** The array generator failed
+    ("a capacitor too small for its triangle") on 360 active units in a
+    19 x 19 core: one dummy, an odd count, needs a triangle of three.
+    Fix: the core grows when it would hold a single dummy.
 
-### Measured speed (design review R10)
+### Speed of the first whole runs (design review R10)
 
 From the first whole `signoff run` (8 cores, 21.5 min of wall time,
 158.8 CPU-minutes): 3284 simulated microseconds of the whole circuit (the
@@ -137,6 +172,63 @@ included). Alone on the machine one run goes at about 2.5 s/us with the
 180 CPU-minutes: about 80 minutes on 2 cores, 22 on 8. The clean-clone
 run of `.ci/run` on the committed design: 23.1 min of wall time, 168.9
 CPU-minutes, within the budget with little to spare.
+
+### Simulation speed (design review R10)
+
+A whole-circuit run spends its time in the device models at the clock
+edges. `rusage all` on 10 us of the offset deck at tt (schematic array,
+before this round's changes): 24813 Newton iterations over 5746 accepted
+and 1529 rejected time points, 26.3 s of transient, 18.5 s of it loading the
+matrix (the 520 kit MOS, two thirds of them in the 49 phase drivers), 4.0 s
+factoring and 1.9 s solving. A slot edge where phases change takes about 90
+time points, 5 to 20 ps apart through the drivers' fast edges; a slot edge
+where nothing changes takes 15.
+
+ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an
+XSPICE device (its log says "Reducing trtol to 1 for xspice 'A' devices"),
+so `.options trtol` has no effect; the control variable `xtrtol` sets it.
+Each trial below is a copy of the deck the sign-off composes, run alone
+with plain ngspice in /tmp on the shared machine (wall times move by about
+10% with the load, the iteration counts do not):
+
+| trial (offset deck, 10 us, tt) | iterations | time points (rejected) | transient (s) |
+|---|---|---|---|
+| as committed (trtol forced to 1) | 24813 | 7278 (1529) | 26.3 |
+| `.options bypass=1` | 26119 | 7412 (1535) | 25.5 |
+| `.options trtol=15` | 24813 | 7278 (1529) | 27.7, no effect |
+| `tran 10n` in place of `2n` | 24813 | 7278 (1529) | 25.7, no effect |
+| dac_bridge edges 2 ns in place of 1 ns | 25586 | 7462 (1593) | 26.4 |
+| phdrv's MOS capacitor as a MIM | 21089 | 6021 (1218) | 24.6 (with xtrtol 2) |
+| `set xtrtol=7` | 12789 | 3801 (403) | 13.2 |
+| `set xtrtol=3` | 16855 | 4779 (803) | 17.7 |
+| `set xtrtol=2` | 21043 | 5927 (1161) | about 25 |
+
+The notch, at 0.37% of the peak's output, is the figure that shows the
+truncation error (notch bench at tt, 50 us, the same deck):
+
+| trial | notch_rej_db | wall (s) |
+|---|---|---|
+| trtol 1 (forced) | 59.063 | 162 |
+| reltol 1e-4, trtol 1 (reference) | 59.115 | 292 |
+| xtrtol 2 | 59.096 | 125 |
+| xtrtol 3 | 61.81 | 108 |
+| xtrtol 7 | 53.57 | about 80 |
+
+xtrtol 2 stays within 0.02 dB of the reference and saves about a quarter of
+the iterations; 3 moves the notch by 2.7 dB and is not used. It is set for
+every run in signoff/bagdec.toml ([spice] init). The response at tt moved
+from 208.68 to 208.55 kHz and from 10.462 to 10.465 dB with it.
+
+The notch bench's 36 runs of 50 us are the largest share of CI. Shorter
+runs were studied on the ideal H(z) with its zero pulled in to give a
+48 dB notch (a numpy model of the bench's stimulus and fit, not a circuit
+run): the 427 kHz fit after 15 us of settling reads 0.13 dB off the true
+rejection, after 10 us 0.45 dB; a cross-fade from 209 kHz to 427 kHz over
+4 to 8 us reads up to 12 dB off, because the fade's spectrum reaches the
+loop's poles; the notch tone first, from rest, is no better. Fitting the
+loop's decaying mode along with the tone cuts the settling to 2 us when the
+pole is known exactly, but 0.3% of error on the pole frequency costs up to
+0.6 dB and 1% up to 1.6 dB. The bench keeps its 50 us.
 
 ## OTA, bias and stability bench: design notes
 
