@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Run each block's shortest bench and two whole-circuit benches at the
-# crossings of crossings/bagdec.toml, two runs at a time, and summarise.
+# crossings of crossings/bagdec.toml, JOBS runs at a time (default 2), and summarise.
 #
 #   scripts/crossings.sh [OUTDIR]      (default build/crossings)
 #
@@ -37,7 +37,7 @@ export -f run_one
 export config out
 
 start=$(date +%s)
-printf '%s\n' "${jobs[@]}" | xargs -P 2 -L 1 bash -c 'run_one "$0" "$1"'
+printf '%s\n' "${jobs[@]}" | xargs -P "${JOBS:-2}" -L 1 bash -c 'run_one "$0" "$1"'
 end=$(date +%s)
 
 bad=0

@@ -157,14 +157,21 @@ gate off fast and on late.
 
 ## Loads of the amplifiers (design calculation, unit 61.6 fF)
 
+Counts of model/counts.json. The extracted array adds 94 to 386 fF of
+shielded wiring to ground on each TSI and loop top plate (X0 20 fF, Y0 48 fF).
+
 | | OTA1 (v1) | OTA2 (v2) |
 |---|---|---|
 | feedback capacitor | D 22 u (1.36 pF) | B 41 u (2.53 pF) |
-| other capacitance on the virtual ground, O | E 14, X1 9, X2 10, X3 21 u | A 39, Y1 12, Y2 7, Y3 21 u |
-| other capacitance on the virtual ground, E | E 14, C 27, X0 19 u | Y0 41 u |
-| feedback factor, O / E | 0.29 / 0.27 | 0.34 / 0.50 |
+| other capacitance on the virtual ground, O | E 14, X1 9, X2 9, X3 22 u | A 39, Y1 10, Y2 7, Y3 21 u |
+| other capacitance on the virtual ground, E | E 14, C 27, X0 19 u | Y0 42 u |
+| feedback factor, O / E | 0.29 / 0.27 | 0.35 / 0.49 |
 | load on the output, E | A 39 u (2.4 pF) tracking; the output hold, 2 pF plus the next stage 1.2 pF, slots 9-15 | C 27 u to vg1, E 14 u to vg1 |
 | settling time given | O: slots 1-7 (455 ns); E: C and the output from slot 9, X0 from slot 10 (390 ns) | E: Y0 from slot 10 (390 ns), then OTA1 through C and E in cascade |
+
+Each OTA draws 210 uA (tail 150 uA, 1.33 pF of compensation), sized so that
+OTA1 settles in E within a tenth of the phase at ss_hot (doc/notes.md,
+"Settling").
 
 ## Benches
 

@@ -159,6 +159,27 @@ pctsc_as_tsi was caught by spec:branch_gain.
     19 x 19 core: one dummy, an odd count, needs a triangle of three.
     Fix: the core grows when it would hold a single dummy.
 
+### Notch over 64 mismatch draws at ss_cold
+
+`make notch-mc64` (outside CI): `signoff sim signoff/bagdec.toml notch
+--corner ss_cold --samples 64 -j 8`, seeds 1 to 64, on commit d6f2764
+(2026-12-22), every analog block as transistors with the capacitor array
+as drawn and extracted; 38 minutes of wall time on 8 shared cores.
+
+| figure | value |
+|---|---|
+| nominal devices | 60.51 dB |
+| worst draw | 56.25 dB (sample 57) |
+| least to greatest | 56.25 to 66.36 dB |
+| mean, sigma | 59.92 dB, 2.14 dB |
+| median | 59.49 dB |
+| five worst | 56.25, 56.30, 56.97, 56.99, 57.09 dB (samples 57, 3, 16, 32, 11) |
+
+No draw comes near the 38 dB at which the cause would have had to be found;
+the limit is 35 dB. Before this round's changes the 8 draws of CI spread
+from 42.3 to 57.2 dB at ss_cold (schematic array), the lags at ss_cold
+differing by up to 8.4 ns.
+
 ### Speed of the first whole runs (design review R10)
 
 From the first whole `signoff run` (8 cores, 21.5 min of wall time,
@@ -1537,43 +1558,46 @@ replaces, and no longer set a temperature.
 
 `make crossings` (scripts/crossings.sh) runs ota_char, stability, tg_ron,
 phdrv_delay and hold at all five, notch and response at the four that CI
-does not run, two at a time, with `signoff sim crossings/bagdec.toml BENCH
---corner C --samples 0`, and writes build/crossings/summary.txt. Run on
-2026-12-22 at commit 1ea10ea (the fixes of the two sections above, the
-array as merged from main at b6c9d8c), schematic netlists: 33 runs in
-1081 s of wall time. ota_char at ff_cold_hv failed (below) and was rerun
-after its fix.
+does not run, JOBS at a time (default 2), with `signoff sim
+crossings/bagdec.toml BENCH --corner C --samples 0`, and writes
+build/crossings/summary.txt. The figures below are from its run on
+2026-12-22 at commit ffa0869 (the design as it stands: the shielded array
+with its trims, drawn and extracted, for the whole circuit; the block
+benches on their schematic netlists), 33 runs in 370 s of wall time with
+JOBS=8. A first run at commit 1ea10ea (schematic array, before the array's
+shields and trims) gave the same verdicts, with the notch 66.3 to 72.6 dB.
 
 Blocks:
 
-| crossing | OTA gain (dB), swing down / up (V), tau (ns) | pm1, pm2 (deg); between transfers | tg R_on*wn worst (kOhm um); off leakage (pA) | phdrv off / on / gap (ns) | hold gain error, alone (%) |
+| crossing | OTA gain (dB), swing down / up (V), tau (ns) | pm1, pm2 (deg) | tg R_on*wn worst (kOhm um); off leakage (pA) | phdrv off / on / gap (ns) | hold gain error, alone (%) |
 |---|---|---|---|---|---|
-| ss_cold | 78.7, 0.57 / 0.55, 27.7 | 77.3, 73.4; 54.9, 39.2 | 12.8; 0.6 | 0.67 / 4.52 / 3.70 | 0.066, -0.006 |
-| ff_hot_lv | 77.3, 0.50 / 0.46, 28.4 | 73.3, 76.1; 53.3, 35.4 | 4.2; 72.8 | 0.41 / 4.40 / 3.90 | 0.186, 0.001 |
-| ff_cold_hv | 80.2, >= 0.60 / >= 0.60, 25.1 | 68.2, 72.1; 48.5, 26.1 | 2.5; 0.6 | 0.36 / 2.31 / 1.89 | 0.221, 0.030 |
-| ss_cold_rc_low | 78.7, 0.57 / 0.55, 25.3 | 73.9, 70.2; 50.0, 32.4 | 12.8; 0.6 | 0.67 / 4.52 / 3.70 | 0.083, -0.008 |
-| ff_hot_rc_high | 79.2, >= 0.60 / >= 0.60, 31.3 | 74.7, 78.0; 56.4, 38.6 | 2.7; 41.0 | 0.29 / 3.68 / 3.33 | 0.152, 0.003 |
+| ss_cold | 78.7, 0.57 / 0.55, 27.7 | 84.1, 90.7 | 12.8; 0.6 | 0.67 / 4.52 / 3.70 | 0.066, -0.006 |
+| ff_hot_lv | 77.3, 0.50 / 0.46, 28.4 | 77.2, 79.7 | 4.2; 72.8 | 0.41 / 4.40 / 3.90 | 0.186, 0.001 |
+| ff_cold_hv | 80.2, >= 0.60 / >= 0.60, 25.1 | 72.9, 76.2 | 2.5; 0.6 | 0.36 / 2.31 / 1.89 | 0.221, 0.030 |
+| ss_cold_rc_low | 78.7, 0.57 / 0.55, 25.3 | 81.9, 86.7 | 12.8; 0.6 | 0.67 / 4.52 / 3.70 | 0.083, -0.008 |
+| ff_hot_rc_high | 79.2, >= 0.60 / >= 0.60, 31.3 | 77.6, 80.6 | 2.7; 41.0 | 0.29 / 3.68 / 3.33 | 0.152, 0.003 |
 
-Whole circuit (nominal devices):
+Whole circuit (nominal devices, extracted array):
 
 | crossing | notch_rej (dB) | peak (kHz, dB) | resp_err (dB) | settle_pct (%) | power (mW) |
 |---|---|---|---|---|---|
-| ff_hot_lv | 72.6 | 208.73, 10.509 | 0.089 | 0.0015 | 0.799 |
-| ff_cold_hv | 66.6 | 207.21, 10.490 | 0.084 | 0.0015 | 0.921 |
-| ss_cold_rc_low | 69.5 | 210.57, 10.488 | 0.163 | 0.0016 | 0.732 |
-| ff_hot_rc_high | 66.3 | 209.35, 10.519 | 0.090 | 0.0021 | 1.060 |
+| ff_hot_lv | 68.3 | 208.36, 10.539 | 0.083 | 0.0028 | 0.800 |
+| ff_cold_hv | 71.7 | 208.53, 10.540 | 0.070 | 0.0023 | 0.921 |
+| ss_cold_rc_low | 67.0 | 208.40, 10.530 | 0.087 | 0.0025 | 0.733 |
+| ff_hot_rc_high | 61.3 | 208.84, 10.578 | 0.090 | 0.0055 | 1.061 |
 
 Every row that binds at every corner was met at every crossing: peak_freq,
 peak_gain, notch_rej, function, stability_ota1, stability_ota2, and the
 project's rows settling and hold_gain. `signoff sim --corner` judges each
 row at the corner given, also rows that the specification states at tt
-alone: power read 1.060 mW at ff_hot_rc_high, over the 1.0 mW that binds at
-tt (0.834 mW there), and the run's exit status says so.
+alone: power read 1.061 mW at ff_hot_rc_high, over the 1.0 mW that binds at
+tt (0.835 mW there), and the run's exit status says so.
 
-The thinnest margins are at ff_cold_hv: OTA2 between its transfers (slot 8)
-at 26 deg, the hold's gain error at 0.22% of its 0.25%, and the phase
-driver's gap at 1.89 ns (limit 1 ns). The switches' off leakage is highest
-at ff_hot_lv (73 pA, 151 uV of droop over a period on 1 pF, limit 250 uV).
+The thinnest margins are at ff_cold_hv: OTA2 between its transfers (slot 8,
+stability's pm2s8_deg) at 47.6 deg, the hold's gain error at 0.22% of its
+0.25%, and the phase driver's gap at 1.89 ns (limit 1 ns). The switches'
+off leakage is highest at ff_hot_lv (73 pA, 151 uV of droop over a period
+on 1 pF, limit 250 uV).
 
 ### Failures met, cause and fix
 
@@ -1690,35 +1714,37 @@ first version of the same bench at ss_cold, lagged 19.0 to 20.7 ns on X0,
 
 ### Ct in the unit counts
 
-A PCTSC delivers K vin K/(K + Ct). The count search now takes Ct as the sum
-of the array's top-plate wiring (model/array_extracted.json once the array
-is extracted, in the form {"top_plate_ff": {"x0": fF, "y0": fF}}; until
-then the generator's estimate, a strap a unit and a trunk across the
-array), the route (read from netlist/bagdec.spice) and the f switch's
-copies at 0.472 fF/um of wn and 0.256 fF/um of wp plus 0.029 fF each
-(benches/switch_cap.sp at tt). Each candidate set of counts is judged with
-its own Ct, since the strap count and the array's side follow the counts.
-model/counts.json records the Ct that it used:
+A PCTSC delivers K vin K/(K + Ct). The count search takes Ct as the sum of
+the array's top-plate wiring (model/array_extracted.json, from the drawn
+array's extraction), the route (read from netlist/bagdec.spice), the f
+switch's copies at 0.472 fF/um of wn and 0.256 fF/um of wp plus 0.029 fF
+each (benches/switch_cap.sp at tt), and the trim, a square MIM that the
+search sizes so that the notch's zero lies on the unit circle (first
+section, failure 14). This first cut searched the counts with the
+generator's estimate of the wiring and no trim (X0 33.7 fF, Y0 51.6 fF of
+Ct, 63.1 dB in the design calculation, 75.4 and 57.7 dB with Ct at 0.5x
+and 1.5x). At the fixed point with the shielded array, model/counts.json
+records:
 
-| | array | route | switch | Ct (fF) |
-|---|---|---|---|---|
-| X0 (18 units) | 25.31 | 2.30 | 6.13 | 33.74 |
-| Y0 (39 units) | 38.52 | 2.30 | 10.74 | 51.56 |
+| | units | array | route | switch | trim | Ct (fF) |
+|---|---|---|---|---|---|---|
+| X0 | 19 | 19.56 | 1.54 | 6.38 | 12.20 (side 2.32 um) | 39.68 |
+| Y0 | 42 | 48.40 | 1.54 | 11.79 | 121.37 (side 7.64 um) | 183.10 |
 
 The test-mode bench measures the same nets on the simulated netlist at tt
 (an AC run with both plates driven alike, so that K carries no current):
-33.741 and 51.559 fF. Design calculation (`python3 -m model.design`) with
-these counts: peak 208.77 kHz, 10.515 dB, rejection 63.1 dB with Ct, 75.4 dB
-with Ct at 0.5x and 57.7 dB at 1.5x; within 0.05 dB of H(z) at 100 and
-300 kHz. In the design calculation a lag of 0.5 ns on X0 alone takes the
-rejection to 59.7 dB, and one on Y0 alone to 58.3 dB or 66.7 dB with its
-sign.
+39.683 and 183.1 fF. Design calculation (`python3 -m model.design`): peak
+208.39 kHz, 10.542 dB, rejection 92.8 dB with the drawn trims (an exact null
+but for the trims' 0.01 um grid), 66.1 and 68.4 dB at the MIM's two
+corners, 59.7 and 59.2 dB with the wiring part of Ct at 0.5x and 1.5x. In
+the design calculation a lag of 0.5 ns on X0 alone takes the rejection of
+the first cut from 63.1 dB to 59.7 dB, and one on Y0 alone to 58.3 dB or
+66.7 dB with its sign.
 
 Test mode at tt with the measured Ct (`signoff sim signoff/bagdec.toml
-testmode --corner tt --at branch=N`): branch 0 (X0) 0.328%, branch 4 (Y0)
-0.286%. Both still read high by about 0.3%, as the TSI branches did before
-(0.19% to 0.35%), which points at the output hold (design review D3),
-not at Ct.
+testmode --corner tt --at branch=N`, extracted array, with the output
+hold's dummy switch): branch 0 (X0) 0.159%, branch 4 (Y0) 0.152%. The
+first cut read 0.328% and 0.286% (schematic array, before the hold's fix).
 
 ### Whole circuit with the new branches
 
@@ -1731,11 +1757,11 @@ array:
 | ss_cold | 50.8 dB | 55.6 dB | 53.6 dB |
 | ss_hot | 53.5 dB | | 56.7 dB |
 
-At ss_cold the lags now match to 0.18 ns and the design calculation gives
-63 dB, so the rest of the loss there lies elsewhere; the settling of V1 and
-V2 at ss_cold (design review D6) is the likeliest cause. The counts
-changed (below), so benches/stability.sp's typed-in counts and doc/design.md's
-tables of loads are out of date until they are updated.
+At ss_cold the lags matched to 0.18 ns there and the design calculation
+gave 63 dB. On the shielded, extracted array with the trims and the widths
+resized for it (`python3 scripts/size_branches.py`), the lag bench gives a
+spread of 0.44 ns at ss_cold and the notch 67.1 dB at tt and 60.5 dB at
+ss_cold (runs of commit d6f2764, first section).
 
 ### Design failures met, cause and fix
 
