@@ -1,5 +1,5 @@
 """vos_mv of benches/offset.sp (meas.offset_mv): |vout - agnd| averaged
-over the whole output periods of the last 10 us. Reads
+over the whole output periods from 10 us to the end of the run (four). Reads
 $SIGNOFF_DIR/offset.dat: v(vout), v(xfix.agnd), v(xfix.p_mux)."""
 
 import os
@@ -8,7 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import meas  # noqa: E402  (the project's root is not on the path of a script in benches/)
 
-FROM = 15e-6
+FROM = 10e-6
 
 
 def main():

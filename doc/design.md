@@ -194,7 +194,7 @@ its deck wrote with `wrdata` in the run folder.
 |---|---|---|
 | response | seven tones (100, 189-229, 300 kHz), 16 mV each, 71 us; V1 and V2 saved for their settling | peak_freq_khz, peak_gain_db, resp_err_db, power_mw, settle_pct |
 | notch | 209 kHz for four cycles, then 427.0 kHz alone, 50 us | notch_rej_db |
-| offset | input at agnd, 25 us | vos_mv |
+| offset | input at agnd, 15 us, averaged over the four output periods after 10 us | vos_mv |
 | testmode | one branch (tm = 1, bsel), a 0.2 V step at 25 us, 50 us; a command that reads the capacitances of $SIGNOFF_NETLIST and measures the PCTSC's Ct on it | branch_err_pct, ripple_pct |
 | stability | .ac loop gain (Middlebrook) of each OTA with the whole switched network frozen in each slot | pm1_deg, pm2_deg |
 | lag | the input side of the top level, each branch into its own 0 V source, rising and falling ramps at three levels | lag_spread_ns |

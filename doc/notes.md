@@ -251,6 +251,38 @@ loop's decaying mode along with the tone cuts the settling to 2 us when the
 pole is known exactly, but 0.3% of error on the pole frequency costs up to
 0.6 dB and 1% up to 1.6 dB. The bench keeps its 50 us.
 
+#### The clean-clone run with the drawn array, and three more trials
+
+A clean-clone `.ci/run` of commit 203e35d (empty HOME, 8 cores, the
+machine otherwise idle) took 28.6 minutes of wall time and 208.9
+CPU-minutes (user 207.2, sys 1.6): over the plan's 180 and the aim of 150.
+From the run folders' file times, the shares were the notch, 36 runs of
+about 197 s (118 CPU-minutes); the offset, 16 of 95 s (25); the response,
+4 of 309 s (21); the test mode, 8 of 158 s (21); and the planted fault's
+test mode again (about 20). A run has slowed from about 2.9 to about 3.6
+CPU-seconds a simulated microsecond since the first whole runs. Three
+runs of the notch deck at once (`signoff sim signoff/bagdec.toml notch
+--corner tt --samples 2 -j 3`) took 180 s each, so eight runs sharing the
+machine explain little of it. `rusage all` on 6 us of the notch deck at
+tt, run alone: 3077 equations, 12859 iterations over 3007 accepted and 726
+rejected time points, 17.4 s of the 23.7 s of transient in loading the
+matrix (1.35 ms an iteration against 0.75 ms in the first trial above).
+The same deck with the schematic array in place of the extracted one took
+as long (12913 iterations, 16.9 s of loading), so the extracted array is
+not the cause; the added switch copies, trims, routes and dummy switch
+were not separated.
+
+| trial | what it gave | kept |
+|---|---|---|
+| notch: 427.0 kHz first with a raised-cosine onset of 2, 4 or 6 us, then 209 kHz (numpy model of the bench on H(z), notch set to 45, 56 and 60 dB) | up to 28 dB off at 31 to 45 us in all; no setting within 0.5 dB at 60 dB under 45 us | no |
+| notch: the 427.0 kHz fit with the loop's decaying mode as two more unknowns (frequency and decay fitted by variable projection, with and without its second harmonic), on the records of 9 of the clean-clone run's 36 notch runs, cut to 34 to 38 us | 0.1 to 9.1 dB off the 50 us figure when cut, and up to 19 dB off even on the whole 50 us: the held output is no single clean mode | no |
+| offset: 15 us in place of 25, the four whole output periods after 10 us averaged (the loop's time constant is 2.2 us, pole radius 0.790 an input sample) | on the clean-clone run's 16 draws at tt, within 0.025 mV of the mean of the last 10 us; rerun with `signoff sim signoff/bagdec.toml offset --corner tt`: worst draw 4.968 mV (sample 14) against 4.977 mV, 48 s a run against 95 s | yes |
+
+Not tried in time: one transmission gate with a multiplier in place of
+the equal copies of each top-plate switch (about 36 of the 520 MOS), and
+starting the test mode's integrators at their first level. The CPU budget
+stays on signoff/pending (ci_cpu_minutes) with its best figure.
+
 ## OTA, bias and stability bench: design notes
 
 Cells `ota` and `bias` (xschem/ota.sch, xschem/bias.sch, netlisted by
