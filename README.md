@@ -46,35 +46,40 @@ rtl/phasegen_pkg.sv and nowhere else.
 ## Results
 
 Every figure below is from the transistor netlists of the schematics (every
-analog block as transistors, the phase generator's RTL in d_cosim), with
-the capacitor array as a **schematic array** with estimated wire loads: it
-is not drawn or extracted yet (signoff/pending, cap_array_extracted). None
-is from a model.
+analog block as transistors, the phase generator's RTL in d_cosim) with the
+capacitor array **as drawn and extracted** (layout/cap_array.tcl, Magic's
+extraction through `signoff`). None is from a model. The run: the
+clean-clone `.ci/run` of commit 203e35d (`signoff run signoff/bagdec.toml`,
+SIGNOFF OPEN, every miss on signoff/pending, the planted fault caught;
+build/signoff/bagdec/spec/table.md and values.csv). The offset run was cut
+from 25 to 15 us afterwards; its row is from `signoff sim
+signoff/bagdec.toml offset --corner tt` on the cut deck (4.968 mV against
+4.977 mV on the 25 us deck).
 
 | row (specification) | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| peak_freq, gain-peak frequency (kHz) | 204.82 to 213.18 | 208.68 | 208.03 | 208.62 | 208.91 |
-| peak_gain, peak gain (dB) | 10.0 to 11.0 | 10.462 | 10.424 | 10.460 | 10.472 |
-| function_tt, function: response against H(z), worst of 100, 209, 300 kHz (dB) | at most 1.0 | 0.147 | 0.220 | 0.166 | 0.129 |
-| notch_rej, gain at 427.0 kHz below the peak (dB) | at least 35 | 59.1 | 50.8 | 53.5 | 57.5 |
-| notch_rej_mc, the same, worst of 8 mismatch draws (dB) | at least 35 | 57.5 | 42.3 | 50.9 | 56.5 |
-| offset_mc, untrimmed output offset, worst of 16 draws (mV) | at most 15 | 5.68 | | | |
-| branch_gain, test-mode branch gain against the capacitances, worst of 8 branches (%) | at most 0.5 | 0.35 | | | |
-| power, supply power while filtering (mW) | at most 1.0 | 0.584 | (0.512) | (0.527) | (0.781) |
-| stability_ota1, stability_ota2, phase margins (deg) | at least 60 | 65.0, 73.2 | 67.5, 74.9 | 69.0, 75.9 | 63.8, 72.4 |
-| testmode_dc_level (the project's own row): test-mode output ripple, worst branch (% of the step) | at most 5 | 2.2 | | | |
-| model_peak, model against transistors; noise, hd3 (stretch) | | not built yet | | | |
-| logic_bench, logic_reset, flow_drc, slack rows | | not built yet | | | |
+| peak_freq, gain-peak frequency (kHz) | 204.82 to 213.18 | 208.31 | 208.68 | 208.67 | 208.33 |
+| peak_gain, peak gain (dB) | 10.0 to 11.0 | 10.552 | 10.564 | 10.569 | 10.540 |
+| function, response against H(z), worst of 100, 209, 300 kHz (dB) | at most 1.0 | 0.068 | 0.079 | 0.082 | 0.063 |
+| notch_rej, gain at 427.0 kHz below the peak (dB) | at least 35 | 67.1 | 60.5 | 62.4 | 67.2 |
+| notch_rej_mc, the same, worst of 8 mismatch draws (dB) | at least 35 | 64.5 | 56.3 | 60.5 | 62.6 |
+| offset_mc, untrimmed output offset, worst of 16 draws (mV) | at most 15 | 4.97 |  |  |  |
+| branch_gain, test-mode branch gain against the extracted capacitances, worst of 8 branches (%) | at most 0.5 | 0.182 |  |  |  |
+| power, supply power while filtering (mW) | at most 1.0 | 0.835 | (0.733) | (0.753) | (1.061) |
+| stability_ota1, stability_ota2, phase margins (deg) | at least 60 | 77.4, 79.4 | 84.1, 90.7 | 84.1, 84.6 | 74.7, 78.0 |
+| testmode_dc_level (project row): test-mode output ripple, worst branch (% of the step) | at most 5 | 0.45 |  |  |  |
+| hold_gain (project row): held-level error slope (%) | -0.25 to 0.25 | 0.152 | 0.066 | 0.109 | 0.192 |
+| settling (project row): V1, V2 still moving in the last 40 ns (%) | at most 0.06 | 0.0026 | 0.0033 | 0.0142 | 0.0026 |
+| lag_spread (project row): spread of the branches' sampling lags (ns) | at most 0.5 |  | 0.44 |  |  |
 
-Runs: `signoff sim signoff/bagdec.toml BENCH --corner C` (benches response,
-notch, offset, testmode, stability), one bench at one corner, with the
-rows' mismatch draws where a row has them; the whole `signoff run` of CI
-from a clean clone gave the same figures (it ended SIGNOFF OPEN, every miss
-on signoff/pending, the planted fault caught). Power at the other corners,
-in brackets, is printed, not a row there. Every figure of a CI run is in its
-report (build/signoff/bagdec/spec/table.md after `make test`). The power excludes
-the phase generator, which draws nothing in ngspice; the datasheet will add
-the flow's estimate.
+Power is a row at the typical corner only; at the other corners it is
+printed (in brackets), not judged. It excludes the phase generator, which
+draws nothing in ngspice; the datasheet will add the flow's estimate. The
+capacitor array alone (`signoff run signoff/cap_array.toml`: DRC, LVS,
+extraction, ratio error and signal coupling at three corners, its planted
+fault caught) ended SIGNOFF PASS in the same run. The crossings (`make
+crossings`) and the notch over 64 draws at ss_cold (`make notch-mc64`,
+worst draw 56.25 dB) are recorded in doc/notes.md with their runs.
 
 ## Tools
 
@@ -122,8 +127,9 @@ array and extraction are a fixed point (doc/design.md, "Capacitor array").
 
 ## Status
 
-The whole circuit works at every corner on transistors with a schematic
-capacitor array. Not built yet, and listed in signoff/pending: the drawn and
-extracted array, the model and its bench, the noise bench, the logic's
-self-checking bench, reset test and flow, three of the four planted faults,
-the crossings, and the datasheet.
+The whole circuit meets every built row at every corner and mismatch draw
+with its capacitor array drawn and extracted; the array alone is signed off.
+Not built yet, and listed in signoff/pending: the model and its bench, the
+noise bench, the logic's self-checking bench, reset test and flow, two of
+the four planted faults, and the datasheet. Not met: CI's budget of 180
+CPU-minutes (a clean-clone run took 208.9).
