@@ -73,7 +73,7 @@ time or a document is.
    * - R10
      - CI time: the rows imply 220-400 CPU-minutes at the estimated speed.
      - low
-     - A short notch bench, eight parallel test-mode points, faults at their cheapest rows; ngspice's XSPICE trtol at 2; the offset run cut to 15 us. Still over: 208.9 CPU-minutes on a clean clone of 203e35d, listed on signoff/pending (ci_cpu_minutes).
+     - A short notch bench, eight parallel test-mode points, faults at their cheapest rows; ngspice's XSPICE trtol at 2; the offset run cut to 15 us. A clean clone of c701c13: 21.6 min wall, 153.6 CPU-minutes (203e35d before the cut: 208.9).
      - Seconds per simulated microsecond and the CI run's CPU-minutes in doc/notes.md ("Simulation speed").
    * - R11
      - Kind models passes rows simulated on a schematic array with only a note.

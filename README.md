@@ -131,5 +131,5 @@ The whole circuit meets every built row at every corner and mismatch draw
 with its capacitor array drawn and extracted; the array alone is signed off.
 Not built yet, and listed in signoff/pending: the model and its bench, the
 noise bench, the logic's self-checking bench, reset test and flow, two of
-the four planted faults, and the datasheet. Not met: CI's budget of 180
-CPU-minutes (a clean-clone run took 208.9).
+the four planted faults, and the datasheet. A clean-clone CI run of c701c13 took 153.6
+CPU-minutes (budget 180, aim 150).

@@ -281,7 +281,8 @@ were not separated.
 Not tried in time: one transmission gate with a multiplier in place of
 the equal copies of each top-plate switch (about 36 of the 520 MOS), and
 starting the test mode's integrators at their first level. The CPU budget
-stays on signoff/pending (ci_cpu_minutes) with its best figure.
+stood at 208.9 CPU-minutes; the clean-clone run of c701c13 with the cut offset
+run took 21.6 minutes of wall time and 153.6 CPU-minutes, within it.
 
 ## OTA, bias and stability bench: design notes
 
