@@ -1,8 +1,4 @@
-# bagdec: build, simulate and test.
-#   make          netlists, phase table, d_cosim library, layouts (everything from source)
-#   make sim      the decimator at typical: response, notch, offset; prints its table
-#   make test     every test: pytest, then signoff run on each configuration in signoff/
-#   make crossings  block benches and two whole-circuit benches at the crossings, once, outside CI
+# bagdec: build, simulate and test
 SHELL := bash
 PY    ?= python3
 CELLS := ota bias tg phdrv cap_array

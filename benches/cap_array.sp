@@ -1,10 +1,4 @@
 cap_array: capacitance matrix of the array, one port driven at a time
-* Each port has its own source at 0 V; a run puts 1 V of AC on one of them and
-* writes every source's current, so row_PORT holds that port's row of the
-* matrix (the substrate is the extraction's ground). benches/cap_array_post.py
-* turns the rows into each capacitor's value and its stray coupling.
-* A copy of each trim stands alone, so that its value at this corner can be
-* taken off the top plate's total.
 xarr x0_t x0_b x1_t x1_b x2a_t x2a_b x2b_t x2b_b x3a_t x3a_b x3b_t x3b_b y0_t y0_b y1_t y1_b y2a_t y2a_b y2b_t y2b_b
 + y3a_t y3a_b y3b_t y3b_b a_t a_b b_t b_b c_t c_b d_t d_b e_t e_b dm_t dm_b vss cap_array
 

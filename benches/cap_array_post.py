@@ -1,8 +1,4 @@
-"""Figures of benches/cap_array.sp (meas.capmatrix): each capacitor's value
-against its unit count and the stray capacitance on its plates, from the
-rows of the capacitance matrix and the trims measured alone in
-$SIGNOFF_DIR. Unit counts come from model/counts.json, as the array's
-generator reads them."""
+"""Figures of benches/cap_array.sp: each capacitor against its unit count, and the stray capacitance on its plates."""
 
 import os
 import sys

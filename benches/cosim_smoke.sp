@@ -1,17 +1,4 @@
 bagdec phasegen smoke bench: the phase generator alone in ngspice (d_cosim, Verilator)
-* The phase generator (rtl/phasegen.sv through rtl/phasegen_cosim.sv, built
-* by scripts/build_cosim.sh) from a 7.68 MHz clock with 1 ns edges through
-* 50 Ohm. Reset is released in the low half of the 4th clock period; the
-* next rising edge, at t0 = 4 tclk, starts slot 0 of the first 32-slot cycle
-* (as in tb/phase_dump.sv). Cycle 1 (the second) is read in normal
-* operation; test mode with bsel = 2 (the X2 pair) is set during cycle 2 and
-* cycle 4 is read.
-* Figures (slots of 65.1 ns, 0-31 in the cycle):
-*   <phase>_start, <phase>_width   first pulse of the phase in the cycle read
-*   osel_normal, osel_test         osel in each mode (0 or 1)
-*   x1_d_test_max                  x1_d's peak in test mode (it stays open: 0)
-*   edge_delay_ns                  clock edge (mid-swing) to x0_gf (mid-swing)
-* Run outside the sign-off: scripts/run_deck.sh benches/cosim_smoke.sp DIR
 
 .param vdd=1.8
 .param tclk={1/7.68e6}

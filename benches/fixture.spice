@@ -1,16 +1,4 @@
-* bagdec bench fixture: the whole circuit as the specification's benches
-* drive it. Every analog block is transistors (netlist/bagdec.spice); the
-* phase generator runs as its RTL through d_cosim (netlist/phasegen.spice,
-* model `phasegen_cosim`, defined in each deck because its library path
-* needs $ROOT).
-*   vsig -> 1 kOhm -> vin: the signal source and its impedance
-*   clock 7.68 MHz, 1 ns edges, through 50 Ohm; reset released at 200 ns,
-*     so slot 0 of the first period starts at the rising edge at 260.4 ns
-*   agnd from vdd/2 through 50 Ohm; ibias 10 uA from vdd
-*   vout loaded by the next stage: a kit transmission gate, closed in E
-*     (phase c_t), onto 1 pF of kit MIM, plus 0.2 pF of wire on vout
-* tm and bsel0..2 are logic levels from the deck. The next stage's phase
-* driver has its own supply, vddb, so that i(vdd) is the decimator's alone.
+* bagdec bench fixture: source, clock, supplies and the next stage around the whole circuit
 .subckt fixture vsig tm bsel0 bsel1 bsel2 vout vdd vddb vss
 .param tclk={1/7.68meg}
 rsrc vsig vin 1k

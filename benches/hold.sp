@@ -1,19 +1,4 @@
 bagdec hold: held-level error of the output sample-and-hold against level
-* Five copies of the output path, one for each level of V1 (agnd -0.25,
-* -0.1, 0, +0.1, +0.25 V), and two more at agnd -+0.1 V whose next stage
-* stays closed, which show the hold alone. Each copy has its own OTA1 in its
-* E configuration (D, E and C on vg, X0 to agnd, A tracking on v1 through
-* its top-plate switch), held at the level by a DC path from out to vg and
-* the non-inverting input on the level. The hold is netlist/outsh.spice,
-* loaded by the next stage as benches/fixture.spice has it (a kit tg closed
-* in E onto 1 pF of kit MIM, 0.2 pF of wire). The phases come from sources
-* of the dac_bridge's shape through phase drivers; the output, A and the
-* next stage track in slots 9-15 for three periods.
-* Prints for copy k: hold_err_k_mv, vout in mid-O (slot 4.5) less V1 just
-* before the switches open, and ns_err_k_mv, the same for the next stage's
-* sample; the slope of each from agnd -0.1 V to +0.1 V (the test mode's
-* step) in percent: hold_gain_err_pct, ns_gain_err_pct, and
-* hold_alone_gain_err_pct from copies 6 and 7.
 
 .param vdd=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

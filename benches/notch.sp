@@ -1,9 +1,4 @@
 bagdec notch: rejection at 427.0 kHz against the peak, transistors
-* 209 kHz (0.16 Vpp, the input limit at the peak) for four cycles (to
-* 19.1 us), then 427.0 kHz alone (0.4 Vpp) to 50 us. Not a two-tone run: 418 kHz,
-* next to the notch, is 209 kHz's second harmonic (architecture, sign-off
-* layout). Each gain is fitted in its own segment after 10 us (209 kHz) and
-* 15 us (427 kHz) of settling; benches/notch_post.py prints notch_rej_db.
 .param vdd=1.8
 .param tm=0 bsel=0
 .include $ROOT/benches/stimulus.spice

@@ -1,10 +1,4 @@
-"""notch_rej_db of benches/notch.sp (meas.notch_rejection): the gain of
-209 kHz, fitted from 10 us to the end of its four cycles, over the gain of
-427.0 kHz, fitted from 15 us after it starts to the end of the run.
-
-Reads $SIGNOFF_DIR/notch.dat: v(vsig), v(vout), v(xfix.p_mux). The input
-amplitudes are fitted on the source in each segment.
-"""
+"""notch_rej_db of benches/notch.sp."""
 
 import os
 import sys

@@ -1,6 +1,4 @@
-"""vos_mv of benches/offset.sp (meas.offset_mv): |vout - agnd| averaged
-over the whole output periods from 10 us to the end of the run (four). Reads
-$SIGNOFF_DIR/offset.dat: v(vout), v(xfix.agnd), v(xfix.p_mux)."""
+"""vos_mv of benches/offset.sp."""
 
 import os
 import sys

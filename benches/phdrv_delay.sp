@@ -1,25 +1,4 @@
 bagdec phdrv: turn-on and turn-off delays of the phase driver
-* The phase is an ideal source with 1 ns linear edges (0 / vdd), the shape of
-* the phase generator's dac_bridge outputs (netlist/phasegen.spice); the
-* bridge itself is in benches/phdrv_speed.sp. Two drivers (drv = 1) run from
-* it:
-*   heavy: two tg of the largest size in netlist/bagdec.spice (Y0's switches:
-*          wn 12.3 um, wp 24.6 um)
-*   light: one tg of the smallest legal size (wn 0.84 um, wp 1.68 um)
-* each with 20 fF of wire on en and on en_b. A gate is taken as off when en
-* has fallen below vdd/2 and en_b has risen above it, and as on at the first
-* of en rising above / en_b falling below vdd/2 (both conservative for a
-* signal near agnd). Delays are from in crossing vdd/2.
-* Corners: run by signoff sim with a corner of signoff/bagdec.toml or of
-* crossings/bagdec.toml; a plain run (scripts/run_deck.sh) is tt at 27 C.
-* Prints:
-*   toff_heavy_ns, toff_light_ns   in falling to the gate off
-*   ton_heavy_ns, ton_light_ns     in rising to the gate on
-*   bbm_ns      earliest turn-on less latest turn-off (break-before-make gap)
-*   skew_off_ns, skew_on_ns        en less en_b crossing times, heavy load
-*   e_cycle_pj  supply energy of the heavy driver for one on-off cycle
-*   idle_hi_na, idle_lo_na   the heavy driver's supply current, in settled
-*               high (40-60 ns) and low (110-130 ns)
 
 .param vdd=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -1,24 +1,4 @@
 bagdec phdrv: simulation cost of the phase driver array
-* The cost the phase drivers add to a whole-circuit transient. The 49 drivers
-* of the whole circuit (the 48 of netlist/bagdec.spice and the next stage's
-* of benches/fixture.spice), drv = 1, each loaded as there: one or two tg of
-* the widths of netlist/bagdec.spice (two where one phase closes both plates'
-* switches: the d phases, c_g, and osel's select pair), plus 20 fF of wire on
-* en and on en_b. Both sides of every tg sit on agnd (an ideal vdd/2), so the
-* load is the gates alone and the cost is the drivers'. The phases come from
-* the phase generator through d_cosim as in benches/fixture.spice (7.68 MHz
-* clock, 1 ns edges, through 50 Ohm; reset released at 200 ns; tm = 0).
-* Corner tt, 1.8 V, 27 C.
-* Prints:
-*   s_per_us   wall seconds of the transient per simulated microsecond,
-*              timed inside the deck around the `tran` line alone (the .lib
-*              load is not in it)
-*   points     time points of the transient (rusage's figures follow it in
-*              the log: accepted and rejected points, CPU seconds)
-*   e_us_pj    supply energy a microsecond of the driver array, from 2 us on
-* Build the phase generator first (scripts/build_cosim.sh); run with
-* scripts/run_deck.sh benches/phdrv_speed.sp DIR, DIR holding a .spiceinit
-* with `set ngbehavior=hsa`.
 
 .param vdd=1.8
 .param tclk={1/7.68meg}

@@ -1,15 +1,4 @@
 bagdec response: seven tones through the whole decimator, transistors
-* The specification's benches: tones through a 1 kOhm source, 1 ns clock
-* edges, each stage loaded by the next (benches/fixture.spice).
-* Tones 100, 189, 199, 209, 219, 229, 300 kHz, 16 mV each, phases chosen so
-* that the sum stays within 0.16 Vpp (0.157 V over its whole 1 ms period),
-* so the peak tone meets the input limit of the design review's R5. 20 us
-* to settle (the loop decays by 1e-4 in 21 us), 50 us measured.
-* benches/response_post.py reads resp.dat: the held output once an output
-* period, the source, the output track phase and the supply current; it
-* prints peak_freq_khz, peak_gain_db, resp_err_db and power_mw. From
-* settle.dat (V1, V2 and two phases that end E and O) it prints the
-* settling of V1 and V2 at the end of each phase, settle_*_pct.
 .param vdd=1.8
 .param tm=0 bsel=0
 .include $ROOT/benches/stimulus.spice

@@ -1,16 +1,4 @@
-"""Figures of benches/response.sp: peak_freq_khz, peak_gain_db, resp_err_db
-(meas.response_figures, design review R5) and power_mw (supply power of
-the decimator, i(vdd); the bench's next stage has its own supply).
-
-Reads $SIGNOFF_DIR/resp.dat: v(vsig), v(vout), v(xfix.p_mux), i(vdd). The
-input's complex amplitudes are fitted on the source itself, so the deck's
-tone table is the only one. The output is read from the first output
-period that starts after 20 us of settling.
-
-From settle.dat (V1, V2, p_c_t that ends E, p_a_d that ends O) it prints
-the settling of V1 and V2 at the end of E and of O over the same periods
-(meas.settling_figures): settle_pct and its four parts.
-"""
+"""Figures of benches/response.sp: peak, response error, power and settling."""
 
 import os
 import sys

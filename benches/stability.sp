@@ -1,27 +1,4 @@
 * bagdec stability: loop gain and phase margin of OTA1 and OTA2 in their charge-transfer configurations
-*
-* The whole switched network as built, frozen in one slot: the capacitor array cell, every branch,
-* the balance dummy, the loop's A and C switches, the output hold and the next stage of
-* benches/fixture.spice, each switch a kit tg with the widths of netlist/bagdec.spice
-* (benches/params.spice) and its gate held on or off as the phase table has it in that slot of
-* period 0. Both OTAs and their bias block run in every copy. Five copies:
-*   s4   O, slots 1-7: X1, X2b, X3a, A deliver; X2a tracks; C on agnd
-*   s12  E, slots 10-15: X0, Y0 deliver; C between v2 and vg1; A, the hold and the next stage on v1
-*   s0, s8, s9   the slots between: nothing delivers, X0 and Y0 flip in slot 9
-* vin comes through the source's 1 kOhm; agnd is ideal.
-*
-* DC: the virtual grounds see only capacitors, so each OTA has a DC-only feedback path, an
-* inductor from out to vg (a short at DC, open above a few Hz); an output more than 50 mV from
-* agnd at the operating point prints an error line and no pm figure.
-*
-* Loop gain: Middlebrook's double injection at each OTA's inverting input, a voltage source vi
-* (vg side to OTA pin side) and a current source ii into vg; two AC runs for each OTA:
-*   voltage run:  Tv = -v(vg) / v(pin)
-*   current run:  Ti = i(vg side) / i(pin side), the two parts of the injected current
-*   T = (Tv*Ti - 1) / (Tv + Ti + 2)
-* PM = 180 + phase(T) where |T| falls through 1. pm1_deg and pm2_deg are the worse of O (s4) and
-* E (s12) for each OTA, the charge-transfer loops; pm1_idle_deg and pm2_idle_deg the worst of the
-* slots between.
 
 .param vdd=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

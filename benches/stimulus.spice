@@ -1,6 +1,4 @@
 * bagdec whole-circuit benches: the circuit, its supplies and test-mode levels
-* A deck sets .param tm (0 or 1) and bsel (0-7), drives vsig (agnd's level
-* plus its signal) and includes this file.
 .include $ROOT/netlist/phasegen.spice
 .include $ROOT/netlist/bagdec.spice
 .include $ROOT/benches/fixture.spice

@@ -1,9 +1,4 @@
 bagdec tg: capacitance of an off switch at node a, per um of wn and of wp
-* The PCTSC's top plate sits on node a of its f switch (the shared middle
-* drain), which is off while the plate floats. This deck fits that node's
-* capacitance to agnd as c0 + cn wn + cp wp (fF, widths in um) from three
-* switches, the gates off and both nodes at agnd; model/design.py types in
-* the tt figures for the PCTSC's Ct. Corner: the .lib section, vdd, .temp.
 .param vdd=1.8
 .temp 27
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

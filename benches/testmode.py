@@ -1,25 +1,4 @@
-"""Test-mode bench: one branch's signed DC gain against its capacitor ratio.
-
-Run by the sign-off once for each corner and each point of `branch`
-(SIGNOFF_BRANCH, 0-7: X0..X3, Y0..Y3). With tm = 1 and bsel = branch only
-that branch switches. The source steps from agnd - 0.1 V to agnd + 0.1 V
-at 25 us; vout is averaged over the last four whole output periods before
-the step and before the end (50 us), the loop having decayed by 1e-4 in
-21 us. The expected gain is computed from the capacitances of cap_array as
-$SIGNOFF_NETLIST gives them (meas.branch_gains; signed, design review R3),
-a PCTSC's (branches 0 and 4) with the Ct of its top-plate net, measured
-on this very netlist at this corner before the run (top_plate_cts, in its
-own ct.sp).
-
-Prints branch_err_pct, the gain measured and expected, ripple_pct, and for
-a PCTSC ct_x0_ff and ct_y0_ff. ripple_pct is the spread (largest less
-smallest) of vout's means over each slot of the last four periods, as a
-share of the output step. vout is held outside
-slots 12-15, so a tester reading it as a DC level sees the level that the
-ratio sets, although V1 itself moves within a period when Y0 alone
-switches (A delivers in O, Y0 in E); slot means leave out the switches'
-nanosecond glitches, which a DC reading does not see either.
-"""
+"""Test-mode bench: one branch's signed DC gain against its capacitor ratio."""
 
 import os
 import subprocess

@@ -1,21 +1,4 @@
 bagdec tg: on-resistance over agnd +-0.3 V, off leakage, junction capacitance
-* Design review R8 and R7. DC on-resistance of a transmission gate over
-* the signal range agnd +-0.3 V (agnd = vdd/2), standard devices against
-* low-threshold ones (both wp = 2 wn, same widths), then the tg cell at the
-* sizes of the smallest and the largest switched capacitor (X1 9 units,
-* Y0 41 units; wn = 0.8 um a unit, wp = 2 wn), its RC through two switches
-* in series, the off leakage of the switch of a 1 pF node (16 units) and
-* the capacitance a switch adds to its nodes, per um of wn.
-* Corners: run by signoff sim with a corner of signoff/bagdec.toml or of
-* crossings/bagdec.toml; a plain run (scripts/run_deck.sh) is tt at 27 C.
-* Prints, per corner:
-*   ron_std_max_kohm_um, ron_lvt_max_kohm_um  worst R_on * wn of the bare pairs
-*   ron_x1_max_ohm, ron_y0_max_ohm            worst R_on of the cell, X1 and Y0 sizes
-*   ron_y0_min_ohm                            best R_on, Y0 size
-*   tau_x1_ns, tau_y0_ns   2 * worst R_on * N * 61.6 fF (two switches in series)
-*   ioff_pa                worst off current out of a held node, 1 pF switch
-*   droop_uv               two such switches on 1 pF over one output period, 1.04 us
-*   cj_a_ff_um, cj_b_ff_um capacitance of an off switch at node a / b, per um of wn
 
 .param vdd=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -1,17 +1,4 @@
-# cap_array layout: run in Magic (sky130A) from the output folder, see the Makefile.
-#
-# Each column of units faces a top-plate channel on one side and a
-# bottom-plate channel on the other; the sides alternate, so a channel holds
-# top-plate routes (metal 4) or bottom-plate routes (metal 3), never both.
-# The top plates of a vertical run of one capacitor are joined by a metal 4
-# spine over the run itself, which leaves one exit and one track a run. A
-# run's track sits farther out the farther north the run is, so no exit
-# crosses another track; a dummy run ties to the vss rail beside it and
-# needs none. Top tracks meet their buses south of the array (the side
-# facing the switches), the PCTSC buses nearest, and bottom tracks north of
-# it; on both sides a vss plane keeps the buses apart from the tracks that
-# cross them. Every top-plate route runs between vss guards, so that no two
-# top plates see each other: a floating top plate follows vin.
+# cap_array layout, run in Magic (sky130A) from build/layout by make layout
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set keys {x0 x1 x2a x2b x3a x3b y0 y1 y2a y2b y3a y3b a b c d e dm}

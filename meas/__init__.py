@@ -1,19 +1,4 @@
-"""Measurement code of bagdec: figures of the benches from ngspice output.
-
-    read_wrdata, read_run   ngspice wrdata files; a bench's own in its run folder (wrdata.py)
-    tone_fit, held_samples, window_mean, whole_periods,
-    crossings, period_start                                 (record.py)
-    response_figures, peak_from_gains, notch_rejection, sin_phasor
-                                                            (response.py)
-    offset_mv, dc_step_gain, power_mw                       (dc.py)
-    branch_gains, cap_array_caps, expected_branch_gains,
-    top_plate_ct                                            (testmode.py)
-    settling_figures, settling_fraction                     (settling.py)
-    lag: sampling lags of the input branches                (lag.py)
-    print_figures       "name = value" lines, as the benches print them
-
-Every function raises MeasError (a ValueError) on input it can't use.
-"""
+"""Measurement code of bagdec; every function raises MeasError on input it can't use."""
 
 from .dc import dc_step_gain, offset_mv, power_mw
 from .errors import MeasError

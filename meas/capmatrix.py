@@ -1,34 +1,4 @@
-"""The capacitor array's own figures: from a capacitance matrix (the bench
-benches/cap_array.sp) or from the extracted netlist itself.
-
-The bench drives one port of cap_array at a time with 1 V of AC, the others
-and the substrate at AC ground, and writes the source currents of each run
-(`wrdata`: for each source the frequency, real and imaginary part). With
-every port held, the imaginary current of port j while port i is driven
-is j omega C_ij, and port i's own is -j omega times the sum of all its
-capacitances; what is left of that sum past the ports goes to the substrate.
-
-A PCTSC's top plate also carries a trim capacitor to vss, which the matrix
-can't tell from wiring to vss. The bench therefore measures a copy of each
-trim alone at the same corner, and that value is taken off.
-
-Figures, for each capacitor K of CAPS (values in fF, errors in %):
-
-    K_c_ff          K_t to K_b, the MIM units and any wiring between the plates
-    K_ratio_pct     (K_c_ff / units) over the mean of the array's units, less 1
-    K_top_ff        everything else on K_t (vss, substrate, other plates) but
-                    its trim: the wiring part of Ct for X0 and Y0
-    K_trim_ff       the trim, for X0 and Y0
-    K_top_top_ff    the part of K_top_ff to other capacitors' top plates
-    K_top_bot_ff    the part of it to other capacitors' bottom plates
-    K_top_sig_ff    the two together: all that other capacitors put on K_t
-    K_bot_sig_ff    on K_b, from other capacitors' plates, top and bottom
-
-and the worst of them: ratio_err_pct (largest magnitude), signal_ff (largest
-K_top_sig_ff, or K_bot_sig_ff of a PCTSC, whose bottom plate meets the
-virtual ground), top_top_ff, and pctsc_ct_pct (the larger wiring Ct / K of
-X0 and Y0).
-"""
+"""The capacitor array's own figures, from a capacitance matrix or the extracted netlist."""
 
 from pathlib import Path
 

@@ -1,9 +1,4 @@
-"""DC figures: output offset, a DC step's gain, supply power.
-
-Each is a mean over whole output periods (the integral over the window
-divided by its length), so that the clocked ripple of one period counts
-whole and the non-uniform time steps of ngspice weigh right.
-"""
+"""DC figures: output offset, a DC step's gain, supply power."""
 
 import numpy as np
 

@@ -1,9 +1,4 @@
-"""Time-record tools: least-squares tones, held samples, window means.
-
-ngspice's transient steps are not uniform, so every mean over time here is
-the integral over the window divided by its length (trapezoids, with the
-window's ends interpolated), never a plain mean of the samples.
-"""
+"""Time-record tools: least-squares tones, held samples, window means."""
 
 import numpy as np
 

@@ -1,23 +1,4 @@
-"""Frequency response, peak and notch of the decimated output.
-
-The decimator's output y[n] = V1 read at the end of E(n) is H(z) of the
-specification applied to the input sampled at the input instants, the
-latest of which (X0 and Y0 sample it) is the end of O(n) (architecture,
-"Branches and timing"). vout tracks V1 in slots 12-15 of E(n) and holds it
-through O(n+1). Read at a fraction `frac` of period n+1 from its start
-(by default 4.5/16: the middle of slot 4, mid-O and away from the clock
-edges at slot boundaries), y[n] lags its input instant by (0.5 + frac)
-output periods; the tones are
-fitted on the read times less that lag, so that a perfect circuit gives
-G = H, phase included.
-
-Peak (design review R5): the top of H is flat (0.014 dB down at
-204.82 kHz), so the peak can't be read off the largest tone. The measured
-ratio G/H over the five tones 189-229 kHz is fitted by a complex cubic in
-f, and the peak is that of H times the fitted correction, searched in
-185-235 kHz. On H(z) with its poles moved 2% in frequency this finds the
-moved peak within 0.01% (tests/test_meas_response.py).
-"""
+"""Frequency response, peak and notch of the decimated output."""
 
 import numpy as np
 

@@ -1,15 +1,4 @@
-"""Settling of the amplifier outputs at the end of their phases.
-
-For each phase of a record we take the node's step over the phase (its
-value at the phase's end less its value at the end of the phase before)
-and its motion over the last `window` of the phase. A node that settles
-linearly moves by the same share of every step, so the least-squares slope
-of motion against step over many phases is the settling fraction, and the
-intercept is whatever moves regardless of the step (at 125 C the junction
-leakage into the virtual grounds drifts V1 and V2 by about 0.25 mV a
-microsecond). For one exponential of time constant tau that starts T before
-the phase's end, the fraction is exp(-(T - w)/tau) (1 - exp(-w/tau)).
-"""
+"""Settling of the amplifier outputs at the end of their phases."""
 
 import numpy as np
 

@@ -1,36 +1,4 @@
-"""Test mode: each branch's signed DC gain, measured and expected.
-
-Expected gains come from the capacitances of the cell cap_array in a SPICE
-netlist (the whole netlist the sign-off gives, flattened or hierarchical):
-its sky130_fd_pr__cap_mim_m3_1 units are grouped by the port of cap_array
-that their terminal c0 (the top plate) reaches, through any levels of
-subcircuits below cap_array. A unit is (W + 0.15 um)(L + 0.15 um) times
-2 fF/um2 (W, L in um; a value under 1e-3 is taken as metres). A MIM counts
-to capacitor K only when its c1 reaches K_b as well; one from K_t to
-anywhere else (the trim of a PCTSC, to vss) is part of K_t's parasitic.
-Plain capacitors inside cap_array (the parasitics of an extraction) between
-a capacitor's own two plates add to it; the rest are summed apart, for
-each top-plate port they touch.
-
-A PCTSC (X0, Y0) delivers K vin K/(K + Ct), Ct being the capacitance on its
-top plate besides K (doc/design.md, "Branches"): its expected gain uses
-that K_eff. Ct is every capacitance of the top-plate net as simulated, the
-array's wiring, the route and the f switch's junction and overlap alike,
-so it is measured on the netlist itself (top_plate_ct: an AC run with the
-bottom plate driven like the top, so that K carries no current). Plain
-capacitors found on K_t inside cap_array are the fallback when no
-measurement is given. TSI branches and the loop capacitors are insensitive
-to their plates' parasitics.
-
-cap_array's ports, in order: for each capacitor K of CAPS, K_t K_b; then
-vss. They are found by name.
-
-Gains (architecture, test-mode table; design review R3), branch 0-3 the
-X set read at V2, 4-7 the Y set read at V1; a pair (X2, X3, Y2, Y3) counts
-the mean of its two halves:
-    0: -X0/C   1: +X1/C   2: +X2/C   3: +X3/C
-    4: +Y0/A   5: -Y1/A   6: -Y2/A   7: -Y3/A
-"""
+"""Test mode: each branch's signed DC gain, measured and expected."""
 
 import re
 import subprocess

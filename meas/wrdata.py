@@ -1,12 +1,4 @@
-"""Reader of ngspice `wrdata` files.
-
-`wrdata FILE v(a) v(b) ...` writes one row per time point and, for each
-vector, two columns: the scale (time) and the value. The reader is strict:
-a missing or empty file, a row with another number of columns, text that is
-not a number, a scale that differs between the pairs or runs backwards, or
-fewer rows than asked all raise MeasError. A header row (ngspice's
-`set wr_vecnames`) is refused as non-numeric text.
-"""
+"""Reader of ngspice `wrdata` files."""
 
 import os
 from pathlib import Path

@@ -1,27 +1,4 @@
-"""Design calculation of bagdec's capacitor ratios and whole unit counts.
-
-Loop: a T1 biquad with capacitive damping (F = 0), read at OTA1 (V1).
-Design equations from IIR Switched-Capacitor Decimator Building Blocks with
-Optimum Implementation, section IV-A: (13-b) for the loop with B = D = 1,
-(16) for the input branches with a21 = a22 = a2/2, a31 = 0, a32 = a3. The
-V2 swing is then scaled to the V1 swing (equal peak |T1| and |T2|), and V1
-is H(z) itself (architecture, "Loop and capacitor ratios").
-
-Charge polarity used throughout the project: a TSI branch from vin (or from
-V1, for A) is positive, a PCTSC branch is negative, C (V2 to vg1 during E) is
-inverting and E (V2 to vg1, unswitched) is a plain capacitor. With Z the
-input-rate delay and z = Z^2 the output-rate delay,
-
-    X(Z) = -X0 + X1 Z^-1 + X2 Z^-2 + X3 Z^-3      (into vg1, per D)
-    Y(Z) = -Y0 + Y1 Z^-1 + Y2 Z^-2 + Y3 Z^-3      (into vg2, per B)
-    B V2 (1 - z^-1) = A z^-1 V1 + Y vin
-    D V1 (1 - z^-1) = -(C + E - E z^-1) V2 + X vin
-
-which is equation (9-a) with F = 0.
-
-Run as `python3 -m model.design --write model/counts.json` to regenerate the
-committed unit counts.
-"""
+"""Design calculation of bagdec's capacitor ratios and whole unit counts."""
 
 import argparse
 import importlib.util
@@ -285,7 +262,7 @@ def transfer(f, caps):
 
 def scaled_ratios():
     """Ratios scaled for equal peak swing at V1 and V2, normalised to X1 = 1
-    at vg1 and Y2 = 1 at vg2 (the architecture's table)."""
+    at vg1 and Y2 = 1 at vg2."""
     c = loop_ratios()
     f = np.linspace(1e3, hz.FS_OUT - 1e3, 20000)
     t1, t2 = transfer(f, c)
@@ -415,7 +392,7 @@ def search_counts(n1, n2, wiring_ff=None, span=2, chunk=100000):
 
 def balance_dummy(counts):
     """Units of the dummy that samples vin at the end of E, so that vin sees
-    the same capacitance at both kinds of instant (design review R7).
+    the same capacitance at both kinds of instant.
 
     End of O: X0, Y0, X2 (one of its pair), Y2 (one of its pair).
     End of E: X1, Y1, X3 (one of its pair), Y3 (one of its pair), dummy.

@@ -1,14 +1,4 @@
-"""The target transfer function of bagdec and its optimum polyphase form.
-
-H(z) of the specification, at the input rate fs = 1.92 MHz:
-
-    H(z) = (1 - z^-1)(1 - 0.344887 z^-1 + z^-2) / (1 - 1.213774 z^-1 + 0.624551 z^-2)
-
-Optimum polyphase decimation by M = 2 (IIR Switched-Capacitor Decimator
-Building Blocks with Optimum Implementation, section III-A, equation (8)):
-numerator and denominator are multiplied by D(-z), so that the denominator
-holds only even powers of z^-1 and its loop can run at the output rate.
-"""
+"""The target transfer function H(z) and its optimum polyphase form."""
 
 import numpy as np
 
@@ -16,11 +6,11 @@ FS_IN = 1.92e6          # input sampling rate, Hz
 M = 2                   # decimation factor
 FS_OUT = FS_IN / M      # output rate, Hz
 
-# Coefficients in ascending powers of z^-1 (specification, "The product").
+# coefficients, ascending powers of z^-1
 NUM = np.polymul([1.0, -1.0], [1.0, -0.344887, 1.0])
 DEN = np.array([1.0, -1.213774, 0.624551])
 
-NOTCH_HZ = 427.0e3      # the specification's notch frequency
+NOTCH_HZ = 427.0e3
 
 
 def response(f, num=NUM, den=DEN, fs=FS_IN):

@@ -1,30 +1,9 @@
-* bagdec: second-order switched-capacitor bandpass-notch decimator, SKY130.
-* 1.92 MHz in, 960 kHz out; optimum polyphase structure (IIR
-* Switched-Capacitor Decimator Building Blocks with Optimum Implementation,
-* sections III and IV-A) with TSI and PCTSC input branches at the input
-* rate and a T1 biquad loop at the output rate. doc/design.md gives every
-* net, plate and phase; rtl/phasegen_pkg.sv is the phase table.
-*
-* Ports: vin vout agnd ibias, the 47 logic phases p_* from the phase
-* generator (0 / vdd) in the order of the phase table's fields, osel, vdd,
-* vss. agnd comes from outside (vdd/2 through its source) and is decoupled
-* here.
-*
-* Input branch widths (design notes, "Input branches: lags, switch sizes
-* and Ct"): every branch samples with the same lag, so that a tone sees one
-* delay through every coefficient. At ss_cold each top-plate switch gives
-* R_on(agnd) (K + Ct) = 2.7 ns and each bottom-plate switch
-* R_on(agnd + 0.05 V) (K + Cb) = 1.2 ns, each from the switch's own R_on at
-* its own width (scripts/size_branches.py; R_on * wn moves by up to 2x
-* between 1 and 20 um there). wnt, wnf: the width of one top-switch copy.
+* bagdec: switched-capacitor bandpass-notch decimator, 1.92 MHz in, 960 kHz out
 .include branches.spice
 .include loop.spice
 .include outsh.spice
 
-* Estimated load of a route from the array to its switches: len um of a
-* 0.3 um wire to substrate, the kit's layer capacitances (sky130A.tech:
-* metal 3 12.37 aF/um2, 40.99 aF/um fringe; metal 4 8.42 aF/um2,
-* 36.68 aF/um).
+* estimated route loads, 0.3 um wide (sky130A.tech area and fringe capacitance)
 .subckt wire_m3 n vss len=30
 c1 n vss {(len*0.3*12.37 + 2*(len+0.3)*40.99)*1e-18}
 .ends wire_m3
@@ -42,7 +21,7 @@ c1 n vss {(len*0.3*8.42 + 2*(len+0.3)*36.68)*1e-18}
 + p_a_te p_a_tl p_a_d p_c_t p_c_b p_c_g p_dm_v p_dm_g p_mux
 + osel vdd vss
 
-* ---- phase drivers: each logic phase to a gate pair, fast off, late on ----
+* ---- phase drivers ----
 xd_x0_f   p_x0_f   s_x0_f   s_x0_f_b   vdd vss phdrv
 xd_x0_gv  p_x0_gv  s_x0_gv  s_x0_gv_b  vdd vss phdrv
 xd_x0_gf  p_x0_gf  s_x0_gf  s_x0_gf_b  vdd vss phdrv
@@ -92,8 +71,8 @@ xd_dm_g   p_dm_g   s_dm_g   s_dm_g_b   vdd vss phdrv
 xd_mux    p_mux    s_mux    s_mux_b    vdd vss phdrv
 xd_osel   osel     s_osel   s_osel_b   vdd vss phdrv
 
-* ---- capacitor array: one port a plate (doc/design.md) ----
-* D: vg1-v1, E: vg1-v2, B: vg2-v2 wired; dummy top on agnd
+* ---- capacitor array ----
+* D, E and B are wired; the dummy's top plate is on agnd
 xcap x0_t x0_b x1_t x1_b x2a_t x2a_b x2b_t x2b_b x3a_t x3a_b x3b_t x3b_b
 + y0_t y0_b y1_t y1_b y2a_t y2a_b y2b_t y2b_b y3a_t y3a_b y3b_t y3b_b
 + a_t a_b vg2 v2 c_t c_b vg1 v1 vg1 v2 agnd dm_b vss cap_array
@@ -130,18 +109,14 @@ xby3a y3a_t y3a_b vin agnd vg2 s_y3a_te s_y3a_te_b s_y3a_tl s_y3a_tl_b
 xby3b y3b_t y3b_b vin agnd vg2 s_y3b_te s_y3b_te_b s_y3b_tl s_y3b_tl_b
 + s_y3b_d s_y3b_d_b vdd vss tsi3 wnt=4.28 wpt=0.84 wnl=17.68 wpl=35.36 wnd=4.20 wpd=8.40
 
-* ---- balance dummy: tracks vin in E so both instants load vin alike ----
-* its vin switch follows the bottom-plate rule, so that vin sees the same
-* capacitance through it as through a branch
+* ---- balance dummy ----
+* its vin switch is sized by the bottom-plate rule, so vin sees a branch's load
 xdmv dm_b vin  s_dm_v s_dm_v_b vdd vss tg wn=13.51 wp=27.02
 xdmg dm_b agnd s_dm_g s_dm_g_b vdd vss tg wn=3.00 wp=6.00
 
 * ---- routes from the array to the switches ----
-* The top-plate ports are on metal 4 at the array's south edge and the
-* bottom-plate ports on metal 3 at its north edge, so the top-plate switches
-* sit in a row below the array and the bottom-plate ones in a row above it:
-* 20 um of metal 4 to a top plate, 20 um of metal 3 to a bottom plate.
-* x0_t and y0_t are part of the PCTSC's Ct
+* top plates leave south on metal 4, bottom plates north on metal 3; on
+* x0_t and y0_t the route is part of the PCTSC's Ct
 xrt_x0  x0_t  vss wire_m4 len=20
 xrb_x0  x0_b  vss wire_m3 len=20
 xrt_x1  x1_t  vss wire_m4 len=20
@@ -181,7 +156,7 @@ xloop vg1 v1 vg2 v2 agnd a_t a_b c_t c_b
 * ---- output sample-and-hold ----
 xout v1 v2 vout s_osel s_osel_b s_mux s_mux_b vdd vss outsh
 
-* ---- agnd decoupling: 4 x 5.0 pF kit MIM, (50 + 0.15)^2 um2 x 2 fF/um2 ----
+* ---- agnd decoupling, 4 x 5.0 pF ----
 xdc1 agnd vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 xdc2 agnd vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 xdc3 agnd vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50

@@ -1,10 +1,8 @@
-// bagdec phase generator: switch phases of the decimator from a 7.68 MHz clock.
-//
-// The phase table is phasegen_pkg::phase_row; this module only counts slots
-// and gives each output its value on both clock edges, glitch-free, as the
-// exclusive-or of a rising-edge and a falling-edge register (only one of the
-// two changes at a time). Reset (rst_n low, asynchronous) opens every switch.
-// tm and bsel are configuration inputs, taken at a rising edge.
+// bagdec phase generator. It counts half-clock slots of a 7.68 MHz clock and
+// drives every switch phase of the decimator from the phase table in
+// phasegen_pkg. Each output is the XOR of a rising-edge and a falling-edge
+// register, so it changes glitch-free on either edge. An asynchronous reset
+// opens every switch, and tm and bsel are taken at a rising edge.
 
 module phasegen
   import phasegen_pkg::*;

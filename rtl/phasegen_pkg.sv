@@ -1,25 +1,4 @@
-// bagdec phase generator: the phase table, the one place where it is kept.
-//
-// The 7.68 MHz clock gives 16 half-clock slots a 960 kHz output period:
-// slots 0-7 are phase O, slots 8-15 phase E. Two output periods make one
-// 32-slot cycle, because X2, X3, Y2, Y3 are pairs used on alternate periods.
-// Slot s starts at a rising clock edge when s is even, a falling one when odd.
-// Input sampling instants lie at the start of slot 8 (end of O) and slot 0
-// (end of E). At an instant the switch on the agnd/virtual-ground side of a
-// sampling capacitor opens first (bottom-plate sampling); the vin-side
-// switch opens one slot later. No branch reconnects to vin in the slot
-// before an instant. Break-before-make between switches that change at one
-// edge is made by the phase drivers (phdrv), not here.
-//
-// Branches (architecture, "Branches and timing"), with Z one input period:
-//   X0, Y0  PCTSC, -Z^0: track vin in O(n), flip in slot 9, deliver E(n)
-//   X1, Y1  TSI,   +Z^-1: track in E(n-1), deliver O(n)
-//   X2, Y2  TSI pair a/b, +Z^-2: track in O(n-1), hold, deliver O(n)
-//   X3, Y3  TSI pair a/b, +Z^-3: track in E(n-2), hold, deliver O(n)
-// Field names: _te top plate to agnd (tracking, opens at the instant),
-// _tl bottom plate to vin or V1 (tracking, opens a slot later), _d both
-// delivery switches; PCTSC: _f top plate to agnd, _gv bottom plate to vin,
-// _gf bottom plate to agnd (flip), _gd bottom plate to the virtual ground.
+// bagdec phase table: the switch states of every slot
 
 package phasegen_pkg;
 

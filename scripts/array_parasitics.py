@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Write model/array_extracted.json from the extracted netlist of the array
-(build/extracted/cap_array.spice, from `signoff extract
-signoff/cap_array.toml`): each capacitor's units and the capacitance on its
-plates, for the count search (the wiring part of a PCTSC's Ct is its
-top_ff; its trim, trim_ff, the search sizes itself).
-
-usage: python3 scripts/array_parasitics.py [NETLIST] [--write JSON]
-"""
+"""Write model/array_extracted.json from the array's extracted netlist."""
 
 import argparse
 import json

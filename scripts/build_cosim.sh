@@ -1,19 +1,5 @@
 #!/usr/bin/env bash
-# Build the phase generator's d_cosim library from source:
-#   build/cosim/phasegen_cosim.so   (rtl/phasegen_cosim.sv and what it uses)
-# with ngspice's own vlnggen script (Verilator to a shared library), found
-# beside the ngspice on PATH. Benches load the library through
-#   .model phasegen_cosim d_cosim simulation="$ROOT/build/cosim/phasegen_cosim.so"
-#
-# Two things of the installed vlnggen are handled here:
-# - its C++ shim (src/verilator_shim.cpp) tests an output bit as
-#   (topp->name & (1 << i)), an int shift, which is wrong for the bits 32 and
-#   up of a vector wider than 32 (Verilator's 64-bit QData); dout here has
-#   NPH + 1 = 48 bits. A copy with a 64-bit shift is put in build/cosim/src,
-#   which vlnggen finds first ("." leads ngspice's sourcepath).
-# - it names the library after the first argument that ends in ".v"; the
-#   sources end in ".sv", so it writes ".so", renamed here.
-# No -march=native anywhere: vlnggen's flags are -fpic and Verilator's -Os.
+# Build the phase generator's d_cosim library with ngspice's vlnggen
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -40,6 +26,8 @@ mkdir -p "$work/src"
 trap 'rm -rf "$work"' EXIT
 cp "$scripts/src/verilator_main.cpp" "$work/src/"
 cp -r "$scripts/src/ngspice" "$work/src/"
+# The installed shim tests output bits with an int shift, wrong above bit
+# 31 of our 48-bit vector: widen it in a copy, which vlnggen finds first.
 sed 's/(1 << /((uint64_t)1 << /g' "$scripts/src/verilator_shim.cpp" > "$work/src/verilator_shim.cpp"
 n=$(grep -c '(uint64_t)1 << ' "$work/src/verilator_shim.cpp" || true)
 if [ "$n" -lt 4 ] || grep -q '[^)]1 << ' "$work/src/verilator_shim.cpp"; then
@@ -52,6 +40,7 @@ ngspice "$scripts/vlnggen" -- -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
   --top-module phasegen_cosim \
   "$root/rtl/phasegen_pkg.sv" "$root/rtl/phasegen.sv" "$root/rtl/phasegen_cosim.sv" \
   > vlnggen.log 2>&1 || true
+# vlnggen names the library after the first argument ending in .v
 if [ -f .so ]; then mv .so "$lib"; fi
 if [ ! -f "$lib" ] || grep -qE '^%(Error|Warning)' vlnggen.log; then
   grep -E '^%(Error|Warning)' vlnggen.log >&2 || tail -20 vlnggen.log >&2

@@ -1,13 +1,5 @@
 #!/usr/bin/env bash
-# Run each block's shortest bench and two whole-circuit benches at the
-# crossings of crossings/bagdec.toml, JOBS runs at a time (default 2), and summarise.
-#
-#   scripts/crossings.sh [OUTDIR]      (default build/crossings)
-#
-# Each run is `signoff sim crossings/bagdec.toml BENCH --corner C
-# --samples 0 --out OUTDIR/BENCH.C`; its printout goes to OUTDIR/BENCH.C.txt.
-# OUTDIR/summary.txt holds every run's figures and rows. Exits 1 if a run
-# failed or a row was not met, after all have run.
+# Block and whole-circuit benches at the crossings, JOBS at a time
 set -uo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

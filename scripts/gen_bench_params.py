@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Write benches/params.spice: unit counts and switch widths as .param lines.
-
-The block benches build the loads of one amplifier or of the output hold
-from the same figures as the whole circuit, so they read them from this one
-include instead of typing them in. Counts come from model/counts.json
-(nx0 ... nb, ndm); switch widths from the instance lines of
-netlist/bagdec.spice (wn_x0, wp_x0, wnf_x0, wpf_x0, ..., wn_a, wp_a, wn_c,
-wp_c, wn_dm, wp_dm).
-
-    python3 scripts/gen_bench_params.py            write the include
-    python3 scripts/gen_bench_params.py --check    fail if it is out of date
-"""
+"""Write benches/params.spice: unit counts and switch widths as .param lines."""
 
 import argparse
 import json

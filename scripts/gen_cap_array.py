@@ -1,39 +1,4 @@
-"""Generate the capacitor array cell: xschem/cap_array.sch and .sym.
-
-Every unit is its own sky130_fd_pr__cap_mim_m3_1 instance, W = L = 5.4 um
-(c0 the top plate, capm; c1 the bottom plate, metal 3), so that mismatch is
-drawn per unit. The unit counts come from model/counts.json; the ports are
-those of doc/design.md, "Capacitor array": K_t and K_b for each capacitor K
-of KEYS (in that order, t before b), then vss. The cell holds the units
-and the two trim capacitors (one square MIM from each PCTSC top plate to
-vss, side "trim_side_um" in model/counts.json): its wiring comes from the
-extraction of layout/cap_array.tcl.
-
-The placement grid is shared with the layout (layout/cap_array.tcl reads
-`--grid`): a square core of odd side with a ring of dummy units around it
-(plates on vss). The layout joins the top plates of a vertical run of one
-capacitor over the units themselves and routes one track a run, so the
-placement keeps each capacitor in a few long runs. Every centroid is the
-core's centre exactly:
-
-  - one odd capacitor (X0 first, then Y0) takes a run centred on the core's
-    centre in the middle column;
-  - the other odd capacitors pair up, and each pair shares a triangle: three
-    cells whose offsets sum to zero for one, the mirrored three for the
-    other; of the candidates, the one that leaves the fewest runs is kept,
-    but a PCTSC's is two stacked cells and one near the south end, which
-    leaves it the shortest top-plate tracks;
-  - the other PCTSC capacitor holds whole columns next to the middle, and
-    what is left of it the north end of the next column west and the south
-    end of the next column east (short top-plate routes);
-  - everything else is poured in point-symmetric pairs, column by column
-    from the middle outwards.
-
-`--grid` prints the grid (rows top first) and each centroid's offset,
-`--trims` each trim's capacitor and side in um.
-
-usage: python3 scripts/gen_cap_array.py [--grid | --trims]
-"""
+"""Generate the capacitor array cell, xschem/cap_array.sch and .sym, and its placement grid."""
 
 import itertools
 import json
@@ -60,7 +25,7 @@ DUMMY = "dum"
 
 UNIT_W_UM = 5.4            # capm side
 RING = 1                   # rings of dummy units around the core
-MAX_UNITS = 800            # budget of units, dummies included (architecture)
+MAX_UNITS = 800            # dummies included
 TRIM_MIN_UM, TRIM_MAX_UM = 2.0, 9.3     # trim sides the layout has room for
 
 

@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""Write netlist/phasegen.spice: the phase generator as an ngspice subcircuit.
-
-The phase generator is logic (rtl/phasegen.sv) that runs in ngspice as a
-d_cosim model compiled by Verilator (scripts/build_cosim.sh). This script
-reads the field order of the packed struct ph_t from rtl/phasegen_pkg.sv and
-writes the subcircuit around the model:
-
-    .subckt phasegen clk rst_n tm bsel0 bsel1 bsel2 p_<field> ... osel vdd vss
-
-Inputs enter through adc_bridges with their threshold at vdd/2; each output
-leaves through a dac_bridge between vss and vss + vdd with 1 ns edges. vdd
-is the deck's parameter {vdd}: a bridge's levels are model parameters, so
-they follow that parameter and not the voltage of the vdd net.
-
-The d_cosim model itself, `phasegen_cosim`, is defined by the deck that
-includes this file (its library path depends on where the project lies).
-
-    python3 scripts/gen_phasegen_spice.py            write the netlist
-    python3 scripts/gen_phasegen_spice.py --check    fail if it is out of date
-"""
+"""Write netlist/phasegen.spice, the phase generator as an ngspice subcircuit around its d_cosim model."""
 
 import argparse
 import re

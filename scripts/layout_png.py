@@ -1,8 +1,4 @@
-"""Picture of the capacitor array's layout for the datasheet:
-doc/cap_array_layout.png, from build/layout/cap_array.gds.
-
-usage: klayout -zz -r scripts/layout_png.py   (from the project's root)
-"""
+"""Picture of the capacitor array's layout: klayout -zz -r scripts/layout_png.py"""
 
 import pya
 

@@ -1,15 +1,5 @@
 #!/bin/sh
-# Netlist one xschem leaf cell: xschem/CELL.sch (with xschem/CELL.sym) into
-# netlist/CELL.spice, one `.subckt CELL <ports> [params]` ... `.ends`.
-#
-# usage: scripts/netlist_cell.sh CELL
-#
-# The cell is netlisted the way xschem netlists it inside a hierarchy (a
-# one-instance wrapper around CELL.sym), so the port order and the default
-# parameters on the .subckt line are the symbol's. Only the cell's own
-# subcircuit is kept: a leaf holds kit devices only, and a second .subckt
-# is an error. Absolute paths that xschem writes are dropped, so the output
-# depends on the sources alone.
+# Netlist one xschem leaf cell into netlist/CELL.spice
 set -eu
 
 if [ $# -ne 1 ]; then

@@ -1,13 +1,5 @@
 #!/usr/bin/env bash
-# Run an ngspice deck outside the sign-off, in a folder of its own.
-#
-#   scripts/run_deck.sh DECK RUNDIR
-#
-# Copies DECK into RUNDIR with every $ROOT replaced by the project's absolute
-# path (as the sign-off does for its runs), runs `ngspice -b` there, and
-# leaves the copy, RUNDIR/<deck>.log and whatever the deck writes in RUNDIR.
-# Prints the log's "name = value" lines and the wall-clock seconds of the
-# run; exits non-zero if ngspice fails or the log reports an error.
+# Run an ngspice deck outside the sign-off: scripts/run_deck.sh DECK RUNDIR
 set -euo pipefail
 
 if [ $# -ne 2 ]; then

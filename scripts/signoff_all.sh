@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# Runs `signoff run` on each configuration given, prints signoff/pending,
-# and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN (a FAIL,
-# an ERROR, a crash or a missing verdict fails).
+# signoff run on each configuration given, then signoff/pending
 set -uo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build

@@ -1,18 +1,19 @@
 #!/usr/bin/env bash
-# `make sim`: the whole decimator at the typical corner, nominal devices
-# (no mismatch draws), through the sign-off's own simulation of each bench
-# (`signoff sim`, which is not a sign-off), and a table of what it printed.
+# make sim: the decimator's benches at typical, side by side
 set -euo pipefail
 cd "$(dirname "$0")/.."
-benches=(response notch offset testmode stability)
-for b in "${benches[@]}"; do
-  echo "== $b"
-  signoff sim signoff/bagdec.toml "$b" --corner tt --samples 0
-done
+
+benches=(response notch offset testmode stability hold lag)
+out=build/sim
+
+# One signoff sim runs every bench in its own folder under $out/spec and
+# prints each bench's figures as it finishes. It is not a sign-off: nominal
+# devices, no mismatch draws.
+signoff sim signoff/bagdec.toml "${benches[@]}" --corner tt --samples 0 \
+  -j "${JOBS:-$(nproc)}" --out "$out"
+
 echo
-echo "== bagdec at tt (schematic array; signoff sim, nominal devices)"
-for b in "${benches[@]}"; do
-  t="build/signoff/bagdec.sim.$b/spec/table.md"
-  [ -f "$t" ] || { echo "sim_tt: no table from $b" >&2; exit 1; }
-  tail -n +3 "$t"
-done | sort -u | { echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; cat; }
+echo "== bagdec at tt (signoff sim, nominal devices)"
+table="$out/spec/table.md"
+[ -s "$table" ] || { echo "sim_tt: no table in $table" >&2; exit 1; }
+cat "$table"

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Widths of the input branches' tracking switches, for equal sampling lags.
-
-usage: python3 scripts/size_branches.py [--corner C] [T_TOP_NS T_BOTTOM_NS]
-(default ss_cold, 2.7 ns and 1.2 ns). The branches are sized at ss_cold;
-another corner prints the widths that it alone would want, and its
-on-resistance against width.
-"""
+"""Widths of the input branches' tracking switches, for equal sampling lags."""
 
 import json
 import os

@@ -1,11 +1,4 @@
-"""Tests of the design calculation (model/hz.py, model/design.py) and of the
-ideal charge-conservation calculation of the RTL's phase table
-(model/charge.py), against H(z) at known frequencies.
-
-Figures typed in here come from IIR Switched-Capacitor Decimator Building
-Blocks with Optimum Implementation, section IV-A (the modified numerator and
-denominator of (12)), and from the architecture's capacitor table.
-"""
+"""Design calculation and ideal charge calculation against H(z)."""
 
 import copy
 import json
@@ -47,7 +40,7 @@ def test_h_facts():
     assert abs(fp - 208.6e3) < 0.2e3
     assert abs(gp - 10.493) < 0.005
     assert 20 * np.log10(abs(hz.response(hz.NOTCH_HZ))) < -60
-    # gain at 420 / 425 / 430 kHz (architecture, facts of H(z))
+    # gain at 420 / 425 / 430 kHz
     g = 20 * np.log10(np.abs(hz.response([420e3, 425e3, 430e3])))
     assert np.allclose(g, [-24.5, -35.4, -32.3], atol=0.05)
     r, f0, q = hz.pole_facts()
@@ -101,7 +94,7 @@ def test_counts_meet_targets_with_ct(counts, ct):
 def test_notch_with_ct_off_by_half(counts, counts_file):
     """The wiring part of Ct (array, route, switch; the trim is a drawn MIM
     of known value) at 0.5x and 1.5x of its extracted value, both PCTSCs
-    together: the rejection must stay well above the specification's 35 dB."""
+    together: the rejection must stay well above 35 dB."""
     parts = counts_file["ct_ff"]
     for scale in (0.5, 1.5):
         ct = {k: parts[k]["trim"] + scale * (parts[k]["total"] - parts[k]["trim"]) for k in design.PCTSC}
@@ -314,9 +307,8 @@ def test_short_is_found(counts, table):
 
 
 def test_test_mode_y0_moves_v1_within_a_period(counts, table):
-    """The second review's first case: with only Y0 switching, V1 is not a
-    steady level (A delivers in O, Y0 in E, and E couples V2 into vg1); it
-    settles to +Y0/A by slot 12, where the output starts to track."""
+    """With only Y0 switching, V1 is not a steady level (A delivers in O,
+    Y0 in E), but it settles to +Y0/A by slot 12, where the output tracks."""
     rows, _ = table
     net = charge.Network(counts)
     tr = []
@@ -328,8 +320,7 @@ def test_test_mode_y0_moves_v1_within_a_period(counts, table):
 
 
 def test_no_vin_or_agnd_switch_closes_in_the_slot_before_an_instant(counts, table):
-    """Design review R7: nothing reconnects to vin or toggles onto agnd in
-    the half clock period before an input instant (slots 8 and 0)."""
+    """Nothing reconnects to vin or agnd in the slot before an instant."""
     rows, _ = table
     r = rows["normal"]
     net = charge.Network(counts)
@@ -342,8 +333,7 @@ def test_no_vin_or_agnd_switch_closes_in_the_slot_before_an_instant(counts, tabl
 
 
 def test_vin_sees_equal_capacitance_at_both_instants(counts, table):
-    """Design review R7: the capacitance tracking vin just before an
-    instant is the same at the end of O and at the end of E."""
+    """vin carries the same capacitance just before both kinds of instant."""
     rows, _ = table
     r = rows["normal"]
     net = charge.Network(counts)

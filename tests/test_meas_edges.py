@@ -1,5 +1,4 @@
-"""crossings() and period_start(): a known square wave, both edge senses,
-and a record without the edge asked for."""
+"""crossings() and period_start() on a known square wave."""
 
 import numpy as np
 import pytest

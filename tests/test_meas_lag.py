@@ -14,8 +14,7 @@ from model import charge
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = (-0.2, 0.0, 0.2)
 SLOPE = 0.5e6
-# instant slot, first and last delivery slot (architecture, "Branches and
-# timing"; phase table, normal mode)
+# instant slot, first and last delivery slot
 EXPECTED = {"x0": [(8, 10, 15), (24, 26, 31)], "x1": [(0, 1, 7), (16, 17, 23)],
             "x2a": [(8, 17, 23)], "x2b": [(24, 33, 39)], "x3a": [(16, 33, 39)], "x3b": [(0, 17, 23)]}
 EXPECTED.update({"y" + k[1:]: v for k, v in EXPECTED.items()})

@@ -1,7 +1,4 @@
-"""meas.response_figures, peak_from_gains, notch_rejection on held outputs
-made from H(z) itself: the decimated output y[n] at the end of O(n), put on
-vout in slot 12 of E(n) and held for a period, with a spike at every slot
-edge, on uneven time steps like ngspice's."""
+"""meas.response on held outputs made from H(z) itself."""
 
 import numpy as np
 import pytest

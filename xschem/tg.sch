@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {tg: transmission gate of the branch switches (lvt pair)} -120 -240 0 0 0.4 0.4 {}
-T {Sizing rule (equal RC, design review R7): for a capacitor of N units
+T {Sizing rule (equal RC): for a capacitor of N units
 wn = 0.8 um * N, wp = 2 * wn. At ss_cold (ss, 1.62 V, -40 C) the worst
 on-resistance over agnd +-0.3 V is 12.6 kOhm*um / wn (benches/tg_ron.sp),
 so R_on * N * 61.6 fF = 0.97 ns a switch, 1.94 ns for the two in series.

@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the file inputs of tests/test_meas_*.py into tests/cases/:
-
-  cap_array_flat.spice      cap_array as xschem writes it: one X line per
-                            unit (W=5.4 L=5.4 MF=1 m=1), the unit counts of
-                            the design (model/counts.json of this writing),
-                            dummies on vss, wire loads as plain C; a parent
-                            cell that instantiates it
-  cap_array_hier.spice      cap_array as an extraction might: ports in
-                            another order, units inside two levels of
-                            subcircuits, lower-case l= w=, W in metres in
-                            one row, parasitic C lines, a unit of another
-                            size, m=2 on one unit, continuation lines
-  cap_array_*_bad.spice     the hierarchical case garbled: cut before its
-                            .ends, a port renamed, W not a number, no
-                            cap_array at all
-  wr_*.txt                  ngspice wrdata files: good, and each kind of bad
-
-Run from the project's root: python3 tests/cases/gen_meas_cases.py
-"""
+"""Writes the file inputs of tests/test_meas_*.py into tests/cases/."""
 
 from pathlib import Path
 
