@@ -20,9 +20,10 @@ def main():
     fig["power_mw"] = meas.power_mw(t, np.full_like(t, vdd), idd, t0)
     ts, (v1, v2, pct, pad), _ = meas.read_run("settle.dat", 4)
     fig.update(meas.settling_figures(ts, v1, v2, pct, pad, vdd, t0))
+    tones = [f"gain_db_{f / 1e3:g}k" for f in meas.TONES_HZ]
     meas.print_figures(fig, ["peak_freq_khz", "peak_gain_db", "resp_err_db",
                              "resp_phase_err_deg", "power_mw", "settle_pct", "settle_v1_e_pct",
-                             "settle_v2_e_pct", "settle_v1_o_pct", "settle_v2_o_pct"])
+                             "settle_v2_e_pct", "settle_v1_o_pct", "settle_v2_o_pct"] + tones)
 
 
 if __name__ == "__main__":

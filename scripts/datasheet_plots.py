@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Draw the datasheet's curves from a sign-off run's folder."""
+
+import argparse
+import csv
+import glob
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import hz  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+COLORS = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
+MODEL_CSV = "model_response.csv"
+
+
+def printed(path):
+    """The "name = value" lines of a run's log."""
+    if not os.path.isfile(path):
+        sys.exit(f"datasheet_plots: {path} is missing")
+    out = {}
+    for line in open(path):
+        m = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def model_curve(path):
+    with open(path) as fh:
+        rows = list(csv.DictReader(fh))
+    if not rows:
+        sys.exit(f"datasheet_plots: {path} is empty")
+    return (np.array([float(r["freq_hz"]) for r in rows]),
+            np.array([float(r["gain_db"]) for r in rows]))
+
+
+def response_plot(run, out):
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    f = np.linspace(20e3, 480e3, 921)
+    ax.plot(f / 1e3, 20 * np.log10(np.abs(hz.response(f))), color="0.6", lw=3, label="H(z)")
+    for c in CORNERS:
+        fm, gm = model_curve(os.path.join(run, "spec", "model", c, MODEL_CSV))
+        ax.plot(fm / 1e3, gm, color=COLORS[c], lw=1, label=f"model, {c}")
+        tones = printed(os.path.join(run, "spec", "response", c, "run.log"))
+        ft = [(float(k[8:-1]) * 1e3, v) for k, v in tones.items() if re.fullmatch(r"gain_db_[\d.]+k", k)]
+        if not ft:
+            sys.exit(f"datasheet_plots: no tone gains in the response run at {c}")
+        ft.sort()
+        ax.plot([x / 1e3 for x, _ in ft], [y for _, y in ft], "o", mfc="none", color=COLORS[c], ms=5)
+        m = printed(os.path.join(run, "spec", "model", c, "run.log"))
+        ax.plot(m["model_peak_khz"], m["transistor_gain_db"], "s", color=COLORS[c], ms=5)
+    ax.set_xlim(20, 480)
+    ax.set_ylim(-50, 15)
+    ax.set_xlabel("frequency (kHz)")
+    ax.set_ylabel("gain (dB)")
+    ax.grid(True, color="0.9")
+    ax.legend(fontsize=7, loc="lower left")
+    ax.set_title("Response: model (lines), transistor tones (circles, squares)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def notch_plot(run, out):
+    values = os.path.join(run, "spec", "values.csv")
+    if not os.path.isfile(values):
+        sys.exit(f"datasheet_plots: {values} is missing")
+    draws = {c: [] for c in CORNERS}
+    with open(values) as fh:
+        for r in csv.DictReader(fh):
+            if r["row"] != "notch_rej_mc":
+                continue
+            corner = re.split(r"[^a-z_]", r["where"])[0]
+            draws[corner].append(float(r["value"]))
+    if not all(draws.values()):
+        sys.exit("datasheet_plots: values.csv lacks notch_rej_mc draws at some corner")
+    fig, ax = plt.subplots(figsize=(6.4, 3.0), dpi=100)
+    for i, c in enumerate(CORNERS):
+        y = np.array(draws[c])
+        ax.plot(np.full(len(y), i) + np.linspace(-0.15, 0.15, len(y)), y, "o", color=COLORS[c], ms=5)
+    ax.axhline(35, color="tab:red", lw=1, ls="--")
+    ax.text(3.4, 36, "limit 35 dB", fontsize=7, color="tab:red", ha="right")
+    ax.set_xticks(range(len(CORNERS)), CORNERS)
+    ax.set_ylabel("notch rejection (dB)")
+    ax.set_ylim(30, 75)
+    ax.grid(True, axis="y", color="0.9")
+    ax.set_title("Gain at 427.0 kHz below the peak, each mismatch draw", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("run", nargs="?", default=os.path.join(ROOT, "build", "signoff", "bagdec"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "doc"))
+    a = ap.parse_args()
+    response_plot(a.run, os.path.join(a.out, "response.png"))
+    notch_plot(a.run, os.path.join(a.out, "notch_spread.png"))
+
+
+if __name__ == "__main__":
+    main()
