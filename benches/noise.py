@@ -1,20 +1,24 @@
 """Noise bench: in-band output noise, an estimate from .noise plus kT/C.
 
-The switched network of benches/stability.sp, frozen in slot 12 (E, the
-configuration in which V1 is read), runs a .noise at vout, which holds V1
-through the output switch, with the DC-only feedback paths of that deck;
-an OTA output more than 50 mV from agnd at the operating point fails the
-run. The output switch opens at the end of E and samples V1 there, so the
-whole density folds into the output band (meas.noise.band_power with
-fs = 960 kHz). The switched capacitors' kT/C comes from the charge model
-at this corner's temperature, with the capacitances of $SIGNOFF_NETLIST
-(model.ktc).
+Two copies of the switched network of benches/stability.sp, frozen in
+slot 12 (E, in which V1 is read) and slot 4 (O), each with that deck's
+DC-only feedback paths; an OTA output more than 50 mV from agnd at the
+operating point fails the run. Three terms at V1, added as powers:
 
-Prints inband_uvrms (the two terms added as powers), ota_uvrms (folded),
-ota_ct_uvrms (the continuous-time band alone, for comparison), ktc_uvrms
-and each capacitor's ktc_K_uvrms, ktc_plates_uvrms (kT/C with the top
-plates' parasitics counted, for comparison), and the operating-point
-offsets.
+    ota_read     the .noise density at vout, which holds V1 through the
+                 output switch, in E. The switch opens at the end of E and
+                 samples it, so the whole density folds into the band
+                 (meas.noise.band_power with fs = 960 kHz)
+    ota_sampled  each virtual ground's .noise in O and in E, frozen into
+                 the loop as a charge by the capacitors that leave it at
+                 the end of that phase (model.ktc.sampled_noise)
+    ktc          two kT/C a switched capacitor (model.ktc.inband_noise)
+
+The charge model takes the capacitances of $SIGNOFF_NETLIST, scaled by a
+MIM unit measured at this corner, and the corner's temperature.
+ota_ct_uvrms (vout's density in the band alone, unsampled) and
+ktc_plates_uvrms (kT/C with the top plates' parasitics) are printed for
+comparison.
 """
 
 import json
@@ -30,8 +34,14 @@ from model import charge, design, hz, ktc  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STABILITY = os.path.join(ROOT, "benches", "stability.sp")
-SWEEP = "dec 50 10k 10g"
-DENSITY_FILE = "noise_vout.dat"
+SWEEP_HZ = (10e3, 10e9)
+SWEEP = f"dec 50 {SWEEP_HZ[0]:g} {SWEEP_HZ[1]:g}"
+# A plate follows its virtual ground through its switch, whose time
+# constant (1 to 3 ns) sets a pole of 50 to 160 MHz, so vg's noise is
+# counted to 1 GHz; from there to 10 GHz it would add 10 to 15% of its power.
+VG_TOP_HZ = 1e9
+# .noise outputs and their files: the read, and each virtual ground in E and O
+OUTPUTS = {"xe.vout": "vout", "n1e": "vg1_e", "n2e": "vg2_e", "n1o": "vg1_o", "n2o": "vg2_o"}
 OP_LIMIT_V = 0.05
 UNIT_UM = design.GEN.UNIT_W_UM
 
@@ -47,7 +57,11 @@ def frozen_network(path=STABILITY):
 
 
 def deck(header, netlist):
-    return f"""bagdec noise: vout of the switched network frozen in E
+    # each .noise makes two plots, the density (noise1, noise3, ...) and its total
+    runs = "\n".join(f"  noise v({node}) vnin {SWEEP}\n  setplot noise{2 * i + 1}\n"
+                      f"  wrdata {name}.dat onoise_spectrum"
+                      for i, (node, name) in enumerate(OUTPUTS.items()))
+    return f"""bagdec noise: the switched network frozen in E and in O
 .include {header}
 .include {netlist}
 .include {ROOT}/netlist/branches.spice
@@ -59,7 +73,8 @@ def deck(header, netlist):
 
 vdd vdd 0 {{vdd}}
 vagnd agnd 0 {{vdd/2}}
-xe n1 n1 n2 n2 v1 v2 agnd vdd 0 frozen s=12
+xe n1e n1e n2e n2e v1e v2e agnd vdd 0 frozen s=12
+xo n1o n1o n2o n2o v1o v2o agnd vdd 0 frozen s=4
 
 * input of .noise: with vagnd there the analysis stops (too many iterations)
 vnin nin 0 dc 0 ac 1
@@ -73,21 +88,24 @@ xmim mim 0 sky130_fd_pr__cap_mim_m3_1 W={UNIT_UM} L={UNIT_UM}
 .control
 set num_threads=1
 op
-let dv1 = v(v1) - v(agnd)
-let dv2 = v(v2) - v(agnd)
-echo "op_dv1_v = $&dv1"
-echo "op_dv2_v = $&dv2"
-if abs(dv1) > {OP_LIMIT_V} or abs(dv2) > {OP_LIMIT_V}
-  echo "error: an OTA output is more than {OP_LIMIT_V} V from agnd at the operating point"
-else
+let bad = 0
+foreach k e o
+  foreach j 1 2
+    let dv = v(v{{$j}}{{$k}}) - v(agnd)
+    echo "op_dv{{$j}}{{$k}}_v = $&dv"
+    if abs(dv) > {OP_LIMIT_V}
+      echo "error: copy {{$k}}: OTA{{$j}} output $&dv V from agnd at the operating point"
+      let bad = 1
+    end
+  end
+end
+if bad = 0
   alter vmim ac = 1
   ac lin 1 1meg 1meg
   let cmim = -imag(i(vmim))/(2*pi*1e6)*1e15
   echo "mim_unit_ff = $&cmim"
   alter vmim ac = 0
-  noise v(xe.vout) vnin {SWEEP}
-  setplot noise1
-  wrdata {DENSITY_FILE} onoise_spectrum
+{runs}
 end
 .endc
 .end
@@ -103,36 +121,49 @@ def main():
     with open(os.path.join(d, "noise.log"), "w") as log:
         r = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
     text = open(os.path.join(d, "noise.log")).read()
+    names = [f"op_dv{j}{k}_v" for k in "eo" for j in (1, 2)] + ["mim_unit_ff"]
     try:
         if r.returncode != 0:
             raise meas.MeasError(f"ngspice exit {r.returncode}")
         mnoise.check_log(text)
-        fig = {k: mnoise.read_figure(text, k) for k in ("op_dv1_v", "op_dv2_v", "mim_unit_ff")}
-        f, density = mnoise.read_density(os.path.join(d, DENSITY_FILE))
-        ota = mnoise.band_power(f, density, ktc.BAND_HZ, fs=hz.FS_OUT)
-        ota_ct = mnoise.band_power(f, density, ktc.BAND_HZ)
+        fig = {k: mnoise.read_figure(text, k) for k in names}
+        density = {name: mnoise.read_density(os.path.join(d, f"{name}.dat")) for name in OUTPUTS.values()}
+        ota = mnoise.band_power(*density["vout"], ktc.BAND_HZ, fs=hz.FS_OUT)
+        ota_ct = mnoise.band_power(*density["vout"], ktc.BAND_HZ)
+        vg_var = {(f"vg{j}", p): mnoise.band_power(*density[f"vg{j}_{p.lower()}"], (SWEEP_HZ[0], VG_TOP_HZ))
+                  for j in (1, 2) for p in "OE"}
     except meas.MeasError as e:
         sys.exit(f"noise: {e}; see {d}/noise.log")
 
-    with open(os.path.join(ROOT, "model", "counts.json")) as fh:
-        counts = json.load(fh)["counts"]
-    with open(netlist) as fh:
-        caps = meas.cap_array_caps(fh.read())
+    # capacitances at this corner
     fig["mim_scale"] = fig["mim_unit_ff"] / design.UNIT_FF
     if not 0.7 < fig["mim_scale"] < 1.3:
         sys.exit(f"noise: a MIM unit of {fig['mim_unit_ff']:.4g} fF against {design.UNIT_FF:.4g} fF "
                  f"at typical; see {d}/noise.log")
+    with open(os.path.join(ROOT, "model", "counts.json")) as fh:
+        counts = json.load(fh)["counts"]
+    with open(netlist) as fh:
+        caps = meas.cap_array_caps(fh.read())
     caps.update({k: caps[k] * fig["mim_scale"] for k in meas.CAPS})
-    charge_table = charge.read_table()[0]["normal"]
-    net = ktc.NoiseNetwork.from_netlist(counts, caps)
-    ktc_uv, shares = ktc.inband_noise(net, charge_table, temp)
-    ktc_plates_uv, _ = ktc.inband_noise(net, charge_table, temp, plates=True)
 
-    fig["ota_uvrms"] = ota ** 0.5 * 1e6
+    # charge model
+    table = charge.read_table()[0]["normal"]
+    net = ktc.NoiseNetwork.from_netlist(counts, caps)
+    ktc_uv, shares = ktc.inband_noise(net, table, temp)
+    ktc_plates_uv, _ = ktc.inband_noise(net, table, temp, plates=True)
+    sampled_uv, _ = ktc.sampled_noise(net, table, vg_var)
+
+
+    # figures
+    for (vg, p), var in vg_var.items():
+        fig[f"{vg}_{p.lower()}_uvrms"] = var ** 0.5 * 1e6
+    fig["ota_read_uvrms"] = ota ** 0.5 * 1e6
     fig["ota_ct_uvrms"] = ota_ct ** 0.5 * 1e6
+    fig["ota_sampled_uvrms"] = sampled_uv
+    fig["ota_uvrms"] = (ota * 1e12 + sampled_uv ** 2) ** 0.5
     fig["ktc_uvrms"] = ktc_uv
     fig["ktc_plates_uvrms"] = ktc_plates_uv
-    fig["inband_uvrms"] = (ota * 1e12 + ktc_uv ** 2) ** 0.5
+    fig["inband_uvrms"] = (fig["ota_uvrms"] ** 2 + ktc_uv ** 2) ** 0.5
     for k in sorted(shares):
         fig[f"ktc_{k}_uvrms"] = shares[k]
     meas.print_figures(fig)

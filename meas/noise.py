@@ -68,6 +68,13 @@ class _Integral:
         return self.cum[i] + self._part(i, x)
 
 
+def _check_tail(integral):
+    whole = integral.cum[-1]
+    tail = whole - integral(integral.f[-1] / 10)
+    if tail > TAIL_SHARE * whole:
+        raise MeasError(f"the sweep's top decade holds {100 * tail / whole:.2g}% of the noise: sweep higher")
+
+
 def band_power(f, density, band, fs=None):
     """Power (V^2) in the band (f1, f2) of the continuous-time density, or,
     with fs, of its samples at fs (every alias folded in)."""
@@ -83,10 +90,7 @@ def band_power(f, density, band, fs=None):
         return direct
     if not f2 <= fs / 2:
         raise MeasError(f"band top {f2:g} Hz is above half the sampling rate {fs:g} Hz")
-    whole = integral.cum[-1]
-    tail = whole - integral(f[-1] / 10)
-    if tail > TAIL_SHARE * whole:
-        raise MeasError(f"the sweep's top decade holds {100 * tail / whole:.2g}% of the noise: sweep higher")
+    _check_tail(integral)
 
     # images of the band: k fs - f2 to k fs - f1 and k fs + f1 to k fs + f2
     k = np.arange(1, int(np.ceil((f[-1] + f2) / fs)) + 1) * fs

@@ -183,27 +183,75 @@ def event_gains(net, rows, freqs):
     return {k: g[:, j] for j, k in enumerate(keys)}
 
 
-def inband_noise(net, rows, temp_c=27.0, band=BAND_HZ, points=601, plates=False):
-    """kT/C noise at V1 in the band (uVrms), in all and for each capacitor.
-    With plates, the noise charge also counts the parasitic of the plate
-    that floats (the top plate where both do): kT (C + Cp), the whole
-    capacitance of the node that the opening switch leaves.
+def event_noise(net, rows, variance, band=BAND_HZ, points=601):
+    """Noise at V1 in the band (uVrms) from a charge of variance(cap,
+    boundary, inject) fC^2 at every event, in all and for each capacitor.
 
     Returns (total_uvrms, {capacitor: uVrms}); the shares add as squares."""
     f1, f2 = band
     if not 0 < f1 < f2 <= hz.FS_OUT / 2:
         raise ValueError(f"band {band} Hz is not inside 0 to {hz.FS_OUT / 2:g} Hz")
+    freqs = np.linspace(f1, f2, points)
+    injects = {(cap, s): inject for cap, s, inject in net.events(rows)}
+    power = {}
+    for (cap, s), g in event_gains(net, rows, freqs).items():
+        density = variance(cap, s, injects[(cap, s)]) / 2 * np.abs(g) ** 2    # once every two reads
+        power[cap] = power.get(cap, 0.0) + 2 / hz.FS_OUT * np.trapezoid(density, freqs)
+    shares = {k: float(np.sqrt(p) * 1e6) for k, p in power.items()}
+    return float(np.sqrt(sum(power.values())) * 1e6), shares
+
+
+def inband_noise(net, rows, temp_c=27.0, band=BAND_HZ, points=601, plates=False):
+    """kT/C noise at V1 in the band (uVrms), in all and for each capacitor.
+    With plates, the noise charge also counts the parasitic of the plate
+    that floats (the top plate where both do): kT (C + Cp), the whole
+    capacitance of the node that the opening switch leaves."""
     if not temp_c > -ZERO_C:
         raise ValueError(f"temperature {temp_c} C is below absolute zero")
     kt = K_BOLTZMANN * (temp_c + ZERO_C)
+
+    def variance(cap, s, inject):
+        t, b, c_ff = net.caps[cap]
+        if plates:
+            c_ff += net.par.get(t if t in inject else b, 0.0)
+        return kt * c_ff * 1e15                             # kT C in fC^2, C in fF
+
+    return event_noise(net, rows, variance, band, points)
+
+
+def phase_ended(s):
+    """O or E: the phase whose configuration the switches opening at
+    boundary s end."""
+    return "O" if (s - 1) % charge.SLOTS < charge.SLOTS // 2 else "E"
+
+
+def sampled_noise(net, rows, vg_var, band=BAND_HZ, points=601):
+    """The virtual grounds' own noise, frozen into the loop when capacitors
+    leave one: each capacitor K takes K e from it, e being the virtual
+    ground's noise at that instant, shared by every capacitor that leaves
+    the same net at the same boundary, so their charges add coherently.
+    vg_var: {(net, phase): V^2}, the whole noise of vg1 and vg2 in O and
+    in E.
+
+    Returns (total_uvrms, {(net, boundary): uVrms})."""
+    missing = [(n, p) for n in ("vg1", "vg2") for p in "OE" if (n, p) not in vg_var]
+    if missing:
+        raise ValueError(f"no virtual-ground noise for {missing}")
+    f1, f2 = band
+    if not 0 < f1 < f2 <= hz.FS_OUT / 2:
+        raise ValueError(f"band {band} Hz is not inside 0 to {hz.FS_OUT / 2:g} Hz")
     freqs = np.linspace(f1, f2, points)
-    floating = {(cap, s): (t if t in inject else b)
-                for cap, s, inject in net.events(rows) for t, b, _ in [net.caps[cap]]}
+    gains = event_gains(net, rows, freqs)
+    groups = {}
+    for cap, s, inject in net.events(rows):
+        for vg in ("vg1", "vg2"):
+            if vg in inject:
+                # the plate facing vg carries +K e, the vg group -K e
+                g = -inject[vg] * net.caps[cap][2] * gains[(cap, s)]
+                groups[(vg, s)] = groups.get((vg, s), 0.0) + g
     power = {}
-    for (cap, s), g in event_gains(net, rows, freqs).items():
-        c_ff = net.caps[cap][2] + (net.par.get(floating[(cap, s)], 0.0) if plates else 0.0)
-        var_fc2 = kt * c_ff * 1e15                          # kT C in fC^2, C in fF
-        density = var_fc2 / 2 * np.abs(g) ** 2              # once every two reads
-        power[cap] = power.get(cap, 0.0) + 2 / hz.FS_OUT * np.trapezoid(density, freqs)
+    for (vg, s), g in groups.items():
+        density = vg_var[(vg, phase_ended(s))] / 2 * np.abs(g) ** 2      # once every two reads
+        power[(vg, s)] = 2 / hz.FS_OUT * np.trapezoid(density, freqs)
     shares = {k: float(np.sqrt(p) * 1e6) for k, p in power.items()}
     return float(np.sqrt(sum(power.values())) * 1e6), shares

@@ -78,6 +78,36 @@ def test_top_plate_parasitic():
     assert full == pytest.approx(bare * np.sqrt((CS_FF + 300.0) / CS_FF), rel=1e-6)
 
 
+def test_virtual_ground_noise_sampled_at_the_end_of_delivery():
+    # the TSI leaves vg1 at the end of O only; a huge E figure must not count
+    net, rows = integrator()
+    sigma_v = 50e-6
+    var = {("vg1", "O"): sigma_v ** 2, ("vg1", "E"): 1.0, ("vg2", "O"): 1.0, ("vg2", "E"): 1.0}
+    total, _ = ktc.sampled_noise(net, rows, var)
+    w = (CS_FF * sigma_v) ** 2 / CF_FF ** 2            # one delivery a period, V^2
+    x1, x2 = (np.pi * f / hz.FS_OUT for f in ktc.BAND_HZ)
+    assert total == pytest.approx(np.sqrt(w / (2 * np.pi) * (1 / np.tan(x1) - 1 / np.tan(x2))) * 1e6, rel=1e-3)
+    assert [ktc.phase_ended(s) for s in (0, 1, 8, 9, 16, 24)] == ["E", "O", "O", "E", "E", "O"]
+    del var[("vg2", "E")]
+    with pytest.raises(ValueError):
+        ktc.sampled_noise(net, rows, var)
+
+
+def test_virtual_ground_noise_adds_coherently():
+    # two halves of one TSI leaving vg1 together take one sample of its
+    # noise and act as the whole; independent samples would give half the power
+    caps = {"s": ("s_t", "s_b", CS_FF / 2), "r": ("r_t", "r_b", CS_FF / 2),
+            "d": ("vg1", "v1", CF_FF), "b": ("vg2", "v2", 1000.0)}
+    switches = [(bit, f"{k}_{p}", net) for k in "sr" for bit, p, net in
+                (("te", "t", "agnd"), ("tl", "b", "vin"), ("d", "b", "agnd"), ("d", "t", "vg1"))]
+    one, rows = integrator()
+    two = ktc.NoiseNetwork(caps, switches)
+    var = {(n, p): (50e-6) ** 2 for n in ("vg1", "vg2") for p in "OE"}
+    a, _ = ktc.sampled_noise(one, rows, var)
+    b, _ = ktc.sampled_noise(two, rows, var)
+    assert b == pytest.approx(a, rel=1e-9)
+
+
 def test_temperature_and_capacitance_scaling():
     net, rows = integrator()
     cold, _ = ktc.inband_noise(net, rows, temp_c=-40.0)
