@@ -355,3 +355,40 @@ motion in the last 40 ns. A node that settles linearly moves by the same
 share of every step, so the slope of motion against step over many phases
 is the settling fraction, and the intercept is what moves regardless (at
 125 C junction leakage drifts V1 and V2 by about 0.25 mV a microsecond).
+
+## Noise estimate
+
+ngspice has no periodic noise analysis and its devices make no noise in a
+transient, so the output noise is an estimate: the sum of three powers at
+V1 as read at the end of E, in the band 100 to 400 kHz. The noise bench
+(`benches/noise.py`) prints each term beside `inband_uvrms`.
+
+**The read (`ota_read_uvrms`).** The OTAs and switches make continuous
+noise, which reaches the output when the output switch samples V1. The
+bench runs `.noise` at vout on the stability deck's network frozen in slot
+12, with the same DC-only feedback paths and `.options sparse` (KLU breaks
+`.noise`). Sampling folds every band of vout's density into 0 to 480 kHz,
+so we sum the density over all its aliases. The unfolded in-band part alone
+is printed as `ota_ct_uvrms`.
+
+**The virtual grounds (`ota_sampled_uvrms`).** While a capacitor delivers,
+its plate sits on the virtual ground, which carries the OTA's input noise
+e. When its switch opens it takes away K e, and the integrator keeps the
+opposite charge. The bench integrates each virtual ground's `.noise` in O
+(slot 4) and E (slot 12) up to 1 GHz, and the charge model injects that
+charge at every boundary where capacitors leave the net. Capacitors that
+leave together share one sample of e, so their charges add coherently.
+
+**kT/C (`ktc_uvrms`).** Every switched capacitor keeps a charge of
+variance kT C twice a period, when tracking ends and when delivery ends.
+`model/ktc.py` finds these instants in the phase table, injects each charge
+into the charge model at its own slot boundary and follows it to the V1
+read through the loop at each frequency. The capacitances are the
+netlist's, scaled by a MIM unit measured at the corner, and kT is taken at
+the corner's temperature. Counting the plates' own parasitics adds about
+5% (`ktc_plates_uvrms`, printed only).
+
+The estimate leaves out the correlation between the noise at the read and
+the charges frozen at the same instant, the overlap between the switches'
+own noise at the virtual ground and their kT/C, and any shaping by the
+OTAs' finite gain.
