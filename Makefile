@@ -3,6 +3,7 @@
 #   make sim      the decimator at typical: response, notch, offset; prints its table
 #   make test     every test: pytest, then signoff run on each configuration in signoff/
 #   make crossings  block benches and two whole-circuit benches at the crossings, once, outside CI
+#   make logic, make logic-reset, make flow   the phase generator's testbench, reset test and OpenROAD flow
 SHELL := bash
 PY    ?= python3
 CELLS := ota bias tg phdrv cap_array
@@ -10,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists phases cosim layout array-parasitics sim test pytest signoff notch-mc64 crossings clean
+.PHONY: all netlists phases cosim layout array-parasitics sim test pytest signoff notch-mc64 crossings logic logic-reset flow clean
 all: netlists phases cosim layout
 
 # ---- generated sources (committed, each with its generator) ----
@@ -61,6 +62,16 @@ signoff: all
 	scripts/signoff_all.sh $(CONFIGS)
 
 test: pytest signoff
+
+# ---- the phase generator's logic, each in its own folder under build/ ----
+logic:
+	SIGNOFF_DIR=$(CURDIR)/build benches/logic.sh bench
+
+logic-reset:
+	SIGNOFF_DIR=$(CURDIR)/build benches/logic.sh reset
+
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build benches/flow.sh
 
 # ---- longer runs outside CI, recorded in doc/notes.md ----
 JOBS ?= $(shell nproc)
