@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists phases cosim layout array-parasitics sim test pytest signoff notch-mc64 crossings clean
+.PHONY: all netlists phases cosim layout array-parasitics sim test pytest signoff notch-mc64 crossings logic logic-reset flow clean
 all: netlists phases cosim layout
 
 # ---- generated sources (committed, each with its generator) ----
@@ -57,6 +57,16 @@ signoff: all
 	scripts/signoff_all.sh $(CONFIGS)
 
 test: pytest signoff
+
+# ---- the phase generator's logic, each in its own folder under build/ ----
+logic:
+	SIGNOFF_DIR=$(CURDIR)/build benches/logic.sh bench
+
+logic-reset:
+	SIGNOFF_DIR=$(CURDIR)/build benches/logic.sh reset
+
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build benches/flow.sh
 
 # ---- longer runs outside CI, recorded in doc/notes.md ----
 JOBS ?= $(shell nproc)
