@@ -392,3 +392,39 @@ The estimate leaves out the correlation between the noise at the read and
 the charges frozen at the same instant, the overlap between the switches'
 own noise at the virtual ground and their kT/C, and any shaping by the
 OTAs' finite gain.
+
+## Logic verification and flow
+
+The phase generator is checked by a self-checking testbench in Verilator
+(tb/phasegen_check.sv, `make logic`). The testbench holds its own copy of
+the phase table as the Phases section gives it, not phasegen_pkg, so a slip
+in the RTL's table can't hide in the reference. Before simulating, it
+checks that copy against the branch timing: one net per plate, no switch
+closing to vin in the slot before an instant, the top plate opening at the
+instant and the bottom one a slot later, each branch's delay, and the pairs
+alternating. It then compares every output in the middle of every slot
+through these cases:
+
+- reset released with the clock high and with it low;
+- reset asserted while running;
+- normal mode, and test mode with each bsel;
+- a change just after a falling edge;
+- 300 seeded random changes of tm and bsel.
+
+tm and bsel are taken at each rising edge, and slots 2k and 2k+1 follow
+the values taken at the start of slot 2k. The slot count runs on through a
+change, so a tester should wait one 32-slot cycle after changing the mode.
+The reset test in Icarus (tb/phasegen_reset.sv, `make logic-reset`) leaves
+tm and bsel unknown while reset is asserted, and fails on any output that
+is x or z from then until the clock has run 32 periods. rst_n, tm and bsel
+have no synchronisers, so they must change in step with clk.
+
+`make flow` takes the RTL through the kit's stock OpenROAD flow on
+sky130hd at 7.68 MHz (130.208 ns) with both clock edges. Timing is repaired
+at the slow and fast Liberty corners together (ss 100 C 1.60 V, ff -40 C
+1.95 V), and each corner is then timed alone with a 5% derate. ORFS
+rewrites the SDC after each stage and drops `set_timing_derate`, so the
+final reports source the committed SDC again, and a 0.1 ns hold margin in
+the repair covers the derate. The power estimate is at tt, 25 C, 1.8 V with
+the extracted parasitics, every net but the clock toggling 0.19 times a
+clock period (the mean of the phase outputs in normal operation).
