@@ -36,11 +36,13 @@ def printed(path):
 
 
 def model_curve(path):
+    if not os.path.isfile(path):
+        sys.exit(f"datasheet_plots: {path} is missing")
     with open(path) as fh:
-        rows = list(csv.DictReader(fh))
+        rows = list(csv.DictReader(line for line in fh if not line.startswith("#")))
     if not rows:
         sys.exit(f"datasheet_plots: {path} is empty")
-    return (np.array([float(r["freq_hz"]) for r in rows]),
+    return (np.array([float(r["freq_khz"]) for r in rows]) * 1e3,
             np.array([float(r["gain_db"]) for r in rows]))
 
 
@@ -57,8 +59,8 @@ def response_plot(run, out):
             sys.exit(f"datasheet_plots: no tone gains in the response run at {c}")
         ft.sort()
         ax.plot([x / 1e3 for x, _ in ft], [y for _, y in ft], "o", mfc="none", color=COLORS[c], ms=5)
-        m = printed(os.path.join(run, "spec", "model", c, "run.log"))
-        ax.plot(m["model_peak_khz"], m["transistor_gain_db"], "s", color=COLORS[c], ms=5)
+        m = printed(os.path.join(run, "spec", "model", c, "command.log"))
+        ax.plot(m["model_peak_freq_khz"], m["tran_gain_db"], "s", color=COLORS[c], ms=5)
     ax.set_xlim(20, 480)
     ax.set_ylim(-50, 15)
     ax.set_xlabel("frequency (kHz)")
