@@ -1841,3 +1841,73 @@ floorplan's route lengths will move Cb and Ct by a few percent and the
 counts may change again (`make` reruns the search). The lag row is held at
 ss_cold alone, for the bench's cost. The notch at ss_cold is still 53.6 dB
 (limit 35 dB) and the mismatch draws of the notch were not run here.
+
+## Noise estimate
+
+The noise bench (`signoff sim signoff/bagdec.toml noise`, commit 7f4d367,
+schematic OTAs, bias and switches with the extracted array) estimates the
+in-band output noise from .noise plus kT/C. It misses the stretch row
+(at most 300 uV) at every corner:
+
+| uVrms, 100-400 kHz | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| inband_uvrms | 414.7 | 372.4 | 469.8 | 506.0 |
+| ota_read_uvrms (vout in E, folded) | 122.9 | 91.6 | 130.6 | 155.7 |
+| ota_sampled_uvrms (virtual-ground noise frozen by the capacitors) | 290.6 | 285.4 | 346.6 | 346.6 |
+| ktc_uvrms (two kT/C a capacitor) | 269.2 | 221.1 | 288.9 | 334.1 |
+
+At tt the largest kT/C shares are C 112.9, Y0 104.4, A 103.6 and X0
+93.5 uV. A first version without the sampled virtual-ground term gave
+296 uV at tt; that term is the main way the OTAs' noise reaches the sampled
+output, so it stays.
+
+Two causes. The OTAs' input noise, about 8 nV/rtHz, stays flat up to about
+25 MHz, far past what settling needs (a 52 ns time constant, about 3 MHz),
+so each virtual ground carries 48 to 74 uV rms and the capacitors that
+leave it freeze that into the loop. And the kT/C sum with the charge
+model's own transfers is 269 uV at tt, over the plan's 250 uV budget for
+it; at ff_hot the MIM unit is 53 fF and the temperature 125 C, which gives
+334 uV. Two fixes are open, each with a cost in settling, power or area: a
+narrower closed-loop bandwidth of the OTAs (the sampled term falls as the
+square root of the bandwidth), and a larger unit (kT/C falls as one over
+its square root; about 170 fF for 200 uV at ff_hot). Neither was tried:
+each reopens every row of the whole circuit.
+
+### Failures met, cause and fix
+
+1. **.noise aborted with "Too many iterations without convergence"**
+   while .op and .ac converged. The input source was a DC source with no
+   AC value (agnd's). Fix: a separate `vnin nin 0 dc 0 ac 1` as the noise
+   input.
+2. **kT/C 15 uV low at tt.** Noise charge put on a top plate's parasitic was
+   lost, because the charge model did not count a plate's parasitic in the
+   charge of the virtual ground that the plate sits on. Fix: the noise
+   network adds it there.
+
+## Phase generator: testbench, reset test and flow
+
+`signoff sim signoff/bagdec.toml logic logic_reset flow --corner tt`
+(commit bf2f88a) meets every logic row: failures 0, unknown outputs 0,
+routing violations 0, setup slack 41.46 ns (slow) and 43.57 ns (fast), hold
+slack 0.680 ns (slow) and 0.206 ns (fast, 0.243 ns without the derate).
+The layout holds 866 cells (104 flip-flops), 7141 um2 of cells on a die of
+19667 um2, and the flow estimates 88.9 uW at tt. The flow takes about
+3 minutes on two cores. The planted fault pctsc_flip_late (x0_gf one slot
+late, y0_gf with it), applied by hand to a copy, gave failures = 24.
+
+### Failures met, cause and fix
+
+1. **The first Verilator build took 9 minutes** and 340 MB of C++, because
+   Verilator unrolled the string loops of the reference table. Fix:
+   `--unroll-count 1`, which builds in 7 s.
+2. **Slack printed as 0.0000 at both corners.** `sta::worst_slack_cmd`
+   returned 0 in this OpenROAD while the path report showed 41.46 ns. Fix:
+   `sta::worst_slack -max` and `-min`, and the reader refuses a slack with
+   no timed path.
+3. **The derate was lost inside the flow.** ORFS rewrites the SDC after each
+   stage and drops `set_timing_derate` and `set_driving_cell`, so repairs
+   after the floorplan ran without the derate. Fix: the final reports
+   source the committed SDC again, and a 0.1 ns hold margin in the repair
+   covers the 5%.
+4. **Icarus 13 has no string-keyed associative arrays.** The reset test
+   keeps a plain array indexed like the outputs.
