@@ -16,8 +16,10 @@ virtual-ground net and every floating node. Within a slot the circuit is
 linear and its charges constant, so it is solved at the slot's end with the
 input's value there.
 
-This is the seed of the project's model: finite OTA gain (a0) and plate
-parasitics (parasitic) are already parameters.
+The project's model (model/behaviour.py) builds on it: each OTA may carry a
+finite gain, a nonlinear output characteristic and an input offset
+(model/ota.py), each capacitor its own value, and each plate its parasitic.
+With a nonlinear OTA each solve is a Newton iteration on V1 and V2.
 """
 
 import os
@@ -26,6 +28,7 @@ import re
 import numpy as np
 
 from . import design, hz
+from .ota import Ota
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PKG = os.path.join(ROOT, "rtl", "phasegen_pkg.sv")
@@ -34,6 +37,9 @@ TABLE = os.path.join(ROOT, "build", "phases", "table.txt")
 SLOTS = 16                        # slots per output period
 T_SLOT = 1.0 / hz.FS_OUT / SLOTS  # 65.1 ns
 NETS = ("vin", "agnd", "vg1", "vg2", "v1", "v2")
+OUTPUT = {"vg1": "v1", "vg2": "v2"}
+NEWTON_TOL_V = 1e-13
+NEWTON_MAX = 30
 
 
 def field_names(path=PKG):
@@ -121,9 +127,19 @@ def circuit(counts):
 class Network:
     """The switched-capacitor network, solved slot by slot."""
 
-    def __init__(self, counts, a0=np.inf, parasitic=None):
+    def __init__(self, counts, a0=np.inf, parasitic=None, ota=None, values=None):
         self.caps, self.switches = circuit(counts)
+        # values: {capacitor: units} in place of the counts (x2a, dm, ...)
+        for name, c in (values or {}).items():
+            if name not in self.caps:
+                raise ValueError(f"no capacitor {name} in the circuit")
+            t, b, _ = self.caps[name]
+            self.caps[name] = (t, b, float(c))
         self.a0 = a0
+        if ota is None:
+            ota = Ota.linear(a0)
+        self.ota = ota if isinstance(ota, dict) else {"vg1": ota, "vg2": ota}
+        self._near = {"v1": 0.0, "v2": 0.0}
         plates = set()
         for t, b, _ in self.caps.values():
             plates.update(n for n in (t, b) if n not in NETS)
@@ -157,10 +173,10 @@ class Network:
         if net in ("v1", "v2"):
             a[idx[net]] = 1.0
             return 0.0, a
-        # virtual ground: -V/A0
-        if np.isfinite(self.a0):
-            a[idx["v1" if net == "vg1" else "v2"]] = -1.0 / self.a0
-        return 0.0, a
+        # virtual ground: vg = k - s V, the OTA's tangent near the last V
+        k, slope = self.ota[net].tangent(self._near[OUTPUT[net]])
+        a[idx[OUTPUT[net]]] = -slope
+        return k, a
 
     def _groups(self, att):
         """Charge groups: each virtual-ground net and each floating node, with
@@ -189,7 +205,18 @@ class Network:
         return out
 
     def solve(self, att, q, vin):
-        """Node voltages of configuration att holding group charges q."""
+        """Node voltages of configuration att holding group charges q. A
+        nonlinear OTA is solved by Newton steps on its tangent."""
+        linear = all(o.is_linear for o in self.ota.values())
+        for _ in range(NEWTON_MAX):
+            v = self._solve_tangent(att, q, vin)
+            step = max(abs(v["v1"] - self._near["v1"]), abs(v["v2"] - self._near["v2"]))
+            self._near = {"v1": v["v1"], "v2": v["v2"]}
+            if linear or step < NEWTON_TOL_V:
+                return v
+        raise ValueError(f"the charge solve did not converge (last step {step:.3g} V)")
+
+    def _solve_tangent(self, att, q, vin):
         floating = [n for n in self.plates if att[n] is None]
         unknowns = ["v1", "v2"] + floating
         idx = {n: i for i, n in enumerate(unknowns)}
@@ -215,13 +242,12 @@ class Network:
         v = {"vin": vin, "agnd": 0.0, "v1": x[0], "v2": x[1]}
         for n in self.plates:
             v[n] = x[idx[n]] if att[n] is None else None
+        for net, out in OUTPUT.items():
+            k, slope = self.ota[net].tangent(self._near[out])
+            v[net] = k - slope * v[out]
         for n in self.plates:
             if v[n] is None:
-                net = att[n]
-                v[n] = v[net] if net in ("vin", "agnd", "v1", "v2") else (
-                    -v["v1" if net == "vg1" else "v2"] / self.a0 if np.isfinite(self.a0) else 0.0)
-        v["vg1"] = -v["v1"] / self.a0 if np.isfinite(self.a0) else 0.0
-        v["vg2"] = -v["v2"] / self.a0 if np.isfinite(self.a0) else 0.0
+                v[n] = v[att[n]]
         return v
 
     def run(self, rows, vin, periods, trace=None):
@@ -280,3 +306,22 @@ def expected_test_gains(counts):
     x = [-c["X0"] / c["C"], c["X1"] / c["C"], c["X2"] / c["C"], c["X3"] / c["C"]]
     y = [c["Y0"] / c["A"], -c["Y1"] / c["A"], -c["Y2"] / c["A"], -c["Y3"] / c["A"]]
     return x + y
+
+
+def tone_response(net, rows, f, periods=50, last=8):
+    """Complex gains of V1 and V2 (read at the end of E) per vin at f, from
+    the network driven by exp(j 2 pi f t) until its start has died away.
+
+    The table repeats every two output periods and the halves of a pair
+    (X2a, X2b) may differ, so the read also carries an image at f less
+    half the output rate; the last reads are fitted with both. The OTAs
+    must be linear here."""
+    if not all(o.is_linear for o in net.ota.values()):
+        raise ValueError("tone_response needs linear OTAs: use Ota.linearised()")
+    r, t = net.run(rows, lambda x: np.exp(2j * np.pi * f * x), periods)
+    r, t = r[-last:], t[-last:]
+    tone = np.exp(2j * np.pi * f * t)
+    m = np.column_stack([tone, tone * (-1.0) ** np.arange(last)])
+    g1 = np.linalg.lstsq(m, r[:, 0], rcond=None)[0][0]
+    g2 = np.linalg.lstsq(m, r[:, 1], rcond=None)[0][0]
+    return g1, g2

@@ -199,8 +199,47 @@ its deck wrote with `wrdata` in the run folder.
 | stability | .ac loop gain (Middlebrook) of each OTA with the whole switched network frozen in each slot | pm1_deg, pm2_deg |
 | lag | the input side of the top level, each branch into its own 0 V source, rising and falling ramps at three levels | lag_spread_ns |
 | hold | the output hold driven by OTA1 in its E configuration with the next stage, five levels | hold_gain_err_pct |
+| ota | one OTA with its bias block, open-loop DC sweep of the output over agnd +-0.4 V by a servo on the inverting input | gain_db, vos_uv |
+| model | a command: the OTA sweep, the Ct of X0 and Y0 and the array's capacitances from the netlist, the model, then the whole circuit with one 30 mV tone at the model's peak, 36 us | peak_gain_err_db, hd3_dbc, model and transistor gains, OTA gain and offset |
 
 Block benches outside the sign-off: ota_char.sp, tg_ron.sp, phdrv_delay.sp,
 phdrv_speed.sp, cosim_smoke.sp. `make crossings` runs the block benches and
 two whole-circuit benches at the crossings of the specification's ranges
 (crossings/bagdec.toml).
+
+## Behavioural model
+
+The model (model/behaviour.py) is the charge calculation of the phase
+table (model/charge.py) with the circuit's own parts put in. Each slot is
+solved by charge conservation on both virtual grounds and on every
+floating plate, switches being ideal and breaking before they make. What
+makes it the circuit rather than the design calculation is where its
+numbers come from, all at the corner being simulated:
+
+- every capacitor of cap_array at its value in the netlist (its MIM units
+  and the extracted wiring between its plates), so ratio errors enter as
+  drawn;
+- the parasitic of every top plate, and for X0 and Y0 the Ct measured on
+  the netlist (the same AC measurement that the test-mode bench uses),
+  which sets K_eff = K^2 / (K + Ct);
+- each OTA as vg = vos - g(vout), g a fifth-order polynomial fitted to the
+  DC sweep of benches/ota.sp over agnd +-0.35 V (model/ota.py). Its slope
+  at agnd is 1/A, its constant the input offset, and the rest is the
+  output nonlinearity. The solver takes Newton steps on this curve.
+
+The response T1(f) is the network driven by a complex exponential until
+its start has died away, with the read at the end of E referred back to
+the input instant at the end of O, so that exact ratios and ideal OTAs
+give H(z) itself (to 1e-9 in tests/test_model.py). HD3 is the same network
+driven by a real tone sized for 0.5 Vpp at V1, through the whole OTA
+curve, fitted on the reads with each harmonic's image about half the
+output rate (the halves of X2, X3, Y2 and Y3 alternate). Offset follows the
+DC charge balance, V1 = -vos2 (1 + Y/A) and V2 = vos1 (1 + X/C), with X and
+Y the capacitance that meets vg1 and vg2 from agnd once a period (3.05 at
+V1 for the committed counts). kT/C noise is to come from model/ktc.py,
+which the model imports when it is there.
+
+As an example, at tt (run `signoff sim signoff/bagdec.toml model --corner
+tt`, extracted array) the OTA sweep gives 79.7 dB and -28.8 uV, the model
+puts the peak at 208.34 kHz and 10.512 dB, and the transistors give
+10.550 dB at that tone.
