@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# The phase generator through the stock ORFS flow (sky130hd), then its final
-# timing at the slow and the fast corner, each loaded alone with the SDC's 5%
-# derate, and its area and power at typical. Prints route_violations, the
-# setup and hold slack of each corner, area_um2 and power_uw.
+# The phase generator through the stock ORFS flow (sky130hd), and its final timing, area and power
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -16,7 +13,7 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
-# flow, in the work folder (the flow writes some files where it runs)
+# flow, run in the work folder because it writes some files where it runs
 if ! timeout 1500 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     BAGDEC_ROOT="$root" WORK_HOME="$work" NUM_CORES=2 finish > flow.log 2>&1; then
   tail -40 flow.log >&2
@@ -28,7 +25,7 @@ for f in 6_final.odb 6_final.spef 6_final.gds; do
   [ -s "$results/$f" ] || { echo "$0: the flow left no $f" >&2; exit 1; }
 done
 
-# final reports
+# final reports, each corner loaded alone with the SDC's 5% derate
 report() {
   RESULTS=$results LIBERTY=$lib/$2 REPORT=$1 PHASEGEN_SDC=$root/flow/phasegen.sdc \
     timeout 600 openroad -exit -no_init -threads 1 "$root/flow/report.tcl" > "$3" 2>&1 \

@@ -57,8 +57,8 @@ def deck(header, netlist, vdd):
     out += [f"vvg_{b} vg_{b} agnd 0" for b in lag.BRANCH_NAMES]
     out += cards
     currents = " ".join(f"i(vvg_{b})" for b in lag.BRANCH_NAMES)
-    # ngspice's default charge tolerance, 10 fC, is a tenth of a branch's
-    # charge, and a lag of 0.1 ns moves that charge by about 1e-4 of itself
+    # Tight tolerances, because ngspice's default chgtol (10 fC) is a tenth of
+    # a branch's charge and a lag of 0.1 ns moves that charge by about 1e-4.
     out += [".options reltol=1e-4 chgtol=1e-17",
             ".control", "set num_threads=1", "set numdgt=12",
             f"save {currents}",

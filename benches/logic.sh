@@ -1,7 +1,6 @@
 #!/usr/bin/env bash
 # The phase generator's self-checking testbench (Verilator) or reset test (Icarus).
 # Usage: benches/logic.sh bench|reset [RTL_FOLDER]
-# A build or run that breaks exits non-zero; failures found are a figure.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

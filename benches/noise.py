@@ -1,25 +1,4 @@
-"""Noise bench: in-band output noise, an estimate from .noise plus kT/C.
-
-Two copies of the switched network of benches/stability.sp, frozen in
-slot 12 (E, in which V1 is read) and slot 4 (O), each with that deck's
-DC-only feedback paths; an OTA output more than 50 mV from agnd at the
-operating point fails the run. Three terms at V1, added as powers:
-
-    ota_read     the .noise density at vout, which holds V1 through the
-                 output switch, in E. The switch opens at the end of E and
-                 samples it, so the whole density folds into the band
-                 (meas.noise.band_power with fs = 960 kHz)
-    ota_sampled  each virtual ground's .noise in O and in E, frozen into
-                 the loop as a charge by the capacitors that leave it at
-                 the end of that phase (model.ktc.sampled_noise)
-    ktc          two kT/C a switched capacitor (model.ktc.inband_noise)
-
-The charge model takes the capacitances of $SIGNOFF_NETLIST, scaled by a
-MIM unit measured at this corner, and the corner's temperature.
-ota_ct_uvrms (vout's density in the band alone, unsampled) and
-ktc_plates_uvrms (kT/C with the top plates' parasitics) are printed for
-comparison.
-"""
+"""Noise bench: in-band output noise, an estimate from .noise plus kT/C."""
 
 import json
 import os

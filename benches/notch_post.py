@@ -15,8 +15,8 @@ def main():
     t, (vsig, vout, pmux), vdd = meas.read_run("notch.dat", 3)
     tp = meas.period_start(t, pmux, vdd / 2, SETTLE_PEAK)
     tn = meas.period_start(t, pmux, vdd / 2, T_SWITCH + SETTLE_NOTCH)
-    # the held output of period n belongs to the input up to the end of E(n-1):
-    # the peak segment ends one period before the switch reaches the output
+    # The peak segment ends one period before the switch, because the held
+    # output of period n follows the input up to the end of E(n-1).
     seg_peak = (tp, T_SWITCH - meas.P_OUT)
     seg_notch = (tn, t[-1] - meas.P_OUT)
     kp = (t >= tp) & (t <= T_SWITCH)

@@ -1,23 +1,4 @@
 * bagdec ota characterisation: DC gain, unity-gain frequency, swing, current, settling, offset
-*
-* Three parts, each with its own bias block and 10 uA reference:
-*  1. xdut open loop. A DC servo (ideal bench elements es, rs, cs) holds out at agnd + vt by driving
-*     inn through 1e12 Ohm; inn is AC-grounded by 1 uF, inp carries the AC signal. Load 5 pF kit MIM.
-*     gain_db       DC gain at out = agnd (1 Hz)
-*     ugf_mhz       unity-gain frequency with 5 pF (plus the cell's own 0.66 pF); olpm_deg its phase margin
-*     gain_lo_db, gain_hi_db   gain at out = agnd -0.45 V and +0.45 V
-*     swing_lo_v, swing_hi_v   the furthest out - agnd (10 mV steps from 0.40 V, up to 0.60 V) with gain >= 62 dB
-*     idd_ota_ua    supply current of the OTA; idd_bias_ua that of the bias block, reference included
-*     tail_vds_v    Vds of the input tail; satmin_ota_v, satmin_bias_v the least |Vds| - |Vdsat| over the
-*                   OTA's MOS and over the bias block's saturated MOS (which one: satmin_*_dev)
-*  2. The four charge-transfer configurations, each one kit MIM a capacitor of the unit counts of
-*     model/counts.json (benches/params.spice), the output hold and the next stage as 2.2 pF and 1 pF
-*     on OTA1 in E, DC path by an inductor, each driven by a step on one input capacitor:
-*     a 10 mV output step at 0.1 us (overshoot os*_pct), a 0.45 V output step up at 1.1 us and back
-*     at 2.1 us. tau*_up_ns, tau*_dn_ns: the time from the step to the last crossing of 0.05 % of the
-*     step, divided by ln(2000); slewing included. tau_max_ns is the largest of them.
-*  3. 32 unity-gain buffers at agnd, 5 pF each: vos_mean_mv and vos_sigma_mv (input-referred offset; the sigma
-*     is the mismatch sigma when the library is an _mm one, with a fixed seed).
 
 .param vdd=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -36,7 +17,9 @@
 vdd vdd 0 {vdd}
 vagnd agnd 0 {vdd/2}
 
-* ---- 1. open loop
+* ---- 1. open loop, 5 pF load
+* A DC servo (es, rs, cs) holds out at agnd + vt through 1e12 Ohm on inn,
+* which 1 uF grounds for AC.
 vddd vddd 0 {vdd}
 vddb vddb 0 {vdd}
 ibd vddb ibd 10u
@@ -49,7 +32,9 @@ es s agnd out vt 1
 rs s inn 1e12
 cs inn 0 1u
 
-* ---- 2. configurations (as benches/stability.sp), with step sources
+* ---- 2. the four transfer configurations, with step sources
+* A 10 mV step at 0.1 us, then 0.45 V up at 1.1 us and back at 2.1 us. The DC
+* paths are inductors.
 ibs vdd ibs 10u
 xbs ibs vbns vbps vcns vcps vdd 0 bias
 vs1o s1o 0 pwl(0 {vdd/2} 100n {vdd/2} 101n {vdd/2-dso*nd/nx3} 1100n {vdd/2-dso*nd/nx3}
@@ -98,7 +83,8 @@ xy02e n2e s2e  sky130_fd_pr__cap_mim_m3_1 w={wcap(ny0)} l={wcap(ny0)}
 xc2e  o2e agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(nc)}  l={wcap(nc)}
 xe2e  o2e agnd sky130_fd_pr__cap_mim_m3_1 w={wcap(ne)}  l={wcap(ne)}
 
-* ---- 3. 32 unity-gain buffers for the offset, each loaded by 5 pF (kit MIM) to be stable at unity gain
+* ---- 3. offset, 32 unity-gain buffers
+* 5 pF on each keeps it stable at unity gain
 ibo vdd ibo 10u
 xbo ibo vbno vbpo vcno vcpo vdd 0 bias
 xo0 agnd b0 b0 vbno vbpo vcno vcpo vdd 0 ota
@@ -248,7 +234,7 @@ echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "olpm_deg = $&olpm"
 
-* ---- gain at agnd -+ 0.45 V, and the swing with gain >= 62 dB (10 mV steps, 0.40 to 0.60 V)
+* ---- gain at agnd -+ 0.45 V, swing with gain >= 62 dB
 alter vt dc = -0.45
 ac lin 1 1 1
 let g = vdb(out)
@@ -259,7 +245,7 @@ ac lin 1 1 1
 let g = vdb(out)
 let gain_hi = g
 echo "gain_hi_db = $&gain_hi"
-* (loop counters are kept in shell variables: each ac makes a new plot)
+* loop counters are shell variables, because each ac makes a new plot
 set swhi = 0
 set nn = 0
 while $nn < 21
@@ -295,6 +281,7 @@ echo "swing_hi_v = $swhi"
 alter vt dc = 0
 
 * ---- steps in the four configurations
+* tau: last crossing of 0.05 % of the step, over ln(2000), slewing included
 save v(o1o) v(o1e) v(o2o) v(o2e)
 tran 0.5n 3.2u
 let taumax = 0
@@ -308,7 +295,7 @@ foreach k 1o 1e 2o 2e
   let os = 100*(pks - vs)/(vs - v0)
   let thr = 0.0005*abs(vl - vs)
   let e = abs(vo - vl)
-  * a failed meas keeps the old value: start from an impossible one and check
+  * a failed meas keeps the old value, so start from an impossible one
   let tu = -1
   let td = -1
   meas tran tu when e=thr cross=LAST from=1101n to=2090n

@@ -243,8 +243,9 @@ cw_ns_b s_ns_b 0 20f
 .control
 set num_threads=1
 save p_x1_tl s_x1_tl s_x1_tl_b vdd#branch
-* wall clock around the transient alone: written by date, read back by python
-* (through tee: ngspice takes a '>' on a shell line as its own redirection)
+* wall clock of the transient alone
+* date writes through tee, because ngspice takes a '>' on a shell line as its
+* own redirection.
 shell date +%s.%N | tee t_start
 tran 2n 10u 0 20n
 shell date +%s.%N | tee t_stop

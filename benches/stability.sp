@@ -173,7 +173,7 @@ foreach k s0 s4 s8 s9 s12
     end
   end
 end
-* values are carried in variables: a vector made by let lives in the plot of its analysis
+* results are carried in variables, because a let vector lives in its analysis's plot
 set missing = 0
 if bad = 0
   foreach j 1 2
@@ -200,7 +200,7 @@ if bad = 0
       let t = (tv*ti - 1)/(tv + ti + 2)
       let tmag = mag(t)
       let tph = 180/pi*cph(t)
-      * a failed meas keeps the old value: start from impossible ones and check
+      * a failed meas keeps the old value, so start from impossible ones
       let fc = -1
       let ph = 1000
       meas ac fc when tmag=1 fall=1

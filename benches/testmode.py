@@ -15,8 +15,8 @@ N_AVG = 4
 
 
 def deck(branch, header, netlist):
-    # the sign-off puts the project's path for $ROOT in decks only, so the
-    # shared stimulus is inlined here with it
+    # The shared stimulus is inlined with $ROOT filled in, because the sign-off
+    # substitutes the project's path in decks only.
     with open(os.path.join(ROOT, "benches", "stimulus.spice")) as fh:
         stimulus = fh.read().replace("$ROOT", ROOT)
     return f"""bagdec test mode, branch {branch}

@@ -11,8 +11,8 @@ vag ag 0 {vdd/2}
 * signal s = agnd + x; each gate sees s +-5 mV across it
 vx s ag 0
 
-* R8: bare pairs, wn = 5 um, wp = 10 um, one finger (junction areas as the
-* kit's symbols compute them for nf = 1)
+* standard and low-threshold pairs, wn = 5 um, wp = 10 um, one finger
+* (junction areas as the kit's symbols compute them for nf = 1)
 XNs as en bs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
 XPs as enb bs vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 XNl al en bl 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058

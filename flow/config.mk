@@ -1,4 +1,4 @@
-# Phase generator through the stock ORFS flow on sky130hd (benches/flow.sh).
+# Phase generator through the stock ORFS flow on sky130hd
 # BAGDEC_ROOT is the project's root, set by the caller.
 export DESIGN_NAME     = phasegen
 export DESIGN_NICKNAME = phasegen
@@ -18,8 +18,8 @@ export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# Timing repair after the tree runs in our own hook, so that the SDC's port
-# budgets are taken again against the built tree.
+# Timing repair after the tree runs in our own hook, so that the port budgets
+# are taken again against the built tree.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(BAGDEC_ROOT)/flow/post_cts.tcl
 

@@ -1,5 +1,4 @@
-# Final timing of the routed phase generator at one corner, loaded alone,
-# with the SDC's 5% derate; or its area and power at typical.
+# Final timing of the routed phase generator at one corner, or its area and power
 # Environment: RESULTS (the flow's results folder), LIBERTY, REPORT (timing or power).
 read_db $::env(RESULTS)/6_final.odb
 read_liberty $::env(LIBERTY)
@@ -16,9 +15,8 @@ if {$::env(REPORT) eq "timing"} {
   puts "setup_slack_ns [format %.4f [sta::worst_slack -max]]"
   puts "hold_slack_ns [format %.4f [sta::worst_slack -min]]"
 } else {
-  # Every net but the clock and the held inputs (tm, bsel, rst_n) toggles
-  # 0.19 times a clock period, the mean of the 47 phase outputs in normal
-  # operation (16 clock periods to the output period, 140 toggles a cycle).
+  # Activity 0.19 is the mean of the 47 phase outputs in normal operation
+  # (140 toggles in 16 clock periods). The held inputs never toggle.
   set_power_activity -global -activity 0.19 -duty 0.5
   set_power_activity -input_ports {rst_n tm bsel*} -activity 0.0 -duty 1.0
   report_power

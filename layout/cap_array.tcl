@@ -14,22 +14,24 @@ set plate 2.84
 set capm 2.7
 set contact 1.0
 set spine 0.25
-# a run's spine ends as far into the gap as two ends across a narrow one allow,
-# so that an end unit sees about what a unit inside the run does
+# spine overhang
+# A spine ends as far into the gap as two ends across a narrow one allow, so
+# that an end unit sees about what a unit inside the run does.
 set spine_out [expr {($row_gap - 0.3) / 2}]
 set rail0 1.2
 set rail1 1.6
 set top0 2.0
 set top_w 0.36
 set pctsc_clear 1.5
-# A track's guard reaches vss through the rail's cover; those of ports and
-# trims, which stand alone, are wide enough for a via 3.
+# guards
+# A track's guard reaches vss through the rail's cover. Those of ports and
+# trims stand alone and are wide enough for a via 3.
 set guard_w 0.3
 set pad_w 0.4
 set guard_space 0.3
-# South buses: metal 2 under the metal 3 plane, a vss strip between two
-# buses. A hole keeps 0.4 um off the plane (met3.3c), and the buses are far
-# enough apart to leave 0.4 um of plane between the holes of neighbours.
+# south buses, metal 2 under the metal 3 plane, vss strips between
+# A hole keeps 0.4 um off the plane (met3.3c), and neighbouring buses leave
+# 0.4 um of plane between their holes.
 set bus_w 0.4
 set bus_space 0.45
 set strip_w 0.3
@@ -68,8 +70,8 @@ foreach line [split [exec python3 [file join $root scripts gen_cap_array.py] --g
 set side [llength $grid]
 proc net {key} { expr {$key eq "dum" ? "vss" : $key} }
 
-# runs of each column, top first: {net first_row last_row}; the centre
-# column's top side faces east, and the sides alternate from there
+# runs of each column, top first: {net first_row last_row}
+# The centre column's top side faces east, and the sides alternate from there.
 set centre [expr {($side - 1) / 2}]
 for {set c 0} {$c < $side} {incr c} {
     set runs {}
@@ -85,11 +87,10 @@ for {set c 0} {$c < $side} {incr c} {
     set dir($c) [expr {($c - $centre) % 2 == 0 ? 1 : -1}]
 }
 
-# How each run's top plate leaves: a track to the south ("track"), the
-# rail's cover beside it (vss, "tie"), or, for a short PCTSC run at the
-# north end of a column whose top side faces a longer run of its own
-# capacitor, a join across that channel ("top"), where no track has begun
-# yet. A join saves a track and a longer bus.
+# top-plate exits: a track south ("track"), the rail's cover (vss, "tie"),
+# or a join across the channel ("top")
+# A short PCTSC run at the north end of a column whose top side faces a longer
+# run of its own capacitor joins it, which saves a track and a longer bus.
 proc run_at {c r} {
     global column_runs
     foreach run $column_runs($c) {
@@ -130,9 +131,9 @@ for {set c 0} {$c < $side} {incr c} {
     set runs $column_runs($c)
     set count [llength $runs]
 
-    # top slots: the southern run nearest, each track with a vss guard on
-    # its outer side; a PCTSC track keeps its guards and the rail's cover
-    # farther off (its Ct is in its transfer)
+    # top slots, southern run nearest, a vss guard outside each track
+    # A PCTSC track keeps its guards and the rail's cover farther off,
+    # because its Ct is in its transfer.
     set top_slots {}
     set offsets {}
     set guards {}
@@ -156,7 +157,7 @@ for {set c 0} {$c < $side} {incr c} {
     set top_guard($c) $guards
     set top_group($c) $edge
 
-    # bottom slots, north run nearest; a PCTSC track gets a vss shield on each side
+    # bottom slots, north run nearest, vss shields beside a PCTSC track
     set slots {}
     set next 1
     for {set i 0} {$i < $count} {incr i} {
@@ -198,10 +199,10 @@ for {set c 0} {$c < $side} {incr c} {
 }
 set last [expr {$side - 1}]
 set width [expr {$x + $plate + ($dir($last) > 0 ? $top_group($last) : $bottom_group($last)) + 1.0}]
-# Units of one run sit as close as capm.11 allows (capm to unrelated
-# metal 3), so that the spine crosses short gaps. Between runs of two
-# signal nets the gap widens to take the metal 3 and metal 4 shields, so
-# each column has its own rows; the south rings line up.
+# row positions, each column its own, south rings lined up
+# Units of one run sit as close as capm.11 allows (capm to unrelated metal 3),
+# so that the spine crosses short gaps. Between runs of two signal nets the
+# gap widens to take the metal 3 and metal 4 shields.
 for {set c 0} {$c < $side} {incr c} {
     set row_y($c,[expr {$side - 1}]) 0.0
     for {set r [expr {$side - 2}]} {$r >= 0} {incr r -1} {
@@ -271,8 +272,8 @@ for {set c 0} {$c < $side} {incr c} {
     }
 }
 
-# rails, runs, exits, shields, stubs; guards that go on south of the
-# array are drawn with the buses
+# rails, runs, exits, shields, stubs
+# Guards that go on south of the array are drawn with the buses.
 set top_tracks {}
 set bottom_tracks {}
 set south_guards {}
@@ -281,7 +282,7 @@ for {set c 0} {$c < $side} {incr c} {
     via via2 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$plane0 + 0.3}]
     set runs $column_runs($c)
 
-    # the rail's metal 4 cover, open where an exit crosses; via 3 between units
+    # rail cover on metal 4, open where an exit crosses, via 3 between units
     set exits $rail_gaps($c)
     set y_top [expr {$plane0 + 0.6}]
     for {set r 0} {$r < $side} {incr r} {
@@ -359,16 +360,17 @@ for {set c 0} {$c < $side} {incr c} {
     }
 }
 
-# A trim's reach from its port line: the capm and its guard ring.
+# trim reach from its port line, guard ring included
 proc trim_reach {k} {
     global trim ring_gap pad_w top_w pctsc_clear
     expr {max($trim($k) / 2 + $ring_gap, $top_w / 2 + $pctsc_clear) + $pad_w}
 }
 
-# port positions: a net with one track leaves straight; the others take the
-# free unit column nearest their tracks. With keep_out, the PCTSC are placed
-# first, each far enough from the other's trim for its own, and no other
-# port may cross their buses or trims.
+# port positions
+# A net with one track leaves straight, the others take the free unit column
+# nearest their tracks. With keep_out, the PCTSC are placed first, each far
+# enough from the other's trim for its own, and no other port may cross their
+# buses or trims.
 proc ports {tracks {keep_out 0}} {
     global keys xc side pctsc pctsc_clear
     set used {}
@@ -428,10 +430,9 @@ proc bus_order {portlist {pctsc_first 0}} {
 }
 set report {}
 
-# South: top-plate buses on metal 2 under a vss plane of metal 3, so that a
-# track or port crossing another net's bus is shielded from it. Each bus
-# lies between vss strips of metal 2. Tracks and ports are metal 4 between
-# vss guards, and a track meets its bus through a hole in the plane.
+# south: top-plate buses on metal 2 between vss strips, under a metal 3 plane
+# The plane shields a track or port from another net's bus that it crosses.
+# A track meets its own bus through a hole in the plane.
 set top_ports [ports $top_tracks 1]
 set order [bus_order $top_ports 1]
 set y [expr {$header0 - 0.6}]
@@ -446,8 +447,7 @@ foreach k $order {
 }
 set bus_end $y
 
-# the trims below the buses, each on its port's line, with room for the
-# largest ring
+# trims below the buses, each on its port's line
 set reach 0
 foreach k $pctsc {set reach [expr {max($reach, [trim_reach $k])}]}
 set trim_y [expr {$bus_end - 1.5 - $reach}]
@@ -499,8 +499,9 @@ foreach {k xp bus} $top_ports {
     lappend report [format "%-6s south metal4 x = %8.2f um" ${k}_t $xp]
 }
 
-# guards of the lines; a PCTSC line crosses its trim (capm on the plane,
-# which is its bottom plate) inside a guard ring
+# line guards
+# A PCTSC line crosses its trim (capm on the plane, which is its bottom plate)
+# inside a guard ring.
 foreach line $lines {
     lassign $line n x ytop g
     set clear [expr {$n in $pctsc ? $pctsc_clear : $guard_space}]

@@ -69,7 +69,7 @@ def read_trims(folder, pctsc=PCTSC, freq=FREQ_HZ):
 
 
 def array_figures(c, units, trims, ports=PORTS, caps=CAPS, pctsc=PCTSC):
-    """Figures of the docstring from the matrix of read_matrix, the unit
+    """The array's figures ({name: value}, fF and %) from the matrix of read_matrix, the unit
     count of each capacitor ({K: units}) and the trims ({K: fF}, one for
     each PCTSC, as read_trims gives them). Raises MeasError on a capacitor
     without units, a port missing from ports, a PCTSC without its trim, or

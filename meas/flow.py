@@ -1,9 +1,4 @@
-"""Figures of the phase generator's flow run (benches/flow.sh).
-
-    python3 -m meas.flow WORK   prints route_violations, the slack at the slow
-                                and fast corners, area_um2 (cells), die_area_um2
-                                and power_uw
-"""
+"""Figures of the phase generator's flow run: python3 -m meas.flow WORK."""
 
 import json
 import math

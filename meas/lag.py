@@ -48,10 +48,10 @@ def branch_of(capacitor):
     return capacitor.rstrip("ab")
 
 
-# Slope at each instant of a cycle: every branch samples once on each slope
-# in one cycle, at its two instants (x0, x1) or with its two halves (x2a at
-# slot 8, x2b at slot 24). The halves of a pair are one circuit, so their
-# charges can be set against each other.
+# slope at each instant of a cycle
+# Every branch samples once on each slope, a pair with its two halves (x2a at
+# slot 8, x2b at slot 24). The halves are one circuit, so their charges can be
+# set against each other.
 SLOPE_AT = {0: 1, 8: 1, 16: -1, 24: -1}
 
 
@@ -195,7 +195,7 @@ def spread(table):
     return float(s[j]), j, names[int(np.argmax(m[:, j]))], names[int(np.argmin(m[:, j]))]
 
 
-# ---- the bench's circuit, taken from the top level's own netlist ----
+# ---- bench circuit from the top level
 
 def logical_lines(text):
     """Cards of a SPICE text: continuations joined, comment lines dropped,

@@ -1,19 +1,5 @@
 """Output noise from ngspice's .noise: a density integrated over a band, and
-folded into it by a sampler.
-
-The density is ngspice's onoise_spectrum, one-sided in V/sqrt(Hz), on the
-sweep's grid; between grid points it is interpolated in log-log, and
-integrated exactly as such. A sampler
-at fs folds every band of the density into 0 to fs/2, so the band f1 to f2
-of the sampled sequence holds
-
-    P = integral from f1 to f2 of sum over k of S(|f - k fs|) df
-
-where S is the one-sided density in V^2/Hz; k = 0 alone is the band of
-the continuous-time signal. Densities above the sweep's top are taken as
-zero, so the top decade of the sweep must hold under TAIL_SHARE of the
-whole.
-"""
+folded into it by a sampler."""
 
 import re
 from pathlib import Path
@@ -76,8 +62,10 @@ def _check_tail(integral):
 
 
 def band_power(f, density, band, fs=None):
-    """Power (V^2) in the band (f1, f2) of the continuous-time density, or,
-    with fs, of its samples at fs (every alias folded in)."""
+    """Power (V^2) in the band (f1, f2) of the continuous-time density
+    (one-sided, V/sqrt(Hz)), or, with fs, of its samples at fs (every alias
+    folded in). With fs, raises MeasError if the sweep's top decade holds
+    over TAIL_SHARE of the whole, because the density above it counts as zero."""
     f, d = as_density(f, density)
     f1, f2 = band
     if not 0 < f1 < f2:

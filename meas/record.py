@@ -28,9 +28,8 @@ def tone_fit(t, v, freqs, min_cycles=0.0, max_cond=1e3):
     amplitudes (peak, cos convention: a = A exp(j phi) for
     A cos(2 pi f t + phi)). Raises MeasError with too few samples, or when
     the tones can't be told apart on these samples (condition number of the
-    least-squares matrix over max_cond: the seven response tones, 10 kHz
-    apart, read once a 960 kHz period, give 244 on 30 periods, 61 on 40 and
-    4079 on 20)."""
+    least-squares matrix over max_cond). The seven response tones, read once
+    a 960 kHz period, give 244 on 30 periods and 4079 on 20."""
     t, v = as_record(t, v)
     f = np.atleast_1d(np.asarray(freqs, dtype=float))
     if f.ndim != 1 or len(f) == 0 or np.any(f <= 0) or len(np.unique(f)) != len(f):

@@ -93,7 +93,7 @@ def response_figures(t, v, ain, t_first, period=P_OUT, frac=None, lag=None,
     ain: the input's complex amplitudes, in the order of freqs (see
     sin_phasor); t_first: the start of an output period (slot 0) after the
     settling, from which vout is read at `frac` of each period (default
-    FRAC_READ); lag: default (0.5 + frac) periods (module docstring).
+    FRAC_READ); lag: default (0.5 + frac) periods.
     Returns a dict:
       peak_freq_khz, peak_gain_db   peak of H times the fitted correction
       resp_err_db                   worst |20 log10 |G/H|| at 100, 209, 300 kHz

@@ -6,7 +6,7 @@ from .errors import MeasError
 from .record import as_record, crossings
 
 WINDOW = 40e-9      # the last 40 ns of a phase
-LEAD = 1e-9         # read 1 ns before the phase signal's mid-swing, while every switch is still as it was
+LEAD = 1e-9         # read before the phase signal's mid-swing, while no switch has moved
 MIN_PHASES = 8
 MIN_SPREAD = 1e-3   # V: the steps must differ for the slope to mean anything
 

@@ -72,7 +72,7 @@ xd_mux    p_mux    s_mux    s_mux_b    vdd vss phdrv
 xd_osel   osel     s_osel   s_osel_b   vdd vss phdrv
 
 * ---- capacitor array ----
-* D, E and B are wired; the dummy's top plate is on agnd
+* D, E and B wired, the dummy's top plate on agnd
 xcap x0_t x0_b x1_t x1_b x2a_t x2a_b x2b_t x2b_b x3a_t x3a_b x3b_t x3b_b
 + y0_t y0_b y1_t y1_b y2a_t y2a_b y2b_t y2b_b y3a_t y3a_b y3b_t y3b_b
 + a_t a_b vg2 v2 c_t c_b vg1 v1 vg1 v2 agnd dm_b vss cap_array
@@ -115,8 +115,8 @@ xdmv dm_b vin  s_dm_v s_dm_v_b vdd vss tg wn=13.51 wp=27.02
 xdmg dm_b agnd s_dm_g s_dm_g_b vdd vss tg wn=3.00 wp=6.00
 
 * ---- routes from the array to the switches ----
-* top plates leave south on metal 4, bottom plates north on metal 3; on
-* x0_t and y0_t the route is part of the PCTSC's Ct
+* top plates south on metal 4, bottom plates north on metal 3
+* The routes on x0_t and y0_t are part of the PCTSCs' Ct.
 xrt_x0  x0_t  vss wire_m4 len=20
 xrb_x0  x0_b  vss wire_m3 len=20
 xrt_x1  x1_t  vss wire_m4 len=20

@@ -8,7 +8,7 @@ xbias ibias vbn vbp vcn vcp vdd vss bias
 xota1 agnd vg1 v1 vbn vbp vcn vcp vdd vss ota
 xota2 agnd vg2 v2 vbn vbp vcn vcp vdd vss ota
 * A: v1 in E, into vg2 in O
-* wide switches (0.8 um a unit, set above): they are in the loop's settling
+* wide switches (0.8 um a unit, set above), because they are in the loop's settling
 xate a_t agnd s_a_te s_a_te_b vdd vss tg wn={wna} wp={wpa}
 xatl a_b v1   s_a_tl s_a_tl_b vdd vss tg wn={wna} wp={wpa}
 xadb a_b agnd s_a_d  s_a_d_b  vdd vss tg wn={wna} wp={wpa}

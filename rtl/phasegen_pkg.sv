@@ -29,7 +29,7 @@ package phasegen_pkg;
     return (int'(q) >= a) && (int'(q) < b);
   endfunction
 
-  // The switch states of slot s (0..31) in normal operation.
+  // normal operation, slot s (0..31)
   function automatic ph_t phase_row(input logic [4:0] s);
     ph_t r;
     logic [3:0] q;
@@ -67,8 +67,8 @@ package phasegen_pkg;
     r.a_te = track_e;  r.a_tl = track_el;  r.a_d = deliver_o;
     r.c_t  = track_e;  r.c_b  = track_el;  r.c_g = deliver_o;
     r.dm_v = track_el; r.dm_g = deliver_o;
-    // output track: with the loop from slot 9, so that V1 and the output
-    // hold settle together through E (test mode tracks later, test_row)
+    // output track from slot 9, with the loop, so that V1 and the hold
+    // settle together through E
     r.mux  = win(q, 9, 16);
     return r;
   endfunction
@@ -92,10 +92,9 @@ package phasegen_pkg;
   endfunction
 
   // Test mode: only the branch that bsel names switches, the rest stay open.
-  // bsel[2] = 0 selects the X set, 1 the Y set; bsel[1:0] is the delay.
-  // The output tracks only in slots 12-15, once V1 (or V2) has settled: with
-  // Y0 alone, V1 moves within a period (A delivers in O, Y0 in E), and a
-  // tester reads vout as a DC level.
+  // The output tracks only in slots 12-15, because with Y0 alone V1 moves
+  // within a period (A delivers in O, Y0 in E) and a tester reads vout as a
+  // DC level.
   function automatic ph_t test_row(input logic [4:0] s, input logic [2:0] bsel);
     ph_t r;
     r = phase_row(s) & test_mask(bsel);

@@ -26,8 +26,9 @@ mkdir -p "$work/src"
 trap 'rm -rf "$work"' EXIT
 cp "$scripts/src/verilator_main.cpp" "$work/src/"
 cp -r "$scripts/src/ngspice" "$work/src/"
-# The installed shim tests output bits with an int shift, wrong above bit
-# 31 of our 48-bit vector: widen it in a copy, which vlnggen finds first.
+# We widen the shim's output-bit shift in a copy, which vlnggen finds first,
+# because the installed one shifts an int and is wrong above bit 31 of our
+# 48-bit vector.
 sed 's/(1 << /((uint64_t)1 << /g' "$scripts/src/verilator_shim.cpp" > "$work/src/verilator_shim.cpp"
 n=$(grep -c '(uint64_t)1 << ' "$work/src/verilator_shim.cpp" || true)
 if [ "$n" -lt 4 ] || grep -q '[^)]1 << ' "$work/src/verilator_shim.cpp"; then

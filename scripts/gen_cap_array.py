@@ -11,8 +11,8 @@ OUT_SCH = ROOT / "xschem" / "cap_array.sch"
 OUT_SYM = ROOT / "xschem" / "cap_array.sym"
 OUT_TRIMS = ROOT / "benches" / "cap_array_trims.spice"
 
-# Capacitors of the array, in port order, and the counts.json entry of each.
-# X2, X3, Y2, Y3 are pairs: both halves have the count of that capacitor.
+# capacitors in port order, and their counts.json entries
+# The halves of X2, X3, Y2 and Y3 each have the whole capacitor's count.
 KEYS = ("x0", "x1", "x2a", "x2b", "x3a", "x3b",
         "y0", "y1", "y2a", "y2b", "y3a", "y3b",
         "a", "b", "c", "d", "e", "dm")
@@ -130,21 +130,19 @@ def placement(counts=None):
     if min(left.values()) < 0:
         raise SystemExit("gen_cap_array: a capacitor too small for its triangle")
 
-    # pour order: everything but the owner and the PCTSC, which are placed first
+    # pour order, without the PCTSC, which are placed first
     order = [k for k in KEYS if k not in PCTSC and k != owner]
     order += [DUMMY] if owner != DUMMY else []
     order += [owner] if owner not in order else []
     pairs = {k: left[k] // 2 for k in items}
     reserved = -(-sum(pairs[k] for k in PCTSC) // s)
 
-    # A PCTSC owner's units beyond the middle column start at the north end
-    # of the column east of it, whose top side faces the middle (the layout
-    # joins them across that channel), and their mirrors at the south end
-    # of the column west. The other PCTSC takes whole columns west of the
-    # middle, top to bottom, and their mirrors east; what is left over
-    # starts at the north end of the next column west, which faces the
-    # whole column beside it in the same way, and its mirror at the south
-    # end of the next column east, which needs a short track.
+    # PCTSC columns
+    # A PCTSC owner's units beyond the middle column start at the north end of
+    # the column east of it, whose top side faces the middle, so the layout can
+    # join them across that channel. The other PCTSC takes whole columns west
+    # of the middle and its leftover starts at the north end of the next
+    # column west. Mirrors go to the south end of the opposite column.
     def place(k, seq):
         seq = [p for p in seq if p not in fixed and mirror((p,))[0] not in fixed]
         if len(seq) < pairs[k]:
@@ -159,9 +157,8 @@ def placement(counts=None):
         if k != owner:
             place(k, [(i, j) for j in range(-1, -h - 1, -1) for i in range(-h, h + 1)])
 
-    # triangles: cells near the column ends or the middle row, outside the
-    # columns the PCTSC will hold; greedy, each pair taking the candidate
-    # that leaves the fewest runs
+    # triangles near the column ends or the middle row
+    # Greedy, each pair taking the candidate that leaves the fewest runs.
     rows = sorted({h, h - 1, -h, 1 - h, 0, 1, -1, 2, -2})
     cells = [(i, j) for i in rows for j in range(-h, h + 1) if abs(j) > reserved]
     allowed = set(cells)
@@ -170,8 +167,8 @@ def placement(counts=None):
         c = (-a[0] - b[0], -a[1] - b[1])
         if c in allowed and c > b and not {a, b, c} & set(mirror((a, b, c))):
             candidates.append((a, b, c))
-    # a PCTSC's triangle: two cells one above the other and the third at the
-    # south end, so that its top plate needs two short tracks
+    # PCTSC triangle, two cells stacked and one at the south end
+    # This shape keeps its top plate to two short tracks.
     shaped = [((a, j), (a + 1, j), (-2 * a - 1, -2 * j))
               for a in range(-h, h) for j in range(-h, h + 1)
               if abs(2 * a + 1) <= h and reserved < abs(j) and abs(2 * j) <= h]

@@ -33,9 +33,8 @@ E {}
 C {$cell.sym} 0 0 0 0 {name=x1}
 SCH
 
-# xschem's exit status says nothing useful here (it is 10 after a good
-# hierarchical netlist and 0 with a missing symbol), so the output itself is
-# checked below instead.
+# The output is checked below instead of xschem's exit status, which is 10
+# after a good hierarchical netlist and 0 with a missing symbol.
 xschem -n -s -q -x --rcfile "$rc" \
     --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$root/xschem" \
     -o "$tmp" -N wrap.spice "$tmp/wrap.sch" > "$tmp/log" 2>&1 || true

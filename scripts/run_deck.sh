@@ -13,7 +13,7 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 
 mkdir -p "$rundir"
 name=$(basename "$deck")
-# '|' as the sed separator: the path holds '/', and a '|' in it is refused
+# '|' as the sed separator, because the path holds '/' (a '|' in it is refused)
 case $root in *'|'*|*'&'*) echo "$0: project path holds | or &: $root" >&2; exit 2 ;; esac
 tmp=$(mktemp)
 sed "s|\\\$ROOT|$root|g" "$deck" > "$tmp"   # through a temporary file: DECK may lie in RUNDIR

@@ -6,9 +6,8 @@ cd "$(dirname "$0")/.."
 benches=(response notch offset testmode stability hold lag)
 out=build/sim
 
-# One signoff sim runs every bench in its own folder under $out/spec and
-# prints each bench's figures as it finishes. It is not a sign-off: nominal
-# devices, no mismatch draws.
+# one signoff sim, every bench in its own folder under $out/spec
+# This is not a sign-off, as it uses nominal devices and no mismatch draws.
 signoff sim signoff/bagdec.toml "${benches[@]}" --corner tt --samples 0 \
   -j "${JOBS:-$(nproc)}" --out "$out"
 

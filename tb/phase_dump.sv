@@ -1,7 +1,4 @@
-// Prints the phase generator's outputs in the middle of each slot, for
-// normal operation and for each test-mode branch, as the phase table that
-// the design calculation (model/charge.py) reads, into table.txt in the
-// working folder. Run by `make phases`.
+// Phase table of the phase generator, mid-slot, into table.txt for model/charge.py
 `timescale 1ns/1ps
 module phase_dump;
   import phasegen_pkg::*;

@@ -18,8 +18,8 @@ module phasegen_check;
 
   // ---------------------------------------------------------------- reference
 
-  // The phase table as the design document writes it ("Phases"), kept apart
-  // from phasegen_pkg, so that the bench shares no slip with the RTL.
+  // The phase table is written out again here, apart from phasegen_pkg, so
+  // that the bench shares no slip with the RTL.
   bit [31:0] normal_slots[NBITS];
   int        branch[NBITS];               // 0-3 X0-X3, 4-7 Y0-Y3, -1 loop, dummy, output
 
@@ -158,7 +158,7 @@ module phasegen_check;
       if (at("dm_v", s) && at("dm_g", s)) fail("reference dm", "on vin and agnd");
     end
 
-    // No switch to vin closes in the slot before an instant (slots 7 and 15).
+    // no switch to vin closes in the slot before an instant
     foreach (names[i]) begin
       p = names[i];
       if (p.substr(p.len() - 3, p.len() - 1) == "_tl" || p.substr(p.len() - 3, p.len() - 1) == "_gv" || p == "dm_v")
@@ -279,8 +279,8 @@ module phasegen_check;
     end
     check_reference();
 
-    // reset held with the clock running, released while the clock is high:
-    // the falling edge that follows must not start the count
+    // reset released while the clock is high
+    // The falling edge that follows must not start the count.
     scenario = "reset";
     @(posedge clk);
     after_edges(6);

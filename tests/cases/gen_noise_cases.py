@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the file inputs of tests/test_meas_noise.py into tests/cases/:
-
-  noise_log_good.txt            the lines of the noise bench's ngspice log that
-                                the bench reads: the sparse solver, the
-                                operating-point offsets, the MIM unit
-  noise_log_klu_bad.txt         the same without the sparse solver's line
-  noise_log_op_bad.txt          the operating-point check's error line
-  noise_log_garbled_bad.txt     a figure with a unit stuck to it
-  noise_density_*_bad.dat       12 rows of `wrdata FILE onoise_spectrum`,
-                                with a nan, a zero density, or a row of three
-                                columns
+"""Writes the file inputs of tests/test_meas_noise.py into tests/cases/.
 
 Run from the project's root: python3 tests/cases/gen_noise_cases.py
 """
