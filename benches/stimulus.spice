@@ -12,6 +12,6 @@ vb1 bsel1 0 {vdd*(floor(bsel/2)-2*floor(bsel/4))}
 vb2 bsel2 0 {vdd*floor(bsel/4)}
 xfix vsig tm bsel0 bsel1 bsel2 vout vdd vddb 0 fixture
 
-* start the integrators at agnd: their inputs see only capacitors, so the
-* operating point alone leaves them anywhere between the rails
+* integrators start at agnd, because their inputs see only capacitors and the
+* operating point alone would leave them anywhere between the rails
 .ic v(xfix.xdut.v1)={vdd/2} v(xfix.xdut.v2)={vdd/2} v(xfix.xdut.vg1)={vdd/2} v(xfix.xdut.vg2)={vdd/2}
