@@ -110,6 +110,7 @@ def main():
     hd3 = m.hd3(fp, HD3_VPP)
     v1_off, v2_off = m.offset()
     gain2, gain1 = m.offset_gains()
+    ktc_uv, _ = m.ktc_noise(float(os.environ["SIGNOFF_TEMP"]))
     code = proc.wait()
     log.close()
     check(d, "tone", code)
@@ -144,6 +145,7 @@ def main():
         "offset_v2_mv": v2_off * 1e3,
         "ct_x0_ff": ct["x0"],
         "ct_y0_ff": ct["y0"],
+        "ktc_uvrms": ktc_uv,
     }
     meas.print_figures(fig)
 

@@ -28,14 +28,8 @@ characteristic. Figures:
 
 import numpy as np
 
-from . import charge, design, hz
+from . import charge, design, hz, ktc
 from .ota import Ota
-
-try:
-    from . import ktc
-except ImportError:
-    # kT/C of each switched capacitor lives in model/ktc.py when present
-    ktc = None
 
 UNIT_FF = design.UNIT_FF
 READ_LAG = 0.5 / hz.FS_OUT            # V1 read at the end of E, input instant at the end of O
@@ -117,11 +111,12 @@ class Model:
         return harmonics(t[settle:], r[settle:, 0], f)["hd3_dbc"]
 
     # ---- noise
-    def ktc_noise(self):
-        """kT/C of every switched capacitor, from model.ktc."""
-        if ktc is None:
-            raise NotImplementedError("model.ktc is not there yet")
-        return ktc
+    def ktc_noise(self, temp_c):
+        """In-band kT/C at V1, 100 to 400 kHz (uVrms), and each capacitor's
+        share, at the model's capacitances."""
+        counts = dict.fromkeys(design.NODE1 + design.NODE2, 1.0)
+        net = ktc.NoiseNetwork.from_netlist(counts, dict(self.caps_ff))
+        return ktc.inband_noise(net, self.rows, temp_c)
 
 
 def harmonics(t, v, f, orders=3):

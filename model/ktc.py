@@ -28,6 +28,7 @@ asked (plates=True).
 import numpy as np
 
 from . import charge, design, hz
+from .ota import Ota
 
 K_BOLTZMANN = 1.380649e-23
 ZERO_C = 273.15
@@ -41,6 +42,8 @@ class NoiseNetwork(charge.Network):
 
     def __init__(self, caps, switches, parasitic=None):
         self.caps, self.switches, self.a0 = dict(caps), list(switches), np.inf
+        self.ota = {"vg1": Ota.linear(), "vg2": Ota.linear()}
+        self._near = {"v1": 0.0, "v2": 0.0}
         self.plates = sorted({n for t, b, _ in self.caps.values() for n in (t, b)
                               if n not in charge.NETS})
         self.par = {n: 1e-9 for n in self.plates}

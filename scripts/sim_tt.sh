@@ -3,7 +3,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-benches=(response notch offset testmode stability hold lag)
+benches=(response notch offset testmode stability hold lag ota model noise)
 out=build/sim
 
 # one signoff sim, every bench in its own folder under $out/spec

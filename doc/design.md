@@ -460,8 +460,9 @@ curve, fitted on the reads with each harmonic's image about half the
 output rate (the halves of X2, X3, Y2 and Y3 alternate). Offset follows the
 DC charge balance, V1 = -vos2 (1 + Y/A) and V2 = vos1 (1 + X/C), with X and
 Y the capacitance that meets vg1 and vg2 from agnd once a period (3.05 at
-V1 for the committed counts). kT/C noise is to come from model/ktc.py,
-which the model imports when it is there.
+V1 for the committed counts). kT/C noise comes from model/ktc.py, with
+the model's capacitances as the netlist draws them (2 fF/um2) at the
+corner's temperature; the model bench prints it as ktc_uvrms.
 
 As an example, at tt (run `signoff sim signoff/bagdec.toml model --corner
 tt`, extracted array) the OTA sweep gives 79.7 dB and -28.8 uV, the model
