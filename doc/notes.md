@@ -1911,3 +1911,63 @@ late, y0_gf with it), applied by hand to a copy, gave failures = 24.
    covers the 5%.
 4. **Icarus 13 has no string-keyed associative arrays.** The reset test
    keeps a plain array indexed like the outputs.
+
+## Behavioural model
+
+The model bench (`signoff sim signoff/bagdec.toml model --corner C`, one
+corner after another, commit cdad0c5; schematic OTAs, bias, switches and
+phase drivers with the extracted array) meets model_peak at every corner:
+
+| corner | peak_gain_err_db | model peak (kHz, dB) | transistors at that tone (dB) | hd3_dbc | OTA gain (dB) | OTA vos (uV) | wall time |
+|---|---|---|---|---|---|---|---|
+| tt | 0.039 | 208.34, 10.512 | 10.550 | -109.5 | 79.67 | -28.8 | 2 min 37 s |
+| ss_cold | 0.086 | 208.34, 10.473 | 10.559 | -106.8 | 78.72 | -15.6 | 2 min 42 s |
+| ss_hot | 0.089 | 208.33, 10.471 | 10.560 | -100.8 | 77.73 | -29.9 | 2 min 24 s |
+| ff_hot | 0.011 | 208.32, 10.547 | 10.536 | -109.5 | 79.21 | -47.5 | 2 min 19 s |
+
+The tone's phase against the model is -1.0 to -1.3 degrees. The
+transistors sit 0.01 to 0.09 dB above the model at the slow corners, which
+the model's ideal switches and settling leave out.
+
+### The planted fault cascode_bias_wide
+
+The fault draws the bias block's MPT (the device that sets vcp) at W = 30
+in place of 3. The folding PMOS sources leave saturation, and the OTA's
+gain falls to 51.1, 50.7, 48.9 and 50.7 dB at tt, ss_cold, ss_hot and
+ff_hot, so the ota_gain row (at least 62 dB) fails at every corner
+(`signoff sim ... ota` in a patched copy). The model bench at tt in the
+same copy shows the model following the circuit:
+
+| figure | before | under the fault |
+|---|---|---|
+| OTA gain | 79.67 dB | 51.12 dB |
+| OTA vos | -28.8 uV | -733 uV |
+| model peak | 208.34 kHz, 10.512 dB | 205.88 kHz, 10.326 dB |
+| HD3 | -109.5 dBc | -83.1 dBc |
+| V1 offset | 0.088 mV | 2.22 mV |
+| transistors at the model's peak | 10.550 dB | 10.489 dB |
+| peak_gain_err_db | 0.039 | 0.162 |
+| tone phase against the model | -1.2 deg | -11.6 deg |
+
+The larger error and phase under the fault are not explained. The faulty
+OTA's gain may fall steeply away from agnd while the model's response uses
+the slope at agnd; this was not checked.
+
+### Failures met, cause and fix
+
+1. **HD3 grew 19.86 dB a decade of the cubic, not 20.** A cubic of
+   1e-2 V/V^3 is too large for first-order scaling. The test uses 1e-4 to
+   1e-3, where it scales as expected.
+2. **The offset balance was 0.05% off with unequal pair halves**, because V1
+   then alternates between periods. The test uses equal halves.
+3. **A narrower tail mirror was a poor planted fault.** It raised the gain
+   to 86-88 dB until the folding branch starved and then broke the OTA
+   (about 300 mV of offset). The chosen fault lowers the gain cleanly.
+4. **The first finite-gain test disagreed with the model by 0.09 dB** at
+   a0 = 300. The test's own charge equations put E's share of vg1 on V2
+   instead of V1 (vg1 = -V1/a0 whatever the capacitor). Fixed, the loop
+   equations and the model agree to 1e-8 dB.
+5. **The noise network stopped solving after the model's OTA solver
+   landed**, because it built its own network without the OTA curves that
+   the solver now reads. It now gives both virtual grounds linear ideal
+   OTAs.
