@@ -304,6 +304,14 @@ Block benches outside the sign-off:
 | cosim_smoke.sp | the phase generator alone in d_cosim: each phase's first pulse, osel, and the clock-to-phase delay |
 | cap_array.sp | the array's capacitance matrix, one port driven with 1 V AC at a time; each trim also stands alone |
 
+ota_char.sp holds the output at agnd + vt with a DC servo through 1e12 Ohm
+on the inverting input, which 1 uF grounds for AC. Its swing is the
+furthest output from agnd, in 10 mV steps from 0.40 V to 0.60 V, at which
+the gain is still at least 62 dB, and satmin is the smallest |Vds| -
+|Vdsat| over the OTA's devices and the bias block's saturated ones. The
+offset sigma of its 32 buffers is the mismatch sigma only with an _mm
+library.
+
 They run with `scripts/run_deck.sh DECK DIR` (tt, 27 C) or through
 `signoff sim` at a corner. `make crossings` runs the block benches and two
 whole-circuit benches at the crossings of the specification's ranges
@@ -351,6 +359,27 @@ of each trim is measured alone and taken off. The figures are each
 capacitor's value and ratio error, the wiring on its top plate (the wiring
 part of Ct for X0 and Y0), and the signal coupling from other capacitors'
 plates.
+
+The array bench's figures for each capacitor K:
+
+| figure | what |
+|---|---|
+| K_c_ff | plate to plate, units plus wiring |
+| K_ratio_pct | value a unit against the array's mean unit |
+| K_top_ff | all else on the top plate but the trim (the wiring part of Ct for X0 and Y0) |
+| K_trim_ff | the trim, X0 and Y0 |
+| K_top_top_ff, K_top_bot_ff | the parts of K_top_ff from other capacitors' top and bottom plates |
+| K_top_sig_ff, K_bot_sig_ff | all that other capacitors put on K_t, and on K_b |
+
+The worst of them are ratio_err_pct, signal_ff (K_top_sig_ff, or
+K_bot_sig_ff of a PCTSC, whose bottom plate meets the virtual ground),
+top_top_ff and pctsc_ct_pct.
+
+**Noise densities.** The .noise density is interpolated in log-log between
+sweep points and integrated exactly. A sampler at fs folds it, so the band
+f1 to f2 holds the integral of the sum over k of S(|f - k fs|). The
+density is taken as zero above the sweep, so the sweep's top decade must
+hold under 1% of the total.
 
 **Settling.** For each phase we take the node's step over the phase and its
 motion in the last 40 ns. A node that settles linearly moves by the same
