@@ -1867,11 +1867,35 @@ so each virtual ground carries 48 to 74 uV rms and the capacitors that
 leave it freeze that into the loop. And the kT/C sum with the charge
 model's own transfers is 269 uV at tt, over the plan's 250 uV budget for
 it; at ff_hot the MIM unit is 53 fF and the temperature 125 C, which gives
-334 uV. Two fixes are open, each with a cost in settling, power or area: a
-narrower closed-loop bandwidth of the OTAs (the sampled term falls as the
-square root of the bandwidth), and a larger unit (kT/C falls as one over
-its square root; about 170 fF for 200 uV at ff_hot). Neither was tried:
-each reopens every row of the whole circuit.
+334 uV.
+
+### Three attempts at the stretch row
+
+1. **Twice the OTAs' load capacitor** (CC 1.33 pF to 2.66 pF, W = L =
+   36.27 um, in a scratch copy of xschem/ota.sch; `signoff sim
+   signoff/bagdec.toml noise --corner tt,ff_hot` on main 2f7d861 with that
+   change, schematic). The in-band figure went from 414.7 to 390.7 uV at tt
+   and from 506.0 to 477.9 uV at ff_hot. The virtual grounds' noise fell
+   only 10-15%, because the switched and wired capacitors already load the
+   outputs more than CC does, and settling, with a third of the headroom
+   left at ss_hot, would have paid for it. Not kept.
+2. **A larger unit, in the model** (model/ktc.py on the committed counts,
+   every capacitor scaled by k): kT/C 274.5 / 316.2 uV at 27 / 125 C for
+   k = 1, 194.1 / 223.6 uV for k = 2, 162.6 / 187.3 uV for k = 2.85. With
+   the OTA current fixed, the virtual-ground and read terms fall roughly as
+   1/sqrt(k) too, because the loads set the bandwidth: 506 uV at ff_hot
+   needs k = (506/300)^2 = 2.85.
+3. **The same unit at the power limit** (calculation). A unit 2.85 times
+   larger with the same settling needs 2.85 times the OTA current: the two
+   OTAs draw about 0.75 mW of the 0.835 mW today, so the decimator would
+   draw about 2.2 mW against the binding row's 1 mW. At 1 mW the OTA
+   current can grow by about 1.2 times, which allows k of about 1.2 and
+   about 460 uV at ff_hot.
+
+So the stretch row is out of reach at this power: kT/C and the sampled
+amplifier noise scale together with the capacitance that the power budget
+can settle. Best figure 372.4 uV (ss_cold), worst 506.0 uV (ff_hot), as
+built.
 
 ### Failures met, cause and fix
 
