@@ -40,7 +40,7 @@ tester reads each capacitor ratio from a DC output step.
              one port a plate; drawn in Magic and extracted
 ```
 
-doc/design.md gives every net, plate, switch and phase; the phase table is
+The design document gives every net, plate, switch and phase; the phase table is
 rtl/phasegen_pkg.sv and nowhere else.
 
 ## Results
@@ -79,7 +79,7 @@ capacitor array alone (`signoff run signoff/cap_array.toml`: DRC, LVS,
 extraction, ratio error and signal coupling at three corners, its planted
 fault caught) ended SIGNOFF PASS in the same run. The crossings (`make
 crossings`) and the notch over 64 draws at ss_cold (`make notch-mc64`,
-worst draw 56.25 dB) are recorded in doc/notes.md with their runs.
+worst draw 56.25 dB) are recorded in the design notes with their runs.
 
 ## Tools
 
@@ -110,7 +110,7 @@ capacitor array's schematic and layout from the design calculation's
 counts, the phase generator's d_cosim library and its phase table. `make
 array-parasitics` extracts the drawn array into model/array_extracted.json,
 from which the count search takes the PCTSCs' top-plate wiring; counts,
-array and extraction are a fixed point (doc/design.md, "Capacitor array").
+array and extraction are a fixed point (design document, "Capacitor array").
 
 ## Repository
 

@@ -61,8 +61,8 @@ that `scripts/gen_cap_array.py` also writes the schematic from, and
 extracted with its capacitance; every row of the whole circuit runs on the
 extraction. Top-plate ports leave on metal 4 at the south edge, towards the
 top-plate switches, and bottom-plate ports on metal 3 at the north edge,
-towards the bottom-plate switches. doc/notes.md ("Capacitor array layout")
-describes the drawing.
+towards the bottom-plate switches. The design notes ("Capacitor array layout")
+describe the drawing.
 
 `scripts/gen_cap_array.py` places the units on a square core of odd side,
 with a ring of dummy units around it, and every capacitor's centroid lies
@@ -232,7 +232,7 @@ shielded wiring to ground on each TSI and loop top plate (X0 20 fF, Y0 48 fF).
 | settling time given | O: slots 1-7 (455 ns); E: C and the output from slot 9, X0 from slot 10 (390 ns) | E: Y0 from slot 10 (390 ns), then OTA1 through C and E in cascade |
 
 Each OTA draws 210 uA (tail 150 uA, 1.33 pF of compensation), sized so that
-OTA1 settles in E within a tenth of the phase at ss_hot (doc/notes.md,
+OTA1 settles in E within a tenth of the phase at ss_hot (design notes,
 "Settling").
 
 ## Benches

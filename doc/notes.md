@@ -85,7 +85,7 @@ pctsc_as_tsi was caught by spec:branch_gain.
    instead of 65 dB with it. Fix: TSI switches at 0.2 um a unit (8 ns at
    ss_cold, the same lag for every branch), and in the PCTSC a small
    top-plate switch with larger bottom-plate switches, so that the branch's
-   RC is the TSIs' (doc/design.md). Ct is now 27 fF (2.3%) on X0 and
+   RC is the TSIs' (design document). Ct is now 27 fF (2.3%) on X0 and
    44 fF (1.7%) on Y0, mostly the estimated wiring.
 6. **The integrators started anywhere.** The virtual grounds see only
    capacitors, so the operating point ("dynamic gmin stepping failed", then
@@ -514,7 +514,7 @@ The rule below (2 ns at ss_cold) was the first one. The whole circuit uses
 a slower one, 8 ns at ss_cold (wn = 0.2 um a unit, a small top-plate
 switch in each PCTSC), because the fast rule's junctions on the PCTSC's
 floating top plate cost 3% of its transfer (whole-circuit section, failure
-5; the widths are in netlist/bagdec.spice and doc/design.md). The
+5; the widths are in netlist/bagdec.spice and the design document). The
 on-resistance per um of width and the capacitance per um below hold for
 both.
 
