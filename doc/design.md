@@ -1,10 +1,11 @@
 # bagdec design
 
-How the blocks of bagdec meet: nets, ports, the capacitor array, every
-switch and the phase that drives it, the loads each block sees, and the
-conventions of the benches. The requirements are the specification's; the
-plan is the architecture's. Figures here are from the design calculation
-(`python3 -m model.design`, ideal capacitors) unless a line says otherwise.
+bagdec samples its input at 1.92 MHz and delivers V1 at 960 kHz. Eight
+input branches apply the modified numerator at the input rate into two
+virtual grounds, and a T1 biquad loop of two folded-cascode OTAs runs at
+the output rate. A phase generator in the kit's standard cells drives
+every switch. Figures here are from the design calculation (`python3 -m
+model.design`, ideal capacitors) unless a line says otherwise.
 
 ## Design calculation
 
