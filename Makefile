@@ -56,7 +56,9 @@ pytest: all
 signoff: all
 	scripts/signoff_all.sh $(CONFIGS)
 
-test: pytest signoff
+# pytest takes one core for over a minute, so it runs beside the sign-off
+test: all
+	$(MAKE) --no-print-directory -j2 pytest signoff
 
 # ---- the phase generator's logic, each in its own folder under build/ ----
 logic:

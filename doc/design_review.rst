@@ -44,7 +44,7 @@ time or a document is.
      - The offset gain of the chosen branches can reach 7.6; at 1 mV of input sigma the 16-draw offset row would fail about two times in three.
      - medium
      - Input pair sized for offset (ota.sch, 0.35 mV a device).
-     - Row offset_mc (16 draws at tt) in CI. The model's DC charge balance that gives the offset gain is not built yet (the model bench, signoff/pending).
+     - Row offset_mc (16 draws at tt) in CI. The model's DC charge balance gives the offset gain, 3.05 at V1 for the committed counts (model bench, offset_gain_v1; tests/test_model.py checks the balance).
    * - R5
      - The flat peak: tones at 100, 209 and 300 kHz can't find it, and a parabola misplaces it.
      - high
@@ -54,7 +54,7 @@ time or a document is.
      - In .ac and .noise the OTA inputs see only capacitors: the operating point floats and the phase margin is false.
      - high
      - A DC-only feedback path in each configuration and an operating-point check that withholds the figures beyond 50 mV.
-     - benches/stability.sp (rows stability_ota1, stability_ota2 in CI); the margin against a transient step's overshoot at ss_cold and ff_hot is in doc/notes.md. The noise bench is not built yet (signoff/pending).
+     - benches/stability.sp (rows stability_ota1, stability_ota2 in CI); the margin against a transient step's overshoot at ss_cold and ff_hot is in the design notes. The noise bench has the same DC path, the operating-point check and `.options sparse`, and checks the solver line in its log.
    * - R7
      - Unequal sampling lags: 1 ns on Y0 alone leaves 57.6 dB, 5 ns 44.1 dB.
      - high
@@ -64,17 +64,17 @@ time or a document is.
      - Standard transmission gates starve near agnd at ss_cold, 1.62 V.
      - high
      - Low-threshold devices in every tg.
-     - benches/tg_ron.sp and its table in doc/notes.md; benches/lag.py at ss_cold.
+     - benches/tg_ron.sp and its table in the design notes; benches/lag.py at ss_cold.
    * - R9
      - kT/C: 25 fF units give 285-403 uVrms in band, over the stretch row.
      - medium
      - Unit of 61.6 fF, chosen from the kT/C budget.
-     - Open: the noise bench (.noise plus kT/C) and the model's kT/C routine are not built yet (signoff/pending).
+     - The noise bench (.noise plus kT/C, every corner) and model/ktc.py with its known-answer test on one integrator (tests/test_ktc.py). The in-band kT/C is 221-334 uV and the whole estimate 372-506 uV, over the stretch row; three attempts in the design notes ("Noise estimate"), listed on signoff/pending.
    * - R10
      - CI time: the rows imply 220-400 CPU-minutes at the estimated speed.
      - low
-     - A short notch bench, eight parallel test-mode points, faults at their cheapest rows; ngspice's XSPICE trtol at 2; the offset run cut to 15 us. A clean clone of c701c13: 21.6 min wall, 153.6 CPU-minutes (203e35d before the cut: 208.9).
-     - Seconds per simulated microsecond and the CI run's CPU-minutes in doc/notes.md ("Simulation speed").
+     - A short notch bench, eight parallel test-mode points, faults at their cheapest rows; ngspice's XSPICE trtol at 2; the offset run cut to 15 us. A clean clone of c701c13: 21.6 min wall, 153.6 CPU-minutes (203e35d before the cut: 208.9). With the model, noise, logic and flow benches and three faults, 86b8c89: 30.9 min wall, 171.3 CPU-minutes; pytest then moved beside the sign-off.
+     - Seconds per simulated microsecond and the CI run's CPU-minutes in the design notes ("Simulation speed").
    * - R11
      - Kind models passes rows simulated on a schematic array with only a note.
      - medium

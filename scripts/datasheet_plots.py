@@ -47,27 +47,35 @@ def model_curve(path):
 
 
 def response_plot(run, out):
-    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    f = np.linspace(20e3, 480e3, 921)
-    ax.plot(f / 1e3, 20 * np.log10(np.abs(hz.response(f))), color="0.6", lw=3, label="H(z)")
+    fig, (ax, zoom) = plt.subplots(1, 2, figsize=(8.0, 3.6), dpi=100, gridspec_kw={"width_ratios": [2, 1]})
+    f = np.linspace(20e3, 480e3, 4601)
+    h_db = 20 * np.log10(np.abs(hz.response(f)))
+    for a in (ax, zoom):
+        a.plot(f / 1e3, h_db, color="0.6", lw=3, label="H(z)")
     for c in CORNERS:
         fm, gm = model_curve(os.path.join(run, "spec", "model", c, MODEL_CSV))
-        ax.plot(fm / 1e3, gm, color=COLORS[c], lw=1, label=f"model, {c}")
-        tones = printed(os.path.join(run, "spec", "response", c, "run.log"))
-        ft = [(float(k[8:-1]) * 1e3, v) for k, v in tones.items() if re.fullmatch(r"gain_db_[\d.]+k", k)]
+        tones = printed(os.path.join(run, "spec", "response", c, "post.log"))
+        ft = sorted((float(k[8:-1]), v) for k, v in tones.items() if re.fullmatch(r"gain_db_[\d.]+k", k))
         if not ft:
             sys.exit(f"datasheet_plots: no tone gains in the response run at {c}")
-        ft.sort()
-        ax.plot([x / 1e3 for x, _ in ft], [y for _, y in ft], "o", mfc="none", color=COLORS[c], ms=5)
         m = printed(os.path.join(run, "spec", "model", c, "command.log"))
-        ax.plot(m["model_peak_freq_khz"], m["tran_gain_db"], "s", color=COLORS[c], ms=5)
+        notch = printed(os.path.join(run, "spec", "notch", c, "post.log"))
+        for a in (ax, zoom):
+            a.plot(fm / 1e3, gm, color=COLORS[c], lw=1, label=f"model, {c}")
+            a.plot([x for x, _ in ft], [y for _, y in ft], "o", mfc="none", color=COLORS[c], ms=5)
+            a.plot(m["model_peak_freq_khz"], m["tran_gain_db"], "s", color=COLORS[c], ms=5)
+        ax.plot(hz.NOTCH_HZ / 1e3, notch["gain_notch_db"], "v", color=COLORS[c], ms=5)
     ax.set_xlim(20, 480)
-    ax.set_ylim(-50, 15)
-    ax.set_xlabel("frequency (kHz)")
+    ax.set_ylim(-70, 15)
+    zoom.set_xlim(180, 240)
+    zoom.set_ylim(9.6, 10.8)
+    for a in (ax, zoom):
+        a.set_xlabel("frequency (kHz)")
+        a.grid(True, color="0.9")
     ax.set_ylabel("gain (dB)")
-    ax.grid(True, color="0.9")
     ax.legend(fontsize=7, loc="lower left")
-    ax.set_title("Response: model (lines), transistor tones (circles, squares)", fontsize=9)
+    ax.set_title("model every 10 kHz (lines); transistors: tones o, model's peak s, 427 kHz v", fontsize=8)
+    zoom.set_title("the peak", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 

@@ -45,41 +45,52 @@ rtl/phasegen_pkg.sv and nowhere else.
 
 ## Results
 
-Every figure below is from the transistor netlists of the schematics (every
-analog block as transistors, the phase generator's RTL in d_cosim) with the
-capacitor array **as drawn and extracted** (layout/cap_array.tcl, Magic's
-extraction through `signoff`). None is from a model. The run: the
-clean-clone `.ci/run` of commit 203e35d (`signoff run signoff/bagdec.toml`,
-SIGNOFF OPEN, every miss on signoff/pending, the planted fault caught;
-build/signoff/bagdec/spec/table.md and values.csv). The offset run was cut
-from 25 to 15 us afterwards; its row is from `signoff sim
-signoff/bagdec.toml offset --corner tt` on the cut deck (4.968 mV against
-4.977 mV on the 25 us deck).
+Every figure below is from one run, the clean-clone `.ci/run` of commit
+86b8c89 (`signoff run signoff/bagdec.toml`: **SIGNOFF PASS**, every planted
+fault caught; build/signoff/bagdec/spec/table.md and values.csv). Circuit
+rows are transistors: every analog block as its schematic's transistors,
+the capacitor array **as drawn and extracted**, the phase generator's RTL
+in d_cosim. Model rows are marked. A value is the worst at its corner, over
+the draws or branches in brackets. `python3 scripts/results_table.py`
+prints this table from a run's values.csv.
 
-| row (specification) | limit | tt | ss_cold | ss_hot | ff_hot |
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | peak_freq, gain-peak frequency (kHz) | 204.82 to 213.18 | 208.31 | 208.68 | 208.67 | 208.33 |
 | peak_gain, peak gain (dB) | 10.0 to 11.0 | 10.552 | 10.564 | 10.569 | 10.540 |
 | function, response against H(z), worst of 100, 209, 300 kHz (dB) | at most 1.0 | 0.068 | 0.079 | 0.082 | 0.063 |
 | notch_rej, gain at 427.0 kHz below the peak (dB) | at least 35 | 67.1 | 60.5 | 62.4 | 67.2 |
-| notch_rej_mc, the same, worst of 8 mismatch draws (dB) | at least 35 | 64.5 | 56.3 | 60.5 | 62.6 |
-| offset_mc, untrimmed output offset, worst of 16 draws (mV) | at most 15 | 4.97 |  |  |  |
-| branch_gain, test-mode branch gain against the extracted capacitances, worst of 8 branches (%) | at most 0.5 | 0.182 |  |  |  |
-| power, supply power while filtering (mW) | at most 1.0 | 0.835 | (0.733) | (0.753) | (1.061) |
+| notch_rej_mc, the same (dB) | at least 35 | 64.5 (8) | 56.3 (8) | 60.5 (8) | 62.6 (8) |
+| offset_mc, untrimmed output offset (mV) | at most 15 | 4.97 (16) |  |  |  |
+| branch_gain, test-mode branch gain against the extracted capacitances (%) | at most 0.5 | 0.182 (8) |  |  |  |
+| power, supply power while filtering, analog (mW) | at most 1.0 | 0.835 |  |  |  |
+| model_peak, the model's peak gain against the transistors' (dB; model and transistors) | at most 0.3 | 0.039 | 0.086 | 0.089 | 0.011 |
 | stability_ota1, stability_ota2, phase margins (deg) | at least 60 | 77.4, 79.4 | 84.1, 90.7 | 84.1, 84.6 | 74.7, 78.0 |
-| testmode_dc_level (project row): test-mode output ripple, worst branch (% of the step) | at most 5 | 0.45 |  |  |  |
+| logic_bench, logic_reset: failures, unknown outputs (RTL) | 0 | 0, 0 |  |  |  |
+| flow_drc, routing violations (the stock OpenROAD flow) | 0 | 0 |  |  |  |
+| slack_setup_slow, slack_hold_slow (ns, 5% derate) | at least 0 | 41.46, 0.680 |  |  |  |
+| slack_setup_fast, slack_hold_fast (ns, 5% derate) | at least 0 | 43.57, 0.206 |  |  |  |
+| noise (stretch): in-band noise, estimate from .noise plus kT/C (uV) | at most 300 | **414.7** | **372.4** | **469.8** | **506.0** |
+| hd3 (stretch): HD3 at 0.5 Vpp output (dBc; model) | at most -60 | -109.5 | -106.8 | -100.8 | -109.5 |
+| ota_gain (project row): OTA open-loop DC gain (dB) | at least 62 | 79.7 | 78.7 | 77.7 | 79.2 |
+| testmode_dc_level (project row): test-mode output ripple (% of the step) | at most 5 | 0.45 (8) |  |  |  |
 | hold_gain (project row): held-level error slope (%) | -0.25 to 0.25 | 0.152 | 0.066 | 0.109 | 0.192 |
 | settling (project row): V1, V2 still moving in the last 40 ns (%) | at most 0.06 | 0.0026 | 0.0033 | 0.0142 | 0.0026 |
 | lag_spread (project row): spread of the branches' sampling lags (ns) | at most 0.5 |  | 0.44 |  |  |
 
-Power is a row at the typical corner only; at the other corners it is
-printed (in brackets), not judged. It excludes the phase generator, which
-draws nothing in ngspice; the datasheet will add the flow's estimate. The
-capacitor array alone (`signoff run signoff/cap_array.toml`: DRC, LVS,
+The noise estimate misses its stretch row (printed, gating nothing) at
+every corner. Its kT/C part alone is 221 to 334 uV, and a unit large enough
+to meet it could not be settled within the 1 mW power row; the three
+attempts are in the design notes and the row is on signoff/pending. Power
+is a row at the typical corner only and leaves out the phase generator,
+which draws nothing in ngspice; the datasheet adds the flow's 0.089 mW.
+The capacitor array alone (`signoff run signoff/cap_array.toml`: DRC, LVS,
 extraction, ratio error and signal coupling at three corners, its planted
 fault caught) ended SIGNOFF PASS in the same run. The crossings (`make
 crossings`) and the notch over 64 draws at ss_cold (`make notch-mc64`,
 worst draw 56.25 dB) are recorded in the design notes with their runs.
+The datasheet gives the test-mode table, area, power
+and the main curves.
 
 ## Tools
 
@@ -132,9 +143,9 @@ array and extraction are a fixed point (design document, "Capacitor array").
 
 ## Status
 
-The whole circuit meets every built row at every corner and mismatch draw
-with its capacitor array drawn and extracted; the array alone is signed off.
-Not built yet, and listed in signoff/pending: the model and its bench, the
-noise bench, the logic's self-checking bench, reset test and flow, two of
-the four planted faults, and the datasheet. A clean-clone CI run of c701c13 took 153.6
-CPU-minutes (budget 180, aim 150).
+Every binding row of the specification is built and met at every corner
+and mismatch draw, with the capacitor array drawn and extracted, and the
+sign-off of both configurations ends SIGNOFF PASS. signoff/pending holds
+the stretch row noise, missed and out of reach at this power, and nothing
+else. The CI run of 86b8c89 took 30.9 minutes of wall time and 171.3
+CPU-minutes on 8 cores; pytest has since moved beside the sign-off.

@@ -32,7 +32,8 @@ decoupling and a common-centroid array of 61.6 fF MIM units.
 | bsel[2:0] | logic in | test-mode branch: bsel[2] 0 for the X set (read at V2), 1 for the Y set (read at V1); bsel[1:0] the delay |
 | vdd, vss | supply | 1.62 to 1.98 V, one supply for the analog part and the logic |
 
-tm and bsel are taken at a rising clock edge. After reset is released, the
+tm and bsel are taken at a rising clock edge. rst_n, tm and bsel have no
+synchronisers, so they must change in step with clk. After reset is released, the
 first rising edge starts slot 0 of the 32-slot cycle, and the output is
 valid once the loop has settled, about 21 us (1e-4 of a step).
 
@@ -48,25 +49,111 @@ valid once the loop has settled, about 21 us (1e-4 of a step).
 
 ## Results
 
-RESULTS
+Every figure below comes from one run: the clean-clone `.ci/run` of commit
+86b8c89 (`signoff run signoff/bagdec.toml`, with mismatch draws where a
+row has them). "Transistors" means every analog block as its schematic's
+transistors with the capacitor array as drawn and extracted, and the phase
+generator's RTL in d_cosim. A value is the worst at its corner, over the
+draws or branches in brackets.
+
+| figure | source | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| gain-peak frequency (kHz) | transistors | 204.82 to 213.18 | 208.31 | 208.68 | 208.67 | 208.33 |
+| peak gain (dB) | transistors | 10.0 to 11.0 | 10.552 | 10.564 | 10.569 | 10.540 |
+| response against H(z) at 100, 209, 300 kHz (dB) | transistors | at most 1.0 | 0.068 | 0.079 | 0.082 | 0.063 |
+| gain at 427.0 kHz below the peak (dB) | transistors | at least 35 | 67.1 | 60.5 | 62.4 | 67.2 |
+| the same, worst of 8 mismatch draws (dB) | transistors | at least 35 | 64.5 | 56.3 | 60.5 | 62.6 |
+| untrimmed output offset, worst of 16 draws (mV) | transistors | at most 15 | 4.97 | | | |
+| test-mode branch gain error, worst of 8 branches (%) | transistors | at most 0.5 | 0.182 | | | |
+| supply power, analog (mW) | transistors | at most 1.0 | 0.835 | | | |
+| phase margin OTA1, OTA2 (deg) | transistors | at least 60 | 77.4, 79.4 | 84.1, 90.7 | 84.1, 84.6 | 74.7, 78.0 |
+| model's peak gain against the transistors' (dB) | model and transistors | at most 0.3 | 0.039 | 0.086 | 0.089 | 0.011 |
+| HD3 at 0.5 Vpp output (dBc) | model | at most -60 (stretch) | -109.5 | -106.8 | -100.8 | -109.5 |
+| in-band noise, 100-400 kHz (uVrms) | estimate: .noise plus kT/C | at most 300 (stretch) | 414.7 | 372.4 | 469.8 | 506.0 |
+| OTA open-loop DC gain (dB) | transistors, one OTA | at least 62 | 79.7 | 78.7 | 77.7 | 79.2 |
+| settling, share of a step still moving in a phase's last 40 ns (%) | transistors | at most 0.06 | 0.0026 | 0.0033 | 0.0142 | 0.0026 |
+| output hold, error slope over agnd +-0.1 V (%) | transistors | -0.25 to 0.25 | 0.152 | 0.066 | 0.109 | 0.192 |
+| spread of the branches' sampling lags (ns) | transistors | at most 0.5 | | 0.44 | | |
+
+The in-band noise misses its stretch limit at every corner. It is an
+estimate, because ngspice has no periodic noise analysis: the OTAs' noise
+from `.noise` of the switched network frozen in each phase, folded by the
+output's sampling and frozen by the capacitors that leave each virtual
+ground, plus two kT/C a switched capacitor carried to the output by the
+charge model. The kT/C part alone is 221 to 334 uV, and at the 1 mW power
+limit a larger unit can't be settled, so the figure stands as the block's
+noise. HD3 comes from the model alone, with each OTA's output
+nonlinearity fitted from a transistor DC sweep at the corner.
+
+The phase generator's checks (RTL and the kit's stock OpenROAD flow on
+sky130hd, the same run): its self-checking testbench and reset test find
+no failure and no unknown output, the routed layout has no violation, and
+the worst slack with a 5% derate is 41.46 ns setup and 0.680 ns hold at the
+slow corner (ss, 100 C, 1.60 V) and 43.57 ns setup and 0.206 ns hold at the
+fast one (ff, -40 C, 1.95 V).
 
 ## Test mode
 
-TESTMODE
+With tm = 1 and bsel = k only branch k switches, and a DC step at vin
+gives a DC step at vout of the branch's gain. X branches are read at V2
+(osel is then high inside the block), Y branches at V1. The expected gain
+is the capacitor ratio from the extracted array, and for the PCTSC branches
+X0 and Y0 includes their top plate's parasitic Ct, K_eff = K^2/(K + Ct).
+Measured at tt on transistors with a 0.2 V step (same run):
+
+| bsel | branch | ratio | expected | measured | error (%) |
+|---|---|---|---|---|---|
+| 0 | X0 | -X0/C | -0.68124 | -0.68232 | 0.159 |
+| 1 | X1 | +X1/C | 0.33329 | 0.33388 | 0.175 |
+| 2 | X2 | +X2/C | 0.33329 | 0.33375 | 0.137 |
+| 3 | X3 | +X3/C | 0.81479 | 0.81605 | 0.155 |
+| 4 | Y0 | +Y0/A | 1.00755 | 1.00908 | 0.152 |
+| 5 | Y1 | -Y1/A | -0.25641 | -0.25680 | 0.152 |
+| 6 | Y2 | -Y2/A | -0.17946 | -0.17979 | 0.182 |
+| 7 | Y3 | -Y3/A | -0.53845 | -0.53919 | 0.138 |
+
+Every branch reads about 0.15% high, so a tester who compares ratios
+between branches sees a spread of 0.05%. The output must be read as a DC
+level; it tracks only in slots 12-15 of each output period in test mode.
 
 ## Area and power
 
-AREA
+| part | area | source |
+|---|---|---|
+| capacitor array, 21 x 21 units with dummies and shields | 414.1 x 231.3 um (95,789 um2) | drawn in Magic |
+| phase generator | 7,141 um2 of cells, on a 19,667 um2 die (866 cells, 104 flip-flops) | the stock OpenROAD flow |
+
+The OTAs, bias, switches, phase drivers, output hold and agnd decoupling
+(4 x 5 pF MIM) are schematics and are not drawn yet, so the block's whole
+area is not known.
+
+| supply power at tt, 1.8 V | mW | source |
+|---|---|---|
+| analog part while filtering | 0.835 | transistors (response bench, same run) |
+| phase generator | 0.089 | the flow's estimate at tt, 25 C, every net but the clock toggling 0.19 times a clock period |
+| block | 0.924 | sum |
+
+The analog figure leaves the logic out, because the phase generator runs in
+ngspice through d_cosim and draws no current there. Two OTAs at 210 uA
+each take 0.76 mW of it.
 
 ## Curves
 
+The plots are drawn by scripts/datasheet_plots.py from the same run's
+folder.
+
 ![Response at every corner](response.png)
 
-RESPONSE_CAPTION
+The response at every corner: the model of each corner (lines, computed
+every 10 kHz, so its notch looks shallow), the transistors' tones (circles),
+the transistors at the model's peak (squares) and at 427.0 kHz (triangles,
+from the notch bench), against H(z) (grey). Same run.
 
 ![Notch over mismatch](notch_spread.png)
 
-NOTCH_CAPTION
+The notch over 8 mismatch draws at each corner (transistors, same run).
+64 draws at ss_cold (`make notch-mc64`, recorded in the design notes) gave
+56.25 dB at worst, sigma 2.14 dB.
 
 ![Capacitor array layout](cap_array_layout.png)
 

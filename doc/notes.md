@@ -279,10 +279,25 @@ were not separated.
 | offset: 15 us in place of 25, the four whole output periods after 10 us averaged (the loop's time constant is 2.2 us, pole radius 0.790 an input sample) | on the clean-clone run's 16 draws at tt, within 0.025 mV of the mean of the last 10 us; rerun with `signoff sim signoff/bagdec.toml offset --corner tt`: worst draw 4.968 mV (sample 14) against 4.977 mV, 48 s a run against 95 s | yes |
 
 Not tried in time: one transmission gate with a multiplier in place of
-the equal copies of each top-plate switch (about 36 of the 520 MOS), and
-starting the test mode's integrators at their first level. The CPU budget
-stood at 208.9 CPU-minutes; the clean-clone run of c701c13 with the cut offset
-run took 21.6 minutes of wall time and 153.6 CPU-minutes, within it.
+the equal copies of each top-plate switch (about 36 of the 520 MOS). The
+CPU budget stood at 208.9 CPU-minutes; the clean-clone run of c701c13 with
+the cut offset run took 21.6 minutes of wall time and 153.6 CPU-minutes,
+within it.
+
+With the model, noise, OTA, logic and flow benches and three planted
+faults, the clean-clone `.ci/run` of 86b8c89 (empty HOME) passed in 30.9
+minutes of wall time and 171.3 CPU-minutes (user 169.7, system 1.6): over
+the 30-minute aim. Its parts: the build and extraction 48 s, pytest 74 s,
+the bagdec sign-off's rows 1206 s, its faults 520 s, the array's sign-off
+10 s. The sign-off shares the cores among the faults that run together, so
+pctsc_as_tsi's eight test-mode runs had about two cores while the other
+two faults ended in 9 s. About 50 CPU-seconds of other simulation shared
+the machine during that run.
+
+| trial | what it gave | kept |
+|---|---|---|
+| test mode: the integrators started at the level that the charge calculation (counts and the measured Ct) gives before the step, the step at 14 us and the end at 39 us in place of 25 and 50 us (`signoff sim signoff/bagdec.toml testmode --corner tt -j 8`) | branch errors 0.12 to 0.87% against 0.14 to 0.18%: X3 0.87% and Y0 0.53% miss the row, so the loop is not settled 9 us after a start near its level | no |
+| pytest beside the sign-off (`make -j2 pytest signoff` inside `make test`) | pytest's 74 s on one core overlap the sign-off's rows | yes |
 
 ## OTA, bias and stability bench: design notes
 
