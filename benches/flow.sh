@@ -14,6 +14,9 @@ mkdir -p "$work"
 cd "$work"
 
 # flow, run in the work folder because it writes some files where it runs
+# The flow's make must not join a make that called us (make -j2 test): its
+# jobserver runs the flow's steps out of order.
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
 if ! timeout 1500 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     BAGDEC_ROOT="$root" WORK_HOME="$work" NUM_CORES=2 finish > flow.log 2>&1; then
   tail -40 flow.log >&2

@@ -297,7 +297,16 @@ the machine during that run.
 | trial | what it gave | kept |
 |---|---|---|
 | test mode: the integrators started at the level that the charge calculation (counts and the measured Ct) gives before the step, the step at 14 us and the end at 39 us in place of 25 and 50 us (`signoff sim signoff/bagdec.toml testmode --corner tt -j 8`) | branch errors 0.12 to 0.87% against 0.14 to 0.18%: X3 0.87% and Y0 0.53% miss the row, so the loop is not settled 9 us after a start near its level | no |
-| pytest beside the sign-off (`make -j2 pytest signoff` inside `make test`) | pytest's 74 s on one core overlap the sign-off's rows | yes |
+| pytest beside the sign-off (`make -j2 pytest signoff` inside `make test`; clean clone of 099a62b) | pytest took 112 s beside the rows, which took 1258 s against 1206 s: about 20 s gained | yes |
+| the sign-off with half again as many jobs as cores (`signoff run -j 12`), so the long fault is not left with two cores | see the run of the next commit | yes |
+
+The clean-clone run of 099a62b failed: the flow bench stopped at once with
+"No rule to make target .../2_1_floorplan.sdc". The flow's make had joined
+the jobserver of `make -j2 test` through MAKEFLAGS, which ran its steps out
+of order. Fix: benches/flow.sh unsets MAKEFLAGS, MFLAGS, MAKELEVEL and
+MAKEOVERRIDES before it calls the flow; the flow bench then passed under a
+`make -j2` (`signoff sim signoff/bagdec.toml flow --corner tt`, same
+figures as before).
 
 ## OTA, bias and stability bench: design notes
 
