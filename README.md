@@ -145,7 +145,7 @@ array and extraction are a fixed point (design document, "Capacitor array").
 
 Every binding row of the specification is built and met at every corner
 and mismatch draw, with the capacitor array drawn and extracted, and the
-sign-off of both configurations ends SIGNOFF PASS. signoff/pending holds
-the stretch row noise, missed and out of reach at this power, and nothing
-else. The CI run of 86b8c89 took 30.9 minutes of wall time and 171.3
-CPU-minutes on 8 cores; pytest has since moved beside the sign-off.
+sign-off of both configurations ends SIGNOFF PASS. The clean-clone CI run
+of b9d088b took 29.5 minutes of wall time on 8 cores and 196.4
+CPU-minutes. signoff/pending holds the stretch row noise, missed and out of
+reach at this power, and the CPU time, over the plan's 180 CPU-minutes.

@@ -298,7 +298,15 @@ the machine during that run.
 |---|---|---|
 | test mode: the integrators started at the level that the charge calculation (counts and the measured Ct) gives before the step, the step at 14 us and the end at 39 us in place of 25 and 50 us (`signoff sim signoff/bagdec.toml testmode --corner tt -j 8`) | branch errors 0.12 to 0.87% against 0.14 to 0.18%: X3 0.87% and Y0 0.53% miss the row, so the loop is not settled 9 us after a start near its level | no |
 | pytest beside the sign-off (`make -j2 pytest signoff` inside `make test`; clean clone of 099a62b) | pytest took 112 s beside the rows, which took 1258 s against 1206 s: about 20 s gained | yes |
-| the sign-off with half again as many jobs as cores (`signoff run -j 12`), so the long fault is not left with two cores | see the run of the next commit | yes |
+| the sign-off with half again as many jobs as cores (`signoff run -j 12`), so the long fault is not left with two cores (clean clone of b9d088b) | faults 263 s against 520 s, but the rows 1446 s against 1206 s: twelve runs on eight cores slow each other. 29.5 min wall, 196.4 CPU-minutes | yes |
+
+The clean-clone `.ci/run` of b9d088b (empty HOME) passed: exit 0, SIGNOFF
+PASS for bagdec and cap_array, pytest 220 passed (175 s beside the
+sign-off), 29.5 minutes of wall time, 196.4 CPU-minutes (user 194.5,
+system 1.8). That meets the 30-minute aim on 8 cores, and misses the
+plan's budget of 180 CPU-minutes: at `-j 8` the same work took 171.3
+CPU-minutes and 30.9 minutes. Listed on signoff/pending as
+ci_cpu_minutes.
 
 The clean-clone run of 099a62b failed: the flow bench stopped at once with
 "No rule to make target .../2_1_floorplan.sdc". The flow's make had joined
