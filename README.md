@@ -145,7 +145,8 @@ array and extraction are a fixed point (design document, "Capacitor array").
 
 Every binding row of the specification is built and met at every corner
 and mismatch draw, with the capacitor array drawn and extracted, and the
-sign-off of both configurations ends SIGNOFF PASS. The clean-clone CI run
-of b9d088b took 29.5 minutes of wall time on 8 cores and 196.4
-CPU-minutes. signoff/pending holds the stretch row noise, missed and out of
-reach at this power, and the CPU time, over the plan's 180 CPU-minutes.
+sign-off of both configurations ends SIGNOFF PASS. The last two clean-clone
+CI runs took 29.5 and 30.6 minutes of wall time on 8 cores (196.4 and
+205.3 CPU-minutes). signoff/pending holds the stretch row noise, missed and
+out of reach at this power, and the CI time, which sits on the 30-minute
+aim and over the plan's 180 CPU-minutes.

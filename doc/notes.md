@@ -305,8 +305,13 @@ PASS for bagdec and cap_array, pytest 220 passed (175 s beside the
 sign-off), 29.5 minutes of wall time, 196.4 CPU-minutes (user 194.5,
 system 1.8). That meets the 30-minute aim on 8 cores, and misses the
 plan's budget of 180 CPU-minutes: at `-j 8` the same work took 171.3
-CPU-minutes and 30.9 minutes. Listed on signoff/pending as
-ci_cpu_minutes.
+CPU-minutes and 30.9 minutes. The clean-clone run of 605af95 (the same
+benches; `lead` renamed `lead_in` in meas.lag) also passed, exit 0 and
+SIGNOFF PASS for both configurations, but took 30.6 minutes (rows 1497 s,
+faults 286 s, pytest 144 s beside them) and 205.3 CPU-minutes (user 203.6,
+system 1.7). So the wall time sits on the 30-minute aim, either side of it
+from run to run, and the CPU time is over the plan's budget. Listed on
+signoff/pending as ci_time.
 
 The clean-clone run of 099a62b failed: the flow bench stopped at once with
 "No rule to make target .../2_1_floorplan.sdc". The flow's make had joined
