@@ -12,7 +12,7 @@ from model import charge  # noqa: E402
 
 LEVELS = (-0.2, 0.0, 0.2)              # V from agnd: the notch bench's 0.4 Vpp
 SLOPE = 0.5e6                          # V/s, the 427 kHz tone's steepest at 0.2 V peak
-LEAD_IN = 9                               # slots before the first cycle: X1 tracks from slot 9
+PRE_SLOTS = 9                               # slots before the first cycle: X1 tracks from slot 9
 
 
 def pwl(points):
@@ -25,7 +25,7 @@ def phase_points(bits, vdd, t_stop):
     pts, last = [], None
     n = int(t_stop / lag.T_SLOT) + 2
     for k in range(n):
-        b = bits[(k - LEAD_IN) % lag.SLOTS]
+        b = bits[(k - PRE_SLOTS) % lag.SLOTS]
         t = k * lag.T_SLOT
         if last is None:
             pts.append((0.0, b * vdd))
@@ -44,7 +44,7 @@ def deck(header, netlist, vdd):
     over which each branch's charge is integrated."""
     cards, branches = lag.input_section(open(os.path.join(ROOT, "netlist", "bagdec.spice")).read())
     rows = charge.read_table()[0]["normal"]
-    vin_pts, windows, t_stop = lag.schedule(LEVELS, SLOPE, lag.instants_from_table(rows), lead_in=LEAD_IN)
+    vin_pts, windows, t_stop = lag.schedule(LEVELS, SLOPE, lag.instants_from_table(rows), pre_slots=PRE_SLOTS)
     phases = sorted({c.split()[1][2:] for c in cards if c.lower().startswith("xd_")})
     out = [f"bagdec lag: sampling lag of the input branches, levels {LEVELS} V from agnd",
            f".include {header}", f".include {netlist}",

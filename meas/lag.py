@@ -55,11 +55,11 @@ def branch_of(capacitor):
 SLOPE_AT = {0: 1, 8: 1, 16: -1, 24: -1}
 
 
-def schedule(levels, slope, instants_of, t_ramp=2 * T_SLOT, t_after=20e-9, lead_in=9):
+def schedule(levels, slope, instants_of, t_ramp=2 * T_SLOT, t_after=20e-9, pre_slots=9):
     """The run's input and its measuring windows.
 
     One cycle a level, the ramps at slots 0, 8, 16, 24 rising, rising,
-    falling, falling (SLOPE_AT). The run starts `lead_in` slots before the
+    falling, falling (SLOPE_AT). The run starts `pre_slots` slots before the
     first cycle, so that every capacitor has tracked a whole phase before
     its first instant. Around an instant t_k, vin is
     L + p s clip(t - t_k, -t_ramp, t_after) from 4 slots before to 4 slots
@@ -76,11 +76,11 @@ def schedule(levels, slope, instants_of, t_ramp=2 * T_SLOT, t_after=20e-9, lead_
         raise MeasError(f"slope must be positive, not {slope}")
     if not 0 < t_ramp <= 4 * T_SLOT - 5e-9 or not 0 <= t_after < 4 * T_SLOT - 5e-9:
         raise MeasError("ramps must fit within four slots of their instant")
-    if lead_in < 9:
-        raise MeasError(f"a lead-in of {lead_in} slots leaves the first instants untracked (9 at least)")
+    if pre_slots < 9:
+        raise MeasError(f"{pre_slots} slots before the first cycle leaves the first instants untracked (9 at least)")
     instants = []                       # (time, slot, level, slope sign, cycle start)
     for i, lev in enumerate(levels):
-        c0 = (lead_in + SLOTS * i) * T_SLOT
+        c0 = (pre_slots + SLOTS * i) * T_SLOT
         for slot, p in SLOPE_AT.items():
             instants.append((c0 + slot * T_SLOT, slot, lev, p, c0))
     pts = []

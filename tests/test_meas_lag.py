@@ -62,10 +62,10 @@ def test_schedule_gives_each_branch_both_slopes_at_each_level(instants):
 
 
 def test_schedule_ramps_through_the_level_at_each_instant(instants):
-    pts, windows, _ = lag.schedule(LEVELS, SLOPE, instants, lead_in=16)
+    pts, windows, _ = lag.schedule(LEVELS, SLOPE, instants, pre_slots=16)
     t, v = np.array(pts).T
     assert np.all(np.diff(t) > 0)
-    # the first cycle's instants (slots 0, 8, 16, 24 after the lead-in): rise, rise, fall, fall
+    # the first cycle's instants (slots 0, 8, 16, 24 after the slots before it): rise, rise, fall, fall
     for j, p in enumerate((1, 1, -1, -1)):
         tk = (16 + 8 * j) * lag.T_SLOT
         assert np.interp(tk, t, v) == pytest.approx(-0.2, abs=1e-12)
@@ -74,7 +74,7 @@ def test_schedule_ramps_through_the_level_at_each_instant(instants):
 
 
 def test_delivery_follows_its_instant(instants):
-    _, windows, _ = lag.schedule(LEVELS, SLOPE, instants, lead_in=16)
+    _, windows, _ = lag.schedule(LEVELS, SLOPE, instants, pre_slots=16)
     # x2b samples at slot 24 and delivers in slots 33-39, the next cycle's 1-7
     first = [w for w in windows if w[1] == "x2b"][0]
     assert first[4] == pytest.approx((16 + 33) * lag.T_SLOT)
@@ -90,11 +90,11 @@ def test_schedule_refuses_a_branch_on_one_slope(instants):
         lag.schedule(LEVELS, SLOPE, one)
 
 
-@pytest.mark.parametrize("levels, slope, lead_in", [((0.1,), SLOPE, 16), ((0.1, 0.1), SLOPE, 16),
+@pytest.mark.parametrize("levels, slope, pre_slots", [((0.1,), SLOPE, 16), ((0.1, 0.1), SLOPE, 16),
                                                  (LEVELS, 0.0, 16), (LEVELS, SLOPE, 4)])
-def test_bad_schedules_fail(instants, levels, slope, lead_in):
+def test_bad_schedules_fail(instants, levels, slope, pre_slots):
     with pytest.raises(MeasError):
-        lag.schedule(levels, slope, instants, lead_in=lead_in)
+        lag.schedule(levels, slope, instants, pre_slots=pre_slots)
 
 
 # ---- charges ----
