@@ -4,10 +4,7 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build
 status=0
-# The sign-off shares its cores among the planted faults that run together,
-# so one long fault is left with a few. Half again as many jobs as cores
-# keeps the machine busy through that tail.
-jobs=${SIGNOFF_JOBS:-$(( $(nproc) * 3 / 2 ))}
+jobs=${SIGNOFF_JOBS:-$(nproc)}
 [ $# -gt 0 ] || { echo "signoff_all: no configuration given" >&2; exit 1; }
 for cfg in "$@"; do
   log="build/signoff_$(basename "$cfg" .toml).log"
