@@ -73,7 +73,7 @@ time or a document is.
    * - R10
      - CI time: the rows imply 220-400 CPU-minutes at the estimated speed.
      - low
-     - A short notch bench, eight parallel test-mode points, faults at their cheapest rows; ngspice's XSPICE trtol at 2; the offset run cut to 15 us. A clean clone of c701c13: 21.6 min wall, 153.6 CPU-minutes (203e35d before the cut: 208.9). With the model, noise, logic and flow benches and three faults, 86b8c89: 30.9 min wall, 171.3 CPU-minutes; with pytest beside the sign-off and `signoff run -j 12`, b9d088b: 29.5 min wall, 196.4 CPU-minutes; 605af95: 30.6 min, 205.3 CPU-minutes (both over the 180 budget, on signoff/pending).
+     - A short notch bench, eight parallel test-mode points, faults at their cheapest rows; ngspice's XSPICE trtol at 2; the offset run cut to 15 us. A clean clone of c701c13: 21.6 min wall, 153.6 CPU-minutes (203e35d before the cut: 208.9). With the model, noise, logic and flow benches and three faults, 86b8c89: 30.9 min wall, 171.3 CPU-minutes; with pytest beside the sign-off and `signoff run -j 12`, b9d088b: 29.5 min wall, 196.4 CPU-minutes; 605af95: 30.6 min, 205.3 CPU-minutes (both over the 180 budget). The fault pctsc_as_tsi on X0's branch alone (project row x0_branch_gain) and `-j 8`, 186b05b: 25.9 min wall, 171.9 CPU-minutes.
      - Seconds per simulated microsecond and the CI run's CPU-minutes in the design notes ("Simulation speed").
    * - R11
      - Kind models passes rows simulated on a schematic array with only a note.

@@ -46,7 +46,7 @@ rtl/phasegen_pkg.sv and nowhere else.
 ## Results
 
 Every figure below is from one run, the clean-clone `.ci/run` of commit
-86b8c89 (`signoff run signoff/bagdec.toml`: **SIGNOFF PASS**, every planted
+186b05b (`signoff run signoff/bagdec.toml`: **SIGNOFF PASS**, every planted
 fault caught; build/signoff/bagdec/spec/table.md and values.csv). Circuit
 rows are transistors: every analog block as its schematic's transistors,
 the capacitor array **as drawn and extracted**, the phase generator's RTL
@@ -77,6 +77,7 @@ prints this table from a run's values.csv.
 | hold_gain (project row): held-level error slope (%) | -0.25 to 0.25 | 0.152 | 0.066 | 0.109 | 0.192 |
 | settling (project row): V1, V2 still moving in the last 40 ns (%) | at most 0.06 | 0.0026 | 0.0033 | 0.0142 | 0.0026 |
 | lag_spread (project row): spread of the branches' sampling lags (ns) | at most 0.5 |  | 0.44 |  |  |
+| x0_branch_gain (project row): X0's test-mode branch gain, branch 0 of branch_gain (%) | at most 0.5 | 0.159 |  |  |  |
 
 The noise estimate misses its stretch row (printed, gating nothing) at
 every corner. Its kT/C part alone is 221 to 334 uV, and a unit large enough
@@ -145,8 +146,8 @@ array and extraction are a fixed point (design document, "Capacitor array").
 
 Every binding row of the specification is built and met at every corner
 and mismatch draw, with the capacitor array drawn and extracted, and the
-sign-off of both configurations ends SIGNOFF PASS. The last two clean-clone
-CI runs took 29.5 and 30.6 minutes of wall time on 8 cores (196.4 and
-205.3 CPU-minutes). signoff/pending holds the stretch row noise, missed and
-out of reach at this power, and the CI time, which sits on the 30-minute
-aim and over the plan's 180 CPU-minutes.
+sign-off of both configurations ends SIGNOFF PASS. The clean-clone CI run
+of 186b05b took 25.9 minutes of wall time on 8 cores and 171.9
+CPU-minutes, within the 30-minute aim and the plan's 180 CPU-minutes.
+signoff/pending holds the stretch row noise alone, missed and out of reach
+at this power.

@@ -50,11 +50,12 @@ valid once the loop has settled, about 21 us (1e-4 of a step).
 ## Results
 
 Every figure below comes from one run: the clean-clone `.ci/run` of commit
-86b8c89 (`signoff run signoff/bagdec.toml`, with mismatch draws where a
+186b05b (`signoff run signoff/bagdec.toml`, with mismatch draws where a
 row has them). "Transistors" means every analog block as its schematic's
 transistors with the capacitor array as drawn and extracted, and the phase
 generator's RTL in d_cosim. A value is the worst at its corner, over the
-draws or branches in brackets.
+draws or branches in brackets. The clean-clone run of 86b8c89, on the same
+circuit, gave the same figures and plots.
 
 | figure | source | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|

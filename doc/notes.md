@@ -298,7 +298,7 @@ the machine during that run.
 |---|---|---|
 | test mode: the integrators started at the level that the charge calculation (counts and the measured Ct) gives before the step, the step at 14 us and the end at 39 us in place of 25 and 50 us (`signoff sim signoff/bagdec.toml testmode --corner tt -j 8`) | branch errors 0.12 to 0.87% against 0.14 to 0.18%: X3 0.87% and Y0 0.53% miss the row, so the loop is not settled 9 us after a start near its level | no |
 | pytest beside the sign-off (`make -j2 pytest signoff` inside `make test`; clean clone of 099a62b) | pytest took 112 s beside the rows, which took 1258 s against 1206 s: about 20 s gained | yes |
-| the sign-off with half again as many jobs as cores (`signoff run -j 12`), so the long fault is not left with two cores (clean clone of b9d088b) | faults 263 s against 520 s, but the rows 1446 s against 1206 s: twelve runs on eight cores slow each other. 29.5 min wall, 196.4 CPU-minutes | yes |
+| the sign-off with half again as many jobs as cores (`signoff run -j 12`), so the long fault is not left with two cores (clean clone of b9d088b) | faults 263 s against 520 s, but the rows 1446 s against 1206 s: twelve runs on eight cores slow each other. 29.5 min wall, 196.4 CPU-minutes | yes, until the fault's cheaper row (below) |
 
 The clean-clone `.ci/run` of b9d088b (empty HOME) passed: exit 0, SIGNOFF
 PASS for bagdec and cap_array, pytest 220 passed (175 s beside the
@@ -311,7 +311,33 @@ SIGNOFF PASS for both configurations, but took 30.6 minutes (rows 1497 s,
 faults 286 s, pytest 144 s beside them) and 205.3 CPU-minutes (user 203.6,
 system 1.7). So the wall time sits on the 30-minute aim, either side of it
 from run to run, and the CPU time is over the plan's budget. Listed on
-signoff/pending as ci_time.
+signoff/pending as ci_time. The clean-clone run of 7022e0c (the parameter
+renamed again, to pre_slots) passed the same way in 30.7 minutes and 204.0
+CPU-minutes (user 202.3, system 1.7; rows 1482 s, faults 300 s).
+
+Its run folders' file times showed where the time went. Only branch 0 (X0)
+of the planted fault pctsc_as_tsi's eight test-mode runs catches it (203.9%
+error; the other seven read as on the clean circuit, 0.14 to 0.18%), yet the
+fault reran all eight, in two waves of about 140 s each while the sign-off
+waited. A project row, x0_branch_gain, holds branch 0 of branch_gain to the
+same 0.5% limit, and the fault now names it (`signoff run
+signoff/bagdec.toml --only faults -j 8`: branch_err_pct 203.864 on the
+patched circuit, the row failed). With one run left to the fault, the
+sign-off no longer needs more jobs than cores, so `signoff run` is back at
+`-j 8`; the flow bench, whose routing takes about 80 s, is still the last
+row to end (it is scheduled after the rows of the locked file that come
+before it).
+
+| trial | what it gave | kept |
+|---|---|---|
+| pctsc_as_tsi on x0_branch_gain (branch 0 alone) in place of branch_gain, and `signoff run -j 8` (clean clone of 186b05b) | faults 163 s against 300 s, rows 1335 s against 1482 s; 25.9 min wall, 171.9 CPU-minutes (user 170.3, system 1.5) | yes |
+
+The clean-clone `.ci/run` of 186b05b (empty HOME) passed: exit 0, SIGNOFF
+PASS for bagdec (25 of 25 rows, 3 of 3 faults) and cap_array, pytest 220
+passed (116 s beside the sign-off), 25.9 minutes of wall time and 171.9
+CPU-minutes: within the 30-minute aim on 8 cores and the plan's 180
+CPU-minutes, so ci_time is off signoff/pending. Its values.csv holds the
+same figures as the run of 86b8c89, with x0_branch_gain's 0.159% added.
 
 The clean-clone run of 099a62b failed: the flow bench stopped at once with
 "No rule to make target .../2_1_floorplan.sdc". The flow's make had joined
