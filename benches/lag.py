@@ -12,7 +12,7 @@ from model import charge  # noqa: E402
 
 LEVELS = (-0.2, 0.0, 0.2)              # V from agnd: the notch bench's 0.4 Vpp
 SLOPE = 0.5e6                          # V/s, the 427 kHz tone's steepest at 0.2 V peak
-PRE_SLOTS = 9                               # slots before the first cycle: X1 tracks from slot 9
+PRE_SLOTS = 9                          # slots before the first cycle: X1 tracks from slot 9
 
 
 def pwl(points):

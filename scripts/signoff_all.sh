@@ -4,11 +4,10 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build
 status=0
-jobs=${SIGNOFF_JOBS:-$(nproc)}
 [ $# -gt 0 ] || { echo "signoff_all: no configuration given" >&2; exit 1; }
 for cfg in "$@"; do
   log="build/signoff_$(basename "$cfg" .toml).log"
-  signoff run -j "$jobs" "$cfg" 2>&1 | tee "$log"
+  signoff run -j "$(nproc)" "$cfg" 2>&1 | tee "$log"
   rc=${PIPESTATUS[0]}
   verdict=$(tail -n 1 "$log")
   case "$verdict" in
