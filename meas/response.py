@@ -16,6 +16,10 @@ PEAK_ORDER = 3                                            # cubic correction
 FRAC_READ = 4.5 / 16                                      # mid slot 4, mid-O
 F_PEAK_TONE = 209e3
 F_NOTCH = hz.NOTCH_HZ
+# alias bench: two tones in band and four between 480 and 960 kHz, which
+# fold to 298, 253, 209 and 164 kHz; no output frequency lies within
+# 18 kHz of another or of another's image about 240 kHz (480 kHz - f)
+ALIAS_TONES_HZ = (146e3, 380e3, 662e3, 707e3, 751e3, 796e3)
 
 
 def sin_phasor(amp, phase_deg=0.0, freq=None, td=0.0):
@@ -86,6 +90,23 @@ def peak_from_gains(freqs, gains, peak_tones=PEAK_TONES_HZ, band=PEAK_BAND_HZ,
     return float(fp), float(20 * np.log10(mag(fp))), resid
 
 
+def _held_gains(t, v, ain, t_first, period, frac, lag, freqs):
+    """Complex gain of each tone from vout read once an output period."""
+    t, v = as_record(t, v)
+    if frac is None:
+        frac = FRAC_READ
+    if lag is None:
+        lag = default_lag(frac, period)
+    tk, yk = held_samples(t, v, t_first, period, frac)
+    return response_gains(tk, yk, ain, freqs, lag)
+
+
+def folded_hz(freqs, period=P_OUT):
+    """Output frequency of each input tone after decimation (0 to fs/2)."""
+    f = np.mod(np.asarray(freqs, dtype=float), 1.0 / period)
+    return np.minimum(f, 1.0 / period - f)
+
+
 def response_figures(t, v, ain, t_first, period=P_OUT, frac=None, lag=None,
                      freqs=TONES_HZ, max_phase_err_deg=30.0):
     """Figures of a multi-tone run, from vout(t) (any DC, agnd included).
@@ -103,16 +124,9 @@ def response_figures(t, v, ain, t_first, period=P_OUT, frac=None, lag=None,
     Raises MeasError when resp_phase_err_deg exceeds max_phase_err_deg: an
     output of the wrong sign, or a read a period off, gives a |G| that may
     look right."""
-    t, v = as_record(t, v)
     freqs = np.asarray(freqs, dtype=float)
-    if frac is None:
-        frac = FRAC_READ
-    if lag is None:
-        lag = default_lag(frac, period)
-    tk, yk = held_samples(t, v, t_first, period, frac)
-    g = response_gains(tk, yk, ain, freqs, lag)
-    h = hz.response(freqs)
-    ratio = g / h
+    g = _held_gains(t, v, ain, t_first, period, frac, lag, freqs)
+    ratio = g / hz.response(freqs)
     out = {}
     for f, r, gk in zip(freqs, ratio, g):
         out[f"gain_db_{f / 1e3:g}k"] = float(20 * np.log10(abs(gk)))
@@ -166,3 +180,35 @@ def notch_rejection(t, v, seg_peak, seg_notch, a_peak, a_notch, period=P_OUT,
         "gain_peak_db": float(20 * np.log10(res["peak"])),
         "gain_notch_db": float(20 * np.log10(res["notch"])),
     }
+
+
+def alias_figures(t, v, ain, t_first, period=P_OUT, frac=None, lag=None,
+                  freqs=ALIAS_TONES_HZ, min_spacing_hz=5e3, max_phase_err_deg=30.0):
+    """Gain of tones in band and above fs/2 against H(z) at their input
+    frequency, from vout read once an output period (as response_figures).
+
+    Each input tone must fold to its own output frequency, at least
+    min_spacing_hz from every other. Returns a dict:
+      alias_err_db                  worst |20 log10 |G/H|| over the tones
+      alias_phase_err_deg           worst |arg(G/H)|
+      alias_err_db_<f>k, alias_phase_err_deg_<f>k   each tone (signed)
+    Raises MeasError when alias_phase_err_deg exceeds max_phase_err_deg: a
+    read one sample late turns every tone's phase by 360 f T degrees."""
+    freqs = np.asarray(freqs, dtype=float)
+    fo = np.sort(folded_hz(freqs, period))
+    if len(freqs) < 2 or np.min(np.diff(fo)) < min_spacing_hz:
+        raise MeasError(f"tones {freqs / 1e3} kHz fold to {fo / 1e3} kHz: two within "
+                        f"{min_spacing_hz / 1e3:g} kHz can't be told apart")
+    g = _held_gains(t, v, ain, t_first, period, frac, lag, freqs)
+    ratio = g / hz.response(freqs)
+    err_db = 20 * np.log10(np.abs(ratio))
+    err_ph = np.degrees(np.angle(ratio))
+    out = {"alias_err_db": float(np.max(np.abs(err_db))),
+           "alias_phase_err_deg": float(np.max(np.abs(err_ph)))}
+    for f, e, p in zip(freqs, err_db, err_ph):
+        out[f"alias_err_db_{f / 1e3:g}k"] = float(e)
+        out[f"alias_phase_err_deg_{f / 1e3:g}k"] = float(p)
+    if out["alias_phase_err_deg"] > max_phase_err_deg:
+        raise MeasError(f"phase of G/H off by up to {out['alias_phase_err_deg']:.1f} deg: "
+                        f"output of the wrong sign, or read a sample off?")
+    return out

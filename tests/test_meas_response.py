@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from meas import (P_OUT, TONES_HZ, MeasError, notch_rejection, peak_from_gains,
-                  response_figures, sin_phasor)
+from meas import (ALIAS_TONES_HZ, P_OUT, TONES_HZ, MeasError, alias_figures, folded_hz,
+                  notch_rejection, peak_from_gains, response_figures, sin_phasor)
 from model import hz
 
 AGND = 0.9
@@ -181,3 +181,95 @@ def test_notch_bad_segments():
         notch_rejection(t, v, (10 * P_OUT, 58 * P_OUT), (80 * P_OUT, 150 * P_OUT), A_P, A_N)
     with pytest.raises(MeasError, match="zero"):
         notch_rejection(t, v, (10 * P_OUT, 58 * P_OUT), (80 * P_OUT, 139 * P_OUT), A_P, 0.0)
+
+
+# ---- tones in band and above fs/2 ----
+
+ALIAS = np.asarray(ALIAS_TONES_HZ)
+AIN_ALIAS = sin_phasor(np.array([0.013, 0.009, 0.011, 0.015, 0.012, 0.010]),
+                       np.array([0.0, 70.0, 140.0, 210.0, 280.0, 350.0]))
+T_INPUT = P_OUT / 2
+
+
+def run_alias(gains, ain=AIN_ALIAS, n_periods=52, **kw):
+    t = grid(n_periods * P_OUT, seed=7)
+    v = held_vout(t, ALIAS, ain, gains)
+    return alias_figures(t, v, ain, T_FIRST, **kw)
+
+
+def test_alias_tones_fold_apart():
+    assert np.allclose(np.sort(folded_hz(ALIAS)), [146e3, 164e3, 209e3, 253e3, 298e3, 380e3])
+
+
+def test_alias_known_answer():
+    r = run_alias(hz.response(ALIAS))
+    assert r["alias_err_db"] < 1e-6
+    assert r["alias_phase_err_deg"] < 1e-4
+
+
+def test_alias_factor_two():
+    assert run_alias(2 * hz.response(ALIAS))["alias_err_db"] == pytest.approx(6.0206, abs=1e-4)
+    assert run_alias(0.5 * hz.response(ALIAS))["alias_err_db"] == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_alias_gain_of_the_fold_is_wrong():
+    # 751 kHz given the magnitude H has at its output frequency, 209 kHz
+    g = hz.response(ALIAS)
+    g[ALIAS == 751e3] *= abs(hz.response(209e3)) / abs(hz.response(751e3))
+    r = run_alias(g)
+    want = 20 * np.log10(abs(hz.response(209e3)) / abs(hz.response(751e3)))
+    assert r["alias_err_db_751k"] == pytest.approx(want, abs=1e-4)
+    assert r["alias_err_db"] == pytest.approx(want, abs=1e-4) and want > 6
+
+
+@pytest.mark.parametrize("errs, worst", [
+    ({707e3: 0.3, 751e3: -0.45}, 0.45),
+    ({707e3: -0.45, 751e3: 0.3}, 0.45),
+    ({146e3: 0.2, 796e3: -0.1}, 0.2),
+    ({146e3: -0.1, 796e3: 0.2}, 0.2),
+])
+def test_alias_worst_either_order(errs, worst):
+    g = hz.response(ALIAS) * np.array([10 ** (errs.get(f, 0.0) / 20) for f in ALIAS])
+    r = run_alias(g)
+    assert r["alias_err_db"] == pytest.approx(worst, abs=1e-6)
+    for f, e in errs.items():
+        assert r[f"alias_err_db_{f / 1e3:g}k"] == pytest.approx(e, abs=1e-6)
+
+
+def test_alias_tone_one_input_sample_late_raises():
+    # 751 kHz one input sample late: 360 * 751 / 1920 = 140.8 deg
+    g = hz.response(ALIAS) * np.where(ALIAS == 751e3, np.exp(-2j * np.pi * ALIAS * T_INPUT), 1)
+    with pytest.raises(MeasError, match="sample off"):
+        run_alias(g)
+    # the in-band 146 kHz one input sample late is 27.4 deg, under the guard but printed
+    g = hz.response(ALIAS) * np.where(ALIAS == 146e3, np.exp(-2j * np.pi * ALIAS * T_INPUT), 1)
+    r = run_alias(g)
+    assert r["alias_phase_err_deg_146k"] == pytest.approx(-360 * 146e3 * T_INPUT, abs=1e-3)
+
+
+def test_alias_read_one_period_late_raises():
+    with pytest.raises(MeasError, match="sample off"):
+        run_alias(hz.response(ALIAS), lag=(0.5 + 4.5 / 16 - 1) * P_OUT)
+
+
+def test_alias_garbled_record_raises():
+    t = grid(52 * P_OUT, seed=7)
+    v = held_vout(t, ALIAS, AIN_ALIAS, hz.response(ALIAS))
+    bad = v.copy()
+    bad[len(bad) // 2] = np.nan
+    with pytest.raises(MeasError, match="finite"):
+        alias_figures(t, bad, AIN_ALIAS, T_FIRST)
+    with pytest.raises(MeasError, match="backwards"):
+        alias_figures(t[::-1], v, AIN_ALIAS, T_FIRST)
+    with pytest.raises(MeasError, match="told apart|samples"):
+        run_alias(hz.response(ALIAS), n_periods=26)
+    with pytest.raises(MeasError, match="amplitudes"):
+        alias_figures(t, v, AIN_ALIAS[:5], T_FIRST)
+
+
+def test_alias_tones_on_one_fold_raise():
+    freqs = np.array([209e3, 751e3])
+    t = grid(52 * P_OUT, seed=7)
+    v = held_vout(t, freqs, AIN_ALIAS[:2], hz.response(freqs))
+    with pytest.raises(MeasError, match="fold"):
+        alias_figures(t, v, AIN_ALIAS[:2], T_FIRST, freqs=freqs)
