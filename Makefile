@@ -36,10 +36,10 @@ build/cosim/phasegen_cosim.so: rtl/phasegen_pkg.sv rtl/phasegen.sv rtl/phasegen_
 layout: build/layout/cap_array.gds
 build/layout/cap_array.gds: layout/cap_array.tcl scripts/gen_cap_array.py model/counts.json xschem/cap_array.sch
 	mkdir -p build/layout
-	rm -f build/layout/cap_array.gds build/layout/cap_array.mag build/layout/ports.txt
+	rm -f build/layout/cap_array.gds build/layout/cap_array.mag build/layout/ports.txt build/layout/unit_centres.txt
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cap_array.tcl </dev/null >magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
-	test -s $@ && test -s build/layout/cap_array.mag
+	test -s $@ && test -s build/layout/cap_array.mag && test -s build/layout/unit_centres.txt
 
 # the array's extracted capacitances for the count search (committed; needs signoff)
 array-parasitics: layout

@@ -7,44 +7,92 @@ foreach {k side_um} [exec python3 [file join $root scripts gen_cap_array.py] --t
     set trim($k) $side_um
 }
 
-# unit and channel geometry (um)
-set row_gap 1.2
-set shield_gap 2.92
-set plate 2.84
+# geometry (um), with the kit's rule that a value meets in brackets
+
+# rules that several shapes share
+set m4_space 0.3                            ;# [met4.2]
+# to metal 3 joined to a plate or plane over 3 um wide [met3.3c, met3.3d]
+set wide_space 0.4
+# unrelated metal 3 from capm, as Magic checks it [capm.11]
+set capm_m3_space 1.34
+# Magic's via sizes: the cut with its enclosures [via.1a, via2.1a, via3.1]
+set via_size {via1 0.26 via2 0.28 via3 0.32}
+# metal that a via 2 or 3 lands on past an edge, the via in its middle [met3.4, met4.3]
+set land 0.6
+
+# unit, half sides
+# The plate reaches out to wide_space short of where capm.11 lets unrelated
+# metal 3 begin (capm.3 asks only 0.14 um). The row gaps then stay short,
+# because a spine that crosses a gap over bare substrate adds to its top
+# plate's Ct.
 set capm 2.7
+set capm_clear $wide_space
+set plate [expr {$capm + $capm_m3_space - $capm_clear}]
 set contact 1.0
-set spine 0.25
-# spine overhang
-# A spine ends as far into the gap as two ends across a narrow one allow, so
-# that an end unit sees about what a unit inside the run does.
-set spine_out [expr {($row_gap - 0.3) / 2}]
-set rail0 1.2
-set rail1 1.6
-set top0 2.0
-set top_w 0.36
+set contact_m4 0.005                        ;# [met4.3 - via3.4, as Magic draws it]
+set spine 0.25                              ;# a 0.5 um spine [met4.1]
+
+# rows
+# A row gap is as wide as a boundary between runs of two signal nets needs,
+# where it holds a metal 3 and a metal 4 vss strip.
+set row_strip_w 0.4                         ;# holds a via 3 [met4.3, via3.5]
+set shield_gap [expr {2 * $capm_clear + $row_strip_w}]
+# A spine ends as far into the gap as the strip allows, so that an end unit
+# sees about what a unit inside the run does.
+set spine_out [expr {($shield_gap - $row_strip_w) / 2 - $m4_space}]
+
+# vss rail, metal 3 under a metal 4 cover, and the top tracks beyond it
+set rail_w 0.4                              ;# a via 2 and a via 3 [met3.4, met4.3]
+set rail0 $capm_clear
+set rail1 [expr {$rail0 + $rail_w}]
+set cover_space 0.4                         ;# [met4.2]
+set top0 [expr {$rail1 + $cover_space}]
+set top_w 0.36                              ;# [met4.1]
 set pctsc_clear 1.5
-# guards
 # A track's guard reaches vss through the rail's cover. Those of ports and
 # trims stand alone and are wide enough for a via 3.
-set guard_w 0.3
-set pad_w 0.4
-set guard_space 0.3
-# south buses, metal 2 under the metal 3 plane, vss strips between
-# A hole keeps 0.4 um off the plane (met3.3c), and neighbouring buses leave
-# 0.4 um of plane between their holes.
-set bus_w 0.4
-set bus_space 0.45
-set strip_w 0.3
-# an island under a via: wide enough in x for met3.6, narrow in y
-set island_x 0.6
+set guard_w 0.3                             ;# [met4.1]
+set pad_w 0.4                               ;# [met4.3]
+set guard_space 0.3                         ;# [met4.2]
+
+# bottom tracks
+# Stubs leave the plate on a ledge as far out as capm.11 keeps other metal 3,
+# and a track is a plate's metal as well, so tracks keep wide_space.
+set ledge $capm_clear
+set bot_w 0.4                               ;# holds a via 2 [met3.4]
+set bot0 [expr {$ledge + $wide_space}]
+set bot_pitch [expr {$bot_w + $wide_space}]
+set bottom_channel_gap [expr {$bot_w + 2 * $wide_space}]
+set edge_margin 1.0
+
+# south: buses on metal 2 under the metal 3 plane, vss strips between
+# A hole keeps hole_clear off its island, and neighbouring buses leave
+# wide_space of plane between their holes. An island under a via is wide
+# enough in x for met3.6 and narrow in y.
+set plane_clear 1.5                         ;# off the plates and buses [capm.11]
+set bus_w 0.4                               ;# [met2.1]
+set strip_w 0.3                             ;# [met2.1]
+set island_x 0.6                            ;# [met3.6]
 set island_y 0.4
+set hole_clear 0.4                          ;# [met3.3c]
+set bus_space [expr {($island_y + 2 * $hole_clear + $wide_space - $bus_w - $strip_w) / 2}]
+set strip_inset 0.3
+set guard_join 0.5
+set port_guard 1.0
 # a trim's capm, its vss guard ring on metal 4 this far out
 set ring_gap 0.5
 set trim_contact 1.0
-set ledge 1.2
-set bot0 1.6
-set bot_pitch 0.8
-set bot_w 0.4
+
+# north: buses and vss strips on metal 1 under the metal 2 plane
+set bus0 1.5
+set bottom_bus_w 0.4                        ;# [met1.1]
+set m1_strip_w 0.3                          ;# [met1.1]
+set bus_pitch 1.3                           ;# 0.3 um between bus and strip [met1.2]
+set m1_inset 0.2
+# a bottom track meets its bus on a metal 2 island in a hole of the plane
+set junction_w 0.5                          ;# [met2.6]
+set junction_clear 0.3                      ;# [met2.3b]
+set label_h 0.5
 
 proc rect {layer x0 y0 x1 y1} {
     if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
@@ -179,42 +227,54 @@ for {set c 0} {$c < $side} {incr c} {
 }
 
 # columns and channels, west to east
+# Each channel is as wide as its slots need, or wider where the generator
+# says so: mirror channels alike (a top channel mirrors onto a bottom one),
+# and a triangle's three columns balanced, so that every capacitor's
+# centroid lies on the array's centre as drawn, not only on the grid.
 # an edge column (the dummy ring) may face the edge with either side
 proc outer {c} {
     global dir top_group bottom_group
     expr {$dir($c) > 0 ? $bottom_group($c) : $top_group($c)}
 }
-set x [expr {[outer 0] + 1.0 + $plate}]
+for {set c 0} {$c < $side - 1} {incr c} {
+    set east [expr {$c + 1}]
+    if {$dir($c) > 0} {
+        set need($c) [expr {$top_group($c) + $top_group($east)}]
+    } else {
+        set need($c) [expr {$bottom_group($c) + $bottom_channel_gap + $bottom_group($east)}]
+    }
+}
+set needs {}
+for {set c 0} {$c < $side - 1} {incr c} {lappend needs [format %.3f $need($c)]}
+set c 0
+foreach w [exec python3 [file join $root scripts gen_cap_array.py] --channels {*}$needs] {
+    set channel($c) $w
+    incr c
+}
+set side_margin [expr {max([outer 0], [outer [expr {$side - 1}]]) + $edge_margin}]
+set x [expr {$side_margin + $plate}]
 for {set c 0} {$c < $side} {incr c} {
     set xc($c) $x
     if {$c == $side - 1} break
     set east [expr {$c + 1}]
-    if {$dir($c) > 0} {
-        set x [expr {$x + 2 * $plate + $top_group($c) + $top_group($east)}]
-    } else {
-        set mid_bottom($c) [expr {$x + $plate + $bottom_group($c) + 0.4 + $bot_w / 2}]
+    if {$dir($c) < 0} {
+        # the shared vss track in the middle of the room the slots leave
+        set west_end [expr {$x + $plate + $bottom_group($c)}]
+        set east_end [expr {$x + $plate + $channel($c) - $bottom_group($east)}]
+        set mid_bottom($c) [expr {($west_end + $east_end) / 2}]
         set mid_bottom($east) $mid_bottom($c)
-        set x [expr {$x + 2 * $plate + $bottom_group($c) + 1.2 + $bottom_group($east)}]
     }
+    set x [expr {$x + 2 * $plate + $channel($c)}]
 }
-set last [expr {$side - 1}]
-set width [expr {$x + $plate + ($dir($last) > 0 ? $top_group($last) : $bottom_group($last)) + 1.0}]
-# row positions, each column its own, south rings lined up
-# Units of one run sit as close as capm.11 allows (capm to unrelated metal 3),
-# so that the spine crosses short gaps. Between runs of two signal nets the
-# gap widens to take the metal 3 and metal 4 shields.
-for {set c 0} {$c < $side} {incr c} {
-    set row_y($c,[expr {$side - 1}]) 0.0
-    for {set r [expr {$side - 2}]} {$r >= 0} {incr r -1} {
-        set a [net [lindex [lindex $grid $r] $c]]
-        set b [net [lindex [lindex $grid [expr {$r + 1}]] $c]]
-        set gap_below($c,$r) [expr {$a ne $b && "vss" ni [list $a $b] ? $shield_gap : $row_gap}]
-        set row_y($c,$r) [expr {$row_y($c,[expr {$r + 1}]) + 2 * $plate + $gap_below($c,$r)}]
-    }
-}
-proc yc {c r} { global row_y; return $row_y($c,$r) }
+set width [expr {$x + $plate + $side_margin}]
+
+# rows, one pitch for every column
+# Every row gap is as wide as the shields between two signal runs need,
+# because nearly every gap of the core has such a boundary in some column.
+set row_pitch [expr {2 * $plate + $shield_gap}]
+proc yc {c r} { global side row_pitch; expr {($side - 1 - $r) * $row_pitch} }
 # the middle of the gap below row r
-proc gap_y {c r} { global row_y plate gap_below; expr {$row_y($c,$r) - $plate - $gap_below($c,$r) / 2} }
+proc gap_y {c r} { global plate shield_gap; expr {[yc $c $r] - $plate - $shield_gap / 2} }
 # a distance d out from the column's top-side or bottom-side plate edge
 proc tx {c d} { global xc dir plate; expr {$xc($c) + $dir($c) * ($plate + $d)} }
 proc bx {c d} { global xc dir plate; expr {$xc($c) - $dir($c) * ($plate + $d)} }
@@ -235,9 +295,9 @@ proc bottom_track {c slot} {
 set south [expr {-$plate}]
 set north $south
 for {set c 0} {$c < $side} {incr c} {set north [expr {max($north, [yc $c 0] + $plate)}]}
-set header0 [expr {$south - 2.1}]
-set header1 [expr {$south - 1.5}]
-set plane0 [expr {$north + 1.5}]
+set header1 [expr {$south - $plane_clear}]
+set header0 [expr {$header1 - $land}]
+set plane0 [expr {$north + $plane_clear}]
 
 drc off
 file delete -force cap_array.mag cap_array.gds
@@ -245,14 +305,16 @@ load cap_array
 snap internal
 
 # units
+set centres {}
 for {set c 0} {$c < $side} {incr c} {
     for {set r 0} {$r < $side} {incr r} {
         set y [yc $c $r]
+        lappend centres [format "%s %.3f %.3f" [lindex [lindex $grid $r] $c] $xc($c) $y]
         square m3 $xc($c) $y [expr {2 * $plate}]
         rect m3 [bx $c 0] [expr {$y - $plate}] [bx $c $ledge] [expr {$y + $plate}]
         square mimcap $xc($c) $y [expr {2 * $capm}]
         square mimcc $xc($c) $y [expr {2 * $contact}]
-        square m4 $xc($c) $y [expr {2 * $contact + 0.01}]
+        square m4 $xc($c) $y [expr {2 * ($contact + $contact_m4)}]
         rect m4 $xc($c) [expr {$y - $spine}] [tx $c 0] [expr {$y + $spine}]
     }
 }
@@ -278,25 +340,25 @@ set top_tracks {}
 set bottom_tracks {}
 set south_guards {}
 for {set c 0} {$c < $side} {incr c} {
-    rect m3 [tx $c $rail0] $header0 [tx $c $rail1] [expr {$plane0 + 0.6}]
-    via via2 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$plane0 + 0.3}]
+    rect m3 [tx $c $rail0] $header0 [tx $c $rail1] [expr {$plane0 + $land}]
+    via via2 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$plane0 + $land / 2}]
     set runs $column_runs($c)
 
     # rail cover on metal 4, open where an exit crosses, via 3 between units
     set exits $rail_gaps($c)
-    set y_top [expr {$plane0 + 0.6}]
+    set y_top [expr {$plane0 + $land}]
     for {set r 0} {$r < $side} {incr r} {
         set y [yc $c $r]
         if {$r in $exits} {
-            rect m4 [tx $c $rail0] [expr {$y + $spine + 0.3}] [tx $c $rail1] $y_top
-            set y_top [expr {$y - $spine - 0.3}]
+            rect m4 [tx $c $rail0] [expr {$y + $spine + $m4_space}] [tx $c $rail1] $y_top
+            set y_top [expr {$y - $spine - $m4_space}]
         }
         if {$r < $side - 1} {via via3 [tx $c [expr {($rail0 + $rail1) / 2}]] [gap_y $c $r]}
     }
     rect m4 [tx $c $rail0] $header0 [tx $c $rail1] $y_top
-    via via3 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$header0 + 0.3}]
+    via via3 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$header0 + $land / 2}]
     lappend south_guards [list [tx $c $rail0] [tx $c $rail1] $header0]
-    via via3 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$plane0 - 0.3}]
+    via via3 [tx $c [expr {($rail0 + $rail1) / 2}]] [expr {$plane0 - $land / 2}]
     foreach run $runs slot $top_slot($c) mode $run_mode($c) {
         lassign $run n r0 r1
         lassign $mode kind other
@@ -333,17 +395,17 @@ for {set c 0} {$c < $side} {incr c} {
     }
     foreach a [lrange $runs 0 end-1] b [lrange $runs 1 end] {
         set r [lindex $a 2]
-        if {$gap_below($c,$r) < $shield_gap} continue
+        if {"vss" in [list [lindex $a 0] [lindex $b 0]]} continue
         set y [gap_y $c $r]
-        rect m4 [expr {$xc($c) - $plate}] [expr {$y - 0.25}] [expr {$xc($c) + $plate}] [expr {$y + 0.25}]
-        rect m3 [bx $c 0] [expr {$y - 0.25}] [tx $c $rail1] [expr {$y + 0.25}]
+        rect m4 [expr {$xc($c) - $plate}] [expr {$y - $row_strip_w / 2}] [expr {$xc($c) + $plate}] [expr {$y + $row_strip_w / 2}]
+        rect m3 [bx $c $ledge] [expr {$y - $row_strip_w / 2}] [tx $c $rail1] [expr {$y + $row_strip_w / 2}]
         via via3 $xc($c) $y
     }
     foreach slot $bottom_slot($c) {
         lassign $slot k n r guard
         set xb [bottom_track $c $k]
         if {[lindex $guard 0] eq "near"} {
-            set y0 [expr {[yc $c $r] + 0.65}]
+            set y0 [expr {[yc $c $r] + $spine + $wide_space}]
         } else {
             set y0 [expr {[yc $c $r] - $spine}]
         }
@@ -372,7 +434,7 @@ proc trim_reach {k} {
 # enough from the other's trim for its own, and no other port may cross their
 # buses or trims.
 proc ports {tracks {keep_out 0}} {
-    global keys xc side pctsc pctsc_clear
+    global keys xc side pctsc pctsc_clear m4_space
     set used {}
     set out {}
     set spans {}
@@ -385,7 +447,7 @@ proc ports {tracks {keep_out 0}} {
         set xs {}
         foreach t $tracks {if {[lindex $t 0] eq $k} {lappend xs [lindex $t 1]}}
         set own [expr {$keep_out && $k in $pctsc}]
-        set margin [expr {$own ? [trim_reach $k] + 0.3 : 2 * $pctsc_clear}]
+        set margin [expr {$own ? [trim_reach $k] + $m4_space : 2 * $pctsc_clear}]
         if {[llength $xs] == 1} {
             lappend out $k [lindex $xs 0] 0
         } else {
@@ -435,7 +497,7 @@ set report {}
 # A track meets its own bus through a hole in the plane.
 set top_ports [ports $top_tracks 1]
 set order [bus_order $top_ports 1]
-set y [expr {$header0 - 0.6}]
+set y [expr {$header0 - $land}]
 set strips [list $y]
 set y [expr {$y - $strip_w}]
 foreach k $order {
@@ -450,14 +512,14 @@ set bus_end $y
 # trims below the buses, each on its port's line
 set reach 0
 foreach k $pctsc {set reach [expr {max($reach, [trim_reach $k])}]}
-set trim_y [expr {$bus_end - 1.5 - $reach}]
-set bottom_edge [expr {$trim_y - $reach - 1.5}]
+set trim_y [expr {$bus_end - $plane_clear - $reach}]
+set bottom_edge [expr {$trim_y - $reach - $plane_clear}]
 
 rect m3 0 $bottom_edge $width $header1
 foreach y $strips {
-    rect m2 0.3 [expr {$y - $strip_w}] [expr {$width - 0.3}] $y
-    via via2 0.6 [expr {$y - $strip_w / 2}]
-    via via2 [expr {$width - 0.6}] [expr {$y - $strip_w / 2}]
+    rect m2 $strip_inset [expr {$y - $strip_w}] [expr {$width - $strip_inset}] $y
+    via via2 [expr {$strip_inset + $land / 2}] [expr {$y - $strip_w / 2}]
+    via via2 [expr {$width - $strip_inset - $land / 2}] [expr {$y - $strip_w / 2}]
 }
 foreach g $south_guards {
     lassign $g x0 x1 y1
@@ -476,25 +538,25 @@ set lines {}
 foreach t $top_tracks {
     lassign $t n xt y0
     if {[info exists top_bus($n)]} {
-        rect m4 [expr {$xt - $top_w / 2}] [expr {$top_bus($n) - 0.2}] [expr {$xt + $top_w / 2}] $y0
+        rect m4 [expr {$xt - $top_w / 2}] [expr {$top_bus($n) - $island_y / 2}] [expr {$xt + $top_w / 2}] $y0
         land $xt $top_bus($n)
         lappend bus_x($n) $xt
     } else {
         rect m4 [expr {$xt - $top_w / 2}] $bottom_edge [expr {$xt + $top_w / 2}] $y0
-        lappend lines [list $n $xt [expr {$bus_end + 0.5}] $guard_w]
+        lappend lines [list $n $xt [expr {$bus_end + $guard_join}] $guard_w]
     }
 }
 foreach {k xp bus} $top_ports {
     if {$bus} {
-        rect m4 [expr {$xp - $top_w / 2}] $bottom_edge [expr {$xp + $top_w / 2}] [expr {$top_bus($k) + 0.2}]
+        rect m4 [expr {$xp - $top_w / 2}] $bottom_edge [expr {$xp + $top_w / 2}] [expr {$top_bus($k) + $island_y / 2}]
         land $xp $top_bus($k)
         set xs [concat $bus_x($k) $xp]
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$top_bus($k) - $bus_w / 2}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$top_bus($k) + $bus_w / 2}]
-        lappend lines [list $k $xp [expr {$top_bus($k) + 1.0}] $pad_w]
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - $island_x / 2}] [expr {$top_bus($k) - $bus_w / 2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $island_x / 2}] [expr {$top_bus($k) + $bus_w / 2}]
+        lappend lines [list $k $xp [expr {$top_bus($k) + $port_guard}] $pad_w]
     }
     box [format %.3fum [expr {$xp - $top_w / 2}]] [format %.3fum $bottom_edge] \
-        [format %.3fum [expr {$xp + $top_w / 2}]] [format %.3fum [expr {$bottom_edge + 0.5}]]
+        [format %.3fum [expr {$xp + $top_w / 2}]] [format %.3fum [expr {$bottom_edge + $label_h}]]
     label ${k}_t s m4
     lappend report [format "%-6s south metal4 x = %8.2f um" ${k}_t $xp]
 }
@@ -509,7 +571,7 @@ foreach line $lines {
     foreach other $lines {
         lassign $other m xo
         if {$m eq $n || $n ni $pctsc} continue
-        if {abs($xo - $x) < [trim_reach $n] + 1.2} {
+        if {abs($xo - $x) < [trim_reach $n] + $top_w / 2 + $guard_space + $pad_w + $m4_space} {
             error "the trim of $n has no room beside the line of $m"
         }
     }
@@ -518,7 +580,7 @@ foreach line $lines {
         foreach s {-1 1} {
             set xg [expr {$x + $s * $d}]
             rect m4 [expr {$xg - $g / 2}] $bottom_edge [expr {$xg + $g / 2}] $ytop
-            if {$g >= $pad_w} {via via3 $xg [expr {$bottom_edge + 0.4}]}
+            if {$g >= $pad_w} {via via3 $xg [expr {$bottom_edge + $pad_w}]}
         }
         continue
     }
@@ -528,7 +590,7 @@ foreach line $lines {
     set y1 [expr {$trim_y + $half}]
     square mimcap $x $trim_y $trim($n)
     square mimcc $x $trim_y $trim_contact
-    square m4 $x $trim_y [expr {$trim_contact + 0.01}]
+    square m4 $x $trim_y [expr {$trim_contact + 2 * $contact_m4}]
     foreach s {-1 1} {
         set xg [expr {$x + $s * $d}]
         rect m4 [expr {$xg - $g / 2}] $y1 [expr {$xg + $g / 2}] $ytop
@@ -545,8 +607,8 @@ foreach line $lines {
 # holes in the plane where tracks and ports meet their buses
 foreach h $holes {
     lassign $h x y
-    set sx [expr {$island_x / 2 + 0.4}]
-    set sy [expr {$island_y / 2 + 0.4}]
+    set sx [expr {$island_x / 2 + $hole_clear}]
+    set sy [expr {$island_y / 2 + $hole_clear}]
     box [format %.3fum [expr {$x - $sx}]] [format %.3fum [expr {$y - $sy}]] \
         [format %.3fum [expr {$x + $sx}]] [format %.3fum [expr {$y + $sy}]]
     erase m3
@@ -555,7 +617,7 @@ foreach h $holes {
     lassign $h x y
     rect m3 [expr {$x - $island_x / 2}] [expr {$y - $island_y / 2}] [expr {$x + $island_x / 2}] [expr {$y + $island_y / 2}]
 }
-box 0um [format %.3fum $header0] 1um [format %.3fum $header1]
+box 0um [format %.3fum $header0] [format %.3fum $edge_margin] [format %.3fum $header1]
 label vss w m3
 lappend report [format "%-6s west  metal3 y = %8.2f um" vss [expr {($header0 + $header1) / 2}]]
 
@@ -564,22 +626,24 @@ set bottom_ports [ports $bottom_tracks]
 set order [bus_order $bottom_ports]
 set i 0
 foreach k $order {
-    set bottom_bus($k) [expr {$plane0 + 1.5 + $i * 1.3}]
+    set bottom_bus($k) [expr {$plane0 + $bus0 + $i * $bus_pitch}]
     incr i
 }
-set top_edge [expr {$plane0 + 2.5 + [llength $order] * 1.3}]
+set top_edge [expr {$plane0 + $bus0 + [llength $order] * $bus_pitch + $edge_margin}]
 rect m2 0 $plane0 $width $top_edge
 for {set i -1} {$i < [llength $order]} {incr i} {
-    set y [expr {$plane0 + 2.15 + $i * 1.3}]
-    rect m1 0.2 [expr {$y - 0.15}] [expr {$width - 0.2}] [expr {$y + 0.15}]
-    via via1 0.5 $y
-    via via1 [expr {$width - 0.5}] $y
+    set y [expr {$plane0 + $bus0 + ($i + 0.5) * $bus_pitch}]
+    rect m1 $m1_inset [expr {$y - $m1_strip_w / 2}] [expr {$width - $m1_inset}] [expr {$y + $m1_strip_w / 2}]
+    via via1 [expr {$m1_inset + $land / 2}] $y
+    via via1 [expr {$width - $m1_inset - $land / 2}] $y
 }
 proc junction {x y} {
-    box [format %.3fum [expr {$x - 0.55}]] [format %.3fum [expr {$y - 0.55}]] \
-        [format %.3fum [expr {$x + 0.55}]] [format %.3fum [expr {$y + 0.55}]]
+    global junction_w junction_clear
+    set s [expr {$junction_w / 2 + $junction_clear}]
+    box [format %.3fum [expr {$x - $s}]] [format %.3fum [expr {$y - $s}]] \
+        [format %.3fum [expr {$x + $s}]] [format %.3fum [expr {$y + $s}]]
     erase m2
-    square m2 $x $y 0.5
+    square m2 $x $y $junction_w
     via via2 $x $y
     via via1 $x $y
 }
@@ -587,14 +651,14 @@ foreach t $bottom_tracks {
     lassign $t n xb y0 guard
     if {$guard ne ""} {
         # a PCTSC track's shield goes on as far as the track does
-        set y1 [expr {[info exists bottom_bus($guard)] ? $bottom_bus($guard) + 0.2 : $top_edge}]
+        set y1 [expr {[info exists bottom_bus($guard)] ? $bottom_bus($guard) + $bottom_bus_w / 2 : $top_edge}]
         rect m3 [expr {$xb - $bot_w / 2}] $y0 [expr {$xb + $bot_w / 2}] $y1
-        via via2 $xb [expr {$plane0 + 0.3}]
+        via via2 $xb [expr {$plane0 + $land / 2}]
     } elseif {$n eq "vss"} {
-        rect m3 [expr {$xb - $bot_w / 2}] $y0 [expr {$xb + $bot_w / 2}] [expr {$plane0 + 0.6}]
-        via via2 $xb [expr {$plane0 + 0.3}]
+        rect m3 [expr {$xb - $bot_w / 2}] $y0 [expr {$xb + $bot_w / 2}] [expr {$plane0 + $land}]
+        via via2 $xb [expr {$plane0 + $land / 2}]
     } elseif {[info exists bottom_bus($n)]} {
-        rect m3 [expr {$xb - $bot_w / 2}] $y0 [expr {$xb + $bot_w / 2}] [expr {$bottom_bus($n) + 0.2}]
+        rect m3 [expr {$xb - $bot_w / 2}] $y0 [expr {$xb + $bot_w / 2}] [expr {$bottom_bus($n) + $bottom_bus_w / 2}]
         junction $xb $bottom_bus($n)
         lappend bottom_x($n) $xb
     } else {
@@ -603,13 +667,13 @@ foreach t $bottom_tracks {
 }
 foreach {k xp bus} $bottom_ports {
     if {$bus} {
-        rect m3 [expr {$xp - $bot_w / 2}] [expr {$bottom_bus($k) - 0.2}] [expr {$xp + $bot_w / 2}] $top_edge
+        rect m3 [expr {$xp - $bot_w / 2}] [expr {$bottom_bus($k) - $bottom_bus_w / 2}] [expr {$xp + $bot_w / 2}] $top_edge
         junction $xp $bottom_bus($k)
         set xs [concat $bottom_x($k) $xp]
-        rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$bottom_bus($k) - 0.2}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$bottom_bus($k) + 0.2}]
+        rect m1 [expr {[tcl::mathfunc::min {*}$xs] - $junction_w / 2}] [expr {$bottom_bus($k) - $bottom_bus_w / 2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $junction_w / 2}] [expr {$bottom_bus($k) + $bottom_bus_w / 2}]
     }
-    box [format %.3fum [expr {$xp - $bot_w / 2}]] [format %.3fum [expr {$top_edge - 0.5}]] \
+    box [format %.3fum [expr {$xp - $bot_w / 2}]] [format %.3fum [expr {$top_edge - $label_h}]] \
         [format %.3fum [expr {$xp + $bot_w / 2}]] [format %.3fum $top_edge]
     label ${k}_b n m3
     lappend report [format "%-6s north metal3 x = %8.2f um" ${k}_b $xp]
@@ -618,7 +682,7 @@ foreach {k xp bus} $bottom_ports {
 # vias last, so that no metal painted later covers them
 foreach v $vias {
     lassign $v type x y
-    square $type $x $y [dict get {via1 0.26 via2 0.28 via3 0.32} $type]
+    square $type $x $y [dict get $via_size $type]
 }
 
 # ports in the schematic's order
@@ -637,5 +701,9 @@ set f [open ports.txt w]
 puts $f [format "cap_array: %.2f x %.2f um; south edge y = %.2f um, north edge y = %.2f um" \
     $width [expr {$top_edge - $bottom_edge}] $bottom_edge $top_edge]
 puts $f [join $report "\n"]
+close $f
+set f [open unit_centres.txt w]
+puts $f "# cap_array: every unit's centre as drawn, capacitor (dum for a dummy), x and y in um"
+puts $f [join $centres "\n"]
 close $f
 quit -noprompt

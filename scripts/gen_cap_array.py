@@ -2,6 +2,7 @@
 
 import itertools
 import json
+import math
 import pathlib
 import sys
 
@@ -27,6 +28,7 @@ UNIT_W_UM = 5.4            # capm side
 RING = 1                   # rings of dummy units around the core
 MAX_UNITS = 800            # dummies included
 TRIM_MIN_UM, TRIM_MAX_UM = 2.0, 9.3     # trim sides the layout has room for
+GRID_UM = 0.005
 
 
 def read_counts(path=COUNTS):
@@ -219,6 +221,43 @@ def centroid_error(rows):
     return {k: (a[0] / a[2], a[1] / a[2]) for k, a in acc.items()}
 
 
+def channel_widths(rows, needs):
+    """Channel widths between neighbouring columns, each at least its need,
+    that put every capacitor's centroid on the array's centre in x as drawn.
+
+    Mirror channels are made equal, which is enough for every point-symmetric
+    pair of cells. A triangle is not point-symmetric: its three columns
+    balance only on equal pitches, so the few channel sums that it spans are
+    widened to balance (the narrowest such widths, a linear programme;
+    equal widths at the largest need always satisfy it)."""
+    import numpy as np
+    from scipy.optimize import linprog
+
+    side = len(rows)
+    n = side - 1
+    if len(needs) != n or any(not w > 0 for w in needs):
+        raise SystemExit(f"gen_cap_array: {n} channel widths wanted, got {list(needs)}")
+    # x of column c without the plates: the sum of the channels west of it
+    # The plates add a term in c alone, which the grid's exact centroid cancels.
+    eq, rhs = [], []
+    for k in KEYS:
+        cols = [c for row in rows for c, key in enumerate(row) if key == k]
+        eq.append([sum(c > ch for c in cols) - len(cols) / 2 for ch in range(n)])
+        rhs.append(0.0)
+    for ch in range(n // 2):
+        row = [0.0] * n
+        row[ch], row[n - 1 - ch] = 1.0, -1.0
+        eq.append(row)
+        rhs.append(0.0)
+    res = linprog(np.ones(n), A_eq=np.array(eq), b_eq=np.array(rhs),
+                  bounds=[(w, None) for w in needs], method="highs")
+    if res.status != 0:
+        raise SystemExit(f"gen_cap_array: no channel widths: {res.message}")
+    # up to Magic's 5 nm grid, mirror channels alike
+    return [math.ceil(max(res.x[ch], res.x[n - 1 - ch]) / GRID_UM - 1e-6) * GRID_UM
+            for ch in range(n)]
+
+
 # ---- xschem output ----
 HEAD = "v {xschem version=3.4.5 file_version=1.2}"
 
@@ -311,6 +350,10 @@ def main(argv):
             print(f"{k} {trims[k]:.2f}")
         return 0
     rows = placement(counts)
+    if "--channels" in argv:
+        needs = [float(w) for w in argv[argv.index("--channels") + 1:]]
+        print(" ".join(f"{w:.3f}" for w in channel_widths(rows, needs)))
+        return 0
     if "--grid" in argv:
         w = max(len(k) for k in KEYS + (DUMMY,))
         for row in rows:

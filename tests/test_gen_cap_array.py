@@ -84,3 +84,44 @@ def test_bad_counts_file_fails(tmp_path):
     p.write_text("{")
     with pytest.raises(ValueError):
         gen.read_counts(p)
+
+
+def drawn_x_offsets(rows, widths, plate=3.64):
+    """{key: x centroid from the array's centre} with the given channel widths."""
+    xs = [0.0]
+    for w in widths:
+        xs.append(xs[-1] + 2 * plate + w)
+    mid = (xs[0] + xs[-1]) / 2
+    acc = {}
+    for row in rows:
+        for c, k in enumerate(row):
+            acc.setdefault(k, []).append(xs[c] - mid)
+    return {k: sum(v) / len(v) for k, v in acc.items() if k != gen.DUMMY}
+
+
+def test_channel_widths_balance_the_drawn_centroids():
+    rows = gen.placement(gen.read_counts())
+    n = len(rows) - 1
+    needs = [6.0 + (3 * ch) % 11 for ch in range(n)]
+    widths = gen.channel_widths(rows, needs)
+    assert all(w >= need - 1e-9 for w, need in zip(widths, needs))
+    assert widths == widths[::-1]
+    assert max(abs(d) for d in drawn_x_offsets(rows, widths).values()) < 0.01
+    # mirror channels alike are not enough: the triangles are not point-symmetric
+    mirrored = [max(needs[ch], needs[n - 1 - ch]) for ch in range(n)]
+    assert max(abs(d) for d in drawn_x_offsets(rows, mirrored).values()) > 0.1
+    assert sum(widths) > sum(mirrored)
+
+
+def test_equal_channels_stay():
+    rows = gen.placement(gen.read_counts())
+    widths = gen.channel_widths(rows, [10.0] * (len(rows) - 1))
+    assert widths == pytest.approx([10.0] * (len(rows) - 1), abs=1e-9)
+
+
+def test_bad_channel_needs_fail():
+    rows = gen.placement(gen.read_counts())
+    with pytest.raises(SystemExit, match="channel widths"):
+        gen.channel_widths(rows, [10.0] * 3)
+    with pytest.raises(SystemExit, match="channel widths"):
+        gen.channel_widths(rows, [10.0] * (len(rows) - 2) + [0.0])
