@@ -984,28 +984,38 @@ and `wr_*.txt`.
 `layout/cap_array.tcl` draws the array in Magic from the placement of
 `scripts/gen_cap_array.py --grid`, the same grid the schematic is written
 from, so the two can't disagree. `make layout` runs it into
-`build/layout/cap_array.mag`, `.gds` and `ports.txt` (where each port is).
+`build/layout/cap_array.mag`, `.gds`, `ports.txt` (where each port is) and
+`unit_centres.txt` (the centre of every unit).
 The schematic holds the 441 units and the two trim capacitors of X0 and
 Y0, and the wiring comes from the extraction.
 
 ### How it is drawn
 
-Every unit is alike: capm 5.4 um square on a 5.68 um metal 3 plate, a
-1.2 um metal 3 ledge on the plate's bottom-route side, a 2 um capm contact
+Every unit is alike: capm 5.4 um square on a 7.28 um metal 3 plate, a
+0.4 um metal 3 ledge on the plate's bottom-route side, a 2 um capm contact
 under a metal 4 pad, a 0.5 um metal 4 spine along the column and a metal 4
-stub out to the plate's edge on the top-route side. A column faces a
+stub out to the plate's edge on the top-route side. The plate reaches
+0.94 um beyond its capm, 0.4 um short of where capm.11 (1.34 um from capm
+in Magic) lets unrelated metal 3 begin, so that everything beside a plate
+keeps 0.4 um from its edge (met3.3c and met3.3d). A column faces a
 top-plate channel on one side and a bottom-plate channel on the other. The
 middle column's top side faces east and the sides alternate from there, so
 a channel carries metal 4 top routes or metal 3 bottom routes, never both.
 
-Each column has its own rows. Units of one run sit 1.2 um apart, the least
-that capm.11 (capm to unrelated metal 3) allows, so that the spine crosses
-short gaps. Between runs of two signal nets the gap is 2.92 um and holds a
-metal 3 and a metal 4 vss strip. Between a run and a dummy it stays 1.2 um,
-without strips. The south rings line up and the north edge follows the
-column with the most run boundaries. A spine reaches 0.45 um into the gap
-at either end of its run, so that an end unit sees about what a unit inside
-the run sees.
+Every column has the same rows, 8.48 um apart, and plates 1.2 um apart.
+Between runs of two signal nets the gap holds a 0.4 um metal 3 strip, which
+reaches over the ledges, and a metal 4 strip on it, both vss, 0.4 um from
+the plates. A spine reaches 0.1 um into the gap at either end of its run,
+as far as the metal 4 strip allows. The channels are as wide as their
+tracks need, except that a channel and its mirror about the centre take
+the wider of the two, and the channel sums that a triangle's three columns
+span are widened until the triangle balances (`gen_cap_array.py
+--channels`, a linear programme over the channel widths). The placement is
+point-symmetric but for the triangles, so with these widths every
+capacitor's centroid is exact in the drawn positions as well as on the
+grid. `make layout` writes every unit's centre to
+`build/layout/unit_centres.txt`, and `tests/test_array_centroids.py` holds
+each centroid within 0.5 um of the array's centre.
 
 The placement keeps each capacitor in long vertical runs, because a run
 needs only one route: its top plates are joined by the spine and one exit
@@ -1021,7 +1031,7 @@ where no track has begun yet, and the southern ones have a track of their
 own. The other odd capacitors share mirrored triangles in pairs, and the
 rest is poured in point-symmetric pairs, so every centroid is exact.
 
-Every column has a metal 3 vss rail 1.2 um off its plates on the top-route
+Every column has a metal 3 vss rail 0.4 um off its plates on the top-route
 side, covered by metal 4 that opens only where an exit or a join crosses.
 The bottom tracks of X0 and Y0 have a vss track on each side. Top tracks
 meet their buses south of the array, the side facing the switches, with
@@ -1042,8 +1052,8 @@ the virtual grounds themselves.
   across the channel just north of the track's exit, joined to the rail's
   cover, which ties it to vss, and runs down beside the track. The next
   track out lies beyond it, and the first track's inner side faces the
-  cover. The outermost guards of the two columns touch. A track slot is
-  1.26 um wide (0.66 um before).
+  cover. The outermost guards of the two columns touch where the channel
+  is no wider than its tracks need. A track slot is 1.26 um wide.
 - South of the array the top buses are metal 2 under a metal 3 vss plane
   that covers the whole south side, with a metal 2 vss strip between two
   buses. A track or port crosses other buses over the plane and meets its
@@ -1063,102 +1073,105 @@ and no coupling between two layers with a third between them. So a guard
 between two tracks and the plane between a track and a bus that it crosses
 each leave nothing in the extraction, where 1.2 pF had been.
 
-Size: 414.1 x 231.3 um (95,789 um2, the sign-off's cap_array.area_um2),
-21 x 21 units. The same counts drawn without the shields took 367.7 x
-212.1 um (77,993 um2): the guards widen the channels by 46 um in all, and
-the wider bus pitch and the trims add 19 um of height. Magic's full DRC
-and the kit's KLayout deck are clean, and LVS matches.
+Size: 458.7 x 247.6 um (113,565 um2, the sign-off's cap_array.area_um2),
+21 x 21 units. With each column's own rows and channels only as wide as
+their tracks, the same counts took 414.1 x 231.3 um (95,789 um2): the
+mirror channels add 24.6 um of width, the triangles' balance 19.6 um and
+the common rows 16.3 um of height. Magic's full DRC and the kit's
+KLayout deck are clean, and LVS matches.
 
 ### Ports
 
-All top-plate ports are on metal 4 at the south edge (y = -47.60 um), all
-bottom-plate ports on metal 3 at the north edge (y = 183.74 um). vss is on
-metal 3 at the west end of the south header (y = -4.64 um). x in um, from
+All top-plate ports are on metal 4 at the south edge (y = -48.23 um), all
+bottom-plate ports on metal 3 at the north edge (y = 199.34 um). vss is on
+metal 3 at the west end of the south header (y = -5.44 um). x in um, from
 the cell's west edge (build/layout/ports.txt):
 
 | capacitor | top (south) | bottom (north) |
 |---|---|---|
-| x0 | 212.14 | 199.78 |
-| x1 | 169.00 | 206.02 |
-| x2a | 143.72 | 190.34 |
-| x2b | 272.64 | 222.22 |
-| x3a | 297.92 | 241.10 |
-| x3b | 113.22 | 169.00 |
-| y0 | 222.22 | 143.72 |
-| y1 | 319.60 | 272.64 |
-| y2a | 93.54 | 113.22 |
-| y2b | 337.68 | 297.92 |
-| y3a | 360.62 | 319.60 |
-| y3b | 74.38 | 93.54 |
-| a | 378.70 | 337.68 |
-| b | 54.70 | 74.38 |
-| c | 34.28 | 54.70 |
-| d | 18.60 | 360.62 |
-| e | 395.34 | 378.70 |
-| dm | 5.84 | 34.28 |
+| x0 | 235.48 | 223.12 |
+| x1 | 189.56 | 229.36 |
+| x2a | 300.70 | 210.90 |
+| x2b | 158.02 | 247.82 |
+| x3a | 127.52 | 269.16 |
+| x3b | 331.20 | 189.56 |
+| y0 | 247.82 | 158.02 |
+| y1 | 352.88 | 300.70 |
+| y2a | 105.84 | 127.52 |
+| y2b | 372.04 | 331.20 |
+| y3a | 86.68 | 352.88 |
+| y3b | 56.18 | 105.84 |
+| a | 402.54 | 372.04 |
+| b | 35.76 | 86.68 |
+| c | 19.12 | 56.18 |
+| d | 422.96 | 402.54 |
+| e | 439.60 | 422.96 |
+| dm | 5.84 | 35.76 |
 
 ### Extracted figures
 
 From `signoff run signoff/cap_array.toml` (SIGNOFF PASS, the planted fault
-caught by LVS), bench `matrix` (benches/cap_array.sp, a capacitance matrix
-from one port driven at a time, and each trim's copy measured alone),
-extracted array drawn for the committed counts (X0 19, Y0 42, 356 units,
-trims 2.33 and 7.66 um). Magic extracts once, with the kit's typical layer
-capacitances, so the corners move the MIM model only: K rises 15% at
+caught by LVS, 11 s), bench `matrix` (benches/cap_array.sp, a capacitance
+matrix from one port driven at a time, and each trim's copy measured
+alone), extracted array drawn for the committed counts (X0 19, Y0 42, 356
+units, trims 2.15 and 7.49 um). Magic extracts once, with the kit's typical
+layer capacitances, so the corners move the MIM model only: K rises 15% at
 ss_cold and falls 14% at ff_hot while the wiring stays.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ratio_err, worst ratio error (%) | at most 0.2 | 0.014 | 0.012 | 0.016 |
-| signal_coupling, worst from other plates (fF) | at most 0.25 | 0.101 | 0.101 | 0.101 |
-| pctsc_ct, larger wiring Ct/K of X0, Y0 (%) | at most 3.0 | 1.82 | 1.58 | 2.11 |
+| ratio_err, worst ratio error (%) | at most 0.2 | 0.030 | 0.026 | 0.035 |
+| signal_coupling, worst from other plates (fF) | at most 0.25 | 0.119 | 0.119 | 0.119 |
+| pctsc_ct, larger wiring Ct/K of X0, Y0 (%) | at most 3.0 | 1.98 | 1.72 | 2.29 |
 
-signal_coupling now counts everything that other capacitors' plates, top
-and bottom, put on a top plate, or on the bottom plate of X0 or Y0. Its
-worst is the 0.101 fF from X3a's bottom plate onto Y0's bottom plate, as
-before. On the array drawn before, counted the same way, it was 239 fF (on
-B), with 1.2 pF between top plates in 153 pairs; the largest pairs were
-Y1 to Y2a at 66 fF and C to D at 57 fF. pctsc_ct judges the wiring alone:
-the post script takes off the trim, measured by itself at the same corner
-(12.30, 14.79 and 10.13 fF for X0 at tt, ss_cold and ff_hot), and X0's
-wiring reads 19.57 fF at all three.
+signal_coupling counts everything that other capacitors' plates, top and
+bottom, put on a top plate, or on the bottom plate of X0 or Y0. Its worst
+is the 0.119 fF from X3a's bottom plate onto Y0's bottom plate. It crosses
+a row gap: the row strips' reach over the ledges brought it down from
+0.156 fF (failure 27). Before the guards, it
+was 239 fF (on B), with 1.2 pF between top plates in 153 pairs; the largest
+pairs were Y1 to Y2a at 66 fF and C to D at 57 fF. pctsc_ct judges the
+wiring alone: the post script takes off the trim, measured by itself at
+the same corner (10.58, 12.79 and 8.65 fF for X0 at tt, ss_cold and
+ff_hot), and X0's wiring reads 21.21 fF at all three. The larger of the
+two is Y0's, 52.88 fF.
 
-Each capacitor at tt (fF): C is K_t to K_b, the MIM units plus 1.68 fF a
+Each capacitor at tt (fF): C is K_t to K_b, the MIM units plus 2.1 fF a
 unit of metal 4 over the bottom plate, which the extraction counts although
 capm lies between (every unit alike, so ratios keep). "Top" is everything
 else on K_t but the trim, "tops" the part of it to other top plates and
-"signal" the part to other capacitors' plates.
+"signal" the part to other capacitors' plates. The tops are at most
+0.048 fF (B).
 
 | K | units | C | ratio err (%) | top | tops | signal |
 |---|---|---|---|---|---|---|
-| x0 | 19 | 1202.4 | +0.006 | 19.6 | 0.000 | 0.000 |
-| x1 | 9 | 569.5 | -0.009 | 163.7 | 0.000 | 0.021 |
-| x2a | 9 | 569.5 | -0.009 | 158.6 | 0.000 | 0.012 |
-| x2b | 9 | 569.5 | -0.010 | 156.7 | 0.000 | 0.006 |
-| x3a | 22 | 1392.2 | +0.001 | 125.3 | 0.000 | 0.007 |
-| x3b | 22 | 1392.2 | -0.002 | 179.3 | 0.000 | 0.031 |
-| y0 | 42 | 2658.0 | +0.005 | 48.4 | 0.000 | 0.003 |
-| y1 | 10 | 632.8 | +0.000 | 93.9 | 0.000 | 0.017 |
-| y2a | 7 | 442.9 | -0.010 | 156.6 | 0.000 | 0.003 |
-| y2b | 7 | 442.9 | -0.014 | 187.4 | 0.000 | 0.010 |
-| y3a | 21 | 1328.9 | -0.001 | 196.8 | 0.000 | 0.045 |
-| y3b | 21 | 1328.9 | +0.000 | 175.1 | 0.000 | 0.043 |
-| a | 39 | 2468.0 | +0.001 | 255.2 | 0.000 | 0.064 |
-| b | 41 | 2594.5 | -0.001 | 385.9 | 0.000 | 0.054 |
-| c | 27 | 1708.7 | +0.003 | 170.8 | 0.000 | 0.051 |
-| d | 22 | 1392.2 | +0.002 | 175.4 | 0.000 | 0.049 |
-| e | 14 | 886.0 | +0.003 | 132.3 | 0.000 | 0.026 |
-| dm | 15 | 949.2 | -0.002 | 216.5 | 0.000 | 0.029 |
+| x0 | 19 | 1210.8 | +0.012 | 21.2 | 0.000 | 0.000 |
+| x1 | 9 | 573.3 | -0.019 | 182.6 | 0.013 | 0.037 |
+| x2a | 9 | 573.3 | -0.020 | 176.8 | 0.013 | 0.027 |
+| x2b | 9 | 573.3 | -0.020 | 175.2 | 0.022 | 0.029 |
+| x3a | 22 | 1401.8 | +0.003 | 132.9 | 0.004 | 0.012 |
+| x3b | 22 | 1401.7 | -0.003 | 192.7 | 0.009 | 0.045 |
+| y0 | 42 | 2676.4 | +0.010 | 52.9 | 0.000 | 0.003 |
+| y1 | 10 | 637.2 | +0.002 | 102.1 | 0.004 | 0.024 |
+| y2a | 7 | 445.9 | -0.021 | 173.2 | 0.018 | 0.021 |
+| y2b | 7 | 445.9 | -0.030 | 206.5 | 0.022 | 0.033 |
+| y3a | 21 | 1338.0 | -0.002 | 214.3 | 0.009 | 0.057 |
+| y3b | 21 | 1338.1 | +0.001 | 197.4 | 0.018 | 0.061 |
+| a | 39 | 2485.1 | +0.003 | 275.4 | 0.022 | 0.094 |
+| b | 41 | 2612.3 | -0.004 | 428.2 | 0.048 | 0.111 |
+| c | 27 | 1720.5 | +0.006 | 191.9 | 0.013 | 0.064 |
+| d | 22 | 1401.8 | +0.005 | 194.2 | 0.000 | 0.051 |
+| e | 14 | 892.1 | +0.007 | 146.5 | 0.000 | 0.029 |
+| dm | 15 | 955.7 | -0.005 | 235.9 | 0.013 | 0.045 |
 
-The top plates of the TSI and loop capacitors carry 94 to 386 fF, now
-almost all to vss: it loads the virtual grounds and moves no signal
-charge. model/array_extracted.json holds these per capacitor for the count
-search (`make array-parasitics`), with each trim apart (trim_ff).
+The top plates of the TSI and loop capacitors carry 102 to 428 fF, almost
+all to vss: it loads the virtual grounds and moves no signal charge.
+model/array_extracted.json holds these per capacitor for the count search
+(`make array-parasitics`), with each trim apart (trim_ff).
 
-Run times (8 cores, shared): drawing 1.5 s (`make layout`), DRC 5 s
-(KLayout and Magic), LVS 1 s, extraction 1 s, the matrix bench 3 s a
-corner, the whole `signoff run signoff/cap_array.toml` 20 s with the
-planted fault.
+Run times (8 cores, shared): drawing 2 s (`make layout`), DRC 5 s (KLayout
+and Magic), LVS 1 s, extraction 1 s, the matrix bench 2 s a corner, the
+whole `signoff run signoff/cap_array.toml` 11 s with the planted fault.
 
 ### Ct of X0 and Y0
 
@@ -1166,18 +1179,29 @@ Ct in fF at tt: the array's wiring from the extraction
 (array_extracted.json), the trim, route and switch as the count search
 takes them (model/counts.json):
 
-| | wiring unshielded | wiring now | trim | route | switch | Ct | wiring / K |
-|---|---|---|---|---|---|---|---|
-| X0 (19 units) | 12.45 | 19.57 | 12.30 (2.33 um) | 1.54 | 6.32 | 39.73 | 1.63% |
-| Y0 (42 units) | 32.44 | 48.40 | 121.99 (7.66 um) | 1.54 | 11.04 | 182.97 | 1.82% |
+| | wiring | trim | route | switch | Ct | wiring / K |
+|---|---|---|---|---|---|---|
+| X0 (19 units) | 21.21 | 10.58 (2.15 um) | 1.54 | 6.38 | 39.70 | 1.75% |
+| Y0 (42 units) | 52.88 | 116.74 (7.49 um) | 1.54 | 11.79 | 182.96 | 1.98% |
 
-The wiring grew with the shields. X0's track now crosses the buses over
-the plane and runs on past them to its trim, about 45 um of metal 4 over
-metal 3 between guards, where before it ran over the substrate. Y0's bus
-is metal 2 under the plane. Of X0's 19.57 fF, 14.9 fF go to vss and
-4.7 fF to the substrate, and nothing to another capacitor. Guards 3 um off
-the PCTSC routes instead of 1.5 um gave 19.0 fF on X0 and 50.3 fF on Y0
-(a longer bus), so they were not kept: the fringe to the plane dominates.
+Of X0's 21.21 fF, 15.95 fF go to vss and 5.25 fF to the substrate, and
+nothing to another capacitor. Its line past the buses is about 45 um of
+metal 4 over the plane between guards. Guards 3 um
+off the PCTSC routes instead of 1.5 um gave 19.0 fF on X0 and 50.3 fF on
+Y0 on the earlier drawing (a longer bus), so they were not kept: the
+fringe to the plane dominates.
+
+X0's wiring sets whether the counts hold. Its trim at these counts is
+10.58 fF, and the search draws no trim under 9.2 fF (2.0 um), so above
+about 22.6 fF of wiring (1.87% of X0) the counts move. The row pitch was
+the lever:
+
+| drawing, committed counts | X0 wiring (fF) | Y0 wiring (fF) | X0 substrate / vss (fF) |
+|---|---|---|---|
+| each column its own rows, 1.2 um inside runs | 19.56 | 48.40 | 4.7 / 14.9 |
+| one pitch, 2.92 um gaps, plates 0.14 um beyond capm | 23.66 | 58.28 | 8.14 / 15.52 |
+| as above, 0.3 um spine, strips and tracks | 22.86 | 56.23 | 7.84 / 15.02 |
+| one pitch, 1.2 um gaps, plates 0.94 um beyond capm (drawn) | 21.21 | 52.88 | 5.25 / 15.95 |
 
 Before the shields, the array part of Y0's Ct had been brought from 65.3
 to 32.4 fF in these steps, each on the counts of that time and extracted
@@ -1195,50 +1219,41 @@ the same way:
 
 ### Counts, trims and the fixed point
 
-The count search now puts a trim on each PCTSC top plate, sized to null
-the notch at typical, and the rounds (`make -o model/counts.json netlists
-layout array-parasitics`, then `python3 -m model.design --write
-model/counts.json` and `python3 scripts/gen_cap_array.py`) settle within
-three:
+The count search puts a trim on each PCTSC top plate, sized to null the
+notch at typical. The rounds are `make all` (the array drawn for
+model/counts.json), `make array-parasitics` and `make -B netlists` (the
+search on the new extraction), repeated until neither file changes. On
+the array as drawn now they settle in two:
 
 | round | drawn (trims X0 / Y0, um) | wiring X0 / Y0 (fF) | search gives (trims, um) | with_ct; MIM corners 0.864 / 1.154 (dB) |
 |---|---|---|---|---|
-| 0 | unshielded, 2.96 / 8.16 | 12.45 / 32.44 | 356 units, 2.96 / 8.16 | 89.03; 68.63 / 72.00 |
-| 1 | shielded, 2.96 / 8.16 | 19.66 / 48.57 | 356 units, 2.32 / 7.66 | 102.72; 66.67 / 68.38 |
-| 2 | shielded, 2.32 / 7.66 | 19.57 / 48.40 | 356 units, 2.33 / 7.66 | 99.98; 66.97 / 67.98 |
-| 3 | shielded, 2.33 / 7.66 | 19.57 / 48.40 | the same | the same |
+| 1 | 2.32 / 7.64 | 21.24 / 52.91 | 356 units, 2.15 / 7.49 | 98.59; 65.83 / 66.83 |
+| 2 | 2.15 / 7.49 | 21.21 / 52.88 | 356 units, 2.15 / 7.49 | 103.20; 65.74 / 66.90 |
+| 3 | 2.15 / 7.49 | the same extraction, byte for byte | the same counts file | the same |
 
-The counts never moved (X0 19, X1 9, X2 9, X3 22, D 22, C 27, E 14, Y0 42,
+The counts did not move (X0 19, X1 9, X2 9, X3 22, D 22, C 27, E 14, Y0 42,
 Y1 10, Y2 7, Y3 21, A 39, B 41, balance dummy 15), only the trims. The
 design calculation (`python3 -m model.design`) gives a peak of 208.39 kHz
-and 10.542 dB with Ct, a notch of 99.98 dB at typical and 66.97 and
-67.98 dB at the MIM corners. The shields cost 1.7 and 4.0 dB there, since
-the wiring, which does not track the units, grew by 7 and 16 fF.
+and 10.542 dB with Ct, a notch of 103.2 dB at typical and 65.74 and
+66.90 dB at the MIM corners (66.07 and 68.37 dB on the drawing with each
+column's own rows), since the wiring, which does not track the units, grew
+by 1.7 and 4.5 fF. With every centroid on the centre, a linear gradient
+across the array moves no ratio.
 
-### Whole circuit on the shielded array
+### Whole circuit on the array as drawn
 
-`signoff sim signoff/bagdec.toml BENCH --corner C --samples 0 --out
-build/runs/...`, the array extracted as drawn here, the other blocks as
-schematics:
+`signoff sim signoff/bagdec.toml response --corner tt` and `signoff sim
+signoff/bagdec.toml notch --corner ss_cold -j 2` (the nominal run and the
+row's 8 mismatch draws), the array extracted as drawn here, the other
+blocks as schematics:
 
-| bench, corner | unshielded array | shielded array | schematic array |
-|---|---|---|---|
-| response, tt: peak | 215.3 kHz | 208.18 kHz, 10.55 dB | 208.6 kHz |
-| notch, tt | 58.5 dB | 66.7 dB | 68.5 dB |
-| lag, ss_cold: spread | 6.7 ns | 1.15 ns | 0.18 ns |
+| bench, corner | figures |
+|---|---|
+| response, tt | peak 208.02 kHz, 10.554 dB; resp_err 0.063 dB; power 0.835 mW; settling 0.0027% |
+| notch, ss_cold | 59.45 dB; draws 55.12 to 63.24 dB (sigma 2.82 dB) |
 
-The response run on the shielded array also gave resp_err 0.066 dB,
-power 0.835 mW and settling 0.0026%, all met. The peak is back within
-its limits (204.82 to 213.18 kHz), and the notch within 2 dB of the
-schematic array's.
-
-The lag spread is still over its 0.5 ns. The branch switches in the top
-level were sized for the 358-unit set (X2 11, X3 21, Y0 40, Y1 11, Y3 19),
-and the lags follow the units now on each: X2 8.97 ns, Y1 9.24 ns against
-X3 9.86 and Y3 10.04 ns. `python3 scripts/size_branches.py` for the
-committed counts gives new bottom switch widths of 8.96 um for X2 (10.29
-now), 17.70 um for X3 (17.58), 32.71 um for Y0 (31.35) and 17.68 um for Y3
-(16.59).
+Every row of the two benches is met. The response run took 5.4 minutes
+on one core, the notch run 15.5 minutes on two.
 
 ### Routes to the level above
 
@@ -1308,7 +1323,8 @@ every top route wants vss beside it as well.
 15. **The planted fault's patch no longer applied** after the drawing
     moved. Fix: tests/faults/unit_on_neighbour_plate.patch made again for
     the new script, with the same slip (LVS still catches it). It was made
-    again for the shielded drawing in the same way.
+    again for the shielded drawing, and for the drawing with one row
+    pitch, in the same way.
 16. **Counts without a fixed point.** Without a trim, the count search
     never came back to the counts it was drawn for: four sets of 346 to
     374 units followed each other, each with only 47 to 50 dB at its own
@@ -1343,11 +1359,39 @@ every top route wants vss beside it as well.
     the layout"** after the first round. `make -o model/counts.json layout`
     takes the counts as old, so the layout was not drawn again for the new
     trims. Fix: the GDS is deleted before each round's `make`.
+23. **Mirror channels alone left the triangles off the centre.** With each
+    channel as wide as its mirror, the point-symmetric pairs balance but
+    the triangles of the odd capacitors do not: X1, X2a and X2b sat 0.59 um
+    and Y2a and Y2b 0.76 um from the centre in x. Fix: the channel sums that
+    a triangle spans are widened until it balances (`gen_cap_array.py
+    --channels`, 19.6 um of width), and every centroid is within 0.001 um
+    (`python3 scripts/array_centroids.py`).
+24. **Shorts on the first redraw** (LVS: x3b_b to b_b and vss; 233 of
+    met3.2). The shared vss track of a bottom channel was placed from the
+    next column's centre instead of its plate edge, onto the slots. Fix:
+    the track goes in the middle of the room between the two columns'
+    slots.
+25. **Counts without a fixed point on 2.92 um row gaps.** With one row
+    pitch every gap became as wide as a boundary between two signal runs,
+    and X0's spine crossed 31 um more of bare substrate. Its wiring went
+    from 19.56 to 23.66 fF (1.96%), its trim at the committed counts fell
+    under the 2.0 um that the search draws, and the search moved to 370
+    units on 23 x 23. There X0 (18 units, even) left the middle column to
+    Y0 and its wiring reached 48.7 fF, and the rounds went 370, 374, 364,
+    370 units without settling. A 0.3 um spine, strips and tracks gave
+    22.86 fF, too close to the 22.6 fF that the counts allow. Fix: plates
+    0.94 um beyond capm, which leave gaps of 1.2 um with their strips
+    (21.21 fF), and the counts held.
+26. **A 0.3 um row strip could not hold its via 3**: capm.11, via3.5,
+    met4.3 and spacing errors at every strip's via, in Magic and in KLayout
+    (132 of m4.3). Fix: 0.4 um strips.
+27. **0.156 fF from X3a's bottom plate onto Y0's** once the plates came
+    within 0.4 um of the strips. The metal 3 strip began at the plate's
+    edge, so the ledges of two units across a boundary faced each other
+    past its end. Fix: the strip reaches over the ledges (0.119 fF).
 
 ### Not done
 
-- The lag spread on the whole circuit needs the branch switches sized for
-  the committed counts (above).
 - Y0's southern extra units have their own track and widen Y0's bus by
   about two columns; joining them across the bottom channel saves 3.8 fF
   but moves Y0's value by 0.05%.
@@ -1357,6 +1401,12 @@ every top route wants vss beside it as well.
 - The placement pours each capacitor in one or two column pairs: its
   centroid is exact, but second-order gradients are not cancelled the way
   a finer interleave would.
+- The array as drawn now was simulated in the whole circuit only in the
+  response bench at tt and the notch bench at ss_cold (above): the lag,
+  settling and test-mode benches and the other corners were not run on
+  it.
+- When the count search changes, the rounds of the fixed point above are
+  to be run again.
 
 ## Output sample-and-hold
 
