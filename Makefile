@@ -70,7 +70,7 @@ logic-reset:
 flow:
 	SIGNOFF_DIR=$(CURDIR)/build benches/flow.sh
 
-# ---- longer runs outside CI, recorded in doc/notes.md ----
+# ---- longer runs outside CI, recorded in the design notes ----
 JOBS ?= $(shell nproc)
 notch-mc64: all
 	signoff sim signoff/bagdec.toml notch --corner ss_cold --samples 64 -j $(JOBS) --out build/notch_mc64

@@ -4,7 +4,7 @@ The phase table is not written here: it is read from the phase generator's
 own outputs, which `make phases` prints by simulating rtl/phasegen.sv
 (tb/phase_dump.sv, Icarus), and the field names from the packed struct in
 rtl/phasegen_pkg.sv. The circuit is the branch and loop topology of the
-project (doc/design.md, "Capacitor array" and "Branches"): every capacitor
+project (design document, "Capacitor array" and "Branches"): every capacitor
 with its two plates, every switch with the phase bit that closes it.
 
 Ideal elements: switches are perfect; an OTA holds its inverting input at
@@ -86,7 +86,7 @@ def read_table(path=TABLE, names=None):
 
 def circuit(counts):
     """Capacitors {name: (top node, bottom node, units)} and switches
-    [(bit, plate node, net)], after doc/design.md."""
+    [(bit, plate node, net)], as the design document gives them."""
     c = counts
     caps, sw = {}, []
 

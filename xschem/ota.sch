@@ -7,7 +7,7 @@ E {}
 T {ota: single-ended folded-cascode OTA, one cell for OTA1 and OTA2} -400 -1000 0 0 0.5 0.5 {}
 T {nfet_01v8_lvt input pair (inp non-inverting, inn inverting), PMOS folding sources on vbp, PMOS cascodes on vcp,
 NMOS low-voltage cascode mirror on vcn giving the single-ended out, tail on vbn. Bias from cell bias (10 uA reference).
-tt: 210 uA from vdd, DC gain 80 dB; sizes and figures in doc/notes.md (OTA section). Nets: t tail, f1 f2 folding nodes,
+tt: 210 uA from vdd, DC gain 80 dB; figures in the design notes, "OTA and bias". Nets: t tail, f1 f2 folding nodes,
 n1 mirror input, m1 m2 mirror drains.} -400 -940 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -700 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -675 0 0 {name=p2 lab=inn}

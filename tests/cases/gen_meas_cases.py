@@ -47,7 +47,7 @@ def flat(ports=PORTS):
     return "\n".join(s) + "\n"
 
 
-# hierarchical case: counts and one odd unit chosen by hand (see the tests)
+# hierarchical case: small fixed counts and one unit of another size (see the tests)
 HIER = dict(x0=3, x1=2, x2a=2, x2b=3, x3a=4, x3b=4, y0=5, y1=2, y2a=1, y2b=1,
             y3a=3, y3b=3, a=5, b=6, c=4, d=3, e=2, dm=2)
 

@@ -62,8 +62,8 @@ that `scripts/gen_cap_array.py` also writes the schematic from, and
 extracted with its capacitance; every row of the whole circuit runs on the
 extraction. Top-plate ports leave on metal 4 at the south edge, towards the
 top-plate switches, and bottom-plate ports on metal 3 at the north edge,
-towards the bottom-plate switches. The design notes ("Capacitor array layout")
-describe the drawing.
+towards the bottom-plate switches. The design notes describe the drawing
+(Figures, "Capacitor array and its layout").
 
 `scripts/gen_cap_array.py` places the units on a square core of odd side,
 with a ring of dummy units around it, and every capacitor's centroid lies
@@ -264,7 +264,7 @@ shielded wiring to ground on each TSI and loop top plate (X0 20 fF, Y0 48 fF).
 
 Each OTA draws 210 uA (tail 150 uA, 1.33 pF of compensation), sized so that
 OTA1 settles in E within a tenth of the phase at ss_hot (design notes,
-"Settling").
+Figures, "Settling").
 
 ## Benches
 
