@@ -10,7 +10,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 all: netlists phases cosim layout
 
 # ---- generated sources (committed, each with its generator) ----
-model/counts.json: model/design.py model/hz.py netlist/bagdec.spice netlist/branches.spice scripts/gen_cap_array.py $(wildcard model/array_extracted.json)
+model/counts.json: model/design.py model/hz.py model/mim.py netlist/bagdec.spice netlist/branches.spice scripts/gen_cap_array.py $(wildcard model/array_extracted.json)
 	$(PY) -m model.design --write $@ >/dev/null
 xschem/cap_array.sch xschem/cap_array.sym benches/cap_array_trims.spice &: model/counts.json scripts/gen_cap_array.py
 	$(PY) scripts/gen_cap_array.py

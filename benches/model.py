@@ -5,8 +5,10 @@ one transistor run of the whole circuit at the model's peak.
    benches/ota.sp through $SIGNOFF_HEADER and $SIGNOFF_NETLIST), fitted as
    vg = vos - g(vout) (model/ota.py). Both OTAs share the cell and the bias
    block, so one sweep serves both.
-2. The capacitances of cap_array from $SIGNOFF_NETLIST, and the Ct of X0
-   and Y0 measured on the same netlist (benches/testmode.py, top_plate_cts).
+2. The capacitances of cap_array from $SIGNOFF_NETLIST, each MIM at the
+   kit's terms of the corner that $SIGNOFF_HEADER includes (model/mim.py),
+   and the Ct of X0 and Y0 measured on the same netlist (benches/testmode.py,
+   top_plate_cts).
 3. The model (model/behaviour.py): its response, peak, offset and HD3 at
    0.5 Vpp output. The curve is written to model_response.csv.
 4. The whole circuit (benches/stimulus.spice) with one tone at the model's
@@ -27,7 +29,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 import meas  # noqa: E402  (the project's root is not on the path of a script in benches/)
-from model import behaviour, ota  # noqa: E402
+from model import behaviour, mim, ota  # noqa: E402
 
 T_END = 36e-6
 T_SETTLE = 14e-6
@@ -95,10 +97,14 @@ def main():
     except ota.SweepError as e:
         sys.exit(f"model: {e}")
 
-    # capacitances and the model's peak
+    # capacitances at this corner and the model's peak
+    try:
+        terms = mim.header_terms(header)
+    except mim.KitError as e:
+        sys.exit(f"model: {e}")
     ct = top_plate_cts(d, header, netlist, vdd)
     with open(netlist) as fh:
-        m = behaviour.from_netlist(fh.read(), ct, amp, amp)
+        m = behaviour.from_netlist(fh.read(), ct, amp, amp, mim=terms)
     fp, gp = m.peak()
 
     # the transistor run, while the model computes the rest
@@ -145,6 +151,8 @@ def main():
         "offset_v2_mv": v2_off * 1e3,
         "ct_x0_ff": ct["x0"],
         "ct_y0_ff": ct["y0"],
+        "mim_ff_um2": terms[0],
+        "mim_dw_um": terms[1],
         "ktc_uvrms": ktc_uv,
     }
     meas.print_figures(fig)

@@ -17,6 +17,7 @@ CELL = "cap_array"
 UNIT = "sky130_fd_pr__cap_mim_m3_1"
 EDGE_UM = 0.15            # added to W and L
 CAP_FF_PER_UM2 = 2.0
+TYPICAL_MIM = (CAP_FF_PER_UM2, EDGE_UM)
 
 BRANCHES = {              # branch: (sign, capacitors averaged, divided by)
     0: (-1, ("x0",), "c"), 1: (+1, ("x1",), "c"),
@@ -104,7 +105,7 @@ def parse_subckts(text):
     return subs
 
 
-def _unit_ff(params, where):
+def _unit_ff(params, where, mim=TYPICAL_MIM):
     for key in ("w", "l"):
         if key not in params:
             raise MeasError(f"{where}: unit without {key.upper()}")
@@ -118,12 +119,14 @@ def _unit_ff(params, where):
         raise MeasError(f"{where}: W, L must be positive, not {w}, {l}")
     if m < 1 or m != int(m):
         raise MeasError(f"{where}: multiplier m={m} is not a whole number")
-    return int(m) * (w + EDGE_UM) * (l + EDGE_UM) * CAP_FF_PER_UM2
+    ca, dw = mim
+    return int(m) * (w + dw) * (l + dw) * ca
 
 
-def cap_array_caps(netlist):
+def cap_array_caps(netlist, mim=TYPICAL_MIM):
     """Capacitance (fF) of each capacitor of cap_array, from a netlist (its
-    text, or a path). Returns {K: fF} for K in CAPS (0.0 where no unit
+    text, or a path), each MIM as ca (W + dw) (L + dw) with mim = (ca in
+    fF/um2, dw in um), the kit's typical by default. Returns {K: fF} for K in CAPS (0.0 where no unit
     joins K_t and K_b), "vss" and "internal" (units whose top plate is on
     vss or on a net that is no port), and "parasitic", {K: fF} of the rest
     on K_t (a trim included). Raises MeasError on a netlist without
@@ -172,7 +175,7 @@ def cap_array_caps(netlist):
                 if len(nodes) != 2:
                     raise MeasError(f"{where}: {UNIT} with {len(nodes)} nodes, not 2")
                 c0, c1 = (netmap.get(n, f"{path}.{n}") for n in nodes)
-                ff = _unit_ff(params, where)
+                ff = _unit_ff(params, where, mim)
                 count[0] += 1
                 if c0 in top and c1 != f"{top[c0]}_b":
                     par[top[c0]] += ff

@@ -144,14 +144,15 @@ def harmonics(t, v, f, orders=3):
     return out
 
 
-def from_netlist(netlist, ct_ff, ota1, ota2, rows=None):
+def from_netlist(netlist, ct_ff, ota1, ota2, rows=None, mim=None):
     """Model of a netlist's cap_array (meas.cap_array_caps: each capacitor
     with the wiring between its plates, and the rest of its top plate), the
     PCTSCs' Ct as measured on the simulated netlist (ct_ff: {x0, y0: fF})
-    and the two OTAs."""
+    and the two OTAs. mim is the kit's (ca fF/um2, dw um) at the corner
+    simulated (model/mim.py); none takes typical."""
     import meas
 
-    caps = meas.cap_array_caps(netlist)
+    caps = meas.cap_array_caps(netlist, mim or meas.testmode.TYPICAL_MIM)
     values = {k: caps[k] for k in meas.CAPS}
     missing = [k for k, v in values.items() if not v > 0]
     if missing:

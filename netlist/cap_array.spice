@@ -63,38 +63,38 @@ XCdum_r00c20 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r01c00 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCd_r01c01 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCd_r01c02 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx1_r01c03 x1_t x1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy3b_r01c03 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r01c04 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3a_r01c05 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy3a_r01c06 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx1_r01c06 x1_t x1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r01c07 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r01c08 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r01c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r01c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy0_r01c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx0_r01c11 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx1_r01c12 x1_t x1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCa_r01c13 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx3b_r01c14 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCc_r01c13 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy2b_r01c14 y2b_t y2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r01c15 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy3b_r01c16 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx3b_r01c16 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r01c17 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r01c18 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r01c19 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r01c20 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r02c00 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCd_r02c01 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCd_r02c02 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy2a_r02c02 y2a_t y2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r02c03 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r02c04 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3a_r02c05 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy3a_r02c06 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx2a_r02c07 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCdum_r02c06 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCe_r02c07 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r02c08 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r02c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r02c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r02c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx1_r02c12 x1_t x1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCdm_r02c13 dm_t dm_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy3a_r02c13 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3b_r02c14 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r02c15 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r02c16 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -129,7 +129,7 @@ XCd_r04c02 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r04c03 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r04c04 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3a_r04c05 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy2b_r04c06 y2b_t y2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy3a_r04c06 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3a_r04c07 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3a_r04c08 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r04c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -137,7 +137,7 @@ XCx0_r04c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r04c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx2a_r04c12 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3b_r04c13 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx3b_r04c14 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy1_r04c14 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r04c15 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r04c16 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r04c17 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -146,7 +146,7 @@ XCdm_r04c19 dm_t dm_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r04c20 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r05c00 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCd_r05c01 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCd_r05c02 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCc_r05c02 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r05c03 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r05c04 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3a_r05c05 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -159,19 +159,19 @@ XCy0_r05c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx2a_r05c12 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3b_r05c13 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy1_r05c14 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy3b_r05c15 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCa_r05c15 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r05c16 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r05c17 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCc_r05c18 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdm_r05c19 dm_t dm_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r05c20 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r06c00 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCe_r06c01 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCd_r06c02 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCd_r06c01 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCc_r06c02 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r06c03 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r06c04 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3a_r06c05 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy2a_r06c06 y2a_t y2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy2b_r06c06 y2b_t y2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3b_r06c07 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3a_r06c08 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r06c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -187,7 +187,7 @@ XCc_r06c18 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdm_r06c19 dm_t dm_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r06c20 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r07c00 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCe_r07c01 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCd_r07c01 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCc_r07c02 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r07c03 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r07c04 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -198,30 +198,30 @@ XCx3a_r07c08 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r07c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r07c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r07c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx2b_r07c12 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx2a_r07c12 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3b_r07c13 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy1_r07c14 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3b_r07c15 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r07c16 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r07c17 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCc_r07c18 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCdm_r07c19 dm_t dm_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCe_r07c19 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r07c20 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r08c00 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCe_r08c01 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCc_r08c02 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy2b_r08c03 y2b_t y2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCdm_r08c03 dm_t dm_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r08c04 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3b_r08c05 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx2b_r08c06 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCdum_r08c07 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx2a_r08c07 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3a_r08c08 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r08c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r08c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r08c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx2b_r08c12 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy2a_r08c13 y2a_t y2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy1_r08c14 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy1_r08c13 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy2a_r08c14 y2a_t y2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3b_r08c15 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r08c16 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r08c17 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -232,38 +232,38 @@ XCdum_r09c00 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCe_r09c01 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCc_r09c02 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r09c03 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCc_r09c04 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCd_r09c04 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3b_r09c05 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx2a_r09c06 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy3a_r09c07 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx3a_r09c08 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCe_r09c06 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx3a_r09c07 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx2b_r09c08 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r09c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r09c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r09c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx2b_r09c12 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCdm_r09c13 dm_t dm_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy1_r09c14 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy3a_r09c13 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy2a_r09c14 y2a_t y2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3b_r09c15 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r09c16 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r09c17 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCc_r09c18 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCdum_r09c18 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCe_r09c19 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r09c20 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r10c00 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCe_r10c01 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCc_r10c02 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy2a_r10c03 y2a_t y2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCa_r10c04 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy1_r10c03 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCc_r10c04 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3b_r10c05 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCdum_r10c06 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy3a_r10c07 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx3a_r10c08 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx2a_r10c06 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx3a_r10c07 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx2b_r10c08 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r10c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r10c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r10c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx3a_r10c12 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCc_r10c13 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy2b_r10c14 y2b_t y2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx2b_r10c12 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCd_r10c13 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCdm_r10c14 dm_t dm_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3b_r10c15 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r10c16 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx2b_r10c17 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -272,21 +272,21 @@ XCe_r10c19 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r10c20 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r11c00 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCe_r11c01 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCc_r11c02 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy2b_r11c02 y2b_t y2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r11c03 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r11c04 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3b_r11c05 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy1_r11c06 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy3b_r11c07 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx1_r11c06 x1_t x1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx3b_r11c07 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx2b_r11c08 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r11c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r11c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r11c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx3a_r11c12 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCc_r11c13 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx1_r11c14 x1_t x1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx2b_r11c12 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCd_r11c13 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy3b_r11c14 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3b_r11c15 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy3a_r11c16 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx3a_r11c16 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r11c17 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCc_r11c18 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCe_r11c19 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -297,30 +297,30 @@ XCc_r12c02 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r12c03 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r12c04 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3b_r12c05 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy1_r12c06 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy2a_r12c06 y2a_t y2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx2b_r12c07 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx2b_r12c08 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r12c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r12c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r12c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3a_r12c12 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy2b_r12c13 y2b_t y2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy2a_r12c14 y2a_t y2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCdm_r12c13 dm_t dm_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy1_r12c14 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3b_r12c15 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r12c16 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCdum_r12c17 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx2a_r12c17 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCc_r12c18 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCe_r12c19 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r12c20 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r13c00 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCdm_r13c01 dm_t dm_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCe_r13c01 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCc_r13c02 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r13c03 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r13c04 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3b_r13c05 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy1_r13c06 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3b_r13c07 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx2b_r13c08 x2b_t x2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx2a_r13c08 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r13c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r13c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r13c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -331,7 +331,7 @@ XCy3b_r13c15 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r13c16 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r13c17 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCc_r13c18 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCe_r13c19 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCd_r13c19 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r13c20 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r14c00 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdm_r14c01 dm_t dm_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -347,19 +347,19 @@ XCx0_r14c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r14c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3a_r14c12 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3b_r14c13 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy2a_r14c14 y2a_t y2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy2b_r14c14 y2b_t y2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3a_r14c15 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r14c16 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r14c17 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCd_r14c18 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCe_r14c19 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCc_r14c18 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCd_r14c19 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r14c20 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r15c00 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdm_r15c01 dm_t dm_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCc_r15c02 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r15c03 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r15c04 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy3b_r15c05 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCa_r15c05 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy1_r15c06 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3b_r15c07 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx2a_r15c08 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -372,7 +372,7 @@ XCy2b_r15c14 y2b_t y2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3a_r15c15 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r15c16 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r15c17 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCd_r15c18 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCc_r15c18 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCd_r15c19 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r15c20 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r16c00 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -381,7 +381,7 @@ XCc_r16c02 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r16c03 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r16c04 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r16c05 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx3b_r16c06 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy1_r16c06 y1_t y1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3b_r16c07 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx2a_r16c08 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r16c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -389,7 +389,7 @@ XCx0_r16c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r16c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3a_r16c12 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3a_r16c13 x3a_t x3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy2b_r16c14 y2b_t y2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy3a_r16c14 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3a_r16c15 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r16c16 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r16c17 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -424,38 +424,38 @@ XCb_r18c03 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r18c04 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r18c05 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx3b_r18c06 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy3b_r18c07 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx3b_r18c07 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx1_r18c08 x1_t x1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r18c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r18c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r18c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r18c12 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx1_r18c13 x1_t x1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy3a_r18c14 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy3b_r18c13 y3b_t y3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy2b_r18c14 y2b_t y2b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3a_r18c15 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r18c16 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r18c17 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCd_r18c18 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx1_r18c18 x1_t x1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCd_r18c19 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r18c20 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r19c00 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r19c01 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r19c02 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r19c03 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCdm_r19c04 dm_t dm_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy3a_r19c04 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCa_r19c05 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx3b_r19c06 x3b_t x3b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCdum_r19c06 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r19c07 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx1_r19c08 x1_t x1_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy0_r19c09 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCx0_r19c09 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCx0_r19c10 x0_t x0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r19c11 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy0_r19c12 y0_t y0_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCa_r19c13 a_t a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCy3a_r19c14 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCc_r19c13 c_t c_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCy2a_r19c14 y2a_t y2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCy3a_r19c15 y3a_t y3a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCb_r19c16 b_t b_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCx2a_r19c17 x2a_t x2a_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
+XCe_r19c17 e_t e_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCd_r19c18 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCd_r19c19 d_t d_b sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r19c20 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
@@ -480,6 +480,6 @@ XCdum_r20c17 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r20c18 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r20c19 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r20c20 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCtrim_x0 x0_t vss sky130_fd_pr__cap_mim_m3_1 W=2.32 L=2.32 MF=1 m=1
-XCtrim_y0 y0_t vss sky130_fd_pr__cap_mim_m3_1 W=7.64 L=7.64 MF=1 m=1
+XCtrim_x0 x0_t vss sky130_fd_pr__cap_mim_m3_1 W=8.31 L=8.31 MF=1 m=1
+XCtrim_y0 y0_t vss sky130_fd_pr__cap_mim_m3_1 W=3.71 L=3.71 MF=1 m=1
 .ends

@@ -129,8 +129,8 @@ def main(argv):
             sys.exit(f"size_branches: no corner {corner}; {', '.join(CORNERS)}")
     t_top, t_bottom = (float(a) for a in argv) if argv else (2.7, 1.2)
     top, bottom, c = simulate(corner)
-    counts = json.load(open(os.path.join(ROOT, "model", "counts.json")))["counts"]
-    units = design.array_counts(counts)
+    doc = json.load(open(os.path.join(ROOT, "model", "counts.json")))
+    units = design.array_counts(doc["counts"], doc["dummy_E"])
     extracted = json.load(open(design.ARRAY_EXTRACTED))["caps"]
     wires = {}
     for b, e in extracted.items():

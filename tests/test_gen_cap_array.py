@@ -31,7 +31,8 @@ def test_committed_counts():
     counts = gen.read_counts()
     rows = check(counts)
     # the first odd PCTSC takes a run centred in the middle column, as long
-    # as the core allows; the other holds the columns beside it, top to bottom
+    # as the core allows; the other holds the columns beside it, top to
+    # bottom, but for the first one's units that the middle column can't hold
     mid = len(rows) // 2
     core = [r[1:-1] for r in rows[1:-1]]
     s = len(core)
@@ -40,7 +41,9 @@ def test_committed_counts():
     run = min(counts[owner], s) // 2
     assert all(rows[mid + i][mid] == owner for i in range(-run, run + 1))
     assert counts[other] >= 2 * s
-    assert all(r[s // 2 - 1] == other and r[s // 2 + 1] == other for r in core)
+    beside = [r[j] for r in core for j in (s // 2 - 1, s // 2 + 1)]
+    assert all(k in (owner, other) for k in beside)
+    assert beside.count(owner) == max(counts[owner] - s, 0)
 
 
 def test_trims_in_the_schematic():

@@ -227,3 +227,20 @@ def test_trim_to_vss_is_a_parasitic_of_the_top_plate():
     assert c["x0"] == pytest.approx(k)
     assert c["parasitic"]["x0"] == pytest.approx(0.0)
     assert c["vss"] == pytest.approx(24 * UNIT_FF + trim_ff)
+
+
+def test_units_and_trim_at_a_mim_corner():
+    """At the kit's cap high (2.23 fF/um2 on W + 0.245 um) the 5.4 um unit is
+    71.06 fF and a 2.96 um trim 23.26 fF; the metal between plates stays."""
+    text = (CASES / "cap_array_flat.spice").read_text()
+    cut = text.index(".ends")
+    extra = ("XCtrim_x0 x0_t vss sky130_fd_pr__cap_mim_m3_1 W=2.96 L=2.96 MF=1 m=1\n"
+             "Cw1 x1_t x1_b 1.68f\n")
+    c = cap_array_caps(text[:cut] + extra + text[cut:], mim=(2.23, 0.245))
+    unit = 2.23 * (5.4 + 0.245) ** 2
+    assert unit == pytest.approx(71.061, abs=1e-3)
+    assert c["x0"] == pytest.approx(19 * unit)
+    assert c["x1"] == pytest.approx(9 * unit + 1.68)
+    assert c["parasitic"]["x0"] == pytest.approx(2.23 * (2.96 + 0.245) ** 2)
+    typical = cap_array_caps(text[:cut] + extra + text[cut:])
+    assert c["parasitic"]["x0"] / typical["parasitic"]["x0"] > c["x0"] / typical["x0"] + 0.03

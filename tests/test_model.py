@@ -119,3 +119,18 @@ def test_a_non_inverting_slope_fails():
     v = np.linspace(-0.4, 0.4, 81)
     with pytest.raises(SweepError, match="not an inverting"):
         fit(v, 1e-4 * v)
+
+
+def test_model_takes_the_corner_capacitances(rows):
+    """from_netlist with the kit's cap-high terms: every MIM at 2.23 fF/um2
+    on W + 0.245 um, the measured Ct as given."""
+    text = open(os.path.join(CASES, "cap_array_flat.spice")).read()
+    ct = {"x0": 40.0, "y0": 180.0}
+    typical = behaviour.from_netlist(text, ct, Ota.linear(), Ota.linear(), rows=rows)
+    high = behaviour.from_netlist(text, ct, Ota.linear(), Ota.linear(), rows=rows, mim=(2.23, 0.245))
+    unit = 2.23 * (5.4 + 0.245) ** 2
+    assert high.caps_ff["x0"] == pytest.approx(19 * unit)
+    assert high.caps_ff["a"] / typical.caps_ff["a"] == pytest.approx(unit / design.UNIT_FF)
+    assert high.parasitic_ff["x0_t"] == typical.parasitic_ff["x0_t"] == 40.0
+    # the same Ct on larger units is a smaller share of K: the gain moves
+    assert abs(high.t1(208e3) / typical.t1(208e3) - 1) > 1e-3

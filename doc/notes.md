@@ -1195,25 +1195,105 @@ the same way:
 
 ### Counts, trims and the fixed point
 
-The count search now puts a trim on each PCTSC top plate, sized to null
-the notch at typical, and the rounds (`make -o model/counts.json netlists
-layout array-parasitics`, then `python3 -m model.design --write
-model/counts.json` and `python3 scripts/gen_cap_array.py`) settle within
-three:
+The loop runs at the input rate, so every input from 480 to 960 kHz folds
+into the output band with the gain that T1 gives it. The count search
+(`search_table` in model/design.py) therefore holds T1 to H(z) over the
+whole input band: wherever |H| is within 20 dB of its peak (26 to 390 kHz
+and 473 to 960 kHz, a 1 kHz grid), |T1/H| must lie within 0.2 dB at
+typical and 0.3 dB at both MIM corners, with the peak within 0.2% and
+0.05 dB of H(z)'s. Of the sets that pass, the one whose shallower notch at
+the two MIM corners is deepest is kept, ties going to fewer units.
 
-| round | drawn (trims X0 / Y0, um) | wiring X0 / Y0 (fF) | search gives (trims, um) | with_ct; MIM corners 0.864 / 1.154 (dB) |
+The calculation takes its unit from the extraction: c_ff over the units
+of model/array_extracted.json, 63.28 fF (the MIM's 61.6 fF and 1.68 fF of
+metal 4 over metal 3 between the plates). At a MIM corner each unit and
+each trim takes the kit's ca (W + dw)^2 at its own side (model/mim.py
+reads ca and dw from the kit's parameters_cap files: 2.0, 2.23 and
+1.78 fF/um2 on W + 0.15, 0.245 and 0.055 um at typical, cap high and cap
+low), the metal between the plates and the wiring stay. At cap high a
+5.4 um unit's MIM is x1.154, a 2.32 um trim x1.202 and a 7.64 um trim
+x1.142, so a small trim no longer follows the units. The corners are cap
+high (ss_cold, ss_hot) and cap low (ff_hot). The model bench
+(benches/model.py) takes each MIM of the simulated netlist at the terms
+of the corner that its header includes.
+
+Attempts, design calculation (`python3 -m model.design`), with the
+extraction of the array drawn before them:
+
+| attempt | units | band typical / high / low (dB) | phase (deg) | notch typical; high / low (dB) |
 |---|---|---|---|---|
-| 0 | unshielded, 2.96 / 8.16 | 12.45 / 32.44 | 356 units, 2.96 / 8.16 | 89.03; 68.63 / 72.00 |
-| 1 | shielded, 2.96 / 8.16 | 19.66 / 48.57 | 356 units, 2.32 / 7.66 | 102.72; 66.67 / 68.38 |
-| 2 | shielded, 2.32 / 7.66 | 19.57 / 48.40 | 356 units, 2.33 / 7.66 | 99.98; 66.97 / 67.98 |
-| 3 | shielded, 2.33 / 7.66 | 19.57 / 48.40 | the same | the same |
+| counts searched on the peak, the notch and 100 and 300 kHz (X0 19, Y0 42) | 356 | 2.86 / 2.81 / 2.92 | 10.0 | 66.1; 58.9 / 73.1 |
+| X1 = 9, Y2 = 7, span 2: six sets pass | 360 to 366 | 0.176 / 0.157 to 0.160 / 0.195 to 0.198 | 6.7 | null; 62.2 to 69.7 / 61.2 to 66.4 |
+| X1 = 10, Y2 = 7; 10, 8; 11, 8; 9, 8; 11, 9 | | no set passes | | |
+| X1 = 12, Y2 = 9: six sets pass | 478 at the fewest | 0.151 / 0.162 / 0.137 | 0.8 (1.2 at a corner) | null; 71.9 / 68.7 at the deepest |
 
-The counts never moved (X0 19, X1 9, X2 9, X3 22, D 22, C 27, E 14, Y0 42,
-Y1 10, Y2 7, Y3 21, A 39, B 41, balance dummy 15), only the trims. The
-design calculation (`python3 -m model.design`) gives a peak of 208.39 kHz
-and 10.542 dB with Ct, a notch of 99.98 dB at typical and 66.97 and
-67.98 dB at the MIM corners. The shields cost 1.7 and 4.0 dB there, since
-the wiring, which does not track the units, grew by 7 and 16 fF.
+The first row is the committed design before the band search: it claimed
+92.75 dB with a unit of 61.6 fF and trims scaled like units, and was 2.8
+dB low near 740 kHz, where the polyphase loop's mirrored pole pair (736
+kHz, folding onto 224 kHz) was no longer cancelled by the numerator. The
+six sets at X1 = 9, Y2 = 7 share every count but X0 (20 or 21) and Y0 (40
+to 42), and the band error comes from the loop counts that they share. We
+kept X1 = 9, Y2 = 7: X1 = 12, Y2 = 9 would load the OTAs with a third more
+capacitance, while settling at ss_hot (0.0142% against 0.06%) leaves room
+for about a sixth more time constant. The phase error of the kept set is
+largest at the band's low edge (6.7 deg at 26 kHz, where |H| is 20 dB
+down near its zero at DC); it is 3.4 deg from 50 kHz up, 1.5 deg from
+100 kHz up and 1.1 deg above 480 kHz.
+
+The fixed point is a plain make sequence, `make` (search, generator,
+layout) then `make array-parasitics`, repeated until model/counts.json and
+model/array_extracted.json stop changing; the branch widths follow from
+`python3 scripts/size_branches.py` where the counts move (Input branches,
+failure 8). Rounds:
+
+| round | drawn | array wiring X0 / Y0 (fF) | search gives | notch typical; high / low (dB) |
+|---|---|---|---|---|
+| 0 | 356 units, trims 2.32 / 7.64 um | 19.56 / 48.40 | X0 21, Y0 40, 362 units, trims 8.68 / 4.03 um | 94.2; 69.2 / 66.8 |
+| 1 | the same counts, trims 8.68 / 4.03 | 20.29 / 39.02 | trims 8.66 / 4.56 | 93.4; 76.5 / 73.6 |
+| 2 | trims 8.66 / 4.56 | 20.29 / 38.99 | the same | the same |
+| 3 | branch widths resized | 20.28 / 38.98 | trims 8.63 / 4.60 | 91.8; 80.0 / 73.5 |
+| 4 | the dummy with the bottom wiring, 9 units | 31.58 / 54.25 | dummy 13, 356 units, trims 8.31 / 3.71 | 88.4; 73.7 / 72.1 |
+| 5 | dummy 13 | 31.53 / 54.22 | the same | 89.9; 73.8 / 72.0 |
+| 6 | bottom switch widths resized | 31.53 / 54.22 | the same | the same |
+
+Round 6 is committed: X0 21, X1 9, X2 11, X3 21, D 23, C 29, E 15, Y0 40,
+Y1 11, Y2 7, Y3 19, A 38, B 41 and a balance dummy of 13, 356 units, trims
+8.31 um (143.1 fF) on X0 and 3.71 um (29.8 fF) on Y0. The design
+calculation gives a peak of 208.56 kHz and 10.472 dB; the band within
+0.176 dB and 6.7 deg at typical, 0.159 dB and 7.2 deg at cap high, 0.197
+dB and 6.1 deg at cap low (worst at 960 kHz, where T1 is (Y0_eff + Y1 -
+Y2 + Y3) / A, one unit of A being 0.23 dB); the notch 89.9 dB at typical,
+73.8 and 72.0 dB at cap high and low. X0's larger trim tracks the units
+better than the wiring does, which is why the search prefers X0 21 with
+143 fF of trim to X0 20 with about 70 fF.
+
+Nominal notch at tt, the calculation against the transistors (`signoff
+sim signoff/bagdec.toml notch --corner tt --samples 0`, extracted array):
+
+| design | calculation (counts.json) | calculation, extracted unit | transistors |
+|---|---|---|---|
+| before the band search | 92.75 dB | 66.0 dB | 67.1 dB |
+| this design | 89.9 dB | 89.9 dB | 69.5 dB |
+
+The whole circuit on these counts, the array as drawn and extracted and
+the other blocks as schematics (`signoff sim signoff/bagdec.toml BENCH
+--corner C`, with `--samples 0` for response, notch and lag, and `-j 2`
+for testmode):
+
+| bench, corner | this design | before the band search |
+|---|---|---|
+| response, tt | peak 208.51 kHz, 10.476 dB; resp_err 0.128 dB; power 0.835 mW; settling 0.0030% | power 0.835 mW |
+| response, ss_hot | peak 208.91 kHz, 10.488 dB; resp_err 0.120 dB; settling 0.0221% | settling 0.0142% |
+| notch, tt / ss_cold | 69.5 / 67.2 dB | 67.1 / 60.5 dB |
+| model, tt | model_peak 0.043 dB; hd3 -109.2 dBc; Ct of X0, Y0 183.46, 96.66 fF | |
+| model, ss_cold | model_peak 0.032 dB, the MIMs at cap high (2.23 fF/um2, dw 0.245 um); Ct 203.98, 102.42 fF | 0.086 dB, the MIMs at typical |
+| stability, tt | pm1 78.5 deg, pm2 79.7 deg (slots 0, 8, 9: 60.6 and 51.9 deg) | |
+| testmode, tt, branches 0-7 | branch_err 0.117% to 0.161% (worst Y1); ripple 0.098% to 0.425% (worst Y2) | |
+| lag, ss_cold | spread 0.286 ns | 0.44 ns |
+
+Every row that these runs judge is met. Settling at ss_hot grew from
+0.0142% to 0.0221% (V1 at the end of E, where X0 delivers with two units
+more than before) and keeps a margin of 2.7 times against its 0.06%.
 
 ### Whole circuit on the shielded array
 
@@ -1819,23 +1899,24 @@ search sizes so that the notch's zero lies on the unit circle (first
 section, failure 14). This first cut searched the counts with the
 generator's estimate of the wiring and no trim (X0 33.7 fF, Y0 51.6 fF of
 Ct, 63.1 dB in the design calculation, 75.4 and 57.7 dB with Ct at 0.5x
-and 1.5x). At the fixed point with the shielded array, model/counts.json
-records:
+and 1.5x). At the fixed point with the band search (Capacitor array
+layout, "Counts, trims and the fixed point"), model/counts.json records:
 
 | | units | array | route | switch | trim | Ct (fF) |
 |---|---|---|---|---|---|---|
-| X0 | 19 | 19.56 | 1.54 | 6.38 | 12.20 (side 2.32 um) | 39.68 |
-| Y0 | 42 | 48.40 | 1.54 | 11.79 | 121.37 (side 7.64 um) | 183.10 |
+| X0 | 21 | 31.53 | 1.54 | 7.24 | 143.14 (side 8.31 um) | 183.46 |
+| Y0 | 40 | 54.22 | 1.54 | 11.10 | 29.80 (side 3.71 um) | 96.65 |
 
-The test-mode bench measures the same nets on the simulated netlist at tt
-(an AC run with both plates driven alike, so that K carries no current):
-39.683 and 183.1 fF. Design calculation (`python3 -m model.design`): peak
-208.39 kHz, 10.542 dB, rejection 92.8 dB with the drawn trims (an exact null
-but for the trims' 0.01 um grid), 66.1 and 68.4 dB at the MIM's two
-corners, 59.7 and 59.2 dB with the wiring part of Ct at 0.5x and 1.5x. In
-the design calculation a lag of 0.5 ns on X0 alone takes the rejection of
-the first cut from 63.1 dB to 59.7 dB, and one on Y0 alone to 58.3 dB or
-66.7 dB with its sign.
+The test-mode bench's measurement of the same nets on the simulated
+netlist at tt (an AC run with both plates driven alike, so that K carries
+no current), as the model bench runs it on the extracted array, gives
+183.46 and 96.656 fF. Design calculation (`python3 -m model.design`, a unit of
+63.28 fF): peak 208.56 kHz, 10.472 dB, rejection 89.9 dB with the drawn
+trims (an exact null but for the trims' 0.01 um grid), 73.8 and 72.0 dB
+at cap high and low, 54.6 and 54.9 dB with the wiring part of Ct at 0.5x
+and 1.5x. In the design calculation a lag of 0.5 ns on X0 alone takes the
+rejection of the first cut from 63.1 dB to 59.7 dB, and one on Y0 alone to
+58.3 dB or 66.7 dB with its sign.
 
 Test mode at tt with the measured Ct (`signoff sim signoff/bagdec.toml
 testmode --corner tt --at branch=N`, extracted array, with the output
@@ -1896,6 +1977,21 @@ ss_cold (runs of commit d6f2764, first section).
 7. **`--at branch=0` reached the test-mode bench as "0.0".** The bench
    read SIGNOFF_BRANCH with int() and stopped. Fix: read it as a number
    and check that it is a whole branch number.
+8. **The band search's counts left the lags 1.48 ns apart.** With the
+   counts of the band search (X0 21, X2 11, Y0 40, Y1 11, Y3 19) on the
+   old switch widths the lag bench gave a spread of 1.48 ns at ss_cold;
+   with the widths from `python3 scripts/size_branches.py` still 0.59 ns,
+   every branch sampling at the end of E (X1, X3, Y1, Y3) 0.5 ns behind
+   those at the end of O. Cause: the balance dummy matched units only,
+   while the extracted bottom-plate wiring on vin was 1121 fF just before
+   the end of E (four TSIs and the dummy) against 550 fF before the end of
+   O (two of them PCTSCs, whose bottom plates carry little), which the
+   1 kOhm source turns into 0.57 ns. Fix: the dummy takes on that wiring
+   too (`dummy_wiring_units`, from model/array_extracted.json, to within a
+   unit that keeps the units drawn even), 13 units instead of 19, and the
+   widths resized for it. Lag bench at ss_cold (`signoff sim
+   signoff/bagdec.toml lag --corner ss_cold --samples 0`, extracted array):
+   spread 0.286 ns, lags 9.02 to 10.13 ns.
 
 ### Not done
 
