@@ -34,7 +34,7 @@ from .ota import Ota
 UNIT_FF = design.UNIT_FF
 READ_LAG = 0.5 / hz.FS_OUT            # V1 read at the end of E, input instant at the end of O
 PEAK_GRID_HZ = np.arange(150e3, 280e3 + 1, 10e3)
-CURVE_HZ = np.concatenate((np.arange(10e3, 470e3 + 1, 10e3), np.arange(185e3, 236e3, 2.5e3)))
+CURVE_HZ = np.concatenate((np.arange(10e3, 950e3 + 1, 10e3), np.arange(185e3, 236e3, 2.5e3), [hz.NOTCH_HZ]))
 PAIRS = {"Y2": ("y2a", "y2b"), "Y3": ("y3a", "y3b"), "X2": ("x2a", "x2b"), "X3": ("x3a", "x3b")}
 
 

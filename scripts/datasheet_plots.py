@@ -19,6 +19,7 @@ sys.path.insert(0, ROOT)
 from model import hz  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+ALIAS_CORNERS = ("tt", "ss_cold")
 COLORS = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 MODEL_CSV = "model_response.csv"
 
@@ -48,7 +49,7 @@ def model_curve(path):
 
 def response_plot(run, out):
     fig, (ax, zoom) = plt.subplots(1, 2, figsize=(8.0, 3.6), dpi=100, gridspec_kw={"width_ratios": [2, 1]})
-    f = np.linspace(20e3, 480e3, 4601)
+    f = np.linspace(20e3, 960e3, 9401)
     h_db = 20 * np.log10(np.abs(hz.response(f)))
     for a in (ax, zoom):
         a.plot(f / 1e3, h_db, color="0.6", lw=3, label="H(z)")
@@ -65,7 +66,17 @@ def response_plot(run, out):
             a.plot([x for x, _ in ft], [y for _, y in ft], "o", mfc="none", color=COLORS[c], ms=5)
             a.plot(m["model_peak_freq_khz"], m["tran_gain_db"], "s", color=COLORS[c], ms=5)
         ax.plot(hz.NOTCH_HZ / 1e3, notch["gain_notch_db"], "v", color=COLORS[c], ms=5)
-    ax.set_xlim(20, 480)
+        if c in ALIAS_CORNERS:
+            errs = printed(os.path.join(run, "spec", "alias", c, "post.log"))
+            fa = sorted((float(k[13:-1]) * 1e3, v) for k, v in errs.items()
+                        if re.fullmatch(r"alias_err_db_[\d.]+k", k))
+            if not fa:
+                sys.exit(f"datasheet_plots: no tone errors in the alias run at {c}")
+            ax.plot([x / 1e3 for x, _ in fa],
+                    [20 * np.log10(abs(hz.response(x))) + e for x, e in fa], "D", mfc="none",
+                    color=COLORS[c], ms=5)
+    ax.axvline(480, color="0.8", lw=1, ls=":")
+    ax.set_xlim(20, 960)
     ax.set_ylim(-70, 15)
     zoom.set_xlim(180, 240)
     zoom.set_ylim(9.6, 10.8)
@@ -74,7 +85,8 @@ def response_plot(run, out):
         a.grid(True, color="0.9")
     ax.set_ylabel("gain (dB)")
     ax.legend(fontsize=7, loc="lower left")
-    ax.set_title("model every 10 kHz (lines); transistors: tones o, model's peak s, 427 kHz v", fontsize=8)
+    ax.set_title("model (lines); transistors: tones o, above 480 kHz and in band D, model's peak s, 427 kHz v",
+                 fontsize=7)
     zoom.set_title("the peak", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
