@@ -40,6 +40,8 @@ set shield_gap [expr {2 * $capm_clear + $row_strip_w}]
 # A spine ends as far into the gap as the strip allows, so that an end unit
 # sees about what a unit inside the run does.
 set spine_out [expr {($shield_gap - $row_strip_w) / 2 - $m4_space}]
+# a join across a bottom channel runs in the middle of a gap [met4.1, met4.2]
+set bridge_w 0.3
 
 # vss rail, metal 3 under a metal 4 cover, and the top tracks beyond it
 set rail_w 0.4                              ;# a via 2 and a via 3 [met3.4, met4.3]
@@ -136,9 +138,15 @@ for {set c 0} {$c < $side} {incr c} {
 }
 
 # top-plate exits: a track south ("track"), the rail's cover (vss, "tie"),
-# or a join across the channel ("top")
+# a join across the top-plate channel ("top") or across the bottom-plate
+# channel ("bottom")
 # A short PCTSC run at the north end of a column whose top side faces a longer
-# run of its own capacitor joins it, which saves a track and a longer bus.
+# run of its own capacitor joins it, which saves a track and a longer bus. A
+# short PCTSC run whose bottom side faces a longer run of its own joins it
+# across the bottom channel where only vss lies south of it in both columns.
+# The join runs on metal 4 in the gap below its southern unit, clear of the
+# plates: over them it added to the capacitance between the PCTSC's own
+# plates, a ratio error that no trim takes up.
 proc run_at {c r} {
     global column_runs
     foreach run $column_runs($c) {
@@ -156,6 +164,17 @@ proc track_above {c other r} {
     }
     return 0
 }
+# whether a run of another net than n or vss lies south of row r in either
+# column, so that its bottom track passes there
+proc bottom_below {c other n r} {
+    global column_runs
+    foreach k [list $c $other] {
+        foreach run $column_runs($k) {
+            if {[lindex $run 0] ni [list $n vss] && [lindex $run 2] > $r} {return 1}
+        }
+    }
+    return 0
+}
 for {set c 0} {$c < $side} {incr c} {
     set modes {}
     foreach run $column_runs($c) {
@@ -165,9 +184,16 @@ for {set c 0} {$c < $side} {incr c} {
             set mode tie
         } elseif {$n in $pctsc} {
             set up [expr {$c + $dir($c)}]
+            set down [expr {$c - $dir($c)}]
             if {$up >= 0 && $up < $side} {
                 lassign [run_at $up $r0] m a0 a1
                 if {$m eq $n && $a1 > $r1 && ![track_above $c $up $r0]} {set mode [list top $up]}
+            }
+            if {$mode eq "track" && $down >= 0 && $down < $side} {
+                lassign [run_at $down $r1] m a0 a1
+                if {$m eq $n && $a1 - $a0 > $r1 - $r0 && ![bottom_below $c $down $n $r1]} {
+                    set mode [list bottom $down]
+                }
             }
         }
         lappend modes $mode
@@ -390,6 +416,14 @@ for {set c 0} {$c < $side} {incr c} {
                 rect m4 [tx $c 0] [expr {$y - $spine}] [expr {$xt + $dir($c) * $top_w / 2}] [expr {$y + $spine}]
                 rect m4 [expr {$xt - $top_w / 2}] [expr {min($y, $y2) - $spine}] [expr {$xt + $top_w / 2}] [expr {max($y, $y2) + $spine}]
                 rect m4 [expr {$xt - $dir($c) * $top_w / 2}] [expr {$y2 - $spine}] [tx $other 0] [expr {$y2 + $spine}]
+            }
+            bottom {
+                # spine to spine in the gap below its southern unit
+                set yb [gap_y $c $r1]
+                rect m4 $xc($c) [expr {$yb - $bridge_w / 2}] $xc($other) [expr {$yb + $bridge_w / 2}]
+                foreach k [list $c $other] {
+                    rect m4 [expr {$xc($k) - $spine}] [expr {$yb - $bridge_w / 2}] [expr {$xc($k) + $spine}] [expr {$y - $plate}]
+                }
             }
         }
     }

@@ -82,32 +82,32 @@ xcap x0_t x0_b x1_t x1_b x2a_t x2a_b x2b_t x2b_b x3a_t x3a_b x3b_t x3b_b
 * switches 0.2 um a unit (TSI), 0.4 um a unit (PCTSC, in series with f)
 xbx0  x0_t  x0_b  vin agnd vg1 s_x0_f s_x0_f_b s_x0_gv s_x0_gv_b
 + s_x0_gf s_x0_gf_b s_x0_gd s_x0_gd_b vdd vss pctsc
-+ wnf=3.32 wpf=0.84 wnv=16.99 wpv=33.98 wng=8.40 wpg=16.80
++ wnf=3.32 wpf=0.84 wnv=16.95 wpv=33.90 wng=8.40 wpg=16.80
 xbx1  x1_t  x1_b  vin agnd vg1 s_x1_te s_x1_te_b s_x1_tl s_x1_tl_b
-+ s_x1_d s_x1_d_b vdd vss tsi wnt=3.37 wpt=0.84 wnl=9.22 wpl=18.44 wnd=1.80 wpd=3.60
++ s_x1_d s_x1_d_b vdd vss tsi wnt=3.35 wpt=0.84 wnl=9.23 wpl=18.46 wnd=1.80 wpd=3.60
 xbx2a x2a_t x2a_b vin agnd vg1 s_x2a_te s_x2a_te_b s_x2a_tl s_x2a_tl_b
-+ s_x2a_d s_x2a_d_b vdd vss tsi wnt=3.78 wpt=0.84 wnl=10.63 wpl=21.26 wnd=2.20 wpd=4.40
++ s_x2a_d s_x2a_d_b vdd vss tsi wnt=3.77 wpt=0.84 wnl=10.63 wpl=21.26 wnd=2.20 wpd=4.40
 xbx2b x2b_t x2b_b vin agnd vg1 s_x2b_te s_x2b_te_b s_x2b_tl s_x2b_tl_b
-+ s_x2b_d s_x2b_d_b vdd vss tsi wnt=3.78 wpt=0.84 wnl=10.63 wpl=21.26 wnd=2.20 wpd=4.40
++ s_x2b_d s_x2b_d_b vdd vss tsi wnt=3.77 wpt=0.84 wnl=10.63 wpl=21.26 wnd=2.20 wpd=4.40
 xbx3a x3a_t x3a_b vin agnd vg1 s_x3a_te s_x3a_te_b s_x3a_tl s_x3a_tl_b
-+ s_x3a_d s_x3a_d_b vdd vss tsi3 wnt=4.31 wpt=0.84 wnl=17.94 wpl=35.88 wnd=4.20 wpd=8.40
++ s_x3a_d s_x3a_d_b vdd vss tsi3 wnt=4.29 wpt=0.84 wnl=17.94 wpl=35.88 wnd=4.20 wpd=8.40
 xbx3b x3b_t x3b_b vin agnd vg1 s_x3b_te s_x3b_te_b s_x3b_tl s_x3b_tl_b
-+ s_x3b_d s_x3b_d_b vdd vss tsi3 wnt=4.31 wpt=0.84 wnl=17.94 wpl=35.88 wnd=4.20 wpd=8.40
++ s_x3b_d s_x3b_d_b vdd vss tsi3 wnt=4.29 wpt=0.84 wnl=17.94 wpl=35.88 wnd=4.20 wpd=8.40
 
 * ---- Y set, into vg2 ----
 xby0  y0_t  y0_b  vin agnd vg2 s_y0_f s_y0_f_b s_y0_gv s_y0_gv_b
 + s_y0_gf s_y0_gf_b s_y0_gd s_y0_gd_b vdd vss pctsc
-+ wnf=5.36 wpf=0.84 wnv=31.78 wpv=63.56 wng=16.00 wpg=32.00
++ wnf=5.36 wpf=0.84 wnv=31.75 wpv=63.50 wng=16.00 wpg=32.00
 xby1  y1_t  y1_b  vin agnd vg2 s_y1_te s_y1_te_b s_y1_tl s_y1_tl_b
-+ s_y1_d s_y1_d_b vdd vss tsi wnt=3.85 wpt=0.84 wnl=10.62 wpl=21.24 wnd=2.20 wpd=4.40
++ s_y1_d s_y1_d_b vdd vss tsi wnt=3.83 wpt=0.84 wnl=10.62 wpl=21.24 wnd=2.20 wpd=4.40
 xby2a y2a_t y2a_b vin agnd vg2 s_y2a_te s_y2a_te_b s_y2a_tl s_y2a_tl_b
-+ s_y2a_d s_y2a_d_b vdd vss tsi wnt=3.03 wpt=0.84 wnl=8.23 wpl=16.46 wnd=1.40 wpd=2.80
++ s_y2a_d s_y2a_d_b vdd vss tsi wnt=3.01 wpt=0.84 wnl=8.23 wpl=16.46 wnd=1.40 wpd=2.80
 xby2b y2b_t y2b_b vin agnd vg2 s_y2b_te s_y2b_te_b s_y2b_tl s_y2b_tl_b
-+ s_y2b_d s_y2b_d_b vdd vss tsi wnt=3.03 wpt=0.84 wnl=8.23 wpl=16.46 wnd=1.40 wpd=2.80
++ s_y2b_d s_y2b_d_b vdd vss tsi wnt=3.01 wpt=0.84 wnl=8.23 wpl=16.46 wnd=1.40 wpd=2.80
 xby3a y3a_t y3a_b vin agnd vg2 s_y3a_te s_y3a_te_b s_y3a_tl s_y3a_tl_b
-+ s_y3a_d s_y3a_d_b vdd vss tsi3 wnt=4.11 wpt=0.84 wnl=16.78 wpl=33.56 wnd=3.80 wpd=7.60
++ s_y3a_d s_y3a_d_b vdd vss tsi3 wnt=4.09 wpt=0.84 wnl=16.78 wpl=33.56 wnd=3.80 wpd=7.60
 xby3b y3b_t y3b_b vin agnd vg2 s_y3b_te s_y3b_te_b s_y3b_tl s_y3b_tl_b
-+ s_y3b_d s_y3b_d_b vdd vss tsi3 wnt=4.11 wpt=0.84 wnl=16.78 wpl=33.56 wnd=3.80 wpd=7.60
++ s_y3b_d s_y3b_d_b vdd vss tsi3 wnt=4.09 wpt=0.84 wnl=16.78 wpl=33.56 wnd=3.80 wpd=7.60
 
 * ---- balance dummy ----
 * its vin switch is sized by the bottom-plate rule, so vin sees a branch's load

@@ -480,6 +480,6 @@ XCdum_r20c17 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r20c18 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r20c19 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 XCdum_r20c20 vss vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
-XCtrim_x0 x0_t vss sky130_fd_pr__cap_mim_m3_1 W=8.23 L=8.23 MF=1 m=1
-XCtrim_y0 y0_t vss sky130_fd_pr__cap_mim_m3_1 W=3.29 L=3.29 MF=1 m=1
+XCtrim_x0 x0_t vss sky130_fd_pr__cap_mim_m3_1 W=8.53 L=8.53 MF=1 m=1
+XCtrim_y0 y0_t vss sky130_fd_pr__cap_mim_m3_1 W=4.21 L=4.21 MF=1 m=1
 .ends

@@ -144,7 +144,9 @@ def placement(counts=None):
     # the column east of it, whose top side faces the middle, so the layout can
     # join them across that channel. The other PCTSC takes whole columns west
     # of the middle and its leftover starts at the north end of the next
-    # column west. Mirrors go to the south end of the opposite column.
+    # column west. Mirrors go to the south end of the opposite column, whose
+    # bottom side faces a longer run of their own, so the layout joins them
+    # across that channel in the gap above the dummy ring.
     def place(k, seq):
         seq = [p for p in seq if p not in fixed and mirror((p,))[0] not in fixed]
         if len(seq) < pairs[k]:
@@ -229,7 +231,9 @@ def channel_widths(rows, needs):
     pair of cells. A triangle is not point-symmetric: its three columns
     balance only on equal pitches, so the few channel sums that it spans are
     widened to balance (the narrowest such widths, a linear programme;
-    equal widths at the largest need always satisfy it)."""
+    equal widths at the largest need always satisfy it). Of the arrays that
+    narrow, the one with the narrowest channels next to the middle is kept,
+    because the PCTSC routes cross those."""
     import numpy as np
     from scipy.optimize import linprog
 
@@ -249,8 +253,16 @@ def channel_widths(rows, needs):
         row[ch], row[n - 1 - ch] = 1.0, -1.0
         eq.append(row)
         rhs.append(0.0)
-    res = linprog(np.ones(n), A_eq=np.array(eq), b_eq=np.array(rhs),
-                  bounds=[(w, None) for w in needs], method="highs")
+    bounds = [(w, None) for w in needs]
+    res = linprog(np.ones(n), A_eq=np.array(eq), b_eq=np.array(rhs), bounds=bounds, method="highs")
+    if res.status != 0:
+        raise SystemExit(f"gen_cap_array: no channel widths: {res.message}")
+
+    # the same total, weighted towards the middle
+    middle = (n - 1) / 2
+    weights = np.array([1 / (1 + abs(ch - middle)) for ch in range(n)])
+    res = linprog(weights, A_eq=np.array(eq), b_eq=np.array(rhs), A_ub=np.ones((1, n)),
+                  b_ub=[res.fun + 1e-6 * n], bounds=bounds, method="highs")
     if res.status != 0:
         raise SystemExit(f"gen_cap_array: no channel widths: {res.message}")
     # up to Magic's 5 nm grid, mirror channels alike

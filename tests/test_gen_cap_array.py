@@ -116,6 +116,19 @@ def test_channel_widths_balance_the_drawn_centroids():
     assert sum(widths) > sum(mirrored)
 
 
+def test_middle_channels_stay_narrow():
+    # the PCTSC routes cross the channels beside the middle column
+    rows = gen.placement(gen.read_counts())
+    n = len(rows) - 1
+    # one wide channel: the balance could as well widen the middle ones
+    needs = [10.0] * n
+    needs[n // 2 - 4] = 30.0
+    widths = gen.channel_widths(rows, needs)
+    assert widths[n // 2 - 1] == pytest.approx(10.0, abs=1e-9)
+    assert widths[n // 2] == pytest.approx(10.0, abs=1e-9)
+    assert max(abs(d) for d in drawn_x_offsets(rows, widths).values()) < 0.01
+
+
 def test_equal_channels_stay():
     rows = gen.placement(gen.read_counts())
     widths = gen.channel_widths(rows, [10.0] * (len(rows) - 1))

@@ -70,45 +70,56 @@ with a ring of dummy units around it, and every capacitor's centroid lies
 exactly on the core's centre. The layout joins the top plates of a
 vertical run of one capacitor over the units and routes one track a run, so
 the placement keeps each capacitor in a few long runs. X0 takes a run
-centred in the middle column. The other odd capacitors pair up on mirrored
-triangles of three cells, and Y0 fills whole columns next to the middle.
-Everything else is poured in point-symmetric pairs, column by column from
-the middle outwards.
+centred in the middle column. With more units than the core has rows (21
+on 19), its other units go in point-symmetric pairs to the north end of
+the column east of the middle and the south end of the column west of it.
+Y0 fills the columns next to the middle, and its leftover pairs go to the
+north end of the second column west and the south end of the second column
+east. The other odd capacitors pair up on mirrored triangles of three
+cells. Everything else is poured in point-symmetric pairs, column by column
+from the middle outwards.
 
 In the layout each column of units faces a top-plate channel on one side
 and a bottom-plate channel on the other, alternating, so a channel holds
 top-plate routes (metal 4) or bottom-plate routes (metal 3), never both. A
 metal 4 spine over a run joins its top plates and leaves one exit and one
-track a run. Top tracks meet their buses south of the array, the PCTSC
-buses nearest, and bottom tracks north of it, with a vss plane between the
-buses and the tracks that cross them. Every top-plate route runs between
-vss guards, because a floating top plate follows vin and no two top plates
-may see each other.
+track a run. A short PCTSC run joins a longer run of its own instead, and
+saves a track and a longer bus. At a column's north end it joins across the
+top-plate channel that both columns face. At a column's south end, above
+the dummy ring, it joins across the bottom-plate channel on a metal 4 strip
+in the row gap, clear of the plates, where only vss bottom routes pass. So
+X0 has one track and no bus, and Y0 two tracks and a short bus. Top tracks
+meet their buses south of the array, the PCTSC buses nearest, and bottom
+tracks north of it, with a vss plane between the buses and the tracks that
+cross them. Every top-plate route runs between vss guards, because a
+floating top plate follows vin and no two top plates may see each other.
 
 Every column has the same rows, 8.48 um apart. Each plate reaches 0.94 um
 beyond its capm, so the gap between two plates is 1.2 um, even where it
 holds the vss strips between runs of two signal nets. A channel is as wide
-as its tracks need, but a channel and its mirror about the centre are
-made equal, and the channels that a triangle spans are widened until its
-three columns balance (`python3 scripts/gen_cap_array.py --channels`, the
-narrowest such widths). So every capacitor's centroid lies on the array's
-centre as drawn, not only on the grid, and a linear gradient across the
-array moves no ratio. `make layout` writes every unit's centre to
-build/layout/unit_centres.txt, and `python3 scripts/array_centroids.py`
-prints each centroid's offset from the array's centre (the middle of the
-outermost unit centres):
+as its tracks need, but a channel and its mirror about the centre are made
+equal, and the channels that a triangle spans are widened until its three
+columns balance (`python3 scripts/gen_cap_array.py --channels`, the
+narrowest such widths). Of the widths that give the narrowest array, the
+generator takes those with the narrowest channels beside the middle column,
+which the PCTSC joins and Y0's bus cross. So every capacitor's centroid
+lies on the array's centre as drawn, not only on the grid, and a linear
+gradient across the array moves no ratio. `make layout` writes every unit's
+centre to build/layout/unit_centres.txt, and
+`python3 scripts/array_centroids.py` prints each centroid's offset from the
+array's centre (the middle of the outermost unit centres):
 
 | capacitor | units | x (um) | y (um) | capacitor | units | x (um) | y (um) |
 |---|---|---|---|---|---|---|---|
-| x0 | 19 | +0.000 | +0.000 | y2b | 7 | +0.000 | +0.000 |
-| x1 | 9 | +0.000 | +0.000 | y3a | 21 | +0.000 | +0.000 |
-| x2a | 9 | +0.000 | +0.000 | y3b | 21 | +0.000 | +0.000 |
-| x2b | 9 | +0.000 | +0.000 | a | 39 | +0.000 | +0.000 |
-| x3a | 22 | +0.000 | +0.000 | b | 41 | +0.000 | +0.000 |
-| x3b | 22 | +0.000 | +0.000 | c | 27 | +0.000 | +0.000 |
-| y0 | 42 | +0.000 | +0.000 | d | 22 | +0.000 | +0.000 |
-| y1 | 10 | +0.000 | +0.000 | e | 14 | +0.000 | +0.000 |
-| y2a | 7 | +0.000 | +0.000 | dm | 15 | +0.000 | +0.000 |
+| x0 | 21 | +0.000 | +0.000 | y2b | 7 | +0.000 | +0.000 |
+| x1 | 9 | +0.000 | +0.000 | y3a | 19 | +0.000 | +0.000 |
+| x2a | 11 | +0.000 | +0.000 | y3b | 19 | +0.000 | +0.000 |
+| x2b | 11 | +0.000 | +0.000 | a | 38 | +0.000 | +0.000 |
+| x3a | 21 | +0.000 | +0.000 | b | 41 | +0.000 | +0.000 |
+| x3b | 21 | +0.000 | +0.000 | c | 29 | +0.000 | +0.000 |
+| y0 | 40 | +0.000 | +0.000 | d | 23 | +0.000 | +0.000 |
+| y1 | 11 | +0.000 | +0.000 | e | 15 | +0.000 | +0.000 |
+| y2a | 7 | +0.000 | +0.000 | dm | 13 | +0.000 | +0.000 |
 
 With each column's own rows and channels only as wide as their tracks,
 the centroids had spread 7.0 um in y and 2.2 um in x

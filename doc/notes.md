@@ -304,6 +304,33 @@ signoff/bagdec.toml BENCH --corner C`.
     within 0.4 um of the strips. The strip began at the plate's edge, so the
     ledges of two units across a boundary faced each other past its end.
     Fix: the strip reaches over the ledges (0.119 fF).
+26. **pctsc_ct missed with X0 at 21 units**: 3.066% at ff_hot (2.31% at
+    tt), X0's wiring 35.47 fF against 21.21 fF with 19 units. The core has
+    19 rows, so two of X0's units went beside the middle column. The
+    northern one joined the middle run across the top-plate channel, but
+    the southern one faces away from X0 with its top side, so it had its
+    own track and X0 a 40 um bus on metal 2 under the plane. With the top
+    plate cut into labelled pieces in a scratch copy and extracted the same
+    way, the bus took 8.70 fF, the two tracks 4.55 fF, the line from the
+    bus across the other buses 7.17 fF and the middle column's 19 units
+    9.35 fF. Y0 had 61.10 fF (2.77% at ff_hot), 19.60 fF of it in a
+    95.7 um bus over three tracks. Guards 2.5 and 3.0 um off the PCTSC
+    routes instead of 1.5 um gave 3.047% and 3.152%, since the channels
+    and the buses grew. Fix: a short PCTSC run whose bottom side faces a
+    longer run of its own, with only vss south of both, joins it across
+    the bottom-plate channel. X0 then has one track and no bus, and Y0's
+    two units at the south end of column 12 join column 11, which leaves
+    Y0 two tracks. Over the plates, at the unit's row or 2 um below it,
+    the join added 1.2 to 1.3 fF between X0's own plates (ratio error
+    0.088 to 0.097% against 0.011%, which no trim takes up), so it runs in
+    the row gap above the dummy ring (X0 27.40 fF, 0.034%). The triangles'
+    balance had also put 27.34 um into both channels beside the middle
+    column, where the same total width allows their need of 12.58 um. The
+    generator now keeps, of the narrowest arrays, the one with the
+    narrowest middle channels (X0 25.13 fF, Y0 46.69 fF). Run at the fixed
+    point, `signoff run signoff/cap_array.toml`: pctsc_ct 1.88, 1.64 and
+    2.18% at tt, ss_cold and ff_hot, ratio_err 0.044% and signal_coupling
+    0.162 fF, SIGNOFF PASS (Figures, "Capacitor array and its layout").
 
 ### Output hold
 
@@ -784,8 +811,15 @@ the two, and the channels a triangle spans are widened until it balances,
 so every centroid is exact as drawn (tests/test_array_centroids.py holds
 each within 0.5 um). A run of one capacitor needs one route: the spine
 joins its top plates and one exit from its southern unit leads to its
-track. X0 (19 units) holds the middle column and Y0 (42) the two beside it,
-with its four other units at the ends of the second columns out.
+track. X0 (21 units) holds the middle column, and its two other units sit
+at the north end of column 11 and the south end of column 9 (columns and
+rows counted from 0 at the north-west corner of the ring). The first joins
+the middle run across the top-plate channel 10|11, and the second across
+the bottom-plate channel 9|10 on a 0.3 um metal 4 strip in the row gap
+above the ring, so X0 has one track. Y0 (40) holds columns 9 and 11 beside
+it, with two units at the north end of column 8, joined across channel
+8|9, and two at the south end of column 12, joined across channel 11|12.
+Y0 has two tracks and a 39.7 um bus.
 
 **Shields.** Every top-plate route runs between vss. Each column has a
 metal 3 vss rail under a metal 4 cover on its top-route side. In a channel
@@ -798,28 +832,35 @@ the nearest edge within 8 um, and none between two layers with a third
 between, so a guard or the plane leaves nothing in the extraction where
 1.2 pF had been.
 
-Size 458.7 x 247.6 um (113,565 um2, the sign-off's cap_array.area_um2).
-With each column's own rows and narrow channels the same counts took 414.1
-x 231.3 um: the mirror channels add 24.6 um of width, the triangles'
-balance 19.6 um and the common rows 16.3 um of height. Magic's DRC and the
-kit's KLayout deck are clean, and LVS matches.
+**Size.** 557.00 x 249.91 um (139,200 um2, the sign-off's
+cap_array.area_um2). The counts before the band search (X0 19, Y0 42, the
+same 356 units) gave 458.7 x 247.6 um on the same drawing. All of the 98.3 um
+of width went into the channels (399.7 um against 301.4 um). The new counts
+have 17 odd capacitors, the core's 5 dummies included, against 13, so 8
+pairs of mirrored triangles instead of 6. The triangles split the poured
+runs (150 runs over the columns against 131, up to 14 in one column), which
+raises the channels' needs from 257.2 to 298.4 um, and balancing them in x
+widens the channels by 72.4 um against 19.6 um. The mirror channels add
+29.0 um (24.6 um). The height grew by 1.0 um at the south for the larger
+trim of X0 and by 1.3 um at the north for one more bottom-plate bus. Magic's
+DRC and the kit's KLayout deck are clean, and LVS matches.
 
-Top-plate ports are on metal 4 at the south edge (y = -48.23 um),
-bottom-plate ports on metal 3 at the north edge (y = 199.34 um), and vss on
+Top-plate ports are on metal 4 at the south edge (y = -49.27 um),
+bottom-plate ports on metal 3 at the north edge (y = 200.64 um), and vss on
 metal 3 at the west end of the south header (y = -5.44 um). x in um from
 the west edge (build/layout/ports.txt):
 
 | capacitor | top | bottom | capacitor | top | bottom |
 |---|---|---|---|---|---|
-| x0 | 235.48 | 223.12 | y1 | 352.88 | 300.70 |
-| x1 | 189.56 | 229.36 | y2a | 105.84 | 127.52 |
-| x2a | 300.70 | 210.90 | y2b | 372.04 | 331.20 |
-| x2b | 158.02 | 247.82 | y3a | 86.68 | 352.88 |
-| x3a | 127.52 | 269.16 | y3b | 56.18 | 105.84 |
-| x3b | 331.20 | 189.56 | a | 402.54 | 372.04 |
-| y0 | 247.82 | 158.02 | b | 35.76 | 86.68 |
-| c | 19.12 | 56.18 | d | 422.96 | 402.54 |
-| e | 439.60 | 422.96 | dm | 5.84 | 35.76 |
+| x0 | 284.62 | 278.50 | y1 | 397.98 | 159.02 |
+| x1 | 298.36 | 258.64 | y2a | 159.02 | 131.04 |
+| x2a | 319.70 | 298.36 | y2b | 425.96 | 397.98 |
+| x2b | 237.30 | 237.30 | y3a | 131.04 | 425.96 |
+| x3a | 362.44 | 319.70 | y3b | 110.62 | 446.38 |
+| x3b | 194.56 | 362.44 | a | 446.38 | 110.62 |
+| y0 | 258.64 | 194.56 | b | 75.08 | 481.92 |
+| c | 481.92 | 75.08 | d | 39.54 | 39.54 |
+| e | 517.46 | 517.46 | dm | 19.12 | 537.88 |
 
 With the top-plate switches in a row below the array, each top port drops
 about 20 um of metal 4 (about 1.5 fF), and with the bottom-plate switches
@@ -827,50 +868,50 @@ along the north edge each bottom port about 20 um of metal 3 (about 2 fF),
 the routes netlist/bagdec.spice carries.
 
 **Extracted figures.** `signoff run signoff/cap_array.toml` (SIGNOFF PASS,
-the planted fault caught by LVS, 11 s), bench matrix (benches/cap_array.sp),
-on the array drawn for the committed counts (trims 2.15 and 7.49 um). Magic
+the planted fault caught by LVS, 14 s), bench matrix (benches/cap_array.sp),
+on the array drawn for the committed counts (trims 8.53 and 4.21 um). Magic
 extracts once with the kit's typical layer capacitances, so the corners
 move the MIM alone (K 15% up at ss_cold, 14% down at ff_hot):
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ratio_err (%) | at most 0.2 | 0.030 | 0.026 | 0.035 |
-| signal_coupling (fF) | at most 0.25 | 0.119 | 0.119 | 0.119 |
-| pctsc_ct, larger wiring Ct/K of X0, Y0 (%) | at most 3.0 | 1.98 | 1.72 | 2.29 |
+| ratio_err (%) | at most 0.2 | 0.038 | 0.033 | 0.044 |
+| signal_coupling (fF) | at most 0.25 | 0.162 | 0.162 | 0.162 |
+| pctsc_ct, larger wiring Ct/K of X0, Y0 (%) | at most 3.0 | 1.88 | 1.64 | 2.18 |
 
-The worst coupling is X3a's bottom plate onto Y0's, across a row gap.
-Before the guards it was 239 fF (on B). Each capacitor at tt (fF): C is
-plate to plate, the units plus 2.1 fF a unit of metal 4 over the bottom
-plate, which every unit has alike. "Top" is everything else on K_t but the
-trim, "tops" its part from other top plates and "signal" its part from
-other capacitors' plates.
+The worst coupling is onto Y0's bottom plate, 0.119 fF from X3a's bottom
+plate across a row gap and 0.042 fF from X0's. Before the guards it was
+239 fF (on B). Each capacitor at tt (fF): C is plate to plate, the units
+plus 2.1 fF a unit of metal 4 over the bottom plate, which every unit has
+alike. "Top" is everything else on K_t but the trim, "tops" its part from
+other top plates and "signal" its part from other capacitors' plates.
 
 | K | units | C | ratio err (%) | top | tops | signal |
 |---|---|---|---|---|---|---|
-| x0 | 19 | 1210.8 | +0.012 | 21.2 | 0.000 | 0.000 |
-| x1 | 9 | 573.3 | -0.019 | 182.6 | 0.013 | 0.037 |
-| x2a | 9 | 573.3 | -0.020 | 176.8 | 0.013 | 0.027 |
-| x2b | 9 | 573.3 | -0.020 | 175.2 | 0.022 | 0.029 |
-| x3a | 22 | 1401.8 | +0.003 | 132.9 | 0.004 | 0.012 |
-| x3b | 22 | 1401.7 | -0.003 | 192.7 | 0.009 | 0.045 |
-| y0 | 42 | 2676.4 | +0.010 | 52.9 | 0.000 | 0.003 |
-| y1 | 10 | 637.2 | +0.002 | 102.1 | 0.004 | 0.024 |
-| y2a | 7 | 445.9 | -0.021 | 173.2 | 0.018 | 0.021 |
-| y2b | 7 | 445.9 | -0.030 | 206.5 | 0.022 | 0.033 |
-| y3a | 21 | 1338.0 | -0.002 | 214.3 | 0.009 | 0.057 |
-| y3b | 21 | 1338.1 | +0.001 | 197.4 | 0.018 | 0.061 |
-| a | 39 | 2485.1 | +0.003 | 275.4 | 0.022 | 0.094 |
-| b | 41 | 2612.3 | -0.004 | 428.2 | 0.048 | 0.111 |
-| c | 27 | 1720.5 | +0.006 | 191.9 | 0.013 | 0.064 |
-| d | 22 | 1401.8 | +0.005 | 194.2 | 0.000 | 0.051 |
-| e | 14 | 892.1 | +0.007 | 146.5 | 0.000 | 0.029 |
-| dm | 15 | 955.7 | -0.005 | 235.9 | 0.013 | 0.045 |
+| x0 | 21 | 1338.5 | +0.034 | 25.2 | 0.000 | 0.000 |
+| x1 | 9 | 573.3 | -0.019 | 199.3 | 0.018 | 0.039 |
+| x2a | 11 | 700.8 | -0.013 | 185.0 | 0.018 | 0.032 |
+| x2b | 11 | 700.8 | -0.013 | 185.1 | 0.022 | 0.032 |
+| x3a | 21 | 1338.0 | -0.003 | 202.3 | 0.013 | 0.021 |
+| x3b | 21 | 1337.9 | -0.009 | 274.3 | 0.022 | 0.045 |
+| y0 | 40 | 2549.3 | +0.023 | 46.7 | 0.000 | 0.010 |
+| y1 | 11 | 700.8 | -0.014 | 204.3 | 0.022 | 0.030 |
+| y2a | 7 | 445.9 | -0.038 | 236.9 | 0.031 | 0.034 |
+| y2b | 7 | 445.9 | -0.029 | 217.7 | 0.018 | 0.024 |
+| y3a | 19 | 1210.5 | -0.007 | 248.6 | 0.018 | 0.052 |
+| y3b | 19 | 1210.6 | -0.000 | 206.1 | 0.018 | 0.056 |
+| a | 38 | 2421.4 | +0.006 | 226.0 | 0.013 | 0.088 |
+| b | 41 | 2612.3 | -0.003 | 455.7 | 0.053 | 0.133 |
+| c | 29 | 1847.8 | +0.001 | 291.8 | 0.022 | 0.035 |
+| d | 23 | 1465.4 | -0.005 | 338.4 | 0.026 | 0.069 |
+| e | 15 | 955.7 | -0.004 | 254.8 | 0.018 | 0.045 |
+| dm | 13 | 828.3 | -0.008 | 259.5 | 0.022 | 0.047 |
 
-The top plates of the TSI and loop capacitors carry 102 to 428 fF, almost
+The top plates of the TSI and loop capacitors carry 185 to 456 fF, almost
 all to vss, which loads the virtual grounds and moves no signal charge.
-pctsc_ct takes off the trim, measured alone at the same corner (10.58,
-12.79 and 8.65 fF for X0 at tt, ss_cold and ff_hot), and X0's wiring reads
-21.21 fF at all three. Run times: drawing 2 s, DRC 5 s, LVS 1 s,
+pctsc_ct takes off the trim, measured alone at the same corner (150.69,
+171.71 and 131.19 fF for X0 at tt, ss_cold and ff_hot), and X0's wiring
+reads 25.18 fF at all three. Run times: drawing 3 s, DRC 8 s, LVS 1 s,
 extraction 1 s, the matrix bench 2 s a corner.
 
 **Ct of X0 and Y0** at tt (fF), the wiring from the extraction
@@ -879,35 +920,56 @@ search takes them (model/counts.json):
 
 | | wiring | trim | route | switch | Ct | wiring / K |
 |---|---|---|---|---|---|---|
-| X0 (19 units) | 21.21 | 10.58 (2.15 um) | 1.54 | 6.38 | 39.70 | 1.75% |
-| Y0 (42 units) | 52.88 | 116.74 (7.49 um) | 1.54 | 11.79 | 182.96 | 1.98% |
+| X0 (21 units) | 25.18 | 150.68 (8.53 um) | 1.54 | 7.24 | 184.65 | 1.88% |
+| Y0 (40 units) | 46.72 | 38.02 (4.21 um) | 1.54 | 11.10 | 97.37 | 1.83% |
 
-Of X0's wiring 15.95 fF go to vss and 5.25 fF to the substrate, and nothing
-to another capacitor. The search draws no trim under 2.0 um (9.2 fF), so
-above about 22.6 fF of X0 wiring the counts move. Guards 3 um off the PCTSC
-routes instead of 1.5 um gave 19.0 fF on X0 and 50.3 fF on Y0 on an
-earlier drawing with a longer bus, and were not kept, since the fringe to
-the plane dominates.
+Of X0's wiring 17.50 fF go to vss and 7.68 fF to the substrate, and
+nothing to another capacitor. A scratch copy of the drawing with each
+PCTSC's top plate cut into labelled pieces (0.1 um cuts), extracted the same
+way, shows where it goes (fF; the pieces add to within 0.15 fF of the whole):
 
-**Fixed point.** The rounds are `make all`, `make array-parasitics` and
-`make -B netlists`, repeated until neither file changes. On the redrawn
-array they settled in two:
+| part | X0 | Y0 |
+|---|---|---|
+| units in whole columns (19 for X0, 18 and 18 for Y0) | 9.28 | 17.86 |
+| units at the column ends (2 for X0, 4 for Y0) | 1.21 | 2.19 |
+| joins across a top-plate and a bottom-plate channel | 1.18, 1.74 | 1.30, 1.85 |
+| tracks in their channels | 1.61 | 4.13 |
+| tracks across the south header | 0.45 | 1.34 |
+| bus on metal 2 under the plane | | 8.71 |
+| line over the plane, across the other buses | 6.99 | 6.82 |
+| line through the trim's ring | 2.36 | 1.60 |
+| port below the ring | 0.27 | 0.76 |
 
-| round | drawn trims X0 / Y0 (um) | wiring X0 / Y0 (fF) | search gives | with_ct; MIM corners 0.864 / 1.154 (dB) |
+X0's line crosses every other bus over the plane, which with its 19 units
+sets the floor of its wiring. X0's trim is 29 fF under the largest that
+the search draws (180 fF, 9.3 um), and pctsc_ct would reach 3.0% at ff_hot
+with 34.7 fF of wiring on X0 or 66.1 fF on Y0.
+
+**Fixed point.** A round is `rm -f build/layout/cap_array.gds; make all;
+make array-parasitics`, repeated until model/counts.json and
+model/array_extracted.json stop changing. On this drawing they settled in
+two:
+
+| round | drawn trims X0 / Y0 (um) | wiring X0 / Y0 (fF) | search gives | notch with Ct at typical; cap_high / cap_low (dB) |
 |---|---|---|---|---|
-| 1 | 2.32 / 7.64 | 21.24 / 52.91 | 356 units, 2.15 / 7.49 | 98.59; 65.83 / 66.83 |
-| 2 | 2.15 / 7.49 | 21.21 / 52.88 | 356 units, 2.15 / 7.49 | 103.20; 65.74 / 66.90 |
+| 1 | 8.23 / 3.29 | 25.13 / 46.69 | the same counts, 8.53 / 4.21 | 112.15; 75.55 / 71.56 |
+| 2 | 8.53 / 4.21 | 25.18 / 46.72 | the same counts, 8.53 / 4.21 | 101.24; 75.34 / 71.76 |
 
-A third round gave the same extraction byte for byte. The counts are X0 19,
-X1 9, X2 9, X3 22, D 22, C 27, E 14, Y0 42, Y1 10, Y2 7, Y3 21, A 39, B 41
-and the balance dummy 15. The design calculation gives a peak of 208.39 kHz
-and 10.542 dB with Ct and a notch of 103.2 dB at typical (an exact null but
-for the trims' 0.01 um grid), 65.74 and 66.90 dB at the MIM corners. With
-every centroid on the centre, a linear gradient across the array moves no
-ratio. The placement pours each capacitor in one or two column pairs, so
-second-order gradients are not cancelled as a finer interleave would. Y0's
-southern units have their own track and widen its bus, and X0's route
-crosses every bus over the plane, which sets the floor of its wiring.
+A third round gave both files byte for byte. The counts are X0 21, X1 9,
+X2 11, X3 21, D 23, C 29, E 15, Y0 40, Y1 11, Y2 7, Y3 19, A 38, B 41 and
+the balance dummy 13. The design calculation gives a peak of 208.56 kHz and
+10.472 dB with Ct, a band error of 0.176 dB and a notch of 101.24 dB at
+typical (an exact null but for the trims' 0.01 um grid), 75.34 and 71.76 dB
+at the MIM corners. `python3 scripts/size_branches.py` then moved the top
+switches of the TSI by 0.01 to 0.02 um and three bottom switches by 0.01 to
+0.04 um, which netlist/bagdec.spice carries. On these widths and the extracted
+array, `signoff sim signoff/bagdec.toml lag --corner ss_cold --samples 0`
+gives a lag spread of 0.259 ns, `notch --corner tt --samples 0` a notch of
+67.39 dB (peak 10.435 dB), and `alias --corner tt` an alias error of
+0.137 dB. With every centroid on the centre, a linear gradient across the
+array moves no ratio. The placement pours each capacitor in one or two
+column pairs, so second-order gradients are not cancelled as a finer
+interleave would.
 
 ### Output hold
 
