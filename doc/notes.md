@@ -816,8 +816,8 @@ at the north end of column 11 and the south end of column 9 (columns and
 rows counted from 0 at the north-west corner of the ring). The first joins
 the middle run across the top-plate channel 10|11, and the second across
 the bottom-plate channel 9|10 on a 0.3 um metal 4 strip in the row gap
-above the ring, so X0 has one track. Y0 (40) holds columns 9 and 11 beside
-it, with two units at the north end of column 8, joined across channel
+above the ring, so X0 has one track. Y0 (40) holds the rest of columns 9
+and 11, with two units at the north end of column 8, joined across channel
 8|9, and two at the south end of column 12, joined across channel 11|12.
 Y0 has two tracks and a 39.7 um bus.
 
