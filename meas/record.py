@@ -4,6 +4,9 @@ import numpy as np
 
 from .errors import MeasError
 
+T_SLOT = 1.0 / 7.68e6 / 2         # half a clock period, 65.1 ns
+MUX_FALL_SLOTS = 1                # the output-track phase falls at the end of slot 0
+
 
 def as_record(t, v, min_len=2):
     """t, v as float arrays of one length, t increasing; raises MeasError."""
@@ -112,10 +115,10 @@ def crossings(t, x, level, rising=True):
 
 
 def period_start(t, mux, level, after):
-    """Start of the first output period after `after` (s): the first fall of
-    the output-track phase (mux high in slots 12-15, so it falls at the end
-    of E, where the next period begins)."""
-    c = crossings(t, mux, level, rising=False)
+    """Start of the first output period after `after` (s): one slot before
+    the first fall of the output-track phase, which tracks until the end of
+    slot 0 (slots 9-15 and 0, or slot 0 alone in test mode)."""
+    c = crossings(t, mux, level, rising=False) - MUX_FALL_SLOTS * T_SLOT
     c = c[c >= after]
     if len(c) == 0:
         raise MeasError(f"the output-track phase never falls after {after:.6g} s")

@@ -8,6 +8,6 @@ xs2 v2 nsel s_osel   s_osel_b vdd vss tg wn=16 wp=32
 xtr nsel vout s_mux s_mux_b vdd vss tg wn=6 wp=6
 * half-size dummy in antiphase takes back the track switch's channel charge
 xdm vout vout s_mux_b s_mux vdd vss tg wn=3 wp=3
-* hold, 2.0 pF: large enough that the next stage's charge costs 0.15% of gain
+* hold, 2.0 pF: what the dummy leaves of the track switch's charge scales as 1/C
 xch vout vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 .ends outsh

@@ -67,9 +67,11 @@ package phasegen_pkg;
     r.a_te = track_e;  r.a_tl = track_el;  r.a_d = deliver_o;
     r.c_t  = track_e;  r.c_b  = track_el;  r.c_g = deliver_o;
     r.dm_v = track_el; r.dm_g = deliver_o;
-    // output track from slot 9, with the loop, so that V1 and the hold
-    // settle together through E
-    r.mux  = win(q, 9, 16);
+    // Output track from slot 9, with the loop, so that V1 and the hold
+    // settle together through E. The hold opens a slot after E ends, because
+    // the next stage opens at the end of E and its channel charge must flow
+    // back to V1 instead of staying on the hold.
+    r.mux  = win(q, 9, 16) || q == 0;
     return r;
   endfunction
 
@@ -92,13 +94,13 @@ package phasegen_pkg;
   endfunction
 
   // Test mode: only the branch that bsel names switches, the rest stay open.
-  // The output tracks only in slots 12-15, because with Y0 alone V1 moves
-  // within a period (A delivers in O, Y0 in E) and a tester reads vout as a
-  // DC level.
+  // The output tracks only in slot 0, after E has settled and before the
+  // hold opens, because with Y0 alone V1 moves within a period (A delivers
+  // in O, Y0 in E) and a tester reads vout as a DC level.
   function automatic ph_t test_row(input logic [4:0] s, input logic [2:0] bsel);
     ph_t r;
     r = phase_row(s) & test_mask(bsel);
-    r.mux = win(s[3:0], 12, 16);
+    r.mux = s[3:0] == 0;
     return r;
   endfunction
 

@@ -59,7 +59,7 @@ module phasegen_check;
       "a_te", "c_t":          return every(span(9, 15));
       "a_tl", "c_b", "dm_v":  return every(span(9, 15) | span(0, 0));
       "a_d", "c_g", "dm_g":   return every(span(1, 7));
-      "mux":                  return every(span(9, 15));
+      "mux":                  return every(span(9, 15) | span(0, 0));
       default: $fatal(1, "no table entry for %s", name);
     endcase
     return '0;
@@ -71,9 +71,9 @@ module phasegen_check;
   endfunction
 
   // Test mode opens every branch switch but those of branch bsel, and the
-  // output tracks in slots 12-15 only.
+  // output tracks in slot 0 only.
   function automatic bit want(int i, int s, bit t, bit [2:0] b);
-    bit [31:0] late_track = every(span(12, 15));
+    bit [31:0] late_track = every(span(0, 0));
     if (!t) return normal_slots[i][s];
     if (names[i] == "mux") return late_track[s];
     if (branch[i] >= 0 && branch[i] != int'(b)) return 1'b0;
@@ -194,6 +194,11 @@ module phasegen_check;
         if (start < 0 || read - sample != 8 * (delay + 1))
           fail({"reference ", base}, $sformatf("samples at %0d, read at %0d: not Z^-%0d", sample, read, delay));
       end
+
+    // the output holds one slot after E ends (c_t opens)
+    for (int s = 1; s < 33; s++)
+      if (at("c_t", s - 1) && !at("c_t", s) && !(at("mux", s) && !at("mux", s + 1)))
+        fail("reference mux", $sformatf("does not open one slot after c_t (slot %0d)", s % 32));
 
     // a pair delivers on alternate periods
     foreach (names[i]) if (names[i] == "x2a_d" || names[i] == "x3a_d" || names[i] == "y2a_d" || names[i] == "y3a_d") begin

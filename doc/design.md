@@ -40,7 +40,7 @@ model/counts.json` turns the ratios into whole unit counts and trims.
 | vin | input, driven through the source's 1 kOhm |
 | vg1, v1 | OTA1 inverting input (virtual ground) and output; V1 is the filter output |
 | vg2, v2 | OTA2 inverting input and output |
-| vout | sample-and-hold output (netlist/outsh.spice): tracks V1 (or V2 when osel) in slots 9-15 (test mode: 12-15), holds on 2 pF otherwise; a half-size dummy switch in antiphase takes back the track switch's channel charge |
+| vout | sample-and-hold output (netlist/outsh.spice): tracks V1 (or V2 when osel) in slots 9-15 and 0 (test mode: slot 0), holds on 2 pF otherwise; a half-size dummy switch in antiphase takes back the track switch's channel charge |
 | ibias | 10 uA from the bench into the bias block |
 | vbn vbp vcn vcp | bias voltages to both OTAs |
 | p_NAME | logic phase NAME from the phase generator (0 / vdd) |
@@ -190,18 +190,21 @@ driver's delay.
 | a_te, a_tl, a_d | 9-15; 9-15, 0; 1-7 | A |
 | c_t, c_b, c_g | 9-15; 9-15, 0; 1-7 | C top to vg1; bottom to v2; both to agnd |
 | dm_v, dm_g | 9-15, 0; 1-7 | dummy bottom to vin; to agnd |
-| mux | 9-15; test mode 12-15 | output track |
+| mux | 9-15, 0; test mode 0 | output track |
 | osel (port) | static: tm and not bsel[2] | output reads v2 |
 
 Instants: the start of slot 8 (end of O) and of slot 0 (end of E). At an
 instant the switch on the agnd or virtual-ground side of a sampling
 capacitor opens first (bottom-plate sampling), and the vin-side switch one
 slot later. No branch reconnects to vin in the slot before an instant, so
-no kick lands on another branch's sample. Test
+no kick lands on another branch's sample. The output hold, too, opens a
+slot after the end of E: the next stage opens at the end of E, and its
+channel charge then flows back to V1 through the track switch instead of
+staying on the hold. Test
 mode (tm = 1) keeps the loop, dummy and output running and opens every
 branch switch except those of the branch bsel names (bsel[2]: 0 X, 1 Y;
 bsel[1:0]: delay; a pair switches both halves); the output then tracks
-only in slots 12-15, where V1 or V2 has settled (phasegen_pkg::test_row).
+only in slot 0, where V1 or V2 has settled (phasegen_pkg::test_row).
 
 Break-before-make between switches that change at one slot boundary (for
 example x1_tl opening and x1_d closing at slot 1, or x0_gf opening and

@@ -1362,7 +1362,7 @@ every top route wants vss beside it as well.
 
 netlist/outsh.spice. A static select (V1, or V2 in test mode with an X
 branch) feeds a track switch onto a 2 pF kit MIM; vout tracks in slots 9-15
-(test mode 12-15) and holds otherwise. The next stage of
+and 0 (test mode: slot 0 alone) and holds otherwise. The next stage of
 benches/fixture.spice loads vout with a kit tg closed in E (phase c_t) onto
 1 pF, plus 0.2 pF of wire.
 
@@ -1371,7 +1371,7 @@ benches/fixture.spice loads vout with a kit tg closed in E (phase c_t) onto
 | xs1, xs2 select | wn 16, wp 32 | static, so wide: about 0.8 kOhm at ss_cold |
 | xtr track | wn 6, wp 6 | about 3.7 kOhm at ss_cold near agnd; with the select, 10 ns into 2.2 pF |
 | xdm dummy | wn 3, wp 3 | half of each track device, shorted on vout, gates in antiphase |
-| xch hold | 31.5 x 31.5 MIM, 2.0 pF | the next stage's charge (below) scales as 1/C |
+| xch hold | 31.5 x 31.5 MIM, 2.0 pF | what the dummy leaves of the track switch's charge scales as 1/C |
 
 When the track switch opens, the NMOS's electrons fall with the level and
 the PMOS's holes rise with it, so their signal-dependent parts add on the
@@ -1381,58 +1381,101 @@ the signal. The dummy takes back the half of the channel charge that a
 fast edge leaves on the hold, at every level, since its devices see the
 same gate swing and the same level as the track switch.
 
-The next stage's switch opens at the same clock edge and leaves part of its
-own channel charge on vout. That is a property of the load and stays after
-the fix: it is most of what bench hold still reports.
+The next stage's switch opens at the end of E and leaves part of its own
+channel charge on vout. While the hold opened on that same edge, this
+charge stayed on the hold: +0.16% of gain at tt (+0.03% to +0.22% over the
+corners, table below), against at most 0.03% for the hold alone with the
+next stage held closed, and every branch read 0.14% to 0.18% high in test
+mode. The hold now tracks one slot longer and opens at the start of slot 1.
+The next stage's charge then flows back through the track switch to V1,
+which OTA1 restores within the slot. The loop does not see this, because
+the top plates of A and C open at the end of E and fix their charges. At
+the start of slot 1, A's bottom switch opens on V1 together with the hold,
+and the X branches begin to deliver into vg1 after the phase driver's
+turn-on delay, at least 1.9 ns after the hold is off. In a variant of the bench with an
+X1 branch delivering +-41 mV steps of V1 from slot 1, vout moved by at most
+0.02 mV between the two signs.
+
+A bottom-plate hold (its vss-side switch opening first) would not help. The
+charge to remove is the next stage's, not the hold's. And a hold that is
+read as a voltage must put its bottom plate back on vss, after which the
+top plate's island holds the track switch's charge as before; reading the
+floating bottom plate instead inverts the output and scales it by
+C / (C + Cp), Cp being the MIM's bottom-plate parasitic.
+
+What remains is the hold's own charge. Its split between V1 and vout moves
+with the corner, so the half-size dummy takes back slightly too much at
+ss_cold (-0.06%) and too little at ff_hot (+0.03%), and A's bottom switch,
+which now opens on the same edge, adds about 0.01% (with that switch
+opening a slot later in the bench, -0.047% at ss_cold and +0.030% at
+ff_hot). A faster gate edge,
+the hold's phase driver at drv = 2, did not help: -0.059% at ss_cold,
++0.070% at ff_hot. We found no size or drive that keeps the split still
+over the corners (failure 3 and the drv = 2 run), so this part stays.
+
+In test mode the output tracks in slot 0 alone. Tracking in slots 12-15
+and 0, the branches read 0.030% to 0.068% high and the ripple reached 2.85%
+of the step (Y2), because vout followed V1 in E and then held V1 as the
+switches at the end of E left it, about 1 mV lower with Y2. With slot 0
+alone, what ripple is left comes from vout following V1 through slot 0 and
+from the next stage sharing its own sample with the hold when it closes
+again in slot 9.
 
 ### Bench and figures
 
 benches/hold.sp runs the hold with its real drive: OTA1 in its E
-configuration (kit MIM of the counts in benches/params.spice, A tracking
-through its top-plate switch), held at a level by a DC path, phases of the
-dac_bridge's shape through phase drivers, and the fixture's next stage. Five
-copies at agnd -0.25, -0.1, 0, +0.1, +0.25 V, and two more at -+0.1 V whose
-next stage stays closed. The error is vout in mid-O less V1 just before the
-edge; the gain error is its slope from -0.1 to +0.1 V, the test mode's step.
-A run takes 10 s. `signoff sim signoff/bagdec.toml hold --corner C
---samples 0`, schematic netlists:
+configuration (kit MIM of the counts in benches/params.spice, A switched as
+in the loop with agnd in place of vg2), held at a level by a DC path,
+phases of the dac_bridge's shape through phase drivers, and the fixture's
+next stage. Five copies at agnd -0.25, -0.1, 0, +0.1, +0.25 V, and two more
+at -+0.1 V whose next stage stays closed. The hold's error is vout in mid-O
+less V1 just before the hold opens, and the next stage's own sample is read
+against V1 at the end of E. The gain error is the slope from -0.1 to +0.1 V,
+the test mode's step. The deck runs at reltol 1e-4 (failure 5) and takes 16
+to 19 s. `signoff sim signoff/bagdec.toml hold --corner C`, schematic
+netlists; "before" is commit 49ac8c4 (the hold opening at the end of E) on
+its own bench with the same reltol added:
 
 | design, corner | error at -0.25, -0.1, 0, +0.1, +0.25 V (mV) | gain error (%) | hold alone (%) | next stage's own sample (%) |
 |---|---|---|---|---|
-| as landed (commit 3bb1c07), tt | -1.40, -0.94, -0.59, -0.23, +0.30 | 0.356 | 0.137 | 0.346 |
-| as landed, ss_cold | -1.12, -0.96, -0.80, -0.59, -0.20 | 0.187 | 0.078 | 0.164 |
-| dummy only (track wn 4, wp 1.7; dummy 2, 0.85), tt | -0.23, -0.05, +0.10, +0.26, +0.50 | 0.157 | 0.0006 | 0.346 |
-| dummy only, ss_cold | -0.23, -0.20, -0.15, -0.07, +0.12 | 0.065 | -0.007 | 0.164 |
-| final, tt | -0.25, -0.07, +0.08, +0.23, +0.47 | 0.152 | -0.003 | 0.344 |
-| final, ss_cold | -0.23, -0.19, -0.14, -0.06, +0.13 | 0.066 | -0.006 | 0.162 |
-| final, ss_hot | -0.23, -0.07, +0.04, +0.15, +0.35 | 0.109 | -0.018 | 0.291 |
-| final, ff_hot | +0.01, +0.29, +0.48, +0.67, +0.97 | 0.192 | 0.004 | 0.421 |
-
-"Final" is the committed hold with the 1.5x OTA (section Settling). The
-hold alone is within 0.02% at every corner; what remains with the next
-stage switching is that stage's charge landing on vout. With the next
-stage closed, as in the first estimate for the landed design (0.146% at
-tt), bench hold gives 0.137%.
-
-The project's row hold_gain holds the gain error within -+0.25%, half of
-the branch-gain budget.
+| before, tt | -0.37, -0.15, +0.01, +0.17, +0.42 | 0.159 | 0.003 | 0.344 |
+| before, ss_cold | -0.27, -0.20, -0.17, -0.13, +0.05 | 0.034 | -0.028 | 0.162 |
+| before, ss_hot | -0.25, -0.08, +0.05, +0.18, +0.40 | 0.128 | -0.003 | 0.293 |
+| before, ff_hot | -0.17, +0.15, +0.37, +0.59, +0.92 | 0.220 | 0.024 | 0.420 |
+| after, tt | -0.16, -0.14, -0.13, -0.14, -0.13 | -0.001 | 0.002 | 0.346 |
+| after, ss_cold | -0.05, -0.03, -0.08, -0.15, -0.14 | -0.058 | -0.057 | 0.164 |
+| after, ss_hot | -0.10, -0.08, -0.08, -0.08, -0.07 | -0.000 | 0.009 | 0.294 |
+| after, ff_hot | -0.37, -0.30, -0.26, -0.22, -0.17 | 0.042 | 0.031 | 0.419 |
 
 Whole circuit, test mode at tt (`signoff sim signoff/bagdec.toml testmode
---corner tt --at branch=B`, schematic netlists, the array as merged from
-main at b6c9d8c, that is without estimated wire loads):
+--corner tt -j 2`, schematic netlists, the array as drawn and extracted),
+branch_err_pct with ripple_pct after it; every branch reads high unless
+marked (-):
 
-| branch | as landed (notes above) | final |
-|---|---|---|
-| 1 (X1, read through V2) | 0.35% (worst of the eight) | 0.164% |
-| 4 (Y0) | | 0.077% |
+| branch | before | track in 12-15 and 0 | after (track in slot 0) |
+|---|---|---|---|
+| 0 X0 | 0.159, 0.10 | 0.049, 0.16 | 0.005 (-), 0.15 |
+| 1 X1 | 0.175, 0.31 | 0.063, 0.49 | 0.004, 0.54 |
+| 2 X2 | 0.137, 0.29 | 0.030, 0.47 | 0.020 (-), 0.54 |
+| 3 X3 | 0.155, 0.19 | 0.046, 0.25 | 0.007 (-), 0.28 |
+| 4 Y0 | 0.152, 0.15 | 0.058, 0.36 | 0.013, 0.25 |
+| 5 Y1 | 0.152, 0.28 | 0.066, 1.97 | 0.016, 0.69 |
+| 6 Y2 | 0.182, 0.45 | 0.068, 2.85 | 0.030, 1.09 |
+| 7 Y3 | 0.138, 0.17 | 0.056, 0.96 | 0.008, 0.32 |
+| spread | 0.137 to 0.182 | 0.030 to 0.068 | 0.004 to 0.030 |
 
-The next stage's part could be removed only by opening the track switch
-well after the next stage's: an ideal delay of the track's opening gave
-0.098, 0.045, 0.015 and 0.005% at tt for 2, 5, 10 and 30 ns, since that
-charge then reaches V1 and OTA1 recovers it with its loop's time constant.
-A delay of tens of nanoseconds is a change of the phase table (the hold
-opening a slot after c_t, where A's bottom switch opens), so it is not
-built; the hold's 2 pF keeps the part small.
+Response, `signoff sim signoff/bagdec.toml response --corner C`, before and
+after: at tt peak 208.31 and 208.04 kHz, 10.552 and 10.532 dB, resp_err
+0.068 and 0.088 dB, settle_pct 0.00264% both; at ss_hot 208.67 and 208.50
+kHz, 10.569 and 10.554 dB, resp_err 0.082 and 0.068 dB, settle_pct 0.0142%
+both. Each tone's gain falls by 0.014 to 0.022 dB at tt and 0.011 to 0.017
+dB at ss_hot, about the hold's former gain error (0.014 and 0.011 dB); the
+further 0.005 dB at tt is not traced. The nominal offset at tt
+(`offset --corner tt --samples 0`) moves from 1.91 to 2.65 mV, because vout
+now holds V1 after the switches at the end of E have kicked it.
+Over the 16 mismatch draws at tt (`offset --corner tt -j 2`) the offset
+reads 0.39 to 5.70 mV (sigma 1.56 mV), against 0.25 to 4.97 mV (sigma
+1.49 mV) before.
 
 ### Design failures met, cause and fix
 
@@ -1444,8 +1487,8 @@ built; the hold's 2 pF keeps the part small.
    With A's top-plate switch held still, the gain error fell to 0.10% at tt;
    with it opening at the same edge, as in the circuit, V1 is kicked by
    4 mV at that edge and the late hold caught part of it: -0.20% at tt and
-   0.79% at ss_cold. Not kept: the hold opens at the edge, before the other
-   switches' charge reaches V1.
+   0.79% at ss_cold. Not kept: the hold now opens a whole slot later, from
+   the phase table, once V1 has recovered.
 3. **A wider track switch bowed the error.** Track wn 12, wp 24 with a
    12-um dummy: the phase driver's edge is slower on the larger gates, more
    of the charge flows to the V1 side, and the half-size dummy took back too
@@ -1456,16 +1499,28 @@ built; the hold's 2 pF keeps the part small.
    level's error inside its loop, so a level that was not read left zeros
    before the error line. Fix: figures are printed only once every level is
    read.
-5. **Tight tolerances stopped the bench.** reltol 1e-5 with vntol 1e-8 ended
-   in "Timestep too small" at a phase driver. With reltol 1e-4 and vntol
-   1e-7 the landed design read 0.372% and the dummy-only design 0.173%,
-   against 0.356% and 0.157% at the defaults, so the figures above carry
-   about 0.02% of tolerance.
+5. **The bench's figure moved with the time step.** At ngspice's default
+   reltol (1e-3) the gain error moved by up to 0.06% between maximum steps
+   of 5, 1 and 0.2 ns (the slot-1 hold at ss_cold: -0.024, -0.036,
+   -0.088%), and the figures recorded for the slot-0 hold (0.152, 0.066,
+   0.109, 0.192% at tt, ss_cold, ss_hot, ff_hot) were up to 0.03 points off
+   the converged ones in the table above. At reltol 1e-4 the figure holds
+   within 0.003% from 5 to 1 ns, so the bench sets it (reltol 1e-5 with
+   vntol 1e-8 had ended in "Timestep too small" at a phase driver).
+6. **The next stage's charge stayed on the hold.** Every branch read about
+   0.15% high in test mode, a third of the branch-gain budget, because the
+   hold opened on the edge where the next stage opens. Fix: the hold opens a
+   slot later (phase table); test mode above, 0.004% to 0.030%.
+7. **Tracking in slots 12-15 and 0 raised the test-mode ripple** to 2.85%
+   (Y2, table above). Fix: test mode tracks in slot 0 alone, 1.09%.
 
 ### Not done
 
 The V2 path (osel = 1) is not benched apart: it has the same switches, and
-test mode's X branches go through it (branch 1 above).
+test mode's X branches go through it (branches 0-3 above). After the
+change of the track window, notch, model and the response at ss_cold and
+ff_hot are not rerun. The datasheet and the README still give the former
+track window (slots 9-15, test mode 12-15) and the former hold_gain figures.
 
 ## Settling
 
