@@ -348,8 +348,8 @@ signoff/bagdec.toml BENCH --corner C`.
    switch held still the gain error fell to 0.10% at tt, but with it
    opening at the same edge, as in the circuit, V1 is kicked by 4 mV there
    and the late hold caught part of it (-0.20% at tt, 0.79% at ss_cold).
-   Not kept. The hold opens at the edge, before the other switches' charge
-   reaches V1.
+   Not kept. The hold now opens a whole slot later, from the phase table
+   (note 6), once V1 has recovered.
 3. **A wider track switch bowed the error.** With wn 12, wp 24 and a 12 um
    dummy, the driver's edge is slower on the larger gates, more charge
    flows to the V1 side and the dummy took back too much: the hold alone
@@ -358,10 +358,35 @@ signoff/bagdec.toml BENCH --corner C`.
 4. **A failed measure printed figures.** The first bench printed each
    level's error inside its loop, so a level that was not read left zeros.
    Fix: figures are printed only once every level is read.
-5. **Tight tolerances stopped the bench.** reltol 1e-5 with vntol 1e-8
-   ended in "Timestep too small" at a phase driver. With reltol 1e-4 and
-   vntol 1e-7 the figures moved by about 0.02% against the defaults, which
-   is the tolerance they carry.
+5. **The bench's figure moved with the time step.** At ngspice's default
+   reltol (1e-3) the gain error moved by up to 0.06% between maximum steps
+   of 5, 1 and 0.2 ns, and the figures recorded for the hold that opened at
+   the end of E (0.152, 0.066, 0.109, 0.192% at tt, ss_cold, ss_hot,
+   ff_hot) were up to 0.03 points off the converged ones. Fix: the bench
+   runs at reltol 1e-4, where the figure holds within 0.003% from 5 to 1 ns
+   (reltol 1e-5 with vntol 1e-8 ended in "Timestep too small" at a phase
+   driver). A run takes 16 to 19 s.
+6. **The next stage's charge stayed on the hold.** Every branch read 0.14%
+   to 0.18% high in test mode, a third of the branch-gain budget, and
+   hold_gain read 0.159% at tt (converged), although the hold alone, with
+   the next stage held closed, stayed within 0.03% at every corner. The
+   next stage's switch opens at the end of E, and the hold opened on the
+   same edge, so that switch's channel charge stayed on vout. Scratch
+   copies of bench hold at tt confirmed it: the next stage opening a slot
+   early gave -0.002%, the hold opening a slot late -0.0003%. A
+   bottom-plate hold can't help, because the charge to remove is the next
+   stage's, and a hold read as a voltage must put its bottom plate back on
+   vss, after which the top plate's island holds the track switch's charge
+   as before. Fix: the hold tracks in slots 9-15 and 0 and opens at the
+   start of slot 1 (rtl/phasegen_pkg.sv), so the next stage's charge flows
+   back through the track switch to V1, which OTA1 restores within the
+   slot. The loop does not see it, because A and C fix their charges when
+   their top plates open at the end of E. hold_gain -0.001% at tt, test
+   mode 0.004% to 0.030% (Figures, "Output hold").
+7. **Tracking in slots 12-15 and 0 raised the test-mode ripple** to 2.85%
+   of the step (Y2): vout followed V1 in E, then held V1 as the switches at
+   the end of E left it, about 1 mV lower. Fix: in test mode the output
+   tracks in slot 0 alone (1.09% at worst).
 
 ### Settling
 
@@ -976,26 +1001,63 @@ interleave would.
 netlist/outsh.spice: a static select (V1, or V2 in test mode with an X
 branch, wn 16, wp 32) feeds a track switch (wn = wp = 6 um) onto a 2 pF
 MIM, with a half-size dummy in antiphase on vout. vout tracks in slots
-9-15 (test mode 12-15). benches/hold.sp drives it with OTA1 in its E
-configuration and the next stage of benches/fixture.spice (a tg closed in E
-onto 1 pF plus 0.2 pF of wire), `signoff sim signoff/bagdec.toml hold
---corner C --samples 0`, schematic:
+9-15 and 0 and opens at the start of slot 1 (test mode: slot 0 alone).
+benches/hold.sp drives it with OTA1 in its E configuration, A switched as
+in the loop (agnd in place of vg2), phases of the table's shape through
+phase drivers, and the next stage of benches/fixture.spice (a tg closed in
+E onto 1 pF plus 0.2 pF of wire). Five copies at agnd -0.25, -0.1, 0,
++0.1, +0.25 V and two at -+0.1 V whose next stage stays closed ("hold
+alone"). The hold's error is vout in mid-O less V1 just before the hold
+opens; the next stage's own sample is read against V1 at the end of E. The
+gain error is the slope from -0.1 to +0.1 V, the test mode's step. One
+block with lumped kit capacitors, schematic netlists, `signoff sim
+signoff/bagdec.toml hold --corner C`; "before" is commit 49ac8c4 (the hold
+opening at the end of E) on its own bench with reltol 1e-4:
 
-| corner | error at -0.25, -0.1, 0, +0.1, +0.25 V (mV) | gain error (%) | hold alone (%) | next stage's own sample (%) |
+| design, corner | error at -0.25, -0.1, 0, +0.1, +0.25 V (mV) | gain error (%) | hold alone (%) | next stage's own sample (%) |
 |---|---|---|---|---|
-| tt | -0.25, -0.07, +0.08, +0.23, +0.47 | 0.152 | -0.003 | 0.344 |
-| ss_cold | -0.23, -0.19, -0.14, -0.06, +0.13 | 0.066 | -0.006 | 0.162 |
-| ss_hot | -0.23, -0.07, +0.04, +0.15, +0.35 | 0.109 | -0.018 | 0.291 |
-| ff_hot | +0.01, +0.29, +0.48, +0.67, +0.97 | 0.192 | 0.004 | 0.421 |
+| before, tt | -0.37, -0.15, +0.01, +0.17, +0.42 | 0.159 | 0.003 | 0.344 |
+| before, ss_cold | -0.27, -0.20, -0.17, -0.13, +0.05 | 0.034 | -0.028 | 0.162 |
+| before, ss_hot | -0.25, -0.08, +0.05, +0.18, +0.40 | 0.128 | -0.003 | 0.293 |
+| before, ff_hot | -0.17, +0.15, +0.37, +0.59, +0.92 | 0.220 | 0.024 | 0.420 |
+| after, tt | -0.16, -0.14, -0.13, -0.14, -0.13 | -0.001 | 0.002 | 0.346 |
+| after, ss_cold | -0.05, -0.03, -0.08, -0.15, -0.14 | -0.058 | -0.057 | 0.164 |
+| after, ss_hot | -0.10, -0.08, -0.08, -0.08, -0.07 | -0.000 | 0.009 | 0.294 |
+| after, ff_hot | -0.37, -0.30, -0.26, -0.22, -0.17 | 0.042 | 0.031 | 0.419 |
 
-What remains is the next stage's own channel charge landing on vout when
-its switch opens at the same edge. It could be removed only by opening the
-track switch well after the next stage's: an ideal delay of 2, 5, 10 and
-30 ns gave 0.098%, 0.045%, 0.015% and 0.005% at tt. A delay of tens of
-nanoseconds is a change of the phase table and is not built. The project
-row hold_gain holds the gain error within +-0.25%, half of the branch-gain
-budget. The V2 path (osel = 1) is not benched apart. It has the same
-switches, and the test mode's X branches go through it.
+What remains is the hold's own charge. Its split between V1 and vout moves
+with the corner, so the half-size dummy takes back slightly too much at
+ss_cold and too little at ff_hot, and A's bottom switch, which opens on the
+same edge, adds about 0.01%. A faster gate edge (the hold's phase driver at
+drv = 2) did not help: -0.059% at ss_cold, +0.070% at ff_hot. The next
+stage's own sample keeps its switch's charge (0.16% to 0.42%), which is a
+property of that stage. The project row hold_gain holds the gain error
+within +-0.25%, half of the branch-gain budget. The V2 path (osel = 1) is
+not benched apart; it has the same switches, and the test mode's X
+branches go through it.
+
+Whole circuit, test mode at tt (`signoff sim signoff/bagdec.toml testmode
+--corner tt -j 2`, extracted array, the counts of 49ac8c4),
+branch_err_pct and ripple_pct; a branch reads high unless marked (-):
+
+| branch | before | track in 12-15 and 0 | after (track in slot 0) |
+|---|---|---|---|
+| 0 X0 | 0.159, 0.10 | 0.049, 0.16 | 0.005 (-), 0.15 |
+| 1 X1 | 0.175, 0.31 | 0.063, 0.49 | 0.004, 0.54 |
+| 2 X2 | 0.137, 0.29 | 0.030, 0.47 | 0.020 (-), 0.54 |
+| 3 X3 | 0.155, 0.19 | 0.046, 0.25 | 0.007 (-), 0.28 |
+| 4 Y0 | 0.152, 0.15 | 0.058, 0.36 | 0.013, 0.25 |
+| 5 Y1 | 0.152, 0.28 | 0.066, 1.97 | 0.016, 0.69 |
+| 6 Y2 | 0.182, 0.45 | 0.068, 2.85 | 0.030, 1.09 |
+| 7 Y3 | 0.138, 0.17 | 0.056, 0.96 | 0.008, 0.32 |
+
+On the same counts the response moved with the change (`signoff sim
+signoff/bagdec.toml response --corner C`): at tt 208.31 to 208.04 kHz,
+10.552 to 10.532 dB, resp_err 0.068 to 0.088 dB; at ss_hot 208.67 to
+208.50 kHz, 10.569 to 10.554 dB; settling unchanged. Each tone's gain fell
+by about the hold's former gain error. The offset over 16 draws at tt read
+0.39 to 5.70 mV against 0.25 to 4.97 mV, because vout now holds V1 after
+the switches at the end of E have kicked it.
 
 ### Settling
 
