@@ -16,14 +16,15 @@ reads each capacitor ratio as a DC gain.
 The block contains the phase generator (SystemVerilog, synthesised with the
 kit's standard cells), the phase drivers and switches, two folded-cascode
 OTAs with their bias, a 2 pF output sample-and-hold, 20 pF of agnd
-decoupling and a common-centroid array of 61.6 fF MIM units.
+decoupling and a common-centroid array of MIM units (63.7 fF each as
+extracted: 61.6 fF of MIM and the metal between the plates).
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | vin | analog in | signal, around agnd, from a source of up to 1 kOhm |
-| vout | analog out | held output: tracks V1 in slots 9-15 of each output period, holds 2 pF in between |
+| vout | analog out | held output: tracks V1 in slots 9-15 and 0 of each output period, holds 2 pF from slot 1 |
 | agnd | analog in | analog ground, vdd/2 from an outside source of up to 50 Ohm, decoupled on chip |
 | ibias | current in | 10 uA into the bias block, from vdd |
 | clk | logic in | 7.68 MHz, both edges used |
@@ -43,7 +44,7 @@ valid once the loop has settled, about 21 us (1e-4 of a step).
 |---|---|
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 125 C |
-| input | at most 0.16 Vpp at the peak frequency (0.5 Vpp at vout) |
+| input | at most 0.15 Vpp at the peak frequency (0.5 Vpp at vout, the peak gain being 3.35) |
 | load on vout | the next stage: 1 pF sampled through a transmission gate in E, plus 0.2 pF of wire |
 | clock | 7.68 MHz, 1 ns edges |
 
@@ -115,7 +116,7 @@ Measured at tt on transistors with a 0.2 V step (same run):
 
 Every branch reads about 0.15% high, so a tester who compares ratios
 between branches sees a spread of 0.05%. The output must be read as a DC
-level; it tracks only in slots 12-15 of each output period in test mode.
+level; in test mode it tracks only in slot 0 of each output period.
 
 ## Area and power
 

@@ -31,6 +31,22 @@ the input-rate delay and z = Z^2,
 which is equation (9-a) with F = 0. `python3 -m model.design --write
 model/counts.json` turns the ratios into whole unit counts and trims.
 
+Every input from 480 to 960 kHz folds into the output band with the gain
+that T1 has at its input frequency, so the count search holds T1 to H(z)
+over the whole input band, not at a few tones: wherever |H| is within 20 dB
+of its peak (26 to 390 kHz and 473 to 960 kHz), |T1/H| must stay within
+0.2 dB at typical and 0.3 dB at both MIM corners, with the peak within 0.2%
+and 0.05 dB of H(z)'s. The mirrored pole pair of the polyphase loop (near
+736 kHz, folding onto 224 kHz) must be cancelled by the numerator, and the
+counts searched on the peak and the notch alone left 751 kHz 2.8 dB low.
+The PCTSC trims null the notch at typical. The search takes the unit as
+extracted (the MIM and the metal between the plates), and at a MIM corner
+each unit and each trim moves with the kit's area term and edge term dw at
+its own side (model/mim.py), so a small trim moves more than a unit. The
+committed counts hold the band within 0.176 dB and 6.7 deg at typical and
+0.194 dB at the worse MIM corner; the design notes give the attempts
+(Figures, "Count search").
+
 ## Nets of the whole circuit
 
 | net | what |
@@ -50,8 +66,9 @@ Both OTAs have their non-inverting input on agnd.
 
 ## Capacitor array (cell `cap_array`)
 
-One unit: `sky130_fd_pr__cap_mim_m3_1` W = L = 5.4 um, about 61.6 fF at
-typical (2 fF/um2 on (W + 0.15 um)(L + 0.15 um)). Every unit is its own
+One unit: `sky130_fd_pr__cap_mim_m3_1` W = L = 5.4 um, 61.6 fF of MIM at
+typical (2 fF/um2 on (W + 0.15 um)(L + 0.15 um)) and 63.72 fF as extracted,
+with the metal 4 over metal 3 between its plates. Every unit is its own
 instance (mismatch is drawn per instance). Terminal c0 is the top plate
 (capm), c1 the bottom plate (metal 3, the larger parasitic). One port for
 each plate: `K_t` (top) and `K_b` (bottom) for each capacitor K below, and
@@ -262,18 +279,18 @@ The installed vlnggen shim tests output bits with a 32-bit shift, which is
 wrong for bits 32 and up of our 48-bit vector, so the build uses a copy
 with a 64-bit shift.
 
-## Loads of the amplifiers (design calculation, unit 61.6 fF)
+## Loads of the amplifiers (design calculation, unit 63.72 fF as extracted)
 
-Counts of model/counts.json. The extracted array adds 94 to 386 fF of
-shielded wiring to ground on each TSI and loop top plate (X0 20 fF, Y0 48 fF).
+Counts of model/counts.json. The extracted array adds 185 to 456 fF of
+shielded wiring to ground on each TSI and loop top plate (X0 25 fF, Y0 47 fF).
 
 | | OTA1 (v1) | OTA2 (v2) |
 |---|---|---|
-| feedback capacitor | D 22 u (1.36 pF) | B 41 u (2.53 pF) |
-| other capacitance on the virtual ground, O | E 14, X1 9, X2 9, X3 22 u | A 39, Y1 10, Y2 7, Y3 21 u |
-| other capacitance on the virtual ground, E | E 14, C 27, X0 19 u | Y0 42 u |
-| feedback factor, O / E | 0.29 / 0.27 | 0.35 / 0.49 |
-| load on the output, E | A 39 u (2.4 pF) tracking; the output hold, 2 pF plus the next stage 1.2 pF, slots 9-15 | C 27 u to vg1, E 14 u to vg1 |
+| feedback capacitor | D 23 u (1.47 pF) | B 41 u (2.61 pF) |
+| other capacitance on the virtual ground, O | E 15, X1 9, X2 11, X3 21 u | A 38, Y1 11, Y2 7, Y3 19 u |
+| other capacitance on the virtual ground, E | E 15, C 29, X0 21 u | Y0 40 u |
+| feedback factor, O / E | 0.29 / 0.26 | 0.35 / 0.51 |
+| load on the output, E | A 38 u (2.4 pF) tracking; the output hold, 2 pF plus the next stage 1.2 pF, slots 9-15 and 0 | C 29 u to vg1, E 15 u to vg1 |
 | settling time given | O: slots 1-7 (455 ns); E: C and the output from slot 9, X0 from slot 10 (390 ns) | E: Y0 from slot 10 (390 ns), then OTA1 through C and E in cascade |
 
 Each OTA draws 210 uA (tail 150 uA, 1.33 pF of compensation), sized so that

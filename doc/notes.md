@@ -539,22 +539,46 @@ signoff/bagdec.toml BENCH --corner C`.
    the layout"** after the first round. `make -o model/counts.json layout`
    takes the counts as old, so the layout kept the former trims. Fix: the
    GDS is deleted before each round's `make`.
-6. **The counts miss alias_err_db.** The alias bench (benches/alias.sp,
-   figures by meas.alias_figures) runs two tones in band (146 and 380 kHz)
-   and four above 480 kHz (662, 707, 751 and 796 kHz, which fold to 298,
-   253, 209 and 164 kHz) and reads each tone's gain against H(z) at its
-   input frequency. `signoff sim signoff/bagdec.toml alias --corner tt` on
-   the counts of 49ac8c4 gave alias_err_db 2.80 dB against at most 0.5:
-   751 kHz -2.80, 707 kHz -2.23, 796 kHz -1.43, 662 kHz -1.18, 380 kHz -0.10
-   and 146 kHz +0.06 dB, with the phase up to 11.5 deg off at 662 kHz. The
-   design calculation of the same counts gives -2.81, -2.22, -1.46, -1.18,
-   -0.10 and +0.02 dB, so the counts set the error, not the circuit. The
-   search judges the peak, the notch and the response at 100 and 300 kHz
-   alone, so nothing holds the band above 480 kHz, where the numerator no
-   longer cancels the loop's mirrored poles (near 736 kHz). Open: the
-   search must hold the whole input band to H(z). The bench costs
-   2.9 CPU-seconds a simulated microsecond (54 us in 158 s at tt), and
-   ss_cold, the row's other corner, has not been run.
+6. **The counts left the band above 480 kHz 2.8 dB low.** The alias bench
+   (benches/alias.sp, figures by meas.alias_figures) runs two tones in band
+   (146 and 380 kHz) and four above 480 kHz (662, 707, 751 and 796 kHz,
+   which fold to 298, 253, 209 and 164 kHz) and reads each tone's gain
+   against H(z) at its input frequency. On the counts of 49ac8c4 (`signoff
+   sim signoff/bagdec.toml alias --corner tt`) it gave alias_err_db 2.80 dB
+   against at most 0.5: 751 kHz -2.80, 707 kHz -2.23, 796 kHz -1.43,
+   662 kHz -1.18, 380 kHz -0.10 and 146 kHz +0.06 dB, the phase up to
+   11.5 deg off. The design calculation of the same counts gives -2.81,
+   -2.22, -1.46, -1.18, -0.10 and +0.02 dB, so the counts set the error,
+   not the circuit. Cause: the search judged the peak, the notch and the
+   response at 100 and 300 kHz alone, and once the trims came in nothing
+   held the rest of the band, where the numerator must cancel the
+   polyphase loop's mirrored pole pair (near 736 kHz, folding onto
+   224 kHz). Fix: the search holds T1 to H(z) over the whole input band
+   (Figures, "Count search"). alias_err_db then read 0.150 dB at tt and
+   0.136 dB at ss_cold.
+7. **The search's unit was not the simulated one.** The search took
+   61.6 fF a unit, the MIM alone, while the extraction that every row
+   simulates has the MIM and each unit's metal 4 over metal 3 (63.28 fF on
+   the array of 49ac8c4), and it scaled each trim over the MIM corners like
+   a unit, although the kit's edge term dw moves a small trim more (at cap
+   high a 5.4 um unit x1.154, a 2.32 um trim x1.202, a 7.64 um trim
+   x1.142). With the extracted unit the calculation of those counts gave
+   66.0 dB at tt where counts.json claimed 92.75 dB. Fix: the unit is the
+   extraction's (c_ff over units), and at a MIM corner every unit and trim
+   takes the kit's ca (W + dw)^2 at its own side (model/mim.py reads ca and
+   dw from the kit's parameters_cap files). The model bench takes the MIM
+   terms of the corner that its simulation header includes (model_peak at
+   ss_cold 0.032 dB, against 0.086 dB with typical values).
+8. **The band search's counts left the lags 1.48 ns apart** at ss_cold on
+   the old switch widths, and 0.59 ns with widths from the sizing script:
+   every branch sampling at the end of E lagged those at the end of O by
+   0.5 ns. Cause: the balance dummy matched units only, while the extracted
+   bottom-plate wiring on vin was 1121 fF before the end of E against
+   550 fF before the end of O, which the 1 kOhm source turns into 0.57 ns.
+   Fix: the dummy takes that wiring on too (`dummy_wiring_units`, to within
+   a unit that keeps the units drawn even), 13 units instead of 15 or 19,
+   and the widths from `python3 scripts/size_branches.py`. lag_spread
+   0.259 ns at ss_cold on the committed array.
 
 ## Figures
 
@@ -870,22 +894,9 @@ widens the channels by 72.4 um against 19.6 um. The mirror channels add
 trim of X0 and by 1.3 um at the north for one more bottom-plate bus. Magic's
 DRC and the kit's KLayout deck are clean, and LVS matches.
 
-Top-plate ports are on metal 4 at the south edge (y = -49.27 um),
-bottom-plate ports on metal 3 at the north edge (y = 200.64 um), and vss on
-metal 3 at the west end of the south header (y = -5.44 um). x in um from
-the west edge (build/layout/ports.txt):
-
-| capacitor | top | bottom | capacitor | top | bottom |
-|---|---|---|---|---|---|
-| x0 | 284.62 | 278.50 | y1 | 397.98 | 159.02 |
-| x1 | 298.36 | 258.64 | y2a | 159.02 | 131.04 |
-| x2a | 319.70 | 298.36 | y2b | 425.96 | 397.98 |
-| x2b | 237.30 | 237.30 | y3a | 131.04 | 425.96 |
-| x3a | 362.44 | 319.70 | y3b | 110.62 | 446.38 |
-| x3b | 194.56 | 362.44 | a | 446.38 | 110.62 |
-| y0 | 258.64 | 194.56 | b | 75.08 | 481.92 |
-| c | 481.92 | 75.08 | d | 39.54 | 39.54 |
-| e | 517.46 | 517.46 | dm | 19.12 | 537.88 |
+Top-plate ports are on metal 4 at the south edge, bottom-plate ports on
+metal 3 at the north edge and vss on metal 3 at the west end of the south
+header (build/layout/ports.txt gives their x).
 
 With the top-plate switches in a row below the array, each top port drops
 about 20 um of metal 4 (about 1.5 fF), and with the bottom-plate switches
@@ -906,31 +917,10 @@ move the MIM alone (K 15% up at ss_cold, 14% down at ff_hot):
 
 The worst coupling is onto Y0's bottom plate, 0.119 fF from X3a's bottom
 plate across a row gap and 0.042 fF from X0's. Before the guards it was
-239 fF (on B). Each capacitor at tt (fF): C is plate to plate, the units
-plus 2.1 fF a unit of metal 4 over the bottom plate, which every unit has
-alike. "Top" is everything else on K_t but the trim, "tops" its part from
-other top plates and "signal" its part from other capacitors' plates.
-
-| K | units | C | ratio err (%) | top | tops | signal |
-|---|---|---|---|---|---|---|
-| x0 | 21 | 1338.5 | +0.034 | 25.2 | 0.000 | 0.000 |
-| x1 | 9 | 573.3 | -0.019 | 199.3 | 0.018 | 0.039 |
-| x2a | 11 | 700.8 | -0.013 | 185.0 | 0.018 | 0.032 |
-| x2b | 11 | 700.8 | -0.013 | 185.1 | 0.022 | 0.032 |
-| x3a | 21 | 1338.0 | -0.003 | 202.3 | 0.013 | 0.021 |
-| x3b | 21 | 1337.9 | -0.009 | 274.3 | 0.022 | 0.045 |
-| y0 | 40 | 2549.3 | +0.023 | 46.7 | 0.000 | 0.010 |
-| y1 | 11 | 700.8 | -0.014 | 204.3 | 0.022 | 0.030 |
-| y2a | 7 | 445.9 | -0.038 | 236.9 | 0.031 | 0.034 |
-| y2b | 7 | 445.9 | -0.029 | 217.7 | 0.018 | 0.024 |
-| y3a | 19 | 1210.5 | -0.007 | 248.6 | 0.018 | 0.052 |
-| y3b | 19 | 1210.6 | -0.000 | 206.1 | 0.018 | 0.056 |
-| a | 38 | 2421.4 | +0.006 | 226.0 | 0.013 | 0.088 |
-| b | 41 | 2612.3 | -0.003 | 455.7 | 0.053 | 0.133 |
-| c | 29 | 1847.8 | +0.001 | 291.8 | 0.022 | 0.035 |
-| d | 23 | 1465.4 | -0.005 | 338.4 | 0.026 | 0.069 |
-| e | 15 | 955.7 | -0.004 | 254.8 | 0.018 | 0.045 |
-| dm | 13 | 828.3 | -0.008 | 259.5 | 0.022 | 0.047 |
+239 fF (on B). Each capacitor's value at tt is its units times 63.72 fF (the MIM and
+2.1 fF a unit of metal 4 over the bottom plate) to within 0.04%; the
+matrix bench prints each capacitor's plate-to-plate value, top-plate load
+and signal coupling.
 
 The top plates of the TSI and loop capacitors carry 185 to 456 fF, almost
 all to vss, which loads the virtual grounds and moves no signal charge.
@@ -980,18 +970,12 @@ two:
 | 1 | 8.23 / 3.29 | 25.13 / 46.69 | the same counts, 8.53 / 4.21 | 112.15; 75.55 / 71.56 |
 | 2 | 8.53 / 4.21 | 25.18 / 46.72 | the same counts, 8.53 / 4.21 | 101.24; 75.34 / 71.76 |
 
-A third round gave both files byte for byte. The counts are X0 21, X1 9,
-X2 11, X3 21, D 23, C 29, E 15, Y0 40, Y1 11, Y2 7, Y3 19, A 38, B 41 and
-the balance dummy 13. The design calculation gives a peak of 208.56 kHz and
-10.472 dB with Ct, a band error of 0.176 dB and a notch of 101.24 dB at
-typical (an exact null but for the trims' 0.01 um grid), 75.34 and 71.76 dB
-at the MIM corners. `python3 scripts/size_branches.py` then moved the top
-switches of the TSI by 0.01 to 0.02 um and three bottom switches by 0.01 to
-0.04 um, which netlist/bagdec.spice carries. On these widths and the extracted
-array, `signoff sim signoff/bagdec.toml lag --corner ss_cold --samples 0`
-gives a lag spread of 0.259 ns, `notch --corner tt --samples 0` a notch of
-67.39 dB (peak 10.435 dB), and `alias --corner tt` an alias error of
-0.137 dB. With every centroid on the centre, a linear gradient across the
+A third round gave both files byte for byte; the counts and the design
+calculation are under "Count search" below. `python3 scripts/size_branches.py`
+then moved the top switches of the TSI by 0.01 to 0.02 um and three bottom
+switches by 0.01 to 0.04 um, which netlist/bagdec.spice carries; `signoff
+sim signoff/bagdec.toml lag --corner ss_cold --samples 0` gives a lag
+spread of 0.259 ns on them. With every centroid on the centre, a linear gradient across the
 array moves no ratio. The placement pours each capacitor in one or two
 column pairs, so second-order gradients are not cancelled as a finer
 interleave would.
@@ -1212,3 +1196,68 @@ peak_gain_err_db 0.162 and the tone's phase -11.6 deg against the model.
 The larger error and phase under the fault are not explained. The faulty
 OTA's gain may fall steeply away from agnd while the model's response uses
 the slope at agnd, which has not been checked.
+
+### Count search
+
+The loop runs at the output rate and the branches at the input rate, so
+every input from 480 to 960 kHz folds into the output band with the gain
+that T1 gives it. The search (model/design.py) holds T1 to H(z) wherever
+|H| is within 20 dB of its peak (26 to 390 kHz and 473 to 960 kHz, a 1 kHz
+grid): |T1/H| within 0.2 dB at typical and 0.3 dB at both MIM corners, the
+peak within 0.2% and 0.05 dB of H(z)'s, the trims nulling the notch at
+typical. Of the sets that pass, the one whose shallower notch at the two
+MIM corners is deepest is kept, ties going to fewer units. Attempts, design
+calculation (`python3 -m model.design`), on the extraction of the array of
+49ac8c4:
+
+| attempt | units | band typical / high / low (dB) | phase (deg) | notch typical; high / low (dB) |
+|---|---|---|---|---|
+| counts searched on the peak, the notch and 100 and 300 kHz (49ac8c4) | 356 | 2.86 / 2.81 / 2.92 | 10.0 | 66.1; 58.9 / 73.1 |
+| X1 = 9, Y2 = 7, span 2: six sets pass | 360 to 366 | 0.176 / 0.157 to 0.160 / 0.195 to 0.198 | 6.7 | null; 62.2 to 69.7 / 61.2 to 66.4 |
+| X1 = 10, Y2 = 7; 10, 8; 11, 8; 9, 8; 11, 9 | | no set passes | | |
+| X1 = 12, Y2 = 9: six sets pass | 478 at the fewest | 0.151 / 0.162 / 0.137 | 0.8 | null; 71.9 / 68.7 |
+
+The six sets at X1 = 9, Y2 = 7 share every count but X0 (20 or 21) and Y0
+(40 to 42), and their band error comes from the loop counts they share. We
+kept X1 = 9, Y2 = 7, because X1 = 12, Y2 = 9 loads the OTAs with a third
+more capacitance while settling at ss_hot left room for about a sixth more
+time constant. The phase error is largest at the band's low edge (6.7 deg
+at 26 kHz, where |H| is 20 dB down near its zero at DC), 1.5 deg from
+100 kHz up.
+
+The committed counts: X0 21, X1 9, X2 11, X3 21, D 23, C 29, E 15, Y0 40,
+Y1 11, Y2 7, Y3 19, A 38, B 41 and a balance dummy of 13, 356 units; trims
+8.53 um on X0 and 4.21 um on Y0. They are the fixed point of `rm -f
+build/layout/cap_array.gds; make all; make array-parasitics`, repeated
+until model/counts.json and model/array_extracted.json stop changing, on
+the array as committed (Capacitor array and its layout), with the branch
+widths from `python3 scripts/size_branches.py`. model/counts.json records
+(unit 63.72 fF at typical):
+
+| | typical | cap high | cap low |
+|---|---|---|---|
+| peak (kHz, dB) | 208.56, 10.472 | 208.57, 10.482 | 208.56, 10.459 |
+| band, worst |T1/H| (dB) | 0.176 | 0.161 | 0.194 |
+| band, worst phase (deg) | 6.71 | 7.16 | 6.17 |
+| notch (dB) | 101.24 | 75.34 | 71.76 |
+| Ct of X0, Y0 (fF) | 184.65, 97.37 | 205.68, 103.61 | 165.15, 91.73 |
+
+The worst magnitude error lies at 960 kHz, where T1 is (Y0_eff + Y1 - Y2 +
+Y3) / A and one unit of A is 0.23 dB.
+
+The calculation's nominal notch at tt against the transistors'
+(`signoff sim signoff/bagdec.toml notch --corner tt --samples 0`, the
+whole circuit with the array as drawn and extracted):
+
+| counts | calculation (counts.json) | calculation, extracted unit | transistors |
+|---|---|---|---|
+| 49ac8c4, before the band search | 92.75 dB | 66.0 dB | 67.1 dB |
+| committed | 101.24 dB | 101.24 dB | 69.8 dB |
+
+With the unit as extracted the calculation no longer claims a notch that
+its own trims can't give. The calculation nulls the notch by construction,
+up to the trims' 0.01 um grid, so its nominal figure is that residue; the
+transistors' 67 to 70 dB is set by what it leaves out (the OTAs' finite
+gain and settling, the sampling lags, the switches' charge). The model
+bench, which has the OTAs' gain, and the notch rows at every corner judge
+the design.
