@@ -190,6 +190,15 @@ class Network:
                     g.setdefault(key, []).append((name, side))
         return g
 
+    def _par_nodes(self, key, att):
+        """Nodes whose parasitic belongs to a charge group: a floating node's
+        own, or on a virtual ground the net's and every plate switched onto
+        it. A plate's parasitic carries its charge into the virtual ground
+        that it joins, so it must stay in that group."""
+        if key in ("vg1", "vg2"):
+            return [n for n in [key] + [p for p in self.plates if att[p] == key] if n in self.par]
+        return [key] if key in self.par else []
+
     def charges(self, att, v):
         """Charge of each group of configuration att at node voltages v."""
         out = {}
@@ -199,8 +208,8 @@ class Network:
                 t, b, c = self.caps[name]
                 mine, other = (t, b) if side == "t" else (b, t)
                 q += c * (v[mine] - v[other])
-            if key in self.par:
-                q += self.par[key] * v[key]
+            for node in self._par_nodes(key, att):
+                q += self.par[node] * v[node]
             out[key] = q
         return out
 
@@ -232,10 +241,10 @@ class Network:
                 k2, a2 = self._volt(other, att, None, vin, idx)
                 a += c * (a1 - a2)
                 k += c * (k1 - k2)
-            if key in self.par:
-                k1, a1 = self._volt(key, att, None, vin, idx)
-                a += self.par[key] * a1
-                k += self.par[key] * k1
+            for node in self._par_nodes(key, att):
+                k1, a1 = self._volt(node, att, None, vin, idx)
+                a += self.par[node] * a1
+                k += self.par[node] * k1
             rows.append(a)
             rhs.append(q.get(key, 0.0) - k)
         x = np.linalg.solve(np.array(rows), np.array(rhs))

@@ -70,18 +70,6 @@ class NoiseNetwork(charge.Network):
                if v > 0 and f"{k}_t" in {t for t, _, _ in caps.values()}}
         return cls(caps, switches, par)
 
-    def charges(self, att, v):
-        """charge.Network's group charges, with the parasitic of every plate
-        on a virtual ground counted in that net's group. A plate that joins
-        a virtual ground away from agnd (it does so only with a noise
-        charge on it) then brings its parasitic's charge along. The OTAs
-        are ideal here, so the virtual grounds sit at agnd."""
-        q = super().charges(att, v)
-        for node, net in att.items():
-            if net in ("vg1", "vg2"):
-                q[net] += self.par[node] * v[node]
-        return q
-
     # state vector <-> node voltages
     def _volts(self, x):
         v = dict(zip(self.state, x))

@@ -392,6 +392,22 @@ def test_charge_model_gives_h(counts, table, ct, unit):
         assert abs(20 * np.log10(abs(g1) / abs(hz.response(f)))) < design.BAND_TOL_DB["nom"]
 
 
+def test_charge_model_ignores_a_tsi_top_plate_parasitic(counts, table, ct, unit):
+    """A TSI's top plate floats for a slot before its bottom plate opens, so
+    its parasitic's charge follows vin for that slot; bottom-plate sampling
+    must still deliver the charge of the top switch's instant, so the
+    parasitic's charge must go into the virtual ground with the plate.
+    Dropping it took the notch of the extracted array from 98 to 43 dB."""
+    rows, _ = table
+    pctsc = {f"{k.lower()}_t": ct[k] / unit for k in design.PCTSC}
+    clean = charge.Network(counts, parasitic=pctsc)
+    loaded = charge.Network(counts, parasitic=dict(pctsc, x1_t=3.0, y3a_t=4.0, a_t=3.5))
+    for f in (209e3, hz.NOTCH_HZ, 751e3):
+        g_clean, _ = charge.tone_gain(clean, rows["normal"], f)
+        g_loaded, _ = charge.tone_gain(loaded, rows["normal"], f)
+        assert abs(g_loaded - g_clean) < 1e-6 * abs(charge.tone_gain(clean, rows["normal"], 209e3)[0]), f
+
+
 def test_charge_model_branch_signs(counts, table):
     rows, osel = table
     net = charge.Network(counts)
