@@ -31,13 +31,13 @@ tester reads each capacitor ratio from a DC output step.
  source|                                   + C (E, from V2), E <--+-- V2 --+
        |                                                          |        |
        +--[Y0 PCTSC, Y1 TSI, Y2a/b TSI, Y3a/b TSI]--> vg2 -[OTA2]-+   [outsh] S/H, in
-       |                                   ^ B (feedback)                  | slots 9-15,
+       |                                   ^ B (feedback)                  | slots 9-15, 0;
        +--[dummy: equal load on vin]       + A (O, from V1)                | V2 if osel
                                                                            v
  ibias 10 uA -> [bias] -> vbn vbp vcn vcp (both OTAs)                     vout -> next stage
  agnd = vdd/2 from outside through 50 Ohm, 20 pF of MIM decoupling on chip
- capacitors: [cap_array], 356 units of 61.6 fF MIM, 85 dummies and the trims of X0 and Y0,
-             one port a plate; drawn in Magic and extracted
+ capacitors: [cap_array], 356 units (63.7 fF as extracted), 85 dummies and the trims of X0
+             and Y0, one port a plate; common centroid as drawn; drawn in Magic and extracted
 ```
 
 The design document gives every net, plate, switch and phase; the phase table is
@@ -46,52 +46,64 @@ rtl/phasegen_pkg.sv and nowhere else.
 ## Results
 
 Every figure below is from one run, the clean-clone `.ci/run` of commit
-186b05b (`signoff run signoff/bagdec.toml`: **SIGNOFF PASS**, every planted
+25d3d8e (`signoff run signoff/bagdec.toml`: **SIGNOFF PASS**, every planted
 fault caught; build/signoff/bagdec/spec/table.md and values.csv). Circuit
-rows are transistors: every analog block as its schematic's transistors,
-the capacitor array **as drawn and extracted**, the phase generator's RTL
-in d_cosim. Model rows are marked. A value is the worst at its corner, over
-the draws or branches in brackets. `python3 scripts/results_table.py`
-prints this table from a run's values.csv.
+rows run the whole circuit on transistors: every analog block as its
+schematic's transistors, the capacitor array **as drawn and extracted**,
+the phase generator's RTL in d_cosim. The others say what they run: the
+stability rows the switched network frozen in each slot, lag_spread the
+input side alone (switches, drivers and the extracted array) with phases
+of the table's shape, hold_gain the output hold with lumped kit capacitors,
+ota_gain one OTA. Model rows are marked. A value is the worst at its
+corner, over the draws or branches in brackets. `python3
+scripts/results_table.py` prints this table from a run's values.csv.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| peak_freq, gain-peak frequency (kHz) | 204.82 to 213.18 | 208.31 | 208.68 | 208.67 | 208.33 |
-| peak_gain, peak gain (dB) | 10.0 to 11.0 | 10.552 | 10.564 | 10.569 | 10.540 |
-| function, response against H(z), worst of 100, 209, 300 kHz (dB) | at most 1.0 | 0.068 | 0.079 | 0.082 | 0.063 |
-| notch_rej, gain at 427.0 kHz below the peak (dB) | at least 35 | 67.1 | 60.5 | 62.4 | 67.2 |
-| notch_rej_mc, the same (dB) | at least 35 | 64.5 (8) | 56.3 (8) | 60.5 (8) | 62.6 (8) |
-| offset_mc, untrimmed output offset (mV) | at most 15 | 4.97 (16) |  |  |  |
-| branch_gain, test-mode branch gain against the extracted capacitances (%) | at most 0.5 | 0.182 (8) |  |  |  |
+| peak_freq, gain-peak frequency (kHz) | 204.82 to 213.18 | 208.60 | 208.40 | 209.23 | 208.99 |
+| peak_gain, peak gain (dB) | 10.0 to 11.0 | 10.464 | 10.463 | 10.481 | 10.459 |
+| function, response against H(z), worst of 100, 209, 300 kHz (dB) | at most 1.0 | 0.140 | 0.128 | 0.129 | 0.141 |
+| notch_rej, gain at 427.0 kHz below the peak (dB) | at least 35 | 69.8 | 68.0 | 65.0 | 66.7 |
+| notch_rej_mc, the same (dB) | at least 35 | 67.4 (8) | 62.1 (8) | 63.3 (8) | 64.2 (8) |
+| offset_mc, untrimmed output offset (mV) | at most 15 | 6.63 (16) |  |  |  |
+| branch_gain, test-mode branch gain against the extracted capacitances (%) | at most 0.5 | 0.045 (8) |  |  |  |
 | power, supply power while filtering, analog (mW) | at most 1.0 | 0.835 |  |  |  |
-| model_peak, the model's peak gain against the transistors' (dB; model and transistors) | at most 0.3 | 0.039 | 0.086 | 0.089 | 0.011 |
-| stability_ota1, stability_ota2, phase margins (deg) | at least 60 | 77.4, 79.4 | 84.1, 90.7 | 84.1, 84.6 | 74.7, 78.0 |
+| model_peak, the model's peak gain against the transistors' (dB; model and transistors) | at most 0.3 | 0.002 | 0.011 | 0.002 | 0.008 |
+| stability_ota1, stability_ota2, phase margins (deg; frozen network) | at least 60 | 78.9, 80.2 | 87.0, 91.1 | 84.9, 84.9 | 76.6, 78.9 |
 | logic_bench, logic_reset: failures, unknown outputs (RTL) | 0 | 0, 0 |  |  |  |
 | flow_drc, routing violations (the stock OpenROAD flow) | 0 | 0 |  |  |  |
-| slack_setup_slow, slack_hold_slow (ns, 5% derate) | at least 0 | 41.46, 0.680 |  |  |  |
-| slack_setup_fast, slack_hold_fast (ns, 5% derate) | at least 0 | 43.57, 0.206 |  |  |  |
-| noise (stretch): in-band noise, estimate from .noise plus kT/C (uV) | at most 300 | **414.7** | **372.4** | **469.8** | **506.0** |
-| hd3 (stretch): HD3 at 0.5 Vpp output (dBc; model) | at most -60 | -109.5 | -106.8 | -100.8 | -109.5 |
-| ota_gain (project row): OTA open-loop DC gain (dB) | at least 62 | 79.7 | 78.7 | 77.7 | 79.2 |
-| testmode_dc_level (project row): test-mode output ripple (% of the step) | at most 5 | 0.45 (8) |  |  |  |
-| hold_gain (project row): held-level error slope (%) | -0.25 to 0.25 | 0.152 | 0.066 | 0.109 | 0.192 |
-| settling (project row): V1, V2 still moving in the last 40 ns (%) | at most 0.06 | 0.0026 | 0.0033 | 0.0142 | 0.0026 |
-| lag_spread (project row): spread of the branches' sampling lags (ns) | at most 0.5 |  | 0.44 |  |  |
-| x0_branch_gain (project row): X0's test-mode branch gain, branch 0 of branch_gain (%) | at most 0.5 | 0.159 |  |  |  |
+| slack_setup_slow, slack_hold_slow (ns, 5% derate) | at least 0 | 42.42, 0.678 |  |  |  |
+| slack_setup_fast, slack_hold_fast (ns, 5% derate) | at least 0 | 43.90, 0.243 |  |  |  |
+| noise (stretch): in-band noise, estimate from .noise plus kT/C (uV) | at most 300 | **402.5** | **358.2** | **455.4** | **490.3** |
+| hd3 (stretch): HD3 at 0.5 Vpp output (dBc; model) | at most -60 | -108.8 | -106.3 | -100.2 | -108.7 |
+| ota_gain (project row): OTA open-loop DC gain (dB; one OTA) | at least 62 | 79.7 | 78.7 | 77.8 | 79.2 |
+| testmode_dc_level (project row): test-mode output ripple (% of the step) | at most 5 | 1.12 (8) |  |  |  |
+| hold_gain (project row): held-level error slope (%; the hold with lumped capacitors) | -0.25 to 0.25 | -0.001 | -0.058 | -0.000 | 0.037 |
+| settling (project row): V1, V2 still moving in the last 40 ns (%) | at most 0.06 | 0.0031 | 0.0059 | 0.0255 | 0.0033 |
+| alias_err_db (project row): six tones in band and above 480 kHz against H(z) at their input frequency (dB) | at most 0.5 | 0.150 | 0.158 |  |  |
+| lag_spread (project row): spread of the branches' sampling lags (ns; input side alone) | at most 0.5 |  | 0.259 |  |  |
+| x0_branch_gain (project row): X0's test-mode branch gain, branch 0 of branch_gain (%) | at most 0.5 | 0.029 |  |  |  |
 
-The noise estimate misses its stretch row (printed, gating nothing) at
-every corner. Its kT/C part alone is 221 to 334 uV, and a unit large enough
-to meet it could not be settled within the 1 mW power row; the three
-attempts are in the design notes and the row is on signoff/pending. Power
-is a row at the typical corner only and leaves out the phase generator,
-which draws nothing in ngspice; the datasheet adds the flow's 0.089 mW.
-The capacitor array alone (`signoff run signoff/cap_array.toml`: DRC, LVS,
-extraction, ratio error and signal coupling at three corners, its planted
-fault caught) ended SIGNOFF PASS in the same run. The crossings (`make
-crossings`) and the notch over 64 draws at ss_cold (`make notch-mc64`,
-worst draw 56.25 dB) are recorded in the design notes with their runs.
-The datasheet gives the test-mode table, area, power
-and the main curves.
+The realised transfer holds H(z) over the whole input band, not only near
+the peak: every input from 480 to 960 kHz folds into the output band with
+the gain that H(z) gives it at its input frequency, and the alias row
+checks four such tones and two in band on transistors. The count search
+holds the band within 0.176 dB of H(z) at typical and 0.194 dB at the
+worse MIM corner (model/counts.json). The noise estimate misses its
+stretch row (printed, gating nothing) at every corner. Its kT/C part alone
+is 266 uV at tt, and a unit large enough to meet it could not be settled
+within the 1 mW power row; the record (one circuit trial and two
+calculations) is in the design notes and the row is on signoff/pending.
+Power is a row at the typical corner only and leaves out the phase
+generator, which draws nothing in ngspice; the datasheet adds the flow's
+0.084 mW. The capacitor array alone (`signoff run signoff/cap_array.toml`:
+DRC, LVS, extraction, ratio error, signal coupling and Ct at three
+corners, its planted fault caught) ended SIGNOFF PASS in the same run, and
+every capacitor's centroid lies on the array's centre as drawn. The
+crossings (`make crossings`) and the notch over 64 draws at ss_cold (`make
+notch-mc64`) are recorded in the design notes with their runs, on the
+array and counts before this design. The datasheet gives the test-mode
+table, area, power and the main curves.
 
 ## Tools
 
@@ -147,7 +159,8 @@ array and extraction are a fixed point (design document, "Capacitor array").
 Every binding row of the specification is built and met at every corner
 and mismatch draw, with the capacitor array drawn and extracted, and the
 sign-off of both configurations ends SIGNOFF PASS. The clean-clone CI run
-of 186b05b took 25.9 minutes of wall time on 8 cores and 171.9
-CPU-minutes, within the 30-minute aim and the plan's 180 CPU-minutes.
-signoff/pending holds the stretch row noise alone, missed and out of reach
-at this power.
+of 25d3d8e took 23.2 minutes of wall time on 8 cores and 155.9
+CPU-minutes, within the 30-minute aim and the budget of 180 CPU-minutes.
+signoff/pending holds the stretch row noise, missed and out of reach at
+this power, and the crossings and the 64-draw notch, last run on the
+design before this one and not rerun.

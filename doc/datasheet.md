@@ -51,38 +51,39 @@ valid once the loop has settled, about 21 us (1e-4 of a step).
 ## Results
 
 Every figure below comes from one run: the clean-clone `.ci/run` of commit
-186b05b (`signoff run signoff/bagdec.toml`, with mismatch draws where a
-row has them). "Transistors" means every analog block as its schematic's
-transistors with the capacitor array as drawn and extracted, and the phase
-generator's RTL in d_cosim. A value is the worst at its corner, over the
-draws or branches in brackets. The clean-clone run of 86b8c89, on the same
-circuit, gave the same figures and plots.
+25d3d8e (`signoff run signoff/bagdec.toml`, with mismatch draws where a
+row has them). The source column says what each figure simulates. "Whole
+circuit" means every analog block as its schematic's transistors with the
+capacitor array as drawn and extracted, and the phase generator's RTL in
+d_cosim. A value is the worst at its corner, over the draws or branches in
+brackets.
 
 | figure | source | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| gain-peak frequency (kHz) | transistors | 204.82 to 213.18 | 208.31 | 208.68 | 208.67 | 208.33 |
-| peak gain (dB) | transistors | 10.0 to 11.0 | 10.552 | 10.564 | 10.569 | 10.540 |
-| response against H(z) at 100, 209, 300 kHz (dB) | transistors | at most 1.0 | 0.068 | 0.079 | 0.082 | 0.063 |
-| gain at 427.0 kHz below the peak (dB) | transistors | at least 35 | 67.1 | 60.5 | 62.4 | 67.2 |
-| the same, worst of 8 mismatch draws (dB) | transistors | at least 35 | 64.5 | 56.3 | 60.5 | 62.6 |
-| untrimmed output offset, worst of 16 draws (mV) | transistors | at most 15 | 4.97 | | | |
-| test-mode branch gain error, worst of 8 branches (%) | transistors | at most 0.5 | 0.182 | | | |
-| supply power, analog (mW) | transistors | at most 1.0 | 0.835 | | | |
-| phase margin OTA1, OTA2 (deg) | transistors | at least 60 | 77.4, 79.4 | 84.1, 90.7 | 84.1, 84.6 | 74.7, 78.0 |
-| model's peak gain against the transistors' (dB) | model and transistors | at most 0.3 | 0.039 | 0.086 | 0.089 | 0.011 |
-| HD3 at 0.5 Vpp output (dBc) | model | at most -60 (stretch) | -109.5 | -106.8 | -100.8 | -109.5 |
-| in-band noise, 100-400 kHz (uVrms) | estimate: .noise plus kT/C | at most 300 (stretch) | 414.7 | 372.4 | 469.8 | 506.0 |
-| OTA open-loop DC gain (dB) | transistors, one OTA | at least 62 | 79.7 | 78.7 | 77.7 | 79.2 |
-| settling, share of a step still moving in a phase's last 40 ns (%) | transistors | at most 0.06 | 0.0026 | 0.0033 | 0.0142 | 0.0026 |
-| output hold, error slope over agnd +-0.1 V (%) | transistors | -0.25 to 0.25 | 0.152 | 0.066 | 0.109 | 0.192 |
-| spread of the branches' sampling lags (ns) | transistors | at most 0.5 | | 0.44 | | |
+| gain-peak frequency (kHz) | whole circuit | 204.82 to 213.18 | 208.60 | 208.40 | 209.23 | 208.99 |
+| peak gain (dB) | whole circuit | 10.0 to 11.0 | 10.464 | 10.463 | 10.481 | 10.459 |
+| response against H(z) at 100, 209, 300 kHz (dB) | whole circuit | at most 1.0 | 0.140 | 0.128 | 0.129 | 0.141 |
+| response against H(z), 146 and 380 kHz and four tones from 662 to 796 kHz at their input frequency (dB) | whole circuit | at most 0.5 | 0.150 | 0.158 | | |
+| gain at 427.0 kHz below the peak (dB) | whole circuit | at least 35 | 69.8 | 68.0 | 65.0 | 66.7 |
+| the same, worst of 8 mismatch draws (dB) | whole circuit | at least 35 | 67.4 | 62.1 | 63.3 | 64.2 |
+| untrimmed output offset, worst of 16 draws (mV) | whole circuit | at most 15 | 6.63 | | | |
+| test-mode branch gain error, worst of 8 branches (%) | whole circuit | at most 0.5 | 0.045 | | | |
+| supply power, analog (mW) | whole circuit | at most 1.0 | 0.835 | | | |
+| phase margin OTA1, OTA2 (deg) | the switched network frozen in each slot, both OTAs running | at least 60 | 78.9, 80.2 | 87.0, 91.1 | 84.9, 84.9 | 76.6, 78.9 |
+| model's peak gain against the transistors' (dB) | model and whole circuit | at most 0.3 | 0.002 | 0.011 | 0.002 | 0.008 |
+| HD3 at 0.5 Vpp output (dBc) | model | at most -60 (stretch) | -108.8 | -106.3 | -100.2 | -108.7 |
+| in-band noise, 100-400 kHz (uVrms) | estimate: .noise of the frozen network plus kT/C | at most 300 (stretch) | 402.5 | 358.2 | 455.4 | 490.3 |
+| OTA open-loop DC gain (dB) | one OTA and its bias | at least 62 | 79.7 | 78.7 | 77.8 | 79.2 |
+| settling, share of a step still moving in a phase's last 40 ns (%) | whole circuit | at most 0.06 | 0.0031 | 0.0059 | 0.0255 | 0.0033 |
+| output hold, error slope over agnd +-0.1 V (%) | the output hold with OTA1, lumped kit capacitors | -0.25 to 0.25 | -0.001 | -0.058 | -0.000 | 0.037 |
+| spread of the branches' sampling lags (ns) | the input side alone (switches, drivers, extracted array), phases of the table's shape | at most 0.5 | | 0.259 | | |
 
 The in-band noise misses its stretch limit at every corner. It is an
 estimate, because ngspice has no periodic noise analysis: the OTAs' noise
 from `.noise` of the switched network frozen in each phase, folded by the
 output's sampling and frozen by the capacitors that leave each virtual
 ground, plus two kT/C a switched capacitor carried to the output by the
-charge model. The kT/C part alone is 221 to 334 uV, and at the 1 mW power
+charge model. The kT/C part alone is 219 to 330 uV, and at the 1 mW power
 limit a larger unit can't be settled, so the figure stands as the block's
 noise. HD3 comes from the model alone, with each OTA's output
 nonlinearity fitted from a transistor DC sweep at the corner.
@@ -90,8 +91,8 @@ nonlinearity fitted from a transistor DC sweep at the corner.
 The phase generator's checks (RTL and the kit's stock OpenROAD flow on
 sky130hd, the same run): its self-checking testbench and reset test find
 no failure and no unknown output, the routed layout has no violation, and
-the worst slack with a 5% derate is 41.46 ns setup and 0.680 ns hold at the
-slow corner (ss, 100 C, 1.60 V) and 43.57 ns setup and 0.206 ns hold at the
+the worst slack with a 5% derate is 42.42 ns setup and 0.678 ns hold at the
+slow corner (ss, 100 C, 1.60 V) and 43.90 ns setup and 0.243 ns hold at the
 fast one (ff, -40 C, 1.95 V).
 
 ## Test mode
@@ -101,29 +102,31 @@ gives a DC step at vout of the branch's gain. X branches are read at V2
 (osel is then high inside the block), Y branches at V1. The expected gain
 is the capacitor ratio from the extracted array, and for the PCTSC branches
 X0 and Y0 includes their top plate's parasitic Ct, K_eff = K^2/(K + Ct).
-Measured at tt on transistors with a 0.2 V step (same run):
+Measured at tt on the whole circuit with a 0.2 V step (same run):
 
 | bsel | branch | ratio | expected | measured | error (%) |
 |---|---|---|---|---|---|
-| 0 | X0 | -X0/C | -0.68124 | -0.68232 | 0.159 |
-| 1 | X1 | +X1/C | 0.33329 | 0.33388 | 0.175 |
-| 2 | X2 | +X2/C | 0.33329 | 0.33375 | 0.137 |
-| 3 | X3 | +X3/C | 0.81479 | 0.81605 | 0.155 |
-| 4 | Y0 | +Y0/A | 1.00755 | 1.00908 | 0.152 |
-| 5 | Y1 | -Y1/A | -0.25641 | -0.25680 | 0.152 |
-| 6 | Y2 | -Y2/A | -0.17946 | -0.17979 | 0.182 |
-| 7 | Y3 | -Y3/A | -0.53845 | -0.53919 | 0.138 |
+| 0 | X0 | -X0/C | -0.63656 | -0.63638 | -0.029 |
+| 1 | X1 | +X1/C | 0.31028 | 0.31018 | -0.034 |
+| 2 | X2 | +X2/C | 0.37926 | 0.37909 | -0.045 |
+| 3 | X3 | +X3/C | 0.72409 | 0.72384 | -0.034 |
+| 4 | Y0 | +Y0/A | 1.01408 | 1.01437 | +0.029 |
+| 5 | Y1 | -Y1/A | -0.28942 | -0.28939 | -0.010 |
+| 6 | Y2 | -Y2/A | -0.18414 | -0.18419 | +0.027 |
+| 7 | Y3 | -Y3/A | -0.49995 | -0.50002 | +0.014 |
 
-Every branch reads about 0.15% high, so a tester who compares ratios
-between branches sees a spread of 0.05%. The output must be read as a DC
-level; in test mode it tracks only in slot 0 of each output period.
+A sign in the error column says whether the branch reads high or low. The
+output hold opens a slot after the next stage's switch, so that stage's
+charge no longer lands on the held level, and every error lies within
+0.05%. The output must be read as a DC level; in test mode it tracks only
+in slot 0 of each output period.
 
 ## Area and power
 
 | part | area | source |
 |---|---|---|
-| capacitor array, 21 x 21 units with dummies and shields | 414.1 x 231.3 um (95,789 um2) | drawn in Magic |
-| phase generator | 7,141 um2 of cells, on a 19,667 um2 die (866 cells, 104 flip-flops) | the stock OpenROAD flow |
+| capacitor array, 21 x 21 units with dummies and shields | 557.0 x 249.9 um (139,200 um2) | drawn in Magic |
+| phase generator | 6,998 um2 of cells, on a 19,569 um2 die (104 flip-flops) | the stock OpenROAD flow |
 
 The OTAs, bias, switches, phase drivers, output hold and agnd decoupling
 (4 x 5 pF MIM) are schematics and are not drawn yet, so the block's whole
@@ -132,8 +135,8 @@ area is not known.
 | supply power at tt, 1.8 V | mW | source |
 |---|---|---|
 | analog part while filtering | 0.835 | transistors (response bench, same run) |
-| phase generator | 0.089 | the flow's estimate at tt, 25 C, every net but the clock toggling 0.19 times a clock period |
-| block | 0.924 | sum |
+| phase generator | 0.084 | the flow's estimate at tt, 25 C, every net but the clock toggling 0.19 times a clock period |
+| block | 0.919 | sum |
 
 The analog figure leaves the logic out, because the phase generator runs in
 ngspice through d_cosim and draws no current there. Two OTAs at 210 uA
@@ -146,18 +149,22 @@ folder.
 
 ![Response at every corner](response.png)
 
-The response at every corner: the model of each corner (lines, computed
-every 10 kHz, so its notch looks shallow), the transistors' tones (circles),
-the transistors at the model's peak (squares) and at 427.0 kHz (triangles,
-from the notch bench), against H(z) (grey). Same run.
+The response at every corner over the whole input band, 20 to 960 kHz: the
+model of each corner (lines, every 10 kHz and at 427.0 kHz), the
+transistors' tones (circles), the alias bench's tones at their input
+frequency (diamonds, tt and ss_cold), the transistors at the model's peak
+(squares) and at 427.0 kHz (triangles, from the notch bench), against H(z)
+(grey). Above 480 kHz a tone leaves at 960 kHz less its frequency, with the
+gain drawn at its input frequency. Same run.
 
 ![Notch over mismatch](notch_spread.png)
 
 The notch over 8 mismatch draws at each corner (transistors, same run).
 64 draws at ss_cold (`make notch-mc64`, recorded in the design notes) gave
-56.25 dB at worst, sigma 2.14 dB.
+56.25 dB at worst, sigma 2.14 dB, on the counts and array of commit d6f2764.
 
 ![Capacitor array layout](cap_array_layout.png)
 
 The capacitor array as drawn in Magic (layout/cap_array.tcl): 21 x 21
-units with a ring of dummies, top-plate routes between vss guards.
+units with a ring of dummies, top-plate routes between vss guards, every
+capacitor's centroid on the array's centre as drawn.

@@ -2,46 +2,58 @@
 
 ## Sign-off run
 
-The clean-clone `.ci/run` of commit 186b05b (`signoff run
-signoff/bagdec.toml`, 8 cores) ended SIGNOFF PASS with every planted fault
-caught, on every analog block as transistors, the capacitor array as drawn
-before its redraw (ac990a9) and extracted, and the phase generator's RTL in
-d_cosim. The later runs of 6712cd2 and 49ac8c4 gave the same figures.
+The clean-clone `.ci/run` of commit 25d3d8e (`signoff run
+signoff/bagdec.toml`, 8 cores, empty HOME) ended SIGNOFF PASS with every
+planted fault caught, on the whole circuit: every analog block as
+transistors, the capacitor array as drawn and extracted, and the phase
+generator's RTL in d_cosim. The stability rows run the switched network
+frozen in each slot, lag_spread the input side alone with phases of the
+table's shape, hold_gain the hold with lumped kit capacitors and ota_gain
+one OTA. `signoff run signoff/cap_array.toml` ended SIGNOFF PASS in the
+same run. It took 23.2 minutes of wall time and 155.9
+CPU-minutes (Figures, "Simulation speed").
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| peak_freq (kHz) | 204.82 to 213.18 | 208.31 | 208.68 | 208.67 | 208.33 |
-| peak_gain (dB) | 10.0 to 11.0 | 10.552 | 10.564 | 10.569 | 10.540 |
-| function, worst of 100, 209, 300 kHz (dB) | at most 1.0 | 0.068 | 0.079 | 0.082 | 0.063 |
-| notch_rej (dB) | at least 35 | 67.1 | 60.5 | 62.4 | 67.2 |
-| notch_rej_mc, worst of 8 draws (dB) | at least 35 | 64.5 | 56.3 | 60.5 | 62.6 |
-| offset_mc, worst of 16 draws (mV) | at most 15 | 4.97 | | | |
-| branch_gain, worst of 8 branches (%) | at most 0.5 | 0.182 | | | |
+| peak_freq (kHz) | 204.82 to 213.18 | 208.60 | 208.40 | 209.23 | 208.99 |
+| peak_gain (dB) | 10.0 to 11.0 | 10.464 | 10.463 | 10.481 | 10.459 |
+| function, worst of 100, 209, 300 kHz (dB) | at most 1.0 | 0.140 | 0.128 | 0.129 | 0.141 |
+| notch_rej (dB) | at least 35 | 69.8 | 68.0 | 65.0 | 66.7 |
+| notch_rej_mc, worst of 8 draws (dB) | at least 35 | 67.4 | 62.1 | 63.3 | 64.2 |
+| offset_mc, worst of 16 draws (mV) | at most 15 | 6.63 | | | |
+| branch_gain, worst of 8 branches (%) | at most 0.5 | 0.045 | | | |
 | power, analog (mW) | at most 1.0 | 0.835 | | | |
-| model_peak (dB; model and transistors) | at most 0.3 | 0.039 | 0.086 | 0.089 | 0.011 |
-| stability_ota1, stability_ota2 (deg) | at least 60 | 77.4, 79.4 | 84.1, 90.7 | 84.1, 84.6 | 74.7, 78.0 |
+| model_peak (dB; model and transistors) | at most 0.3 | 0.002 | 0.011 | 0.002 | 0.008 |
+| stability_ota1, stability_ota2 (deg) | at least 60 | 78.9, 80.2 | 87.0, 91.1 | 84.9, 84.9 | 76.6, 78.9 |
 | logic_bench, logic_reset | 0 | 0, 0 | | | |
 | flow_drc | 0 | 0 | | | |
-| slack_setup_slow, slack_hold_slow (ns) | at least 0 | 41.46, 0.680 | | | |
-| slack_setup_fast, slack_hold_fast (ns) | at least 0 | 43.57, 0.206 | | | |
-| noise, stretch (uV) | at most 300 | **414.7** | **372.4** | **469.8** | **506.0** |
-| hd3, stretch (dBc; model) | at most -60 | -109.5 | -106.8 | -100.8 | -109.5 |
-| ota_gain, project (dB) | at least 62 | 79.7 | 78.7 | 77.7 | 79.2 |
-| testmode_dc_level, project, worst of 8 (%) | at most 5 | 0.45 | | | |
-| hold_gain, project (%) | -0.25 to 0.25 | 0.152 | 0.066 | 0.109 | 0.192 |
-| settling, project (%) | at most 0.06 | 0.0026 | 0.0033 | 0.0142 | 0.0026 |
-| lag_spread, project (ns) | at most 0.5 | | 0.44 | | |
-| x0_branch_gain, project (%) | at most 0.5 | 0.159 | | | |
+| slack_setup_slow, slack_hold_slow (ns) | at least 0 | 42.42, 0.678 | | | |
+| slack_setup_fast, slack_hold_fast (ns) | at least 0 | 43.90, 0.243 | | | |
+| noise, stretch (uV) | at most 300 | **402.5** | **358.2** | **455.4** | **490.3** |
+| hd3, stretch (dBc; model) | at most -60 | -108.8 | -106.3 | -100.2 | -108.7 |
+| ota_gain, project (dB) | at least 62 | 79.7 | 78.7 | 77.8 | 79.2 |
+| testmode_dc_level, project, worst of 8 (%) | at most 5 | 1.12 | | | |
+| hold_gain, project (%) | -0.25 to 0.25 | -0.001 | -0.058 | -0.000 | 0.037 |
+| settling, project (%) | at most 0.06 | 0.0031 | 0.0059 | 0.0255 | 0.0033 |
+| alias_err_db, project (dB) | at most 0.5 | 0.150 | 0.158 | | |
+| lag_spread, project (ns) | at most 0.5 | | 0.259 | | |
+| x0_branch_gain, project (%) | at most 0.5 | 0.029 | | | |
+
+The array's own rows in the same run: ratio_err 0.038 / 0.033 / 0.044%,
+signal_coupling 0.162 fF, pctsc_ct 1.88 / 1.64 / 2.18% (tt, ss_cold,
+ff_hot).
 
 ## Not done
 
-- **noise** (stretch row, printed, gates nothing): 414.7 uV at tt, 372.4
-  at ss_cold, 469.8 at ss_hot and 506.0 at ff_hot, against at most 300 uV.
+- **noise** (stretch row, printed, gates nothing): 402.5 uV at tt, 358.2
+  at ss_cold, 455.4 at ss_hot and 490.3 at ff_hot, against at most 300 uV.
   It is missed and out of reach at this power. One circuit trial and two
-  calculations were made (Figures, "Noise estimate").
-- **alias_err_db** (project row, at most 0.5 dB at tt and ss_cold): the
-  committed counts miss it with 2.80 dB at tt. The counts set the error,
-  not the circuit (Design failures, "Count search", note 6).
+  calculations were made (Figures, "Noise estimate"). The OTA's own noise
+  (its NMOS mirror gives 69% of its input noise power at 100 kHz) has not
+  been reduced yet.
+- **crossings**: the crossings and the notch over 64 draws were last run
+  on the array and counts before this design (ffa0869, d6f2764), where
+  every row held; not rerun.
 
 ## Design failures
 
@@ -58,28 +70,26 @@ signoff/bagdec.toml BENCH --corner C`.
    selected"). Fix: `scripts/run_deck.sh` writes a .spiceinit with `set
    ngbehavior=hsa`, `set ng_nomodcheck` and `set num_threads=1` into its run
    folder.
-2. **KLU slower than SPARSE.** With `.options klu` a 3 us run of the whole
-   circuit had not finished after 10 minutes, and SPARSE 1.3 took about a
-   minute. The decks keep ngspice's default, SPARSE.
-3. **The largest time step was the print step.** `tran 2n T` caps the step
-   at 2 ns. The decks give `tran 2n T 0 20n`, and the clock edges still set
-   the small steps: 3730 against 5900 time points in 6 us and a third less
-   run time (tt, an early whole-circuit run in a scratch folder).
-4. **The integrators started anywhere.** The virtual grounds see only
+2. **Slow runs from the solver and the step.** With `.options klu` a 3 us
+   run of the whole circuit had not finished after 10 minutes (SPARSE 1.3:
+   about a minute), and `tran 2n T` capped the step at the print step. Fix:
+   ngspice's default SPARSE and `tran 2n T 0 20n` (3730 against 5900 time
+   points in 6 us).
+3. **The integrators started anywhere.** The virtual grounds see only
    capacitors, so the operating point ("dynamic gmin stepping failed")
    left V1 and V2 up to 1.7 V from agnd, and the test mode's level had not
    settled at 23 us. Fix: `.ic` of v1, v2, vg1 and vg2 at agnd in every
    deck (benches/stimulus.spice). The level then settles within about 10 us
    at tt.
-5. **The post scripts could not import the measurement code.** A script run
+4. **The post scripts could not import the measurement code.** A script run
    as `python3 benches/x.py` has benches/ on its path, not the project's
    root. Fix: each post script puts the root on its path.
-6. **The architecture's output read V1 straight.** In test mode with only
+5. **The architecture's output read V1 straight.** In test mode with only
    Y0 switching, V1 is a 960 kHz square wave (the design review table,
    S1). Fix: the output is a sample-and-hold that tracks in the settled
    part of E, and the test-mode bench averages vout over whole periods and
    prints ripple_pct, which the project row testmode_dc_level holds to 5%.
-7. **The peak fell to 202.6 kHz at ss_cold** in the first whole `signoff
+6. **The peak fell to 202.6 kHz at ss_cold** in the first whole `signoff
    run`. The tones' gains scattered by up to 0.26 dB, and the held output
    carried a 1.4 mV rms residual (tt: 0.05 mV). V1 and V2 were still
    settling when the track switch opened at slot 12: the hold kicked V1 by
@@ -88,22 +98,22 @@ signoff/bagdec.toml BENCH --corner C`.
    the output tracks from slot 9 and settles with the loop (test mode still
    from slot 12), and A and C take 0.8 um a unit. Response at ss_cold then
    gave 208.03 kHz.
-8. **The stability deck set its own temperature.** `.temp 27` made the
+7. **The stability deck set its own temperature.** `.temp 27` made the
    sign-off refuse its runs at the other corners. Fix: every deck leaves
    the temperature to the run.
-9. **A goal can't name a bench's figure.** A [[goal]] on
+8. **A goal can't name a bench's figure.** A [[goal]] on
    testmode.ripple_pct found no such figure, since goals see only the
    rows'. Fix: the project row testmode_dc_level.
-10. **`signoff sim --at branch=4` passes "4.0".** The test-mode bench read
+9. **`signoff sim --at branch=4` passes "4.0".** The test-mode bench read
     SIGNOFF_BRANCH with int() and stopped. Fix: it reads a number and checks
     that it is a whole branch number.
-11. **The flow bench joined make's jobserver.** The clean-clone run of
+10. **The flow bench joined make's jobserver.** The clean-clone run of
     099a62b failed at once with "No rule to make target
     .../2_1_floorplan.sdc": the flow's make had joined `make -j2 test`'s
     jobserver through MAKEFLAGS and ran its steps out of order. Fix:
     benches/flow.sh unsets MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES.
     The flow bench then passed under `make -j2` with the same figures.
-12. **CI over its CPU budget.** The clean-clone run of 203e35d took 208.9
+11. **CI over its CPU budget.** The clean-clone run of 203e35d took 208.9
     CPU-minutes against the project's 180, 118 of them in the notch's 36
     runs. Cutting the offset run from 25 to 15 us gave 153.6 (c701c13). With
     the model, noise, OTA, logic and flow benches the run of 86b8c89 took
@@ -207,9 +217,12 @@ signoff/bagdec.toml BENCH --corner C`.
    capacitor too small for its triangle") on 360 active units in a 19 x 19
    core, since one dummy needs a triangle of three. Fix: the core grows
    when it would hold a single dummy.
-2. **Tcl `expr` on a joined list** stopped with "can't use non-numeric
-   string as operand", since inside braces the joined string is one
-   operand. Fix: `tcl::mathop::+ {*}$xs`.
+2. **Slips of the script and the matrix deck.** Tcl `expr` on a joined
+   list stopped with "can't use non-numeric string as operand" (fix:
+   `tcl::mathop::+ {*}$xs`); `alter @v_x0_t[acmag]=1` left every current
+   at zero (fix: `alter v_x0_t ac=1`); and the sign-off refused "the deck
+   of bench matrix never uses {vdd}", since the array has no supply (fix:
+   each of its rows says so in its reason).
 3. **5560 DRC errors from overlapping cells.** `load cap_array` read the
    previous run's cap_array.mag, and the script painted over it. Fix: the
    script and the Makefile delete the outputs first.
@@ -236,29 +249,25 @@ signoff/bagdec.toml BENCH --corner C`.
 8. **13 runs in one column.** Compact triangles near the middle split the
    poured runs, and the widest column sets its channels. Fix: each pair's
    triangle is the candidate that leaves the fewest runs.
-9. **`alter @v_x0_t[acmag]=1` left every current at zero** in the matrix
-   deck. Fix: `alter v_x0_t ac=1`.
-10. **"the deck of bench matrix never uses {vdd}".** The array has no
-    supply. Fix: each of its rows says so in its reason.
-11. **Four extra top-plate nets in LVS** with the rail covers taken away
+9. **Four extra top-plate nets in LVS** with the rail covers taken away
     beside X0 and Y0 (a try at Y0's Ct, not kept): the ring dummies there
     reached vss only through the cover.
     Fix: a dummy's exit has its own via 3 to the rail.
-12. **0.754 fF from X3a's bottom plate onto Y0's** with every row 1.2 um
+10. **0.754 fF from X3a's bottom plate onto Y0's** with every row 1.2 um
     apart: Y0's two lone units faced X3a units across a gap too narrow for
     a metal 3 strip, and B's top plate rose to 0.19 fF the same way. Fix
     then: 2.92 um gaps with strips between runs of two signal nets
     (0.101 fF).
-13. **Ratio error 0.040% (Y2a)** with narrow gaps inside runs: a unit inside
+11. **Ratio error 0.040% (Y2a)** with narrow gaps inside runs: a unit inside
     a run took more of the spine's fringe than an end unit. Fix: the spine
     reaches into the gap at either end of its run (0.021%).
-14. **"join of y0 at row 6 crosses the track of d"** on a 21 x 21 core,
+12. **"join of y0 at row 6 crosses the track of d"** on a 21 x 21 core,
     where a Y0 run that was not at a column's north end faced a Y0 column.
     Fix: a run is joined only where no other net's track passes.
-15. **The planted fault's patch no longer applied** after the drawing
+13. **The planted fault's patch no longer applied** after the drawing
     moved. Fix: tests/faults/unit_on_neighbour_plate.patch is made again
     for each new script with the same slip, which LVS still catches.
-16. **Top plates coupled to each other.** On the extracted array the whole
+14. **Top plates coupled to each other.** On the extracted array the whole
     circuit's peak moved to 215.32 kHz at tt (208.55 kHz on the schematic
     array), the notch fell from 68.5 to 58.5 dB and the lag spread at
     ss_cold rose from 0.18 to 6.74 ns. The extraction put 1.2 pF between
@@ -268,69 +277,54 @@ signoff/bagdec.toml BENCH --corner C`.
     the tops of B, D and E are the virtual grounds. Fix: every top-plate
     route between vss guards, buses under a vss plane, and a signal_coupling
     row that counts top plates as well.
-17. **met3.3c and met3.3d at the plane's holes (352), and met3.1 slivers.**
-    The holes of neighbouring buses, 0.9 um apart, left thin plane between
-    them. Fix: holes 0.4 um around the island and buses 1.6 um apart.
-18. **met3.6 on the islands.** A 0.4 um square island under the stacked
-    vias is under the 0.24 um2 minimum. Fix: islands of 0.6 x 0.4 um.
-19. **m4.3 and met4.2 at the guards' vias.** A via 3 on a 0.3 um guard
-    leaves too little metal 4 around the cut and comes within 0.3 um of the
-    port. Fix: a track's guard needs no via, since its strip over the exit
-    joins the rail's cover, and guards that stand alone are 0.4 um wide.
-20. **array_parasitics refused the first shielded extraction** with "a unit
+15. **DRC at the plane's holes, the islands and the guards' vias.** Holes
+    of neighbouring buses 0.9 um apart left thin plane (352 of met3.3c and
+    met3.3d, met3.1 slivers), a 0.4 um island under the stacked vias was
+    under met3.6's area, and a via 3 on a 0.3 um guard broke m4.3 and
+    met4.2. Fix: holes 0.4 um around the island and buses 1.6 um apart,
+    islands of 0.6 x 0.4 um, no via on a track's guard (its strip joins the
+    rail's cover) and 0.4 um for guards that stand alone.
+16. **array_parasitics refused the first shielded extraction** with "a unit
     between x0_t and vss, not one capacitor's plates": the trim. Fix: a MIM
     from a PCTSC's top plate to vss is reported apart as its trim
     (trim_ff), and any other MIM to vss is still refused.
-21. **Mirror channels alone left the triangles off the centre.** X1, X2a and
+17. **Mirror channels alone left the triangles off the centre.** X1, X2a and
     X2b sat 0.59 um and Y2a and Y2b 0.76 um from the centre in x. Fix: the
     channel sums that a triangle spans are widened until it balances
     (`gen_cap_array.py --channels`, 19.6 um of width). Every centroid is
     then within 0.001 um (`python3 scripts/array_centroids.py`).
-22. **Shorts on the first redraw** (LVS: x3b_b to b_b and vss, 233 of
+18. **Shorts on the first redraw** (LVS: x3b_b to b_b and vss, 233 of
     met3.2). A bottom channel's shared vss track was placed from the next
     column's centre instead of its plate edge. Fix: the track goes in the
     middle of the room between the two columns' slots.
-23. **Counts without a fixed point on 2.92 um row gaps.** With one row
+19. **Counts without a fixed point on 2.92 um row gaps.** With one row
     pitch X0's spine crossed 31 um more of bare substrate and its wiring
     went from 19.56 to 23.66 fF. Its trim fell under the 2.0 um that the
     search draws, and the rounds went 370, 374, 364, 370 units on 23 x 23.
     A 0.3 um spine, strips and tracks gave 22.86 fF, too close to the
     22.6 fF that the counts allow. Fix: plates 0.94 um beyond capm, which
     leave 1.2 um gaps with their strips (21.21 fF), and the counts held.
-24. **A 0.3 um row strip could not hold its via 3** (capm.11, via3.5, m4.3
-    and spacing errors at every strip's via, 132 of m4.3 in KLayout). Fix:
-    0.4 um strips.
-25. **0.156 fF from X3a's bottom plate onto Y0's** once the plates came
+20. **A 0.3 um row strip could not hold its via 3** (capm.11, via3.5 and
+    m4.3 at every strip's via). Fix: 0.4 um strips.
+21. **0.156 fF from X3a's bottom plate onto Y0's** once the plates came
     within 0.4 um of the strips. The strip began at the plate's edge, so the
     ledges of two units across a boundary faced each other past its end.
     Fix: the strip reaches over the ledges (0.119 fF).
-26. **pctsc_ct missed with X0 at 21 units**: 3.066% at ff_hot (2.31% at
-    tt), X0's wiring 35.47 fF against 21.21 fF with 19 units. The core has
-    19 rows, so two of X0's units went beside the middle column. The
-    northern one joined the middle run across the top-plate channel, but
-    the southern one faces away from X0 with its top side, so it had its
-    own track and X0 a 40 um bus on metal 2 under the plane. With the top
-    plate cut into labelled pieces in a scratch copy and extracted the same
-    way, the bus took 8.70 fF, the two tracks 4.55 fF, the line from the
-    bus across the other buses 7.17 fF and the middle column's 19 units
-    9.35 fF. Y0 had 61.10 fF (2.77% at ff_hot), 19.60 fF of it in a
-    95.7 um bus over three tracks. Guards 2.5 and 3.0 um off the PCTSC
-    routes instead of 1.5 um gave 3.047% and 3.152%, since the channels
-    and the buses grew. Fix: a short PCTSC run whose bottom side faces a
-    longer run of its own, with only vss south of both, joins it across
-    the bottom-plate channel. X0 then has one track and no bus, and Y0's
-    two units at the south end of column 12 join column 11, which leaves
-    Y0 two tracks. Over the plates, at the unit's row or 2 um below it,
-    the join added 1.2 to 1.3 fF between X0's own plates (ratio error
-    0.088 to 0.097% against 0.011%, which no trim takes up), so it runs in
-    the row gap above the dummy ring (X0 27.40 fF, 0.034%). The triangles'
-    balance had also put 27.34 um into both channels beside the middle
-    column, where the same total width allows their need of 12.58 um. The
-    generator now keeps, of the narrowest arrays, the one with the
-    narrowest middle channels (X0 25.13 fF, Y0 46.69 fF). Run at the fixed
-    point, `signoff run signoff/cap_array.toml`: pctsc_ct 1.88, 1.64 and
-    2.18% at tt, ss_cold and ff_hot, ratio_err 0.044% and signal_coupling
-    0.162 fF, SIGNOFF PASS (Figures, "Capacitor array and its layout").
+22. **pctsc_ct missed with X0 at 21 units**: 3.066% at ff_hot, X0's wiring
+    35.47 fF against 21.21 fF with 19 units. The core has 19 rows, so two
+    of X0's units went beside the middle column; the southern one faces
+    away from X0 with its top side, so it had its own track and X0 a 40 um
+    bus on metal 2 under the plane. X0's top plate cut into labelled pieces
+    in a scratch copy and extracted the same way gave the bus 8.70 fF, the
+    two tracks 4.55 fF, the line across the other buses 7.17 fF and the 19
+    units 9.35 fF. Guards 2.5 and 3.0 um off the PCTSC routes made it worse
+    (3.047%, 3.152%), since the array grew. Fix: a short PCTSC run whose
+    bottom side faces a longer run of its own, with only vss south of both,
+    joins it on a metal 4 strip in the row gap above the dummy ring (over
+    the plates the join cost 0.09% of ratio error), and of the narrowest
+    arrays the generator keeps the one with the narrowest channels beside
+    the middle column. X0 25.18 fF, Y0 46.72 fF; `signoff run
+    signoff/cap_array.toml` SIGNOFF PASS, pctsc_ct 2.18% at ff_hot.
 
 ### Output hold
 
@@ -390,20 +384,15 @@ signoff/bagdec.toml BENCH --corner C`.
 
 ### Settling
 
-1. **V1 still moved in the last 40 ns of E at ss_cold and ss_hot.** On the
-   design as first built (the response deck cut to 30 us in a scratch
-   configuration), V1 in E moved 0.064% of its step at ss_cold and 0.075%
-   at ss_hot, with a tail of 50 and 58 ns, against the project's budget of
-   a time constant of a tenth of the phase (0.064% for 52 ns). Without the
-   hold and the next stage on vout the tail was 30 and 33 ns, so the cause
-   was OTA1's load in E (A 2.4 pF, the hold 2.2 pF, the next stage 1 pF, at
-   a feedback factor of 0.27), and at ss_cold the hold path's 30 ns of RC,
-   a pole-zero pair in the loop. Fix: a 10 ns hold path (select wn 16,
-   track wn 6), which alone gave 0.022% at ss_cold and 0.059% at ss_hot,
-   and the OTA at 1.5 times the current (every width times 1.5, CC from
-   0.66 to 1.33 pF). Response then gave settle_pct 0.0017% to 0.0060% at
-   the four corners (schematic array). The cost is power, 0.584 mW at tt
-   before and 0.835 mW now.
+1. **V1 still moved in the last 40 ns of E at ss_cold and ss_hot**: 0.064%
+   and 0.075% of its step (tails of 50 and 58 ns) on the design as first
+   built, against the budget of a time constant of a tenth of the phase
+   (0.064% for 52 ns). Without the hold and the next stage the tail was 30
+   and 33 ns, so the cause was OTA1's load in E and, at ss_cold, the hold
+   path's 30 ns of RC, a pole-zero pair in the loop. Fix: a 10 ns hold path
+   (select wn 16, track wn 6) and the OTA at 1.5 times the current (every
+   width times 1.5, CC from 0.66 to 1.33 pF): settle_pct 0.0017% to
+   0.0060% at the four corners (schematic array), power 0.584 to 0.835 mW.
 
 ### Input branches and lags
 
@@ -510,6 +499,20 @@ signoff/bagdec.toml BENCH --corner C`.
 4. **The first finite-gain test disagreed with the model by 0.09 dB** at
    a0 = 300. The test's own charge equations put E's share of vg1 on V2
    instead of V1. Fixed, the loop equations and the model agree to 1e-8 dB.
+5. **The model's notch read 51 dB** once the model's curve took a point at
+   427.0 kHz, where the design calculation of the same capacitances gives
+   103 dB and the transistors 67 to 70 dB. With ideal OTAs and only the
+   PCTSCs' Ct it gave 98 dB, and X1's 199 fF of top-plate wiring alone
+   took it to 43 dB. Cause: the charge model counted a plate's parasitic
+   in its group only while the plate floated. A TSI's top plate floats for
+   a slot before its bottom plate opens and follows vin there, and when it
+   joins the virtual ground the parasitic's charge was dropped instead of
+   delivered, so the branch seemed to sample partly a slot late. Fix: a
+   parasitic stays in the group of the virtual ground that its plate joins
+   (model/charge.py; the noise network had done so on its own and now takes
+   it from there). tests/test_design.py checks that TSI top-plate
+   parasitics leave the transfer alone. The model at tt then gives 96.8 dB,
+   and its peak moved from 10.431 to 10.464 dB (transistors 10.462 dB).
 
 ### Count search
 
@@ -529,17 +532,13 @@ signoff/bagdec.toml BENCH --corner C`.
    a first pass on the notch alone), 63.1 dB. That search traded bandwidth
    for depth (0.58 dB low at 100 and 300 kHz), so it also holds the
    response within 0.2 dB of H(z) there.
-3. **The counts outgrew the 19 x 19 core** with 362 units, and the array
-   became 23 x 23. The committed counts have 356 units on 21 x 21.
-4. **`make netlists` rewrote model/counts.json** from a new extraction,
-   because the counts are rebuilt whenever the extraction is newer. Fix:
-   the array for the committed counts is built with `make -o
-   model/counts.json netlists layout array-parasitics`.
-5. **LVS: "XCtrim_x0 is area=5.3824 in the schematic and area=8.7616 in
-   the layout"** after the first round. `make -o model/counts.json layout`
-   takes the counts as old, so the layout kept the former trims. Fix: the
-   GDS is deleted before each round's `make`.
-6. **The counts left the band above 480 kHz 2.8 dB low.** The alias bench
+3. **The rounds of the fixed point went wrong** in two ways. `make
+   netlists` rewrote model/counts.json whenever the extraction was newer,
+   and `make -o model/counts.json layout` kept the former trims (LVS:
+   "XCtrim_x0 is area=5.3824 in the schematic and area=8.7616 in the
+   layout"). Fix: a round is `rm -f build/layout/cap_array.gds; make all;
+   make array-parasitics`, repeated until neither file changes.
+4. **The counts left the band above 480 kHz 2.8 dB low.** The alias bench
    (benches/alias.sp, figures by meas.alias_figures) runs two tones in band
    (146 and 380 kHz) and four above 480 kHz (662, 707, 751 and 796 kHz,
    which fold to 298, 253, 209 and 164 kHz) and reads each tone's gain
@@ -556,7 +555,7 @@ signoff/bagdec.toml BENCH --corner C`.
    224 kHz). Fix: the search holds T1 to H(z) over the whole input band
    (Figures, "Count search"). alias_err_db then read 0.150 dB at tt and
    0.136 dB at ss_cold.
-7. **The search's unit was not the simulated one.** The search took
+5. **The search's unit was not the simulated one.** The search took
    61.6 fF a unit, the MIM alone, while the extraction that every row
    simulates has the MIM and each unit's metal 4 over metal 3 (63.28 fF on
    the array of 49ac8c4), and it scaled each trim over the MIM corners like
@@ -569,7 +568,7 @@ signoff/bagdec.toml BENCH --corner C`.
    dw from the kit's parameters_cap files). The model bench takes the MIM
    terms of the corner that its simulation header includes (model_peak at
    ss_cold 0.032 dB, against 0.086 dB with typical values).
-8. **The band search's counts left the lags 1.48 ns apart** at ss_cold on
+6. **The band search's counts left the lags 1.48 ns apart** at ss_cold on
    the old switch widths, and 0.59 ns with widths from the sizing script:
    every branch sampling at the end of E lagged those at the end of O by
    0.5 ns. Cause: the balance dummy matched units only, while the extracted
@@ -579,6 +578,13 @@ signoff/bagdec.toml BENCH --corner C`.
    a unit that keeps the units drawn even), 13 units instead of 15 or 19,
    and the widths from `python3 scripts/size_branches.py`. lag_spread
    0.259 ns at ss_cold on the committed array.
+7. **A planted fault's patch no longer applied.** The clean-clone run of
+   902ac01 met every row but ended SIGNOFF FAIL: pctsc_as_tsi's patch
+   ("1 out of 1 hunk FAILED") still carried X0's switch widths from before
+   the sizing script moved them. Fix: the patch made again against the
+   committed netlist (86a3e6a); on a copy with it applied, `signoff sim
+   signoff/bagdec.toml testmode --corner tt --at branch=0` read 214.1% and
+   x0_branch_gain failed, as it must.
 
 ## Figures
 
@@ -591,20 +597,16 @@ ss_cold (ss, -40 C, 1.62 V), ss_hot (ss, 125 C, 1.62 V) and ff_hot (ff,
 
 ### Whole circuit
 
-The sign-off run above ran on the array before its redraw (ac990a9). On
-the redrawn array, whose counts are the same and whose trims are 2.15 and
-7.49 um, two benches have run, `signoff sim signoff/bagdec.toml response
---corner tt` and `... notch --corner ss_cold -j 2` (nominal and the row's 8
-draws), extracted:
-
-| bench, corner | figures |
-|---|---|
-| response, tt | peak 208.02 kHz, 10.554 dB; resp_err 0.063 dB; power 0.835 mW; settling 0.0027% |
-| notch, ss_cold | 59.45 dB; draws 55.12 to 63.24 dB (sigma 2.82 dB) |
-
-The response run took 5.4 minutes on one core and the notch run 15.5
-minutes on two. The lag, settling and test-mode benches and the other
-corners have not run on the redrawn array.
+The sign-off run above gives the whole circuit's rows. Its test mode at tt,
+branch_err_pct with the branch reading high (+) or low (-), and ripple_pct:
+X0 -0.029, 0.16; X1 -0.034, 0.57; X2 -0.045, 0.48; X3 -0.034, 0.30; Y0
++0.029, 0.27; Y1 -0.010, 0.65; Y2 +0.027, 1.12; Y3 +0.014, 0.39. The alias
+bench, error against |H| at each tone's input frequency (dB, tt / ss_cold):
+146 kHz -0.055 / -0.066, 380 kHz -0.150 / -0.158, 662 kHz -0.063 / -0.054,
+707 kHz +0.032 / +0.026, 751 kHz +0.053 / +0.049, 796 kHz -0.042 /
+-0.049; the phase within 3.1 deg at tt and 4.1 deg at ss_cold. The kT/C
+part of the noise estimate is 266, 219, 286 and 330 uV at tt, ss_cold,
+ss_hot and ff_hot.
 
 **Notch over 64 draws.** `make notch-mc64` (outside CI: `signoff sim
 signoff/bagdec.toml notch --corner ss_cold --samples 64 -j 8`, seeds 1 to
@@ -647,9 +649,8 @@ the hold's gain error at 0.22% of 0.25%, and the phase driver's gap at
 1.89 ns (limit 1 ns). Off leakage is highest at ff_hot_lv, 73 pA, which
 droops 1 pF by 151 uV over a period (limit 250 uV).
 
-Earlier whole-circuit tables (the first whole `signoff run` and the runs on
-the schematic array up to 0e4ecbe, among them those of e50f42f and
-08ab1ef): git keeps them.
+Earlier whole-circuit tables: the first whole run, e50f42f, 08ab1ef and
+0e4ecbe; git keeps them.
 
 ### Simulation speed
 
@@ -689,12 +690,18 @@ up to 9.1 dB off. A test-mode run started near its level missed the row
 4.977 mV, 48 s a run against 95 s), and so was pytest beside the sign-off
 (about 20 s saved).
 
-CI time: the clean-clone `.ci/run` of 186b05b (empty HOME, 8 cores) took
-25.9 minutes of wall time and 171.9 CPU-minutes (user 170.3, system 1.5):
-the rows 1335 s, the faults 163 s and pytest 116 s beside them. The aim is
-30 minutes on 8 cores and the project's budget 180 CPU-minutes. Earlier CI
-times: 203e35d, c701c13, 86b8c89, 099a62b (failed, Design failures, "Whole
-circuit", note 11), b9d088b, 605af95, 7022e0c; git keeps the tables.
+CI time: the clean-clone `.ci/run` of 25d3d8e (empty HOME, 8 cores) took
+23.2 minutes of wall time and 155.9 CPU-minutes (user 154.5, system 1.4).
+The aim is 30 minutes on 8 cores and the project's budget 180
+CPU-minutes. The alias bench adds two runs of 54 us at about 2.9
+CPU-seconds a simulated microsecond (158 s at tt), and the hold bench at
+reltol 1e-4 takes 16 to 19 s a corner instead of about 8 s. The runs of
+902ac01 (a planted fault's patch that no longer applied, Design failures,
+"Count search", note 7) and 86a3e6a (the charge model before "Model", note
+5; 25.0 minutes, 166.5 CPU-minutes) gave the same rows but model_peak and
+hd3. Earlier CI times: 203e35d, c701c13, 86b8c89, 099a62b (failed,
+"Whole circuit", note 10), b9d088b, 605af95, 7022e0c, 186b05b (25.9
+minutes, 171.9 CPU-minutes); git keeps the tables.
 
 ### OTA and bias
 
@@ -745,23 +752,14 @@ the exact return ratio gives 78.6 deg at 32.3 MHz. On the former OTA (CC
 0.66 pF) margins of 65 to 66 deg gave 1.6% to 2.3% of overshoot on a
 10 mV step at ss_cold and ff_hot, close to the step response of the
 measured T/(1+T), and 52 to 53 deg without CC gave 20% to 21%. Margins in
-the slots between the transfers, which no row holds (`signoff sim
-signoff/bagdec.toml stability --corner C`, schematic array of b6c9d8c):
-
-| corner | OTA1 slots 0, 8, 9 (deg) | OTA2 slots 0, 8, 9 (deg) |
-|---|---|---|
-| tt | 56.0, 52.6, 88.4 | 37.5, 33.4, 44.2 |
-| ss_cold | 56.9, 54.9, 100.0 | 41.1, 39.2, 48.9 |
-| ss_hot | 60.4, 57.6, 92.9 | 44.5, 41.8, 51.0 |
-| ff_hot | 55.5, 51.5, 86.4 | 36.2, 31.3, 42.6 |
-
-In slots 0 and 8 OTA2 has only B on vg2, nearly a follower with about 1 pF
-of load. Nothing enters vg2 then, so its charge is kept and a ring dies
-within the slot (about 10 ns at that damping). CC was grown with the
-current so that these margins stay near the former OTA's (36.7 against
-35.4 deg at ff_hot, and 28.9 deg with CC at 1.0 pF). OTA1 in E reads above
-90 deg because the hold and A hang on V1 through switches, which adds a
-zero.
+the slots between the transfers, which no row holds, were 31 to 60 deg on
+the schematic array of b6c9d8c (OTA2 in slots 0 and 8 the lowest, 31.3 deg
+at ff_hot). In those slots OTA2 has only B on vg2, nearly a follower with
+about 1 pF of load, and nothing enters vg2, so its charge is kept and a
+ring dies within the slot (about 10 ns at that damping). CC was grown with
+the current so that these margins stay near the former OTA's. OTA1 in E
+reads above 90 deg because the hold and A hang on V1 through switches,
+which adds a zero.
 
 ### Switches and phase drivers
 
@@ -776,30 +774,20 @@ L 0.15 um, pfet_01v8_lvt L 0.35 um), schematic:
 | ss_hot | 13.8 / 14.7 | 4.81 / 6.36 |
 | ff_hot | 2.4 / 2.9 | 1.59 / 2.71 |
 
-The n and p conductances of the lvt pair cross near agnd + 0.05 V at
-ss_cold. Over wp/wn = 1, 1.5, 2, 2.5, 3 and 4 the worst R_on * wn at ss_cold
-was 22.3, 16.2, 13.0, 11.0, 9.6 and 7.9 kOhm um, for about the same gate
-area a unit of capacitance, and the junction width is lowest at 2 to 3, so
-wp = 2 wn where a switch carries the signal. The cell with two fingers at
-ss_cold: 12.6 kOhm um at wn 7.2 um and 12.2 kOhm um at wn 32.8 um (wp =
-2 wn). Its off capacitance per um of wn (wp = 2 wn, 1 MHz at agnd) is 0.99
-and 1.47 fF/um on its two nodes at tt (1.05 and 1.57 at ss_cold, 1.09 and
-1.63 at ss_hot, 0.92 and 1.36 at ff_hot), the smaller on the shared middle
-drain, where a floating plate goes. benches/switch_cap.sp fits an off
-switch's node a at tt as 0.029 fF + 0.472 fF/um of wn + 0.256 fF/um of wp,
-which the count search takes for the PCTSC's f switches.
+Over wp/wn = 1 to 4 the worst R_on * wn at ss_cold fell from 22.3 to
+7.9 kOhm um for about the same gate area a unit of capacitance, and the
+junction width is lowest at 2 to 3, so wp = 2 wn where a switch carries
+the signal. Off capacitance per um of wn (wp = 2 wn, 1 MHz at agnd) is
+0.99 and 1.47 fF/um on the two nodes at tt, the smaller on the shared
+middle drain, where a floating plate goes; benches/switch_cap.sp fits node
+a as 0.029 fF + 0.472 fF/um of wn + 0.256 fF/um of wp, which the count
+search takes for the PCTSC's f switches.
 
 Off leakage of a 16-unit switch (wn 12.8, wp 25.6 um), the held node at
 one end of the range and the other side at the other: 0.60 pA at tt and
 ss_cold, 41 pA at ss_hot and ff_hot, 73 pA at ff, 1.62 V, 125 C. It is
 junction leakage. Two such switches droop 1 pF by at most 152 uV over an
 output period, against 250 uV (0.05% of the 0.5 V full scale).
-
-Charge injection and clock feedthrough scale with the switch, and the
-switch with its capacitor, so the input branches inject alike a unit of
-capacitance, which acts like a DC input that H(z)'s zero at DC removes. The
-loop's A and C switches are not covered by that, and the offset bench is
-where they show (offset_mc in the sign-off table).
 
 **phdrv.** xschem/phdrv.sch is three inverters, in -> s -> en -> en_b,
 seven devices. The first is skewed, a 2 um pull-up and a weak 0.42/4 um
@@ -828,12 +816,9 @@ cover. Idle supply
 current of a heavy driver is 1.5 nA at tt and up to 2.2 uA at ff_hot, so
 the 49 drivers draw at most about 0.11 mA when idle.
 
-benches/phdrv_speed.sp runs the 49 drivers, each loaded by its tg of the
-top level as it then was, with the phases from d_cosim, `tran 2n 10u 0 20n`
-at tt: the 7-MOS driver takes 2.33 to 2.69 s a simulated microsecond (8
-runs, 2598 matrix rows) against 8.73 and 9.94 s for the 18-MOS one (5587
-rows), 0.27 of its cost. A two-inverter buffer took about 1.6 s/us and
-resistive stand-ins 0.16 s/us.
+benches/phdrv_speed.sp runs the 49 drivers with the phases from d_cosim
+(`tran 2n 10u 0 20n`, tt): the 7-MOS driver takes 2.33 to 2.69 s a
+simulated microsecond against 8.73 and 9.94 s for the former 18-MOS one.
 
 ### Capacitor array and its layout
 
@@ -882,17 +867,12 @@ between, so a guard or the plane leaves nothing in the extraction where
 1.2 pF had been.
 
 **Size.** 557.00 x 249.91 um (139,200 um2, the sign-off's
-cap_array.area_um2). The counts before the band search (X0 19, Y0 42, the
-same 356 units) gave 458.7 x 247.6 um on the same drawing. All of the 98.3 um
-of width went into the channels (399.7 um against 301.4 um). The new counts
-have 17 odd capacitors, the core's 5 dummies included, against 13, so 8
-pairs of mirrored triangles instead of 6. The triangles split the poured
-runs (150 runs over the columns against 131, up to 14 in one column), which
-raises the channels' needs from 257.2 to 298.4 um, and balancing them in x
-widens the channels by 72.4 um against 19.6 um. The mirror channels add
-29.0 um (24.6 um). The height grew by 1.0 um at the south for the larger
-trim of X0 and by 1.3 um at the north for one more bottom-plate bus. Magic's
-DRC and the kit's KLayout deck are clean, and LVS matches.
+cap_array.area_um2), against 458.7 x 247.6 um for the counts before the
+band search on the same drawing. The width went into the channels: the
+new counts have 17 odd capacitors against 13, so 8 pairs of mirrored
+triangles instead of 6, which split the runs (150 against 131) and take
+72.4 um of balancing against 19.6 um. Magic's DRC and the kit's KLayout
+deck are clean, and LVS matches.
 
 Top-plate ports are on metal 4 at the south edge, bottom-plate ports on
 metal 3 at the north edge and vss on metal 3 at the west end of the south
@@ -907,18 +887,12 @@ the routes netlist/bagdec.spice carries.
 the planted fault caught by LVS, 14 s), bench matrix (benches/cap_array.sp),
 on the array drawn for the committed counts (trims 8.53 and 4.21 um). Magic
 extracts once with the kit's typical layer capacitances, so the corners
-move the MIM alone (K 15% up at ss_cold, 14% down at ff_hot):
-
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| ratio_err (%) | at most 0.2 | 0.038 | 0.033 | 0.044 |
-| signal_coupling (fF) | at most 0.25 | 0.162 | 0.162 | 0.162 |
-| pctsc_ct, larger wiring Ct/K of X0, Y0 (%) | at most 3.0 | 1.88 | 1.64 | 2.18 |
-
+move the MIM alone (K 15% up at ss_cold, 14% down at ff_hot). Its rows
+are in the sign-off run at the top.
 The worst coupling is onto Y0's bottom plate, 0.119 fF from X3a's bottom
 plate across a row gap and 0.042 fF from X0's. Before the guards it was
-239 fF (on B). Each capacitor's value at tt is its units times 63.72 fF (the MIM and
-2.1 fF a unit of metal 4 over the bottom plate) to within 0.04%; the
+239 fF (on B). Each capacitor's value at tt is its units times 63.72 fF
+(the MIM and 2.1 fF a unit of metal 4 over the bottom plate) to within 0.04%; the
 matrix bench prints each capacitor's plate-to-plate value, top-plate load
 and signal coupling.
 
@@ -939,22 +913,7 @@ search takes them (model/counts.json):
 | Y0 (40 units) | 46.72 | 38.02 (4.21 um) | 1.54 | 11.10 | 97.37 | 1.83% |
 
 Of X0's wiring 17.50 fF go to vss and 7.68 fF to the substrate, and
-nothing to another capacitor. A scratch copy of the drawing with each
-PCTSC's top plate cut into labelled pieces (0.1 um cuts), extracted the same
-way, shows where it goes (fF; the pieces add to within 0.15 fF of the whole):
-
-| part | X0 | Y0 |
-|---|---|---|
-| units in whole columns (19 for X0, 18 and 18 for Y0) | 9.28 | 17.86 |
-| units at the column ends (2 for X0, 4 for Y0) | 1.21 | 2.19 |
-| joins across a top-plate and a bottom-plate channel | 1.18, 1.74 | 1.30, 1.85 |
-| tracks in their channels | 1.61 | 4.13 |
-| tracks across the south header | 0.45 | 1.34 |
-| bus on metal 2 under the plane | | 8.71 |
-| line over the plane, across the other buses | 6.99 | 6.82 |
-| line through the trim's ring | 2.36 | 1.60 |
-| port below the ring | 0.27 | 0.76 |
-
+nothing to another capacitor (Design failures, note 22, gives its parts).
 X0's line crosses every other bus over the plane, which with its 19 units
 sets the floor of its wiring. X0's trim is 29 fF under the largest that
 the search draws (180 fF, 9.3 um), and pctsc_ct would reach 3.0% at ff_hot
@@ -1021,19 +980,11 @@ not benched apart; it has the same switches, and the test mode's X
 branches go through it.
 
 Whole circuit, test mode at tt (`signoff sim signoff/bagdec.toml testmode
---corner tt -j 2`, extracted array, the counts of 49ac8c4),
-branch_err_pct and ripple_pct; a branch reads high unless marked (-):
-
-| branch | before | track in 12-15 and 0 | after (track in slot 0) |
-|---|---|---|---|
-| 0 X0 | 0.159, 0.10 | 0.049, 0.16 | 0.005 (-), 0.15 |
-| 1 X1 | 0.175, 0.31 | 0.063, 0.49 | 0.004, 0.54 |
-| 2 X2 | 0.137, 0.29 | 0.030, 0.47 | 0.020 (-), 0.54 |
-| 3 X3 | 0.155, 0.19 | 0.046, 0.25 | 0.007 (-), 0.28 |
-| 4 Y0 | 0.152, 0.15 | 0.058, 0.36 | 0.013, 0.25 |
-| 5 Y1 | 0.152, 0.28 | 0.066, 1.97 | 0.016, 0.69 |
-| 6 Y2 | 0.182, 0.45 | 0.068, 2.85 | 0.030, 1.09 |
-| 7 Y3 | 0.138, 0.17 | 0.056, 0.96 | 0.008, 0.32 |
+--corner tt -j 2`, extracted array, the counts of 49ac8c4): branch_err_pct
+0.137% to 0.182% (every branch high) before; 0.030% to 0.068% with the
+output tracking in slots 12-15 and 0 (ripple up to 2.85%, Y2); 0.004% to
+0.030% with test mode tracking in slot 0 alone (ripple up to 1.09%). On
+the committed counts the sign-off run reads 0.010% to 0.045%.
 
 On the same counts the response moved with the change (`signoff sim
 signoff/bagdec.toml response --corner C`): at tt 208.31 to 208.04 kHz,
@@ -1055,7 +1006,7 @@ prints settle_pct, the worst of V1 and V2 at the end of E and of O, with no
 simulated time added. OTA1 settles in E with a tail of about 40 ns at
 ss_hot, a tenth of its window, at the 1.5-times current (schematic array,
 with ibias at 15 uA as a first test of that current). The sign-off figures
-are 0.0026% to 0.0142%. OTA2 did not need the current. Scaling OTA1 alone
+are 0.0031% to 0.0255% (ss_hot). OTA2 did not need the current. Scaling OTA1 alone
 would save about 0.13 mW at tt but needs a parameter on the cell.
 
 ### Input branches and lags
@@ -1077,7 +1028,7 @@ through agnd - 0.2, 0 and +0.2 V at each instant. It takes 7.4 us of
 simulation, about 45 CPU-seconds alone. About 5 ns of each lag is the
 common term through the source. The project row lag_spread holds the
 largest difference between branches to 0.5 ns at ss_cold alone, for the
-bench's cost. The sign-off run gave 0.44 ns.
+bench's cost. The sign-off run gave 0.259 ns.
 
 ### Phase generator and measurement code
 
@@ -1092,26 +1043,15 @@ a dac_bridge to 0 and `{vdd}` with 1 ns edges on each output. The levels
 follow the deck's parameter vdd, not the vdd net, so a supply that ramps or
 droops is not seen.
 
-benches/cosim_smoke.sp (`scripts/run_deck.sh benches/cosim_smoke.sp DIR`,
-7.68 MHz clock) gave each phase's first pulse as the phase table has it
-(x0_gf slot 9 for one slot, x2a_d 17 for 7, x3a_tl 9 for 8, osel 0 in
-normal mode and 1 in test mode with bsel = 2, x1_d open then), and 2.5 ns
-from a clock edge to a phase (adc_bridge 1 ns, d_cosim 1 ns, half the
-1 ns edge). It ran before the output tracked from slot 9 and read mux in
-slots 12-15 then. The logic costs about 0.01 s a simulated microsecond at
-a 5 ns step and follows the step (0.15 s/us at 0.2 ns), so in a
-whole-circuit bench the transistors set the pace. A one-off comparison
-with Icarus (every output in the middle of each of 64 slots after two
-cycles, normal mode and test modes 0-7, against `tb/phase_dump.sv`'s
-table) found 0 mismatches in 9 x 64 slots.
+benches/cosim_smoke.sp (`scripts/run_deck.sh benches/cosim_smoke.sp DIR`)
+gave each phase's first pulse as the table had it then, and 2.5 ns from a
+clock edge to a phase. The logic costs about 0.01 s a simulated
+microsecond, so the transistors set a whole-circuit bench's pace. A one-off
+comparison with Icarus found 0 mismatches in 9 x 64 slots.
 
-**Phase generator.** `signoff sim signoff/bagdec.toml logic logic_reset
-flow --corner tt` (bf2f88a) met every logic row with the figures of the
-sign-off table (hold slack at the fast corner 0.243 ns without the
-derate). The layout holds 866 cells (104 flip-flops), 7141 um2 of cells on
-a die of 19667 um2, and the flow estimates 88.9 uW at tt. The flow takes
-about 3 minutes on two cores. The planted fault pctsc_flip_late (x0_gf a
-slot late, y0_gf with it) gives failures = 24.
+**Phase generator.** In the sign-off run the flow placed 6,998 um2 of
+cells (104 flip-flops) on a 19,569 um2 die, 83.9 uW at tt, in about 3
+minutes. The planted fault pctsc_flip_late gives failures = 24.
 
 **Measurement code.** The tests' known answers: the ideal H gives
 208.600 kHz and 10.4929 dB, poles moved +-2% are found within 0.1% of the
@@ -1124,23 +1064,25 @@ order the deck applies them.
 
 ### Noise estimate
 
-`signoff sim signoff/bagdec.toml noise` at every corner (7f4d367, extracted,
-the array before its redraw), in-band rms, 100 to 400 kHz:
+Bench noise in the sign-off run above (25d3d8e, the whole switched network
+frozen, the array as extracted), in-band rms, 100 to 400 kHz:
 
 | uV rms | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| inband_uvrms | 414.7 | 372.4 | 469.8 | 506.0 |
-| ota_read_uvrms (vout in E, folded) | 122.9 | 91.6 | 130.6 | 155.7 |
-| ota_sampled_uvrms (virtual-ground noise frozen by the capacitors) | 290.6 | 285.4 | 346.6 | 346.6 |
-| ktc_uvrms (two kT/C a capacitor) | 269.2 | 221.1 | 288.9 | 334.1 |
+| inband_uvrms | 402.5 | 358.2 | 455.4 | 490.3 |
+| ota_read_uvrms (vout in E, folded) | 123.7 | 93.1 | 131.8 | 156.4 |
+| ota_sampled_uvrms (virtual-ground noise frozen by the capacitors) | 275.3 | 267.9 | 329.1 | 326.8 |
+| ktc_uvrms (two kT/C a capacitor) | 266.3 | 218.8 | 285.9 | 330.4 |
 
-At tt the largest kT/C shares are C 112.9, Y0 104.4, A 103.6 and X0
-93.5 uV. There are two causes. The OTAs' input noise, about 8 nV/rtHz, is
+At tt the largest kT/C shares are C 111.6, Y0 105.7, A 104.7 and X0
+89.7 uV. There are two causes. The OTAs' input noise, about 8 nV/rtHz, is
 flat up to about 25 MHz, far past what settling needs (about 3 MHz), so
 each virtual ground carries 48 to 74 uV rms, which the capacitors that
-leave it freeze into the loop. And kT/C alone is 269 uV at tt, over the
-250 uV that the project's noise budget gives it, and 334 uV at ff_hot,
-where the MIM unit is 53 fF and the temperature 125 C.
+leave it freeze into the loop. And kT/C alone is 266 uV at tt, over the
+250 uV that the project's noise budget gives it, and 330 uV at ff_hot,
+where the MIM unit is 55 fF and the temperature 125 C. The attempts below
+were made on 7f4d367 and 2f7d861, where the estimate read 414.7, 372.4,
+469.8 and 506.0 uV.
 
 The attempts at the stretch row were one circuit trial and two
 calculations:
@@ -1165,25 +1107,24 @@ calculations:
    against the binding 1 mW. At 1 mW the OTA current can grow by about 1.2
    times, which allows k of about 1.2 and about 460 uV at ff_hot.
 
-So kT/C and the sampled amplifier noise fall together only with the
-capacitance that the power can settle, and the stretch row is out of reach
-at this power.
+So the stretch row is out of reach at this power.
 
 ### Behavioural model
 
-`signoff sim signoff/bagdec.toml model --corner C` (cdad0c5, extracted,
-the array before its redraw):
+Bench model in the sign-off run of 25d3d8e (whole circuit for the tone,
+the array as extracted, each MIM at its corner's ca and dw):
 
-| corner | peak_gain_err_db | model peak (kHz, dB) | transistors at that tone (dB) | hd3_dbc | OTA gain (dB) | OTA vos (uV) | wall time |
-|---|---|---|---|---|---|---|---|
-| tt | 0.039 | 208.34, 10.512 | 10.550 | -109.5 | 79.67 | -28.8 | 2 min 37 s |
-| ss_cold | 0.086 | 208.34, 10.473 | 10.559 | -106.8 | 78.72 | -15.6 | 2 min 42 s |
-| ss_hot | 0.089 | 208.33, 10.471 | 10.560 | -100.8 | 77.73 | -29.9 | 2 min 24 s |
-| ff_hot | 0.011 | 208.32, 10.547 | 10.536 | -109.5 | 79.21 | -47.5 | 2 min 19 s |
+| corner | peak_gain_err_db | model peak (kHz, dB) | transistors at that tone (dB) | hd3_dbc | OTA gain (dB) | MIM ca (fF/um2), dw (um) |
+|---|---|---|---|---|---|---|
+| tt | 0.002 | 208.48, 10.464 | 10.462 | -108.8 | 79.67 | 2.00, 0.150 |
+| ss_cold | 0.011 | 208.47, 10.472 | 10.461 | -106.3 | 78.72 | 2.23, 0.245 |
+| ss_hot | 0.002 | 208.46, 10.470 | 10.468 | -100.2 | 77.73 | 2.23, 0.245 |
+| ff_hot | 0.008 | 208.47, 10.452 | 10.443 | -108.7 | 79.21 | 1.78, 0.055 |
 
-The tone's phase against the model is -1.0 to -1.3 deg. The transistors
-sit 0.01 to 0.09 dB above the model at the slow corners, which the model's
-ideal switches and settling leave out.
+The tone's phase against the model is -0.5 to -0.9 deg. At 427.0 kHz the
+model's curve lies 97 dB below its peak at tt, where the transistors' lags
+and switch charge leave 69.8 dB. Before the fix of "Model", note 5, the
+errors were 0.019 to 0.031 dB (86a3e6a). A run takes about 2.5 minutes.
 
 The planted fault cascode_bias_wide draws the bias block's MPT at W = 30
 in place of 3. The folding sources leave saturation, and the OTA's gain
@@ -1217,13 +1158,11 @@ calculation (`python3 -m model.design`), on the extraction of the array of
 | X1 = 10, Y2 = 7; 10, 8; 11, 8; 9, 8; 11, 9 | | no set passes | | |
 | X1 = 12, Y2 = 9: six sets pass | 478 at the fewest | 0.151 / 0.162 / 0.137 | 0.8 | null; 71.9 / 68.7 |
 
-The six sets at X1 = 9, Y2 = 7 share every count but X0 (20 or 21) and Y0
-(40 to 42), and their band error comes from the loop counts they share. We
-kept X1 = 9, Y2 = 7, because X1 = 12, Y2 = 9 loads the OTAs with a third
-more capacitance while settling at ss_hot left room for about a sixth more
-time constant. The phase error is largest at the band's low edge (6.7 deg
-at 26 kHz, where |H| is 20 dB down near its zero at DC), 1.5 deg from
-100 kHz up.
+The six sets at X1 = 9, Y2 = 7 differ only in X0 (20 or 21) and Y0 (40
+to 42). X1 = 12, Y2 = 9 was not taken, because it loads the OTAs with a
+third more capacitance and settling at ss_hot had room for about a sixth.
+The phase error is largest at the band's low edge (6.7 deg at 26 kHz,
+near H's zero at DC), 1.5 deg from 100 kHz up.
 
 The committed counts: X0 21, X1 9, X2 11, X3 21, D 23, C 29, E 15, Y0 40,
 Y1 11, Y2 7, Y3 19, A 38, B 41 and a balance dummy of 13, 356 units; trims
@@ -1254,10 +1193,7 @@ whole circuit with the array as drawn and extracted):
 | 49ac8c4, before the band search | 92.75 dB | 66.0 dB | 67.1 dB |
 | committed | 101.24 dB | 101.24 dB | 69.8 dB |
 
-With the unit as extracted the calculation no longer claims a notch that
-its own trims can't give. The calculation nulls the notch by construction,
-up to the trims' 0.01 um grid, so its nominal figure is that residue; the
-transistors' 67 to 70 dB is set by what it leaves out (the OTAs' finite
-gain and settling, the sampling lags, the switches' charge). The model
-bench, which has the OTAs' gain, and the notch rows at every corner judge
-the design.
+The calculation nulls the notch by construction, up to the trims' 0.01 um
+grid, so its nominal figure is that residue; the transistors' 67 to 70 dB
+is set by what it leaves out (the OTAs' finite gain and settling, the
+sampling lags, the switches' charge), which the notch rows judge.
