@@ -4,7 +4,7 @@ bagdec design review table
 The project's record of the reviews held on its design: the review of the
 architecture before any circuit existed (R0 to R11), the second review's
 cases (S1), the review of the first whole circuit (D1 to D6), the review of
-the signed-off design (V1 to V13) and the review of the architecture's
+the signed-off design (V1 to V14) and the review of the architecture's
 section on power-down, the output strobe, the second band and the drawn
 blocks (M1 to M5). Each row gives
 the failing case, how severe it was, the fix or the reason for none, and
@@ -111,7 +111,7 @@ time or a document is.
    * - D5
      - The stability bench loaded OTA1 with a 1 pF hold and no switches.
      - medium
-     - The whole switched network frozen in each slot, both OTAs running, widths generated from the netlist and the counts.
+     - The whole switched network frozen in its charge-transfer slots 4 and 12, both OTAs running, widths generated from the netlist and the counts.
      - Rows stability_ota1 and stability_ota2 at every corner in CI.
    * - D6
      - V1 and V2 still moved by a median 0.09% of their step in the last 40 ns at ss_cold and ss_hot.
@@ -183,6 +183,11 @@ time or a document is.
      - high
      - The search holds T1 to H(z) over the whole input band (within 0.2 dB at typical and 0.3 dB at the MIM corners wherever |H| is within 20 dB of its peak); the alias bench of the project's own on transistors.
      - tests/test_design.py checks the committed counts over the band at typical and both MIM corners (0.176, 0.161, 0.194 dB); the project row alias_err_db (at most 0.5 dB) at tt and ss_cold in CI: 0.150 dB at tt and 0.158 dB at ss_cold on the committed counts, 2.80 dB at tt on the counts of 49ac8c4; tests/test_meas_response.py (known answer, a factor of 2, a tone one sample late, a garbled record).
+   * - V14
+     - The datasheet omitted the next stage's lvt gate and its sample held through O, on which test mode and the ss_cold notch rest, and credited margins to every slot.
+     - low
+     - Both named; margins from slots 4 and 12.
+     - The datasheet.
    * - M1
      - A power-down current read from i(vdd) includes the ibias source's 10 uA, and the phase generator keeps clocking in power-down if the clock runs.
      - medium

@@ -51,12 +51,13 @@ fault caught; build/signoff/bagdec/spec/table.md and values.csv). Circuit
 rows run the whole circuit on transistors: every analog block as its
 schematic's transistors, the capacitor array **as drawn and extracted**,
 the phase generator's RTL in d_cosim. The others say what they run: the
-stability rows the switched network frozen in each slot, lag_spread the
-input side alone (switches, drivers and the extracted array) with phases
-of the table's shape, hold_gain the output hold with lumped kit capacitors,
-ota_gain one OTA. Model rows are marked. A value is the worst at its
-corner, over the draws or branches in brackets. `python3
-scripts/results_table.py` prints this table from a run's values.csv.
+stability rows the switched network frozen in its charge-transfer slots 4
+and 12, lag_spread the input side alone (switches, drivers and the
+extracted array) with phases of the table's shape, hold_gain the output
+hold with lumped kit capacitors, ota_gain one OTA. Model rows are marked. A
+value is the worst at its corner, over the draws or branches in brackets.
+`python3 scripts/results_table.py` prints this table from a run's
+values.csv.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|

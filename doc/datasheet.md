@@ -45,7 +45,7 @@ valid once the loop has settled, about 21 us (1e-4 of a step).
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 125 C |
 | input | at most 0.15 Vpp at the peak frequency (0.5 Vpp at vout, the peak gain being 3.35) |
-| load on vout | the next stage: 1 pF sampled through a transmission gate in E, plus 0.2 pF of wire |
+| load on vout | the next stage: 1 pF sampled in E through a transmission gate of lvt devices (1 um NMOS, 2 um PMOS) and held through O, plus 0.2 pF of wire |
 | clock | 7.68 MHz, 1 ns edges |
 
 ## Results
@@ -69,7 +69,7 @@ brackets.
 | untrimmed output offset, worst of 16 draws (mV) | whole circuit | at most 15 | 6.63 | | | |
 | test-mode branch gain error, worst of 8 branches (%) | whole circuit | at most 0.5 | 0.045 | | | |
 | supply power, analog (mW) | whole circuit | at most 1.0 | 0.835 | | | |
-| phase margin OTA1, OTA2 (deg) | the switched network frozen in each slot, both OTAs running | at least 60 | 78.9, 80.2 | 87.0, 91.1 | 84.9, 84.9 | 76.6, 78.9 |
+| phase margin OTA1, OTA2 (deg) | the switched network frozen in its charge-transfer slots 4 and 12, both OTAs running | at least 60 | 78.9, 80.2 | 87.0, 91.1 | 84.9, 84.9 | 76.6, 78.9 |
 | model's peak gain against the transistors' (dB) | model and whole circuit | at most 0.3 | 0.002 | 0.011 | 0.002 | 0.008 |
 | HD3 at 0.5 Vpp output (dBc) | model | at most -60 (stretch) | -108.8 | -106.3 | -100.2 | -108.7 |
 | in-band noise, 100-400 kHz (uVrms) | estimate: .noise of the frozen network plus kT/C | at most 300 (stretch) | 402.5 | 358.2 | 455.4 | 490.3 |
@@ -77,6 +77,10 @@ brackets.
 | settling, share of a step still moving in a phase's last 40 ns (%) | whole circuit | at most 0.06 | 0.0031 | 0.0059 | 0.0255 | 0.0033 |
 | output hold, error slope over agnd +-0.1 V (%) | the output hold with OTA1, lumped kit capacitors | -0.25 to 0.25 | -0.001 | -0.058 | -0.000 | 0.037 |
 | spread of the branches' sampling lags (ns) | the input side alone (switches, drivers, extracted array), phases of the table's shape | at most 0.5 | | 0.259 | | |
+
+In the idle slots 0 and 8, where no charge moves, OTA2's margin is below
+60 deg (the stability bench prints the worst of slots 0, 8 and 9 as
+pm2_idle_deg).
 
 The in-band noise misses its stretch limit at every corner. It is an
 estimate, because ngspice has no periodic noise analysis: the OTAs' noise
@@ -119,7 +123,10 @@ A sign in the error column says whether the branch reads high or low. The
 output hold opens a slot after the next stage's switch, so that stage's
 charge no longer lands on the held level, and every error lies within
 0.05%. The output must be read as a DC level; in test mode it tracks only
-in slot 0 of each output period.
+in slot 0 of each output period, so the test-mode gains hold only while
+the next stage keeps its sample through O, or with no next stage. A next
+stage that empties its capacitor in O takes its charge from the undriven
+hold, and the reading comes out low.
 
 ## Area and power
 

@@ -308,11 +308,11 @@ vin from the source through 1 kOhm, the clock as a pulse with 1 ns edges
 through 50 Ohm into the phase generator (d_cosim), releases reset at
 200 ns, takes agnd from vdd/2 through 50 Ohm and ibias 10 uA, and loads
 vout with the next stage (1 pF kit MIM through a kit transmission gate in
-E, plus 0.2 pF of wire). The transient's largest step is 20 ns (`tran 2n T
-0 20n`); the clock edges set the small ones. Every run has `set
-num_threads=1` and `set xtrtol=2` (signoff/bagdec.toml). Measurement code
-is in `meas/`, with tests in `tests/`; each bench's post script reads what
-its deck wrote with `wrdata` in the run folder.
+E, held through O, plus 0.2 pF of wire). The transient's largest step is
+20 ns (`tran 2n T 0 20n`); the clock edges set the small ones. Every run
+has `set num_threads=1` and `set xtrtol=2` (signoff/bagdec.toml).
+Measurement code is in `meas/`, with tests in `tests/`; each bench's post
+script reads what its deck wrote with `wrdata` in the run folder.
 
 | bench | what | figures |
 |---|---|---|
@@ -320,7 +320,7 @@ its deck wrote with `wrdata` in the run folder.
 | notch | 209 kHz for four cycles, then 427.0 kHz alone, 50 us | notch_rej_db |
 | offset | input at agnd, 15 us, averaged over the four output periods after 10 us | vos_mv |
 | testmode | one branch (tm = 1, bsel), a 0.2 V step at 25 us, 50 us; a command that reads the capacitances of $SIGNOFF_NETLIST and measures the PCTSC's Ct on it | branch_err_pct, ripple_pct |
-| stability | .ac loop gain (Middlebrook) of each OTA with the whole switched network frozen in each slot | pm1_deg, pm2_deg |
+| stability | .ac loop gain (Middlebrook) of each OTA with the whole switched network frozen in the charge-transfer slots 4 and 12, and in slots 0, 8 and 9 | pm1_deg, pm2_deg (slots 4 and 12), pm1_idle_deg, pm2_idle_deg (slots 0, 8 and 9) |
 | lag | the input side of the top level, each branch into its own 0 V source, rising and falling ramps at three levels | lag_spread_ns |
 | hold | the output hold driven by OTA1 in its E configuration with the next stage, five levels | hold_gain_err_pct |
 | ota | one OTA with its bias block, open-loop DC sweep of the output over agnd +-0.4 V by a servo on the inverting input | gain_db, vos_uv |
@@ -345,7 +345,8 @@ The virtual grounds see only capacitors, so each OTA gets a DC-only
 feedback path (an inductor from out to vg), and an output more than 50 mV
 from agnd at the operating point prints an error instead of a margin. Loop
 gain is Middlebrook's double injection at the inverting input, T = (Tv Ti -
-1) / (Tv + Ti + 2). pm1_deg and pm2_deg are the worse of s4 and s12.
+1) / (Tv + Ti + 2). pm1_deg and pm2_deg are the worse of s4 and s12;
+pm1_idle_deg and pm2_idle_deg, the worst of s0, s8 and s9, hold no row.
 
 The hold bench runs seven copies of the output path, each with its own
 OTA1 in its E configuration held at one level by a DC path: five levels

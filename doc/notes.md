@@ -7,10 +7,10 @@ signoff/bagdec.toml`, 8 cores, empty HOME) ended SIGNOFF PASS with every
 planted fault caught, on the whole circuit: every analog block as
 transistors, the capacitor array as drawn and extracted, and the phase
 generator's RTL in d_cosim. The stability rows run the switched network
-frozen in each slot, lag_spread the input side alone with phases of the
-table's shape, hold_gain the hold with lumped kit capacitors and ota_gain
-one OTA. `signoff run signoff/cap_array.toml` ended SIGNOFF PASS in the
-same run. It took 23.2 minutes of wall time and 155.9
+frozen in its charge-transfer slots 4 and 12, lag_spread the input side
+alone with phases of the table's shape, hold_gain the hold with lumped kit
+capacitors and ota_gain one OTA. `signoff run signoff/cap_array.toml` ended
+SIGNOFF PASS in the same run. It took 23.2 minutes of wall time and 155.9
 CPU-minutes (Figures, "Simulation speed").
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
