@@ -78,9 +78,9 @@ brackets.
 | output hold, error slope over agnd +-0.1 V (%) | the output hold with OTA1, lumped kit capacitors | -0.25 to 0.25 | -0.001 | -0.058 | -0.000 | 0.037 |
 | spread of the branches' sampling lags (ns) | the input side alone (switches, drivers, extracted array), phases of the table's shape | at most 0.5 | | 0.259 | | |
 
-In the idle slots 0 and 8, where no charge moves, OTA2's margin is below
-60 deg (the stability bench prints the worst of slots 0, 8 and 9 as
-pm2_idle_deg).
+In the idle slots 0 and 8, where no charge moves, OTA2's margin is at its
+lowest, and in slot 8 below 60 deg at every corner (the stability bench
+prints the worst of slots 0, 8 and 9 as pm2_idle_deg).
 
 The in-band noise misses its stretch limit at every corner. It is an
 estimate, because ngspice has no periodic noise analysis: the OTAs' noise
