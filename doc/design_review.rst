@@ -184,10 +184,10 @@ time or a document is.
      - The search holds T1 to H(z) over the whole input band (within 0.2 dB at typical and 0.3 dB at the MIM corners wherever |H| is within 20 dB of its peak); the alias bench of the project's own on transistors.
      - tests/test_design.py checks the committed counts over the band at typical and both MIM corners (0.176, 0.161, 0.194 dB); the project row alias_err_db (at most 0.5 dB) at tt and ss_cold in CI: 0.150 dB at tt and 0.158 dB at ss_cold on the committed counts, 2.80 dB at tt on the counts of 49ac8c4; tests/test_meas_response.py (known answer, a factor of 2, a tone one sample late, a garbled record).
    * - V14
-     - The datasheet omitted the next stage's lvt gate and its sample held through O, on which test mode and the ss_cold notch rest, and credited margins to every slot.
+     - The datasheet omitted the next stage's lvt gate and hold through O, which test mode and the notch need, and credited margins to all slots.
      - low
-     - Both named; margins from slots 4 and 12.
-     - The datasheet.
+     - Named; slots 4 and 12.
+     - 8210cf5's stability logs; no bench empties the next stage.
    * - M1
      - A power-down current read from i(vdd) includes the ibias source's 10 uA, and the phase generator keeps clocking in power-down if the clock runs.
      - medium

@@ -51,13 +51,13 @@ fault caught; build/signoff/bagdec/spec/table.md and values.csv). Circuit
 rows run the whole circuit on transistors: every analog block as its
 schematic's transistors, the capacitor array **as drawn and extracted**,
 the phase generator's RTL in d_cosim. The others say what they run: the
-stability rows the switched network frozen in its charge-transfer slots 4
-and 12, lag_spread the input side alone (switches, drivers and the
-extracted array) with phases of the table's shape, hold_gain the output
-hold with lumped kit capacitors, ota_gain one OTA. Model rows are marked. A
-value is the worst at its corner, over the draws or branches in brackets.
-`python3 scripts/results_table.py` prints this table from a run's
-values.csv.
+stability rows the switched network with the extracted array frozen in its
+charge-transfer slots 4 and 12, lag_spread the input side alone (switches,
+drivers and the extracted array) with phases of the table's shape,
+hold_gain the output hold with lumped kit capacitors, ota_gain one OTA.
+Model rows are marked. A value is the worst at its corner, over the draws
+or branches in brackets. `python3 scripts/results_table.py` prints this
+table from a run's values.csv.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -163,5 +163,7 @@ sign-off of both configurations ends SIGNOFF PASS. The clean-clone CI run
 of 25d3d8e took 23.2 minutes of wall time on 8 cores and 155.9
 CPU-minutes, within the 30-minute aim and the budget of 180 CPU-minutes.
 signoff/pending holds the stretch row noise, missed and out of reach at
-this power, and the crossings and the 64-draw notch, last run on the
-design before this one and not rerun.
+this power, the crossings and the 64-draw notch, last run on the design
+before this one and not rerun, and the stability bench's slot-0 copy,
+whose output track switch is open where the phase table closes it (no row
+rests on it).

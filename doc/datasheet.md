@@ -69,7 +69,7 @@ brackets.
 | untrimmed output offset, worst of 16 draws (mV) | whole circuit | at most 15 | 6.63 | | | |
 | test-mode branch gain error, worst of 8 branches (%) | whole circuit | at most 0.5 | 0.045 | | | |
 | supply power, analog (mW) | whole circuit | at most 1.0 | 0.835 | | | |
-| phase margin OTA1, OTA2 (deg) | the switched network frozen in its charge-transfer slots 4 and 12, both OTAs running | at least 60 | 78.9, 80.2 | 87.0, 91.1 | 84.9, 84.9 | 76.6, 78.9 |
+| phase margin OTA1, OTA2 (deg) | the switched network (schematic transistors, extracted array) frozen in its charge-transfer slots 4 and 12, both OTAs running | at least 60 | 78.9, 80.2 | 87.0, 91.1 | 84.9, 84.9 | 76.6, 78.9 |
 | model's peak gain against the transistors' (dB) | model and whole circuit | at most 0.3 | 0.002 | 0.011 | 0.002 | 0.008 |
 | HD3 at 0.5 Vpp output (dBc) | model | at most -60 (stretch) | -108.8 | -106.3 | -100.2 | -108.7 |
 | in-band noise, 100-400 kHz (uVrms) | estimate: .noise of the frozen network plus kT/C | at most 300 (stretch) | 402.5 | 358.2 | 455.4 | 490.3 |
@@ -78,9 +78,11 @@ brackets.
 | output hold, error slope over agnd +-0.1 V (%) | the output hold with OTA1, lumped kit capacitors | -0.25 to 0.25 | -0.001 | -0.058 | -0.000 | 0.037 |
 | spread of the branches' sampling lags (ns) | the input side alone (switches, drivers, extracted array), phases of the table's shape | at most 0.5 | | 0.259 | | |
 
-In the idle slots 0 and 8, where no charge moves, OTA2's margin is at its
-lowest, and in slot 8 below 60 deg at every corner (the stability bench
-prints the worst of slots 0, 8 and 9 as pm2_idle_deg).
+In slot 8, between the transfers, no branch delivers and OTA2 has only B
+around it; there its margin is below 60 deg at every corner (clean-clone
+run of 8210cf5, schematic transistors with the extracted array; no row
+holds it, and the stability bench prints the worst of slots 0, 8 and 9 as
+pm2_idle_deg).
 
 The in-band noise misses its stretch limit at every corner. It is an
 estimate, because ngspice has no periodic noise analysis: the OTAs' noise

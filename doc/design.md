@@ -338,7 +338,9 @@ by then, and on 16 draws of a 25 us run the four-period mean lay within
 0.025 mV of the last 10 us.
 
 The stability bench freezes the whole switched network in one slot (every
-gate held as the phase table has it in period 0) and runs five copies: s4
+gate held as the phase table has it in period 0, except the output track
+switch in s0, which the bench holds open where the table closes it; on
+signoff/pending) and runs five copies: s4
 (O, the X1, X2b, X3a and A deliveries), s12 (E, X0 and Y0 deliver, C
 between v2 and vg1, A and the output on v1) and s0, s8, s9 between them.
 The virtual grounds see only capacitors, so each OTA gets a DC-only

@@ -54,6 +54,12 @@ ff_hot).
 - **crossings**: the crossings and the notch over 64 draws were last run
   on the array and counts before this design (ffa0869, d6f2764), where
   every row held; not rerun.
+- **stability_s0_track**: the stability bench's slot-0 copy holds the
+  output track switch open, while the phase table has closed it in slot 0
+  since the hold moved a slot later (fd437f9). Its slot-0 margins gate no
+  row, and pm1_idle_deg and pm2_idle_deg came from slot 8 at every corner
+  in the run of 8210cf5, though a mended slot 0 could lower them; the
+  bench is not mended yet.
 
 ## Design failures
 
@@ -381,6 +387,13 @@ signoff/bagdec.toml BENCH --corner C`.
    of the step (Y2): vout followed V1 in E, then held V1 as the switches at
    the end of E left it, about 1 mV lower. Fix: in test mode the output
    tracks in slot 0 alone (1.09% at worst).
+8. **Test mode needs a next stage that keeps its sample.** In test mode
+   the hold tracks in slot 0 alone, so in E nothing drives the 2 pF while
+   the next stage is connected; a next stage that empties its capacitor in
+   O takes its charge from the hold and the reading comes out low. Not run
+   here: the benches' next stage keeps its sample through O. Fix: none in
+   the circuit; the datasheet's load row and test-mode section name the
+   next stage that the test-mode gains hold with.
 
 ### Settling
 
